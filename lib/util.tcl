@@ -1,0 +1,216 @@
+# util.tcl -- shared helpers of the yaqa command: repo paths, run folders,
+# tool look-up, logged execution, progress and short reports.
+#
+# Conventions used by every yaqa package:
+#   * bad input (unknown cell or corner, missing tool or file, garbled input)
+#     raises an error with -errorcode {YAQA INPUT}; the dispatcher prints it
+#     and exits 2.
+#   * a check that ran and missed makes the command's main proc return 1.
+#   * every run writes report.txt in its own run folder.
+
+package require Tcl 8.6
+package provide yaqa::util 0.1
+
+namespace eval yaqa::util {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    namespace export *
+}
+
+# root -- the repository's top folder.
+proc yaqa::util::root {} {
+    variable root
+    return $root
+}
+
+# path -- a path below the repository's top folder.
+proc yaqa::util::path {args} {
+    return [file join [root] {*}$args]
+}
+
+# fail -- raise a bad-input error (the dispatcher exits 2 with this message).
+proc yaqa::util::fail {msg} {
+    return -code error -errorcode {YAQA INPUT} $msg
+}
+
+# progress -- one line of progress on long work, to stdout, time-stamped.
+proc yaqa::util::progress {msg} {
+    puts "\[yaqa [clock format [clock seconds] -format %H:%M:%S]\] $msg"
+    flush stdout
+}
+
+# runs_root -- where run folders go: $YAQA_RUNS or runs/ in the repository.
+proc yaqa::util::runs_root {} {
+    if {[info exists ::env(YAQA_RUNS)] && $::env(YAQA_RUNS) ne ""} {
+        return [file normalize $::env(YAQA_RUNS)]
+    }
+    return [path runs]
+}
+
+# rundir -- a fresh, empty run folder runs/<kind>/<name>; returns its path.
+proc yaqa::util::rundir {kind name} {
+    set dir [file join [runs_root] $kind $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# need_tool -- the full path of an executable on PATH, or a bad-input error.
+proc yaqa::util::need_tool {name} {
+    set p [auto_execok $name]
+    if {$p eq ""} {
+        fail "missing tool: '$name' is not on PATH"
+    }
+    return [lindex $p 0]
+}
+
+# need_file -- the path if it is a readable, non-empty file, else an error.
+proc yaqa::util::need_file {path {what file}} {
+    if {![file isfile $path]} {
+        fail "missing $what: $path"
+    }
+    if {[file size $path] == 0} {
+        fail "empty $what: $path"
+    }
+    return $path
+}
+
+# need_env -- the value of an environment variable, or a bad-input error.
+proc yaqa::util::need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+# python -- the Python that has the klayout module ($PYTHON_EXE).
+proc yaqa::util::python {} {
+    set py [need_env PYTHON_EXE]
+    if {![file executable $py]} {
+        fail "PYTHON_EXE is not executable: $py"
+    }
+    return $py
+}
+
+# run -- run a command with stdout and stderr to a log file, in folder dir.
+# Returns the exit code (0 for success); never raises on a non-zero exit.
+# A command that cannot start (missing program) raises a bad-input error.
+proc yaqa::util::run {dir log args} {
+    set here [pwd]
+    cd $dir
+    try {
+        exec {*}$args >& $log
+        set rc 0
+    } trap CHILDSTATUS {- opts} {
+        set rc [lindex [dict get $opts -errorcode] 2]
+    } trap POSIX {msg} {
+        fail "cannot run '[lindex $args 0]': $msg"
+    } trap NONE {} {
+        set rc 0
+    } finally {
+        cd $here
+    }
+    return $rc
+}
+
+# slurp -- the contents of a file (error if missing).
+proc yaqa::util::slurp {path} {
+    need_file $path
+    set f [open $path r]
+    set data [read $f]
+    close $f
+    return $data
+}
+
+# spit -- write text to a file, replacing it.
+proc yaqa::util::spit {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+# cells -- the yq cells that have a layout source (cells/<name>/<name>.mag).
+proc yaqa::util::cells {} {
+    set out {}
+    foreach d [lsort [glob -nocomplain -type d [path cells yq_*]]] {
+        set c [file tail $d]
+        if {[file exists [file join $d $c.mag]]} { lappend out $c }
+    }
+    return $out
+}
+
+# cell_dir -- the source folder of a yq cell, or an 'unknown cell' error.
+proc yaqa::util::cell_dir {cell} {
+    if {![regexp {^yq_[a-z0-9_]+$} $cell] || ![file isdirectory [path cells $cell]]} {
+        fail "unknown cell: '$cell' (known: [join [cells] {, }])"
+    }
+    return [path cells $cell]
+}
+
+# ---- short reports ----------------------------------------------------------
+# A report is a dict {path title lines fails}; check adds one verdict line.
+
+# report_open -- start report.txt in a run folder.
+proc yaqa::util::report_open {dir title} {
+    return [dict create path [file join $dir report.txt] title $title \
+                lines [list "# $title" "# run [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}] in $dir"] \
+                fails 0 checks 0]
+}
+
+# report_check -- add a PASS/FAIL line; returns the updated report.
+proc yaqa::util::report_check {rep name ok detail} {
+    set word [expr {$ok ? "PASS" : "FAIL"}]
+    dict lappend rep lines [format "%-4s %s: %s" $word $name $detail]
+    dict incr rep checks
+    if {!$ok} { dict incr rep fails }
+    puts [format "  %-4s %s: %s" $word $name $detail]
+    return $rep
+}
+
+# report_note -- add a plain line (a figure, a path) to the report.
+proc yaqa::util::report_note {rep text} {
+    dict lappend rep lines $text
+    return $rep
+}
+
+# report_close -- write report.txt; returns 0 when every check passed and at
+# least one check ran, 1 otherwise.
+proc yaqa::util::report_close {rep} {
+    set ok [expr {[dict get $rep fails] == 0 && [dict get $rep checks] > 0}]
+    set lines [dict get $rep lines]
+    lappend lines "verdict: [expr {$ok ? "PASS" : "FAIL"}] ([dict get $rep checks] checks, [dict get $rep fails] failed)"
+    spit [dict get $rep path] "[join $lines \n]\n"
+    puts "[dict get $rep title]: [expr {$ok ? "PASS" : "FAIL"}] -- report [dict get $rep path]"
+    return [expr {$ok ? 0 : 1}]
+}
+
+# parse_opts -- split args into options (from a dict of defaults) and words.
+# Options are '--name value' or boolean '--name' when the default is a bool
+# flag written as {flag}. Unknown options are bad input.
+proc yaqa::util::parse_opts {argv defaults} {
+    set opts {}
+    dict for {k v} $defaults {
+        dict set opts $k [expr {$v eq "flag" ? 0 : $v}]
+    }
+    set words {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        if {[string match --* $a]} {
+            set k [string range $a 2 end]
+            if {![dict exists $defaults $k]} {
+                fail "unknown option: $a"
+            }
+            if {[dict get $defaults $k] eq "flag"} {
+                dict set opts $k 1
+            } else {
+                incr i
+                if {$i >= [llength $argv]} { fail "option $a needs a value" }
+                dict set opts $k [lindex $argv $i]
+            }
+        } else {
+            lappend words $a
+        }
+    }
+    return [list $opts $words]
+}
