@@ -34,3 +34,50 @@ case spec-twice "a value defined twice is bad input" {
 case cli-unknown "an unknown command exits 2" {
     yt::fails [yt::yaqa nosuchcommand] {unknown command} 2
 }
+
+# spec-row-measured -- every row value in the specification equals the
+# value measured from the kit's own sg13g2_inv_1 layout and LEF.
+proc spec_row_compare {specdir} {
+    set kitfile {}
+    foreach k {name stdcell_gds stdcell_lef tech_lef} {
+        set r [yt::yaqa spec kit.$k]
+        yt::pass $r " reading kit.$k"
+        dict set kitfile $k [string trim [dict get $r out]]
+    }
+    set kit [file join $::env(PDK_ROOT) [dict get $kitfile name]]
+    set meas [exec $::env(PYTHON_EXE) [file join $yt::top spec measure_row.py] \
+                  [file join $kit [dict get $kitfile stdcell_gds]] \
+                  [file join $kit [dict get $kitfile stdcell_lef]] \
+                  [file join $kit [dict get $kitfile tech_lef]] sg13g2_inv_1]
+    set ::env(YAQA_SPEC) $specdir
+    set bad {}
+    set n 0
+    foreach line [split [string trim $meas] \n] {
+        set name [lindex $line 0]
+        set val [lrange $line 1 end]
+        set r [yt::yaqa spec $name]
+        yt::pass $r " reading $name"
+        set sv [string trim [dict get $r out]]
+        incr n
+        if {[llength $sv] != [llength $val]} { lappend bad "$name: spec $sv, measured $val"; continue }
+        foreach a $sv b $val {
+            if {abs($a - $b) > 1e-6} { lappend bad "$name: spec $sv, measured $val" }
+        }
+    }
+    unset ::env(YAQA_SPEC)
+    if {$n < 17} { error "only $n row values measured" }
+    if {[llength $bad]} { error [join $bad \n] }
+}
+
+case spec-row-measured "the spec's row values equal those measured from sg13g2_inv_1" {
+    spec_row_compare [file join $yt::top spec]
+}
+
+case spec-row-differs "a row value one grid step off the kit's is caught" {
+    set repo [yt::copy]
+    yt::patch $repo spec-row-differs.patch
+    if {![catch {spec_row_compare [file join $repo spec]} msg]} {
+        error "a spec with row.nwell_y one grid step off passed"
+    }
+    if {![string match *row.nwell_y* $msg]} { error "wrong miss: $msg" }
+}

@@ -1,0 +1,42 @@
+# UNMET — what is not built or not met
+
+The one list of what yaqa does not yet do, against the yaqa brief. `.ci/run`
+prints it. It is empty only when everything is built and met; no release is
+cut while it holds a row. Test cases listed here as `case:ID` are known misses:
+the test runner prints their failure and does not count it as failed.
+
+## Cells (yaqa brief, section 4)
+- Central six: only `yq_inv_1` is drawn. Not built: `yq_nand2_1`, `yq_nor2_1`, `yq_dff_1`, `yq_dffr_1`, `yq_sdffr_1`.
+- Next four, not built: `yq_dffs_1`, `yq_dffrs_1`, `yq_edff_1`, `yq_sedffr_1`.
+- Datasheets (one page per cell beside sg13g2_dfrbp_1): not built.
+- Liberty at corners beyond typical and slow (e.g. fast): not built.
+
+## Template deck and device policy (yaqa brief, section 3)
+- Rules 1 (height) and 2 (width on the site grid) are built. Not built: rule 3 (rails), 4 (pins on the 0.42 µm
+  Metal1 track grid with two on-grid access points), 5 (NWell and pSD edges), 6 (taps), 7 (L from the declared
+  set), 8 (paired latch devices equal). `yaqa qa` says so in its report.
+
+## Commands (yaqa brief, section 2)
+- `yaqa mc` (Monte Carlo, section 6): not built; the command exits 2 saying so.
+
+## Block (yaqa brief, section 5)
+- The scan shift register and counter block: not built (needs the flip-flops). The spine's block is the
+  thesis's 31-stage inverter line opened into a chain.
+
+## Faults (yaqa brief, section 7)
+- Not planted (no cell to hold them yet): 1 (latch pair device wider), 2 (device L off the declared set: the
+  device-policy deck is not built), 3 (`D` and `SI` swapped in `yq_sdffr_1`), 4 (reset node of `yq_dffr_1` cut),
+  7 (two inputs of an asymmetric cell swapped: no multi-input cell yet; the inner-node-cut half is planted on yq_inv_1).
+
+## Next release (yaqa brief, section 9)
+- Retention flip-flop; device-policy deck for thick-oxide (sg13_hv) cells: not built.
+
+## Finds in files we can't change (the kit's)
+- `sg13g2_moslv_stat.lib` (ngspice models): the PMOS `muew` `gauss(…)` line lacks a comma; ngspice reports
+  nothing and that parameter never varies under Monte Carlo (KIT-NOTES, ngspice section). Matters for `yaqa mc`.
+- The platform's `make_tracks.tcl` lays Metal1 tracks at 0.48 µm while the technology LEF gives Metal1 PITCH 0.42 µm
+  (the pitch the brief's rule 4 names).
+- The flow's `make lvs` does no LVS as installed (KIT-NOTES); yaqa runs the kit's `run_lvs.py` itself.
+
+## Test cases that fail
+(none listed yet)
