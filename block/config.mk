@@ -1,0 +1,47 @@
+# config.mk -- OpenROAD-flow-scripts design configuration of the yaqa block:
+# the source thesis's 31-stage inverter line (block/inv31.v), built from
+# yq_inv_1 alone, on the ihp-sg13g2 platform.
+#
+# Read by $(FLOW_HOME)/Makefile through block/Makefile, which sets the YQ_*
+# variables from the specification (spec/block.spec and others) and the
+# yq_inv_1 GDS from `yaqa build` (YQ_GDS).
+
+ifeq ($(YQ_ROOT),)
+  $(error block/config.mk is read through block/Makefile, which sets YQ_ROOT)
+endif
+
+export PLATFORM    = ihp-sg13g2
+export DESIGN_NAME = $(YQ_DESIGN)
+
+# A hand-written gate-level netlist: Yosys only copies it (it would fold the chain).
+export SYNTH_NETLIST_FILES = $(YQ_ROOT)/block/$(YQ_DESIGN).v
+export SDC_FILE            = $(YQ_ROOT)/block/constraint.sdc
+
+# The yq cell: LEF (committed), GDS (made by `yaqa build`), Liberty per corner.
+export ADDITIONAL_LEFS      = $(YQ_ROOT)/cells/$(YQ_CELL)/$(YQ_CELL).lef
+export ADDITIONAL_GDS       = $(YQ_GDS)
+export ADDITIONAL_TYP_LIBS  = $(YQ_ROOT)/liberty/$(YQ_TYP_LIB)
+export ADDITIONAL_SLOW_LIBS = $(YQ_ROOT)/liberty/$(YQ_SLOW_LIB)
+
+# Kit cells: fill cells only. Every other kit cell is dont_use, so that no
+# step (resizer, port buffering, tie repair, antenna repair) can insert one.
+export FILL_CELLS     = $(YQ_FILL_CELLS)
+export DONT_USE_CELLS = $(YQ_KIT_DONT_USE)
+# No buffer may be inserted: ports unbuffered, no tie repair, no timing-
+# driven placement, repair steps off (block/no_buffers.tcl: repair_design).
+export DONT_BUFFER_PORTS       = 1
+export SKIP_REPAIR_TIE_FANOUT  = 1
+export GPL_TIMING_DRIVEN       = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_CTS_REPAIR_TIMING  = 1
+export PRE_RESIZE_TCL          = $(YQ_ROOT)/block/no_buffers.tcl
+export PRE_CTS_TCL             = $(YQ_ROOT)/block/no_buffers.tcl
+
+# Floorplan: die and core from the specification (room for the platform's
+# power grid), a fixed seed.
+export DIE_AREA  = $(YQ_DIE_AREA)
+export CORE_AREA = $(YQ_CORE_AREA)
+export OR_SEED   = $(YQ_SEED)
+
+# Extraction: the OpenRCX rules the specification pairs with the typical corner.
+export RCX_RULES = $(YQ_RCX_RULES)

@@ -1,0 +1,31 @@
+# constraint.sdc -- timing constraints of the inv31 block (yaqa).
+# The chain is combinational: a virtual clock times input port to output port.
+# Every value is the one of spec/block.spec named beside it (sources there);
+# tests/block.test and `yaqa block` compare this file with the specification.
+current_design inv31
+
+# block.sdc.period
+set clk_period 10.0
+# block.sdc.io_pct
+set clk_io_pct 0.2
+
+# block.sdc.clock, block.sdc.period
+create_clock -name vclk -period $clk_period
+
+# block.sdc.io_pct of the period at each port
+set_input_delay  [expr {$clk_period * $clk_io_pct}] -clock vclk [all_inputs]
+set_output_delay [expr {$clk_period * $clk_io_pct}] -clock vclk [all_outputs]
+
+# block.sdc.input_transition
+set_input_transition 0.1 [all_inputs]
+# block.sdc.output_load
+set_load 0.00287 [all_outputs]
+
+# block.derate.late, block.derate.early
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
+# block.limit.max_transition, block.limit.max_capacitance, block.limit.max_fanout
+set_max_transition 2.5074 [current_design]
+set_max_capacitance 0.3 [current_design]
+set_max_fanout 8 [current_design]

@@ -1,0 +1,323 @@
+# bench.tcl -- yaqa::char::bench: ngspice benches of the characterizer.
+# Fills the templates char/table.sp, char/table_load.sp and char/leakage.sp,
+# runs ngspice (at most char.nprocs processes, one thread each) and turns
+# their RESULT / LEAK lines into figures. Times in ns, capacitance in pF,
+# power in pW.
+
+namespace eval yaqa::char::bench {
+    variable pool {}
+}
+
+# fmt -- a number written for a netlist (6 significant digits).
+proc yaqa::char::bench::fmt {x} {
+    return [format %.6g $x]
+}
+
+# template -- the text of a bench template in char/, with @KEYS@ replaced
+# from the dict MAP; an unreplaced key is an error.
+proc yaqa::char::bench::template {name map} {
+    set text [yaqa::util::slurp [yaqa::util::path char $name]]
+    set pairs {}
+    dict for {k v} $map { lappend pairs @$k@ $v }
+    set text [string map $pairs $text]
+    if {[regexp {@[A-Z_0-9]+@} $text key]} {
+        error "template $name: no value for $key"
+    }
+    return $text
+}
+
+# setup -- prepare a run folder for ngspice: the kit's .spiceinit with one
+# thread, as KIT-NOTES and the helper rules ask.
+proc yaqa::char::bench::setup {dir} {
+    set init [file join [yaqa::spec::kit] [yaqa::spec::get kit.spiceinit]]
+    yaqa::util::need_file $init "ngspice start-up file"
+    set text [yaqa::util::slurp $init]
+    append text "\nset num_threads=1\n"
+    yaqa::util::spit [file join $dir .spiceinit] $text
+    return $dir
+}
+
+# corner_map -- template keys common to every bench of a corner.
+proc yaqa::char::bench::corner_map {cell corner netlist} {
+    set mos [file join [yaqa::spec::kit] [yaqa::spec::get kit.mos_lib]]
+    yaqa::util::need_file $mos "ngspice MOS corner library"
+    return [dict create CELL $cell CORNER [dict get $corner name] \
+                MODEL [dict get $corner model] VDD [dict get $corner vdd] \
+                TEMP [dict get $corner temp] MOSLIB $mos NETLIST $netlist]
+}
+
+# ports -- the port names of subcircuit CELL in a SPICE netlist, in order
+# (continuation lines joined); bad input if the subcircuit is not there.
+proc yaqa::char::bench::ports {netlist cell} {
+    set text [yaqa::util::slurp $netlist]
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        set w [regexp -inline -all {\S+} $line]
+        if {[string equal -nocase [lindex $w 0] .subckt]
+            && [string equal -nocase [lindex $w 1] $cell]} {
+            return [lmap p [lrange $w 2 end] {
+                if {[string match *=* $p]} break
+                set p
+            }]
+        }
+    }
+    yaqa::util::fail "netlist $netlist has no subcircuit $cell"
+}
+
+# pins -- the instance node list for subcircuit CELL: each port mapped by
+# name (case-insensitive) through the dict NODES; an unknown port is bad input.
+proc yaqa::char::bench::pins {netlist cell nodes} {
+    set out {}
+    foreach p [ports $netlist $cell] {
+        set hit ""
+        dict for {k v} $nodes {
+            if {[string equal -nocase $k $p]} { set hit $v }
+        }
+        if {$hit eq ""} {
+            yaqa::util::fail "netlist $netlist: port '$p' of $cell is not one the bench knows ([join [dict keys $nodes] {, }])"
+        }
+        lappend out $hit
+    }
+    return "$out $cell"
+}
+
+# window -- the times (ns) of one load's run: a dict with ramp, T1..T4, STOP
+# and STEP. See spec/char.spec (char.lead, char.settle_*, char.step_*).
+proc yaqa::char::bench::window {slew load} {
+    set lo [yaqa::spec::num char.slew_lo]
+    set hi [yaqa::spec::num char.slew_hi]
+    set ramp [expr {$slew / ($hi - $lo)}]
+    set w [expr {$ramp + [yaqa::spec::num char.settle_base] + [yaqa::spec::num char.settle_per_pf] * $load}]
+    set tau [expr {[yaqa::spec::num char.tau_per_pf] * $load}]
+    set step [expr {min($ramp, $tau) / [yaqa::spec::num char.step_div]}]
+    set step [expr {max([yaqa::spec::num char.step_min], min([yaqa::spec::num char.step_max], $step))}]
+    set t1 [yaqa::spec::num char.lead]
+    set t3 [expr {$t1 + $w}]
+    return [dict create ramp $ramp T1 $t1 T2 [expr {$t1 + $ramp}] T3 $t3 \
+                T4 [expr {$t3 + $ramp}] STOP [expr {$t3 + $w}] STEP $step]
+}
+
+# table_deck -- write the table bench of one corner and one slew; returns
+# the deck's file name.
+proc yaqa::char::bench::table_deck {dir cell corner netlist in out slew} {
+    set vdd [dict get $corner vdd]
+    set map [corner_map $cell $corner $netlist]
+    set nodes [dict create $in in $out out VDD vdd VSS vss]
+    set side {}
+    foreach p [yaqa::spec::get char.$cell.inputs] {
+        if {$p ne $in} { error "side inputs are not supported yet ($cell $p)" }
+    }
+    set loads {}
+    set i 0
+    foreach c [yaqa::spec::get char.loads] {
+        set t [window $slew $c]
+        set lmap [dict create LOAD $c I $i VDD $vdd \
+                      VTH [fmt [expr {$vdd * [yaqa::spec::num char.delay_th]}]] \
+                      VLO [fmt [expr {$vdd * [yaqa::spec::num char.slew_lo]}]] \
+                      VHI [fmt [expr {$vdd * [yaqa::spec::num char.slew_hi]}]]]
+        foreach k {T1 T2 T3 T4 STOP STEP} { dict set lmap $k [fmt [dict get $t $k]] }
+        append loads [template table_load.sp $lmap]
+        incr i
+    }
+    dict set map IN $in
+    dict set map OUT $out
+    dict set map SLEW $slew
+    dict set map RAMP [fmt [dict get [window $slew 0] ramp]]
+    dict set map PINS [pins $netlist $cell $nodes]
+    dict set map SIDE [join $side \n]
+    dict set map LOADS $loads
+    set name table_[dict get $corner name]_${in}_${out}_$slew.sp
+    yaqa::util::spit [file join $dir $name] [template table.sp $map]
+    return $name
+}
+
+# leakage_deck -- write the leakage bench of one corner: one DC operating
+# point per input state; returns the deck's file name and the states.
+proc yaqa::char::bench::leakage_deck {dir cell corner netlist} {
+    set vdd [dict get $corner vdd]
+    set map [corner_map $cell $corner $netlist]
+    set ins [yaqa::spec::get char.$cell.inputs]
+    set outs [yaqa::spec::get char.$cell.outputs]
+    set nodes [dict create VDD vdd VSS vss]
+    set src {}
+    foreach p [concat $ins $outs] { dict set nodes $p [string tolower $p] }
+    foreach p $ins { lappend src "V$p [string tolower $p] 0 0" }
+    set states {}
+    set n [llength $ins]
+    for {set s 0} {$s < (1 << $n)} {incr s} {
+        set line {}
+        set tag {}
+        for {set k 0} {$k < $n} {incr k} {
+            set bit [expr {($s >> ($n - 1 - $k)) & 1}]
+            set p [lindex $ins $k]
+            lappend line "alter v[string tolower $p] dc = [expr {$bit ? $vdd : 0}]"
+            lappend tag $bit
+        }
+        lappend line op
+        set e "echo LEAK [join $tag {}] \$&i(vdd) \$&i(vss)"
+        foreach p $ins { append e " \$&i(v[string tolower $p])" }
+        foreach p $outs { append e " \$&v([string tolower $p])" }
+        lappend line $e "destroy all"
+        append states [join $line \n] \n
+    }
+    dict set map SOURCES [join $src \n]
+    dict set map PINS [pins $netlist $cell $nodes]
+    dict set map STATES $states
+    set name leakage_[dict get $corner name].sp
+    yaqa::util::spit [file join $dir $name] [template leakage.sp $map]
+    return $name
+}
+
+# run -- run ngspice on each deck (file names in DIR), at most char.nprocs at
+# a time, one thread each; prints a progress line as each ends. Returns a
+# dict deck -> log text. A deck that cannot run, exits non-zero or prints an
+# ngspice error fails (bad input would be caught earlier; this is a crash).
+proc yaqa::char::bench::run {dir decks} {
+    variable pool
+    set ngspice [yaqa::util::need_tool ngspice]
+    set kit [yaqa::spec::get kit.name]
+    set max [yaqa::spec::num char.nprocs]
+    set pool [dict create wait $decks busy 0 done {} err {} total [llength $decks] t0 [clock milliseconds]]
+    set here [pwd]
+    cd $dir
+    try {
+        while {[llength [dict get $pool wait]] || [dict get $pool busy]} {
+            while {[dict get $pool busy] < $max && [llength [dict get $pool wait]]} {
+                set deck [lindex [dict get $pool wait] 0]
+                dict set pool wait [lrange [dict get $pool wait] 1 end]
+                set log [file rootname $deck].log
+                set ch [open |[list env PDK=$kit $ngspice -b $deck 2>@1] r]
+                fconfigure $ch -blocking 0
+                dict set pool out $deck ""
+                fileevent $ch readable [list yaqa::char::bench::Ended $ch $deck $log]
+                dict incr pool busy
+            }
+            vwait yaqa::char::bench::pool
+        }
+    } finally {
+        cd $here
+    }
+    if {[dict size [dict get $pool err]]} {
+        dict for {deck msg} [dict get $pool err] {
+            error "ngspice failed on $deck: $msg"
+        }
+    }
+    return [dict get $pool done]
+}
+
+# Ended -- (event handler) one ngspice process has ended.
+proc yaqa::char::bench::Ended {ch deck log} {
+    variable pool
+    dict append pool out $deck [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set msg ""
+    if {[catch {close $ch} e]} { set msg "exit: $e" }
+    set text [dict get $pool out $deck]
+    yaqa::util::spit $log $text
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
+            append msg " [string trim $line]"
+        }
+    }
+    if {$msg ne ""} {
+        dict set pool err $deck "[string trim $msg] (log [file join [pwd] $log])"
+    }
+    dict set pool done $deck $text
+    set n [dict size [dict get $pool done]]
+    yaqa::util::progress "ngspice $n/[dict get $pool total] done: $deck ([expr {([clock milliseconds] - [dict get $pool t0]) / 1000.0}] s)"
+    dict incr pool busy -1
+}
+
+# numbers -- the fields of a result line as numbers; a field that is not a
+# number (a failed .meas) is an error naming the deck and the field.
+proc yaqa::char::bench::numbers {deck names fields} {
+    if {[llength $fields] != [llength $names]} {
+        error "$deck: result line has [llength $fields] fields, expected [llength $names]: $fields"
+    }
+    set out {}
+    foreach n $names v $fields {
+        if {![string is double -strict $v]} {
+            error "$deck: measurement '$n' failed (got '$v')"
+        }
+        dict set out $n $v
+    }
+    return $out
+}
+
+# table_results -- the per-load figures of one table deck's log: a list, in
+# load order, of dicts {sense cell_rise cell_fall rise_transition
+# fall_transition rise_cap fall_cap}. Every load must be present; the output
+# must switch rail to rail and settle in each window.
+proc yaqa::char::bench::table_results {deck log vdd} {
+    set names {i load a1 y1 l1 h1 q1 a2 y2 l2 h2 q2 v0 v1 v2}
+    set rows {}
+    foreach line [split $log \n] {
+        if {[regexp {^RESULT\s+(.*)$} $line -> rest]} {
+            set r [numbers $deck $names [regexp -inline -all {\S+} $rest]]
+            dict set rows [expr {int([dict get $r i])}] $r
+        }
+    }
+    set out {}
+    set tol [expr {[yaqa::spec::num char.settle_tol] * $vdd}]
+    set nl [llength [yaqa::spec::get char.loads]]
+    for {set i 0} {$i < $nl} {incr i} {
+        if {![dict exists $rows $i]} {
+            error "$deck: no result for load index $i"
+        }
+        lappend out [derive $deck [dict get $rows $i] $vdd $tol]
+    }
+    return $out
+}
+
+# derive -- delays, transitions (ns), sense and input capacitance (pF) from
+# one load's raw crossings (s), charges (C) and output levels (V).
+proc yaqa::char::bench::derive {deck r vdd tol} {
+    dict with r {}
+    set hi0 [expr {abs($v0 - $vdd) <= $tol}]
+    set lo0 [expr {abs($v0) <= $tol}]
+    set hi1 [expr {abs($v1 - $vdd) <= $tol}]
+    set lo1 [expr {abs($v1) <= $tol}]
+    set hi2 [expr {abs($v2 - $vdd) <= $tol}]
+    set lo2 [expr {abs($v2) <= $tol}]
+    if {$hi0 && $lo1 && $hi2} {
+        set sense negative_unate
+        lassign [list $y2 $a2 $l2 $h2 $y1 $a1 $l1 $h1] yr ar lr hr yf af lf hf
+    } elseif {$lo0 && $hi1 && $lo2} {
+        set sense positive_unate
+        lassign [list $y1 $a1 $l1 $h1 $y2 $a2 $l2 $h2] yr ar lr hr yf af lf hf
+    } else {
+        error "$deck load $load: the output did not switch rail to rail and settle (levels $v0, $v1, $v2 V; tolerance $tol V)"
+    }
+    set cr [expr {-$q1 / $vdd * 1e12}]
+    set cf [expr {$q2 / $vdd * 1e12}]
+    if {$cr <= 0 || $cf <= 0} {
+        error "$deck load $load: input charge has the wrong sign (q1 $q1, q2 $q2)"
+    }
+    return [dict create sense $sense \
+                cell_rise [expr {($yr - $ar) * 1e9}] cell_fall [expr {($yf - $af) * 1e9}] \
+                rise_transition [expr {abs($hr - $lr) * 1e9}] \
+                fall_transition [expr {abs($hf - $lf) * 1e9}] \
+                rise_cap $cr fall_cap $cf]
+}
+
+# leakage_results -- per input state (a string of bits in input order): a
+# dict {power pW, outputs {pin level}} from the leakage deck's log.
+proc yaqa::char::bench::leakage_results {deck log ins outs vdd} {
+    set names [concat state ivdd ivss [lmap p $ins {string cat i$p}] [lmap p $outs {string cat v$p}]]
+    set out {}
+    foreach line [split $log \n] {
+        if {![regexp {^LEAK\s+(\S+)\s+(.*)$} $line -> state rest]} continue
+        set r [numbers $deck [lrange $names 1 end] [regexp -inline -all {\S+} $rest]]
+        set levels {}
+        foreach p $outs {
+            dict set levels $p [dict get $r v$p]
+        }
+        dict set out $state [dict create power [expr {-[dict get $r ivdd] * $vdd * 1e12}] levels $levels]
+    }
+    set n [llength $ins]
+    if {[dict size $out] != (1 << $n)} {
+        error "$deck: [dict size $out] leakage states found, expected [expr {1 << $n}]"
+    }
+    return $out
+}

@@ -1,0 +1,528 @@
+# liberty.tcl -- yaqa::char::liberty: writing, reading and comparing Liberty.
+#
+# write   a library dict (from the characterizer) -> Liberty text, laid out
+#         like sg13g2_stdcell's Liberty files;
+# parse   Liberty text -> a tree of statements (garbled text is bad input);
+# figures the tree -> every figure as a flat dict NAME -> {value kind}, kind
+#         one of time (ns), number or text; every number of every table;
+# table / interp   one NLDM table of a tree, and bilinear interpolation in it.
+
+namespace eval yaqa::char::liberty {}
+
+# num -- a figure written with char.lib.digits significant digits.
+proc yaqa::char::liberty::num {x} {
+    return [format %.[yaqa::spec::num char.lib.digits]g $x]
+}
+
+# pick -- the one value that RULE (max, min or mean) makes of a list of
+# numbers; the rules named in spec/char.spec (char.lib.*_rule).
+proc yaqa::char::liberty::pick {rule values} {
+    if {![llength $values]} { error "pick $rule: no values" }
+    switch -- $rule {
+        max  { return [tcl::mathfunc::max {*}$values] }
+        min  { return [tcl::mathfunc::min {*}$values] }
+        mean { return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}] }
+        default { yaqa::util::fail "unknown rule '$rule' (max, min or mean)" }
+    }
+}
+
+# range -- {least greatest} of a list of numbers.
+proc yaqa::char::liberty::range {values} {
+    return [list [pick min $values] [pick max $values]]
+}
+
+# when -- the Liberty 'when' string of an input state: BITS (one 0/1 per
+# input, in order) and the outputs' values, e.g. "A&!Y".
+proc yaqa::char::liberty::when {ins bits outs obits} {
+    set terms {}
+    foreach p [concat $ins $outs] b [concat [split $bits {}] [split $obits {}]] {
+        lappend terms [expr {$b ? $p : "!$p"}]
+    }
+    return [join $terms &]
+}
+
+# eval_function -- the value (0/1) of a Liberty function ("!(A)", "A&B",
+# "A|B", "A^B") for the input values in the dict VALUES.
+proc yaqa::char::liberty::eval_function {function values} {
+    set e $function
+    if {![regexp {^[A-Za-z0-9_!&|^() *+']+$} $e]} {
+        yaqa::util::fail "cannot evaluate Liberty function '$function'"
+    }
+    set e [string map {& " && " | " || " * " && " + " || " ^ " ^ "} $e]
+    set e [regsub -all {([A-Za-z_][A-Za-z0-9_]*)} $e {[dict get $values \1]}]
+    return [expr {[expr $e] ? 1 : 0}]
+}
+
+# ---- writing -----------------------------------------------------------------
+
+# write -- Liberty text of one library. LIB is a dict:
+#   name, corner (dict name model vdd temp), comment,
+#   cells: dict cell -> {area leakage {when power ...} cell_leakage
+#          pins {pin {attr value ...}} arcs {list of {from to sense tables}}}
+#   where tables is a dict kind -> list of rows (index_1 = slews) and pin
+#   attributes are written in the order given.
+proc yaqa::char::liberty::write {lib} {
+    set name [dict get $lib name]
+    set c [dict get $lib corner]
+    set L {}
+    lappend L "/* [dict get $lib comment] */" ""
+    lappend L "library ($name) \{"
+    lappend L "  comment : \"yaqa char: ngspice on each cell's extracted netlist with parasitics\";"
+    lappend L "  delay_model : table_lookup;"
+    lappend L "  capacitive_load_unit ([join [yaqa::spec::get char.lib.cap_unit] ,]);"
+    lappend L "  current_unit : \"[yaqa::spec::get char.lib.current_unit]\";"
+    lappend L "  leakage_power_unit : \"[yaqa::spec::get char.lib.leakage_unit]\";"
+    lappend L "  pulling_resistance_unit : \"[yaqa::spec::get char.lib.resistance_unit]\";"
+    lappend L "  time_unit : \"[yaqa::spec::get char.lib.time_unit]\";"
+    lappend L "  voltage_unit : \"[yaqa::spec::get char.lib.voltage_unit]\";"
+    lappend L "  default_cell_leakage_power : 0;"
+    lappend L "  default_max_capacitance : [yaqa::spec::get char.lib.max_capacitance];"
+    lappend L "  default_max_transition : [yaqa::spec::get char.lib.max_transition];"
+    set th [expr {round(100 * [yaqa::spec::num char.delay_th])}]
+    set lo [expr {round(100 * [yaqa::spec::num char.slew_lo])}]
+    set hi [expr {round(100 * [yaqa::spec::num char.slew_hi])}]
+    foreach k {input_threshold_pct_fall input_threshold_pct_rise} { lappend L "  $k : $th;" }
+    lappend L "  nom_process : [yaqa::spec::get char.lib.nom_process];"
+    lappend L "  nom_temperature : [dict get $c temp];"
+    lappend L "  nom_voltage : [dict get $c vdd];"
+    foreach k {output_threshold_pct_fall output_threshold_pct_rise} { lappend L "  $k : $th;" }
+    lappend L "  slew_derate_from_library : 1;"
+    lappend L "  slew_lower_threshold_pct_fall : $lo;" "  slew_lower_threshold_pct_rise : $lo;"
+    lappend L "  slew_upper_threshold_pct_fall : $hi;" "  slew_upper_threshold_pct_rise : $hi;"
+    lappend L "  operating_conditions ($name) \{"
+    lappend L "    process : [yaqa::spec::get char.lib.nom_process];"
+    lappend L "    temperature : [dict get $c temp];" "    voltage : [dict get $c vdd];" "  \}"
+    lappend L "  default_operating_conditions : $name;"
+    set tpl [yaqa::spec::get char.template]
+    set i1 [join [yaqa::spec::get char.slews] ", "]
+    set i2 [join [yaqa::spec::get char.loads] ", "]
+    lappend L "  lu_table_template ($tpl) \{"
+    lappend L "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;"
+    lappend L "    index_1 (\"$i1\");" "    index_2 (\"$i2\");" "  \}"
+    dict for {cell d} [dict get $lib cells] {
+        lappend L {*}[cell_text $cell $d $tpl $i1 $i2]
+    }
+    lappend L "\}"
+    return "[join $L \n]\n"
+}
+
+# cell_text -- the lines of one cell group.
+proc yaqa::char::liberty::cell_text {cell d tpl i1 i2} {
+    set L {}
+    lappend L "  cell ($cell) \{"
+    lappend L "    area : [num [dict get $d area]];"
+    lappend L "    cell_leakage_power : [num [dict get $d cell_leakage]];"
+    dict for {w p} [dict get $d leakage] {
+        lappend L "    leakage_power () \{" "      value : [num $p];" "      when : \"$w\";" "    \}"
+    }
+    dict for {pin attrs} [dict get $d pins] {
+        lappend L "    pin ($pin) \{"
+        dict for {k v} $attrs {
+            if {$k in {direction function}} {
+                lappend L "      $k : \"$v\";"
+            } elseif {[string match *_range $k]} {
+                lappend L "      $k ([num [lindex $v 0]], [num [lindex $v 1]]);"
+            } else {
+                lappend L "      $k : [num $v];"
+            }
+        }
+        foreach arc [dict get $d arcs] {
+            if {[dict get $arc to] ne $pin} continue
+            lappend L "      timing () \{"
+            lappend L "        related_pin : \"[dict get $arc from]\";"
+            lappend L "        timing_sense : [dict get $arc sense];"
+            lappend L "        timing_type : combinational;"
+            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                lappend L "        $kind ($tpl) \{"
+                lappend L "          index_1 (\"$i1\");" "          index_2 (\"$i2\");"
+                set rows [lmap row [dict get $arc tables $kind] {
+                    string cat {"} [join [lmap x $row {num $x}] ", "] {"}
+                }]
+                lappend L "          values ( \\"
+                lappend L "            [join $rows ", \\\n            "] \\"
+                lappend L "          );" "        \}"
+            }
+            lappend L "      \}"
+        }
+        lappend L "    \}"
+    }
+    lappend L "  \}"
+    return $L
+}
+
+# ---- reading -----------------------------------------------------------------
+
+# tokens -- Liberty text as a list of {type text line}; type is one of
+# word, string, or the punctuation character itself. Comments and
+# backslash-newlines are dropped. An unterminated string or comment is bad input.
+proc yaqa::char::liberty::tokens {text what} {
+    set out {}
+    set i 0
+    set n [string length $text]
+    set line 1
+    while {$i < $n} {
+        set ch [string index $text $i]
+        if {$ch eq "\n"} { incr line; incr i; continue }
+        if {[string is space $ch]} { incr i; continue }
+        if {$ch eq "\\" && [string index $text [expr {$i+1}]] in [list "\n" "\r"]} {
+            incr i; continue
+        }
+        if {[string range $text $i [expr {$i+1}]] eq "/*"} {
+            set e [string first "*/" $text [expr {$i+2}]]
+            if {$e < 0} { yaqa::util::fail "garbled Liberty $what line $line: unterminated comment" }
+            incr line [regexp -all {\n} [string range $text $i $e]]
+            set i [expr {$e + 2}]
+            continue
+        }
+        if {$ch eq "\""} {
+            set e [string first "\"" $text [expr {$i+1}]]
+            if {$e < 0} { yaqa::util::fail "garbled Liberty $what line $line: unterminated string" }
+            set s [string range $text [expr {$i+1}] [expr {$e-1}]]
+            regsub -all {\\\n} $s "" s
+            lappend out [list string $s $line]
+            incr line [regexp -all {\n} [string range $text $i $e]]
+            set i [expr {$e + 1}]
+            continue
+        }
+        if {$ch in {( ) \{ \} : ; ,}} {
+            lappend out [list $ch $ch $line]
+            incr i
+            continue
+        }
+        if {[regexp -start $i {\A[A-Za-z0-9_.+\-!&|\[\]'*^]+} $text w]} {
+            lappend out [list word $w $line]
+            incr i [string length $w]
+            continue
+        }
+        yaqa::util::fail "garbled Liberty $what line $line: unexpected character '$ch'"
+    }
+    return $out
+}
+
+# parse -- Liberty text -> a list of statements, each a dict:
+#   {type attr name N value V line L}              name : value ;
+#   {type complex name N args {..} line L}         name (a, b) ;
+#   {type group name N args {..} body {..} line L} name (args) { ... }
+# The text must hold exactly one library group. Garbled text is bad input.
+proc yaqa::char::liberty::parse {text {what text}} {
+    set toks [tokens $text $what]
+    set pos 0
+    set body [Statements $toks pos $what 0]
+    if {[llength $body] != 1 || [dict get [lindex $body 0] type] ne "group"
+        || [dict get [lindex $body 0] name] ne "library"} {
+        yaqa::util::fail "garbled Liberty $what: expected one library group"
+    }
+    return [lindex $body 0]
+}
+
+# Statements -- parse statements up to '}' (nested) or the end (top level).
+proc yaqa::char::liberty::Statements {toks posVar what nested} {
+    upvar 1 $posVar pos
+    set out {}
+    while 1 {
+        if {$pos >= [llength $toks]} {
+            if {$nested} { yaqa::util::fail "garbled Liberty $what: missing '\}' at the end" }
+            return $out
+        }
+        lassign [lindex $toks $pos] type txt line
+        if {$type eq "\}"} {
+            if {!$nested} { yaqa::util::fail "garbled Liberty $what line $line: unexpected '\}'" }
+            incr pos
+            return $out
+        }
+        if {$type ne "word"} { yaqa::util::fail "garbled Liberty $what line $line: expected a name, got '$txt'" }
+        set name $txt
+        incr pos
+        lassign [lindex $toks $pos] type txt
+        if {$type eq ":"} {
+            incr pos
+            lassign [lindex $toks $pos] vt value vline
+            if {$vt ni {word string}} { yaqa::util::fail "garbled Liberty $what line $line: no value for '$name'" }
+            incr pos
+            lassign [lindex $toks $pos] type
+            if {$type ne ";"} { yaqa::util::fail "garbled Liberty $what line $line: missing ';' after '$name'" }
+            incr pos
+            lappend out [dict create type attr name $name value $value line $line]
+        } elseif {$type eq "("} {
+            incr pos
+            set args {}
+            while 1 {
+                lassign [lindex $toks $pos] type txt aline
+                if {$type eq ")"} { incr pos; break }
+                if {$type eq ","} { incr pos; continue }
+                if {$type ni {word string}} { yaqa::util::fail "garbled Liberty $what line $line: bad argument list of '$name'" }
+                lappend args $txt
+                incr pos
+            }
+            lassign [lindex $toks $pos] type
+            if {$type eq "\{"} {
+                incr pos
+                set b [Statements $toks pos $what 1]
+                lappend out [dict create type group name $name args $args body $b line $line]
+            } elseif {$type eq ";"} {
+                incr pos
+                lappend out [dict create type complex name $name args $args line $line]
+            } else {
+                yaqa::util::fail "garbled Liberty $what line $line: '$name (...)' is followed by neither '\{' nor ';'"
+            }
+        } else {
+            yaqa::util::fail "garbled Liberty $what line $line: '$name' is followed by '$txt'"
+        }
+    }
+}
+
+# readfile -- parse a Liberty file (bad input if missing, empty or garbled).
+proc yaqa::char::liberty::readfile {path} {
+    return [parse [yaqa::util::slurp [yaqa::util::need_file $path "Liberty file"]] $path]
+}
+
+# numbers -- the numbers of a comma-separated string; bad input otherwise.
+proc yaqa::char::liberty::numbers {s what} {
+    set out {}
+    foreach x [split $s ,] {
+        set x [string trim $x]
+        if {![string is double -strict $x]} {
+            yaqa::util::fail "garbled Liberty $what: '$x' is not a number"
+        }
+        lappend out $x
+    }
+    return $out
+}
+
+# Key -- the name of a statement within its parent: groups and complex
+# attributes with their arguments, timing() by related_pin,
+# leakage_power() by when.
+proc yaqa::char::liberty::Key {st} {
+    set name [dict get $st name]
+    if {[dict get $st type] eq "attr"} { return $name }
+    set args [join [dict get $st args] ,]
+    if {[dict get $st type] eq "group" && $args eq ""} {
+        foreach s [dict get $st body] {
+            if {[dict get $s type] eq "attr" && [dict get $s name] in {related_pin when}} {
+                return "$name\([dict get $s name]=[dict get $s value])"
+            }
+        }
+    }
+    return "$name\($args)"
+}
+
+# figures -- every value of a parsed library as a dict NAME -> {value kind};
+# NAME is the statement path (cell(yq_inv_1)/pin(Y)/timing(related_pin=A)/
+# cell_rise/values[slew=0.0966,load=0.0234]). kind: 'time' for ns figures
+# (the tables, max_transition), 'number' for other numbers, 'text' else.
+proc yaqa::char::liberty::figures {tree} {
+    set out {}
+    Walk [dict get $tree body] "" out "library"
+    return $out
+}
+
+# Walk -- collect the figures below one group (see figures).
+proc yaqa::char::liberty::Walk {body prefix outVar what} {
+    upvar 1 $outVar out
+    set i1 {}; set i2 {}
+    foreach st $body {
+        if {[dict get $st type] eq "complex" && [dict get $st name] eq "index_1"} {
+            set i1 [numbers [join [dict get $st args] ,] $what]
+        }
+        if {[dict get $st type] eq "complex" && [dict get $st name] eq "index_2"} {
+            set i2 [numbers [join [dict get $st args] ,] $what]
+        }
+    }
+    set timekind [regexp {/(cell_rise|cell_fall|rise_transition|fall_transition)\([^/]*\)$} $prefix]
+    foreach st $body {
+        set key [Key $st]
+        set path [expr {$prefix eq "" ? $key : "$prefix/$key"}]
+        if {[dict exists $out $path]} {
+            yaqa::util::fail "garbled Liberty $what line [dict get $st line]: '$path' given twice"
+        }
+        switch -- [dict get $st type] {
+            group {
+                Walk [dict get $st body] $path out $what
+            }
+            attr {
+                set v [dict get $st value]
+                if {[string is double -strict $v]} {
+                    set kind [expr {[dict get $st name] in {max_transition default_max_transition} ? "time" : "number"}]
+                    dict set out $path [list $v $kind]
+                } else {
+                    dict set out $path [list $v text]
+                }
+            }
+            complex {
+                set name [dict get $st name]
+                if {$name eq "values"} {
+                    set rows [dict get $st args]
+                    if {[llength $rows] != [llength $i1]} {
+                        yaqa::util::fail "garbled Liberty $what line [dict get $st line]: [llength $rows] rows for [llength $i1] index_1 values"
+                    }
+                    foreach row $rows s $i1 {
+                        set vals [numbers $row $what]
+                        if {[llength $vals] != [llength $i2]} {
+                            yaqa::util::fail "garbled Liberty $what line [dict get $st line]: [llength $vals] values for [llength $i2] index_2 values"
+                        }
+                        foreach v $vals c $i2 {
+                            dict set out "$prefix/values\[slew=$s,load=$c\]" [list $v [expr {$timekind ? "time" : "number"}]]
+                        }
+                    }
+                } elseif {$name in {index_1 index_2} || [string match *_range $name]} {
+                    set k 0
+                    foreach v [numbers [join [dict get $st args] ,] $what] {
+                        dict set out "$prefix/$name\[$k\]" [list $v number]
+                        incr k
+                    }
+                } else {
+                    dict set out $path [list [join [dict get $st args] ,] text]
+                }
+            }
+        }
+    }
+}
+
+# group -- the first group NAME(ARGS) in a body, or "" .
+proc yaqa::char::liberty::group {body name {args *}} {
+    foreach st $body {
+        if {[dict get $st type] eq "group" && [dict get $st name] eq $name
+            && [string match $args [join [dict get $st args] ,]]} {
+            return $st
+        }
+    }
+    return ""
+}
+
+# attr -- the value of simple attribute NAME in a body, or "" .
+proc yaqa::char::liberty::attr {body name} {
+    foreach st $body {
+        if {[dict get $st type] eq "attr" && [dict get $st name] eq $name} {
+            return [dict get $st value]
+        }
+    }
+    return ""
+}
+
+# table -- one NLDM table of a parsed library: dict {index_1 index_2 values}
+# (values a list of rows). KIND is cell_rise, cell_fall, rise_transition or
+# fall_transition; bad input if the library lacks it.
+proc yaqa::char::liberty::table {tree cell from to kind} {
+    set what "library [join [dict get $tree args]]"
+    set c [group [dict get $tree body] cell $cell]
+    if {$c eq ""} { yaqa::util::fail "Liberty $what has no cell $cell" }
+    set p [group [dict get $c body] pin $to]
+    if {$p eq ""} { yaqa::util::fail "Liberty $what: cell $cell has no pin $to" }
+    foreach t [dict get $p body] {
+        if {[dict get $t type] ne "group" || [dict get $t name] ne "timing"} continue
+        if {[attr [dict get $t body] related_pin] ne $from} continue
+        set g [group [dict get $t body] $kind]
+        if {$g eq ""} break
+        set out [dict create sense [attr [dict get $t body] timing_sense]]
+        foreach st [dict get $g body] {
+            if {[dict get $st type] ne "complex"} continue
+            set n [dict get $st name]
+            if {$n in {index_1 index_2}} {
+                dict set out $n [numbers [join [dict get $st args] ,] $what]
+            } elseif {$n eq "values"} {
+                dict set out values [lmap r [dict get $st args] {numbers $r $what}]
+            }
+        }
+        foreach k {index_1 index_2 values} {
+            if {![dict exists $out $k]} { yaqa::util::fail "Liberty $what: $cell $from->$to $kind has no $k" }
+        }
+        return $out
+    }
+    yaqa::util::fail "Liberty $what: cell $cell has no $kind table for $from->$to"
+}
+
+# Bracket -- the index i such that axis[i] <= x <= axis[i+1], and the
+# fraction of the way; outside the axis is an error (no extrapolation).
+proc yaqa::char::liberty::Bracket {axis x} {
+    set n [llength $axis]
+    if {$x < [lindex $axis 0] || $x > [lindex $axis end]} {
+        error "value $x lies outside the table axis [lindex $axis 0] .. [lindex $axis end]"
+    }
+    for {set i 0} {$i < $n - 2} {incr i} {
+        if {$x <= [lindex $axis [expr {$i+1}]]} break
+    }
+    set a [lindex $axis $i]
+    set b [lindex $axis [expr {$i+1}]]
+    return [list $i [expr {($x - $a) / double($b - $a)}]]
+}
+
+# interp -- bilinear interpolation of a table (from 'table') at slew, load.
+proc yaqa::char::liberty::interp {tab slew load} {
+    lassign [Bracket [dict get $tab index_1] $slew] i u
+    lassign [Bracket [dict get $tab index_2] $load] j v
+    set V [dict get $tab values]
+    set a [lindex $V $i $j]
+    set b [lindex $V $i [expr {$j+1}]]
+    set c [lindex $V [expr {$i+1}] $j]
+    set d [lindex $V [expr {$i+1}] [expr {$j+1}]]
+    return [expr {(1-$u)*(1-$v)*$a + (1-$u)*$v*$b + $u*(1-$v)*$c + $u*$v*$d}]
+}
+
+# at -- the table value at a grid point (exact index values), or an error.
+proc yaqa::char::liberty::at {tab slew load} {
+    set i [lsearch -real [dict get $tab index_1] $slew]
+    set j [lsearch -real [dict get $tab index_2] $load]
+    if {$i < 0 || $j < 0} { error "slew $slew, load $load is not a table point" }
+    return [lindex [dict get $tab values] $i $j]
+}
+
+# compare -- committed figures against regenerated ones (both from
+# 'figures'). Numbers pass within REL of the regenerated value, times also
+# within ABS (ns); text must be equal; a figure on one side only fails.
+# Returns a list of {name ok committed regenerated error-text} and the worst
+# relative error as {name error}.
+proc yaqa::char::liberty::compare {committed regen rel abs} {
+    set rows {}
+    set names [lsort -unique [concat [dict keys $committed] [dict keys $regen]]]
+    foreach n $names {
+        if {![dict exists $committed $n]} {
+            lappend rows [list $n 0 - [lindex [dict get $regen $n] 0] "missing from the committed file"]
+            continue
+        }
+        if {![dict exists $regen $n]} {
+            lappend rows [list $n 0 [lindex [dict get $committed $n] 0] - "not in the regenerated file"]
+            continue
+        }
+        lassign [dict get $committed $n] cv ck
+        lassign [dict get $regen $n] rv rk
+        if {$ck eq "text" || $rk eq "text"} {
+            set ok [expr {$cv eq $rv}]
+            lappend rows [list $n $ok $cv $rv [expr {$ok ? "equal" : "differs"}]]
+            continue
+        }
+        lassign [within $cv $rv $rel [expr {$ck eq "time" ? $abs : 0}]] ok err
+        lappend rows [list $n $ok $cv $rv $err]
+    }
+    return $rows
+}
+
+# within -- {ok text}: is committed C within REL (relative to the
+# regenerated R) or ABS of R?
+proc yaqa::char::liberty::within {c r rel abs} {
+    set d [expr {abs($c - $r)}]
+    set relerr [expr {$r == 0 ? ($d == 0 ? 0.0 : Inf) : $d / abs($r)}]
+    set ok [expr {$d <= $abs || $relerr <= $rel}]
+    return [list $ok [format "%.3g %%, %.3g ps" [expr {100 * $relerr}] [expr {1000 * $d}]]]
+}
+
+# worst -- of compare's rows, the one with the greatest relative error
+# (a failing row before any passing one).
+proc yaqa::char::liberty::worst {rows} {
+    set best ""
+    set bestkey {-1 -1}
+    foreach r $rows {
+        lassign $r n ok c v
+        if {[string is double -strict $c] && [string is double -strict $v]} {
+            set e [expr {$v == 0 ? ($c == 0 ? 0.0 : 1e300) : abs($c - $v) / abs($v)}]
+        } else {
+            set e [expr {$ok ? 0.0 : 1e300}]
+        }
+        set key [list [expr {!$ok}] $e]
+        if {[lindex $key 0] > [lindex $bestkey 0]
+            || ([lindex $key 0] == [lindex $bestkey 0] && $e > [lindex $bestkey 1])} {
+            set best $r
+            set bestkey $key
+        }
+    }
+    return $best
+}

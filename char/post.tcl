@@ -1,0 +1,296 @@
+# post.tcl -- yaqa::char::post: the post-extraction checks of 'yaqa char
+# check' on the extracted netlist with parasitics:
+#   resim -- one arc re-simulated on an independent bench (char/resim.sp:
+#            a kit inverter drives the input, a load off the grid, crossings
+#            found here from wrdata waveforms) against the Liberty tables
+#            interpolated at the measured slew and that load;
+#   func  -- ngspice (char/func.sp) against the Verilog model under iverilog
+#            (char/func_tb.v): the same stimulus, the same sample times.
+
+namespace eval yaqa::char::post {}
+
+# ---- waveforms ---------------------------------------------------------------
+
+# wave -- a wrdata file (one time column, then one column a vector) as a
+# list of rows {t v1 v2 ...}; bad or short data is an error.
+proc yaqa::char::post::wave {path ncols} {
+    set rows {}
+    foreach line [split [yaqa::util::slurp $path] \n] {
+        set w [regexp -inline -all {\S+} $line]
+        if {![llength $w]} continue
+        if {![string is double -strict [lindex $w 0]]} continue
+        if {[llength $w] != $ncols + 1} {
+            error "$path: a row has [llength $w] columns, expected [expr {$ncols + 1}]"
+        }
+        lappend rows $w
+    }
+    if {[llength $rows] < 10} { error "$path: only [llength $rows] rows" }
+    return $rows
+}
+
+# crossing -- the time (s) at which column COL of the rows first crosses
+# LEVEL after time FROM (linear interpolation between rows), or an error.
+proc yaqa::char::post::crossing {rows col level from} {
+    set pt ""; set pv ""
+    foreach r $rows {
+        set t [lindex $r 0]
+        set v [lindex $r $col]
+        if {$t < $from} { set pt $t; set pv $v; continue }
+        if {$pv ne "" && $pt >= $from - 1e-15 && (($pv - $level) * ($v - $level) <= 0) && $pv != $v} {
+            return [expr {$pt + ($level - $pv) * ($t - $pt) / ($v - $pv)}]
+        }
+        set pt $t; set pv $v
+    }
+    error "no crossing of $level after [format %.4g $from] s"
+}
+
+# level -- the value of column COL at time T (linear interpolation).
+proc yaqa::char::post::level {rows col t} {
+    set pt ""; set pv ""
+    foreach r $rows {
+        set rt [lindex $r 0]
+        set v [lindex $r $col]
+        if {$rt >= $t} {
+            if {$pt eq "" || $rt == $pt} { return $v }
+            return [expr {$pv + ($v - $pv) * ($t - $pt) / ($rt - $pt)}]
+        }
+        set pt $rt; set pv $v
+    }
+    return $pv
+}
+
+# edge -- the measured edge of the input (column 1) and output (column 2)
+# between FROM and the window's end: dict {in_dir out_dir slew delay
+# transition} in ns; dir is rise or fall.
+proc yaqa::char::post::edge {rows vdd from to} {
+    set th [expr {$vdd * [yaqa::spec::num char.delay_th]}]
+    set lo [expr {$vdd * [yaqa::spec::num char.slew_lo]}]
+    set hi [expr {$vdd * [yaqa::spec::num char.slew_hi]}]
+    set out {}
+    foreach col {1 2} name {in out} {
+        set a [level $rows $col $from]
+        set b [level $rows $col $to]
+        if {abs($b - $a) < 0.5 * $vdd} {
+            error "the $name node does not switch between [format %.4g $from] and [format %.4g $to] s ($a V -> $b V)"
+        }
+        dict set out ${name}_dir [expr {$b > $a ? "rise" : "fall"}]
+        dict set out ${name}_50 [crossing $rows $col $th $from]
+        dict set out ${name}_tr [expr {abs([crossing $rows $col $hi $from] - [crossing $rows $col $lo $from]) * 1e9}]
+    }
+    dict set out slew [dict get $out in_tr]
+    dict set out delay [expr {([dict get $out out_50] - [dict get $out in_50]) * 1e9}]
+    dict set out transition [dict get $out out_tr]
+    return $out
+}
+
+# ---- re-simulation of one arc -----------------------------------------------------
+
+# resim_deck -- write the re-simulation bench of a cell's first arc at one
+# corner; returns {deck wavefile times}.
+proc yaqa::char::post::resim_deck {dir cell corner netlist} {
+    lassign [lindex [yaqa::spec::get char.$cell.arcs] 0] in out
+    set map [yaqa::char::bench::corner_map $cell $corner $netlist]
+    set drv [yaqa::spec::get char.resim.driver]
+    set drvnet [file join [yaqa::spec::kit] [yaqa::spec::get char.resim.driver_netlist]]
+    yaqa::util::need_file $drvnet "kit cell netlist"
+    set ramp [yaqa::spec::num char.resim.driver_ramp]
+    set win [yaqa::spec::num char.resim.window]
+    set t1 [yaqa::spec::num char.lead]
+    set t3 [expr {$t1 + $win}]
+    set f yaqa::char::bench::fmt
+    set name resim_[dict get $corner name]
+    dict set map IN $in
+    dict set map OUT $out
+    dict set map DRIVER $drv
+    dict set map DRVNETLIST $drvnet
+    dict set map RAMP $ramp
+    dict set map CIN [yaqa::spec::get char.resim.driver_load]
+    dict set map LOAD [yaqa::spec::get char.resim.load]
+    dict set map T1 [$f $t1]
+    dict set map T2 [$f [expr {$t1 + $ramp}]]
+    dict set map T3 [$f $t3]
+    dict set map T4 [$f [expr {$t3 + $ramp}]]
+    dict set map STOP [$f [expr {$t3 + $win}]]
+    dict set map STEP [yaqa::spec::get char.resim.step]
+    dict set map WAVE $name.txt
+    dict set map PINS [yaqa::char::bench::pins $netlist $cell [dict create $in in $out out VDD vdd VSS vss]]
+    dict set map DRVPINS [yaqa::char::bench::pins $drvnet $drv [dict create A drv Y in VDD vdd VSS vss]]
+    yaqa::util::spit [file join $dir $name.sp] [yaqa::char::bench::template resim.sp $map]
+    return [list $name.sp $name.txt [list [expr {$t1 * 1e-9}] [expr {$t3 * 1e-9}] [expr {($t3 + $win) * 1e-9}]]]
+}
+
+# resim_compare -- the measured edges of the re-simulation against the
+# Liberty tables of TREE: a list of {name ok measured table detail}, one
+# for each delay and each transition of both edges.
+proc yaqa::char::post::resim_compare {tree cell rows vdd times} {
+    lassign [lindex [yaqa::spec::get char.$cell.arcs] 0] in out
+    set load [yaqa::spec::num char.resim.load]
+    set rel [yaqa::spec::num tol.resim_rel]
+    set abs [expr {[yaqa::spec::num tol.resim_abs] * 1e9}]
+    lassign $times t1 t3 stop
+    set res {}
+    foreach {from to} [list $t1 $t3 $t3 $stop] {
+        set e [edge $rows $vdd $from $to]
+        set od [dict get $e out_dir]
+        set sense [expr {[dict get $e in_dir] eq $od ? "positive_unate" : "negative_unate"}]
+        foreach {kind what} [list cell_$od delay ${od}_transition transition] {
+            set tab [yaqa::char::liberty::table $tree $cell $in $out $kind]
+            set name "$cell $in->$out $kind (input [dict get $e in_dir] slew [format %.4f [dict get $e slew]] ns, load $load pF)"
+            if {[dict get $tab sense] ne $sense} {
+                lappend res [list $name 0 $sense [dict get $tab sense] "timing_sense differs"]
+                continue
+            }
+            if {[catch {yaqa::char::liberty::interp $tab [dict get $e slew] $load} tv]} {
+                lappend res [list $name 0 [dict get $e $what] - $tv]
+                continue
+            }
+            set m [dict get $e $what]
+            set d [expr {abs($m - $tv)}]
+            set lim [expr {max($rel * abs($tv), $abs)}]
+            lappend res [list $name [expr {$d <= $lim}] $m $tv \
+                             [format "measured %.4f ns, table %.4f ns, off %.2f %% (%.2f ps; limit %.2f ps)" \
+                                  $m $tv [expr {100 * $d / abs($tv)}] [expr {1000 * $d}] [expr {1000 * $lim}]]]
+        }
+    }
+    return $res
+}
+
+# ---- function against the Verilog model ------------------------------------
+
+# stimulus -- the input edges and sample times of the function check:
+# dict {values {v0 v1 ..} edges {{t v} ..} samples {t0 t1 ..} ramp} in ns.
+proc yaqa::char::post::stimulus {} {
+    set pat [yaqa::spec::get char.func.pattern]
+    set p [yaqa::spec::num char.func.period]
+    set s [yaqa::spec::num char.func.sample]
+    set ramp [expr {[yaqa::spec::num char.point.slew] / ([yaqa::spec::num char.slew_hi] - [yaqa::spec::num char.slew_lo])}]
+    foreach v $pat {
+        if {$v ni {0 1}} { yaqa::util::fail "spec char.func.pattern: '$v' is not 0 or 1" }
+    }
+    set edges {}
+    set samples {}
+    for {set k 0} {$k < [llength $pat]} {incr k} {
+        if {$k > 0 && [lindex $pat $k] != [lindex $pat $k-1]} {
+            lappend edges [list [expr {$k * $p}] [lindex $pat $k]]
+        }
+        lappend samples [expr {($k + $s) * $p}]
+    }
+    return [dict create values $pat edges $edges samples $samples ramp $ramp]
+}
+
+# func_deck -- write the ngspice function bench of a cell at one corner;
+# returns the deck's file name.
+proc yaqa::char::post::func_deck {dir cell corner netlist stim} {
+    lassign [lindex [yaqa::spec::get char.$cell.arcs] 0] in out
+    set vdd [dict get $corner vdd]
+    set f yaqa::char::bench::fmt
+    set ramp [dict get $stim ramp]
+    set pwl [list 0 [expr {[lindex [dict get $stim values] 0] * $vdd}]]
+    foreach e [dict get $stim edges] {
+        lassign $e t v
+        lappend pwl [$f $t]n [expr {(1 - $v) * $vdd}] [$f [expr {$t + $ramp}]]n [expr {$v * $vdd}]
+    }
+    set samples {}
+    set k 0
+    foreach t [dict get $stim samples] {
+        append samples "meas tran s$k find v(out) at=[$f $t]n\necho SAMPLE $k \$&s$k\n"
+        incr k
+    }
+    set map [yaqa::char::bench::corner_map $cell $corner $netlist]
+    dict set map IN $in
+    dict set map OUT $out
+    dict set map PERIOD [yaqa::spec::get char.func.period]
+    dict set map RAMP [$f $ramp]
+    dict set map LOAD [yaqa::spec::get char.func.load]
+    dict set map PWL [join $pwl " "]
+    dict set map STEP [$f [expr {$ramp / 10.0}]]
+    dict set map STOP [$f [expr {[llength [dict get $stim values]] * [yaqa::spec::num char.func.period]}]]
+    dict set map PINS [yaqa::char::bench::pins $netlist $cell [dict create $in in $out out VDD vdd VSS vss]]
+    dict set map SAMPLES $samples
+    set name func_[dict get $corner name].sp
+    yaqa::util::spit [file join $dir $name] [yaqa::char::bench::template func.sp $map]
+    return $name
+}
+
+# spice_samples -- the logic values (0, 1 or X) of the ngspice samples.
+proc yaqa::char::post::spice_samples {deck log vdd n} {
+    set lo [expr {[yaqa::spec::num char.func.vlo] * $vdd}]
+    set hi [expr {[yaqa::spec::num char.func.vhi] * $vdd}]
+    set got {}
+    foreach line [split $log \n] {
+        if {[regexp {^SAMPLE\s+(\d+)\s+(\S+)\s*$} $line -> k v]} {
+            if {![string is double -strict $v]} { error "$deck: sample $k failed ('$v')" }
+            dict set got $k [expr {$v < $lo ? 0 : ($v > $hi ? 1 : "X")}]
+        }
+    }
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        if {![dict exists $got $k]} { error "$deck: no sample $k" }
+        lappend out [dict get $got $k]
+    }
+    return $out
+}
+
+# verilog_samples -- run the cell's Verilog model under iverilog -gspecify
+# with the stimulus; returns the sampled output values (0, 1, x, z).
+proc yaqa::char::post::verilog_samples {dir cell model stim} {
+    lassign [lindex [yaqa::spec::get char.$cell.arcs] 0] in out
+    set iverilog [yaqa::util::need_tool iverilog]
+    set vvp [yaqa::util::need_tool vvp]
+    set f yaqa::char::bench::fmt
+    set ev {}
+    lappend ev [list 0.0 "$in = 1'b[lindex [dict get $stim values] 0];"]
+    foreach e [dict get $stim edges] {
+        lassign $e t v
+        lappend ev [list [expr {$t + [dict get $stim ramp] / 2.0}] "$in = 1'b$v;"]
+    }
+    set k 0
+    foreach t [dict get $stim samples] {
+        lappend ev [list $t "\$display(\"SAMPLE $k %b\", $out);"]
+        incr k
+    }
+    set now 0.0
+    set stim_lines {}
+    foreach e [lsort -real -index 0 $ev] {
+        lassign $e t s
+        lappend stim_lines "\t\t#[$f [expr {$t - $now}]] $s"
+        set now $t
+    }
+    set map [dict create CELL $cell IN $in OUT $out STIM [join $stim_lines \n]]
+    set tb [file join $dir func_tb_$cell.v]
+    yaqa::util::spit $tb [yaqa::char::bench::template func_tb.v $map]
+    set exe [file join $dir func_tb_$cell.vvp]
+    set rc [yaqa::util::run $dir iverilog_$cell.out $iverilog -gspecify -o $exe $model $tb]
+    set log [yaqa::util::slurp [file join $dir iverilog_$cell.out]]
+    if {$rc != 0 || [regexp -nocase {error|syntax} $log]} {
+        error "iverilog could not compile $model: [string trim $log]"
+    }
+    set rc [yaqa::util::run $dir vvp_$cell.out $vvp -n $exe]
+    set log [yaqa::util::slurp [file join $dir vvp_$cell.out]]
+    set got {}
+    foreach line [split $log \n] {
+        if {[regexp {^SAMPLE\s+(\d+)\s+(\S+)\s*$} $line -> k v]} { dict set got $k $v }
+    }
+    set out {}
+    for {set k 0} {$k < [llength [dict get $stim samples]]} {incr k} {
+        if {![dict exists $got $k]} { error "vvp (exit $rc) printed no sample $k: [string trim $log]" }
+        lappend out [dict get $got $k]
+    }
+    return $out
+}
+
+# func_compare -- {ok detail}: are the ngspice and Verilog samples the same
+# logic values (an X from ngspice or an x/z from Verilog never matches)?
+proc yaqa::char::post::func_compare {spice verilog stim} {
+    set bad {}
+    set k 0
+    foreach s $spice v $verilog t [dict get $stim samples] {
+        if {$s ni {0 1} || $s ne $v} {
+            lappend bad "sample $k at $t ns: ngspice $s, Verilog $v"
+        }
+        incr k
+    }
+    set detail "input [join [dict get $stim values] {}], ngspice [join $spice {}], Verilog [join $verilog {}]"
+    if {[llength $bad]} { append detail "; differ: [join $bad {; }]" }
+    return [list [expr {![llength $bad]}] $detail]
+}

@@ -1,0 +1,273 @@
+# drc.tcl -- 'yaqa drc CELL|DIR': the kit's DRC on each yq cell, alone and
+# in an abutment array, then yaqa's template deck row378.
+#
+# For each cell:
+#   build   yaqa::build::run (Magic: .mag -> GDS with prBoundary, pSD bands)
+#   alone   the kit's run_drc.py (drc.options, i.e. --no_density) on the cell
+#   array   checks/abut.py places the cell beside itself (as drawn and
+#           mirrored) and beside the kit cells of drc.neighbours, read from
+#           the kit's GDS at run time, in two rows sharing the VDD rail (the
+#           second mirrored about x); run_drc.py on it in flat mode
+#           (drc.array_mode), where markers are counted per placement
+#   row378  yaqa::qa::row378 GDS TOPCELL DIR (package yaqa::qa)
+#
+# A DRC verdict is read from the report database (the merged
+# <gds>_<top>_full.lyrdb that run_drc.py writes), counted by category with
+# the klayout.rdb API (checks/rdb_count.py); the run's log must have ended
+# (run_drc.py's closing 'Total DRC Run time' line), hold no exception or
+# error line, and agree with the count. A missing or unreadable report, a
+# run past drc.timeout or a crash is a failure, never a pass.
+
+package require Tcl 8.6
+package require yaqa::util
+package require yaqa::spec
+package provide yaqa::drc 0.1
+
+namespace eval yaqa::drc {}
+
+# usage -- the help text.
+proc yaqa::drc::usage {} {
+    puts "usage: yaqa drc CELL|DIR ...   (DIR: cells/ or cells/CELL)"
+    puts "  for each yq cell: yaqa build, then the kit's run_drc.py [join [yaqa::spec::get drc.options]] on the"
+    puts "  cell alone and on an abutment array (itself and [join [yaqa::spec::get drc.neighbours] {, }],"
+    puts "  two rows sharing a rail, the second mirrored; flat mode), then the template deck row378."
+    puts "  Markers are counted by category (kit rule name) from the .lyrdb with the klayout.rdb API."
+    puts "  exit 0 every check of every cell passes; 1 a check failed or could not run; 2 bad input"
+    puts "  report.txt in runs/drc/CELL (or runs/drc/cells for several cells)"
+}
+
+# main -- 'yaqa drc CELL|DIR ...'; 0 when every check of every cell passed.
+proc yaqa::drc::main {argv} {
+    lassign [yaqa::util::parse_opts $argv {help flag}] o words
+    if {[dict get $o help]} {
+        usage
+        return 0
+    }
+    set cells [targets $words]
+    package require yaqa::build
+    set name [expr {[llength $cells] == 1 ? [lindex $cells 0] : "cells"}]
+    set dir [yaqa::util::rundir drc $name]
+    set rep [yaqa::util::report_open $dir "yaqa drc [join $cells { }]"]
+    foreach cell $cells {
+        try {
+            set rep [check_cell $rep $cell [file join $dir $cell]]
+        } trap {YAQA INPUT} {msg opts} {
+            # bad input: the report says so, then the dispatcher exits 2
+            yaqa::util::report_close [yaqa::util::report_check $rep "$cell input" 0 $msg]
+            return -options $opts $msg
+        }
+    }
+    return [yaqa::util::report_close $rep]
+}
+
+# targets -- the yq cells named by words: a cell name, a cell's folder, or a
+# folder of cell folders. Bad input if a word names none.
+proc yaqa::drc::targets {words} {
+    if {![llength $words]} { yaqa::util::fail "no cell or folder given (yaqa drc --help)" }
+    set out {}
+    foreach w $words {
+        if {[file isdirectory $w]} {
+            set tail [file tail [file normalize $w]]
+            if {[file exists [file join $w $tail.mag]]} {
+                yaqa::util::cell_dir $tail
+                lappend out $tail
+                continue
+            }
+            set found 0
+            foreach d [lsort [glob -nocomplain -type d -directory $w yq_*]] {
+                set c [file tail $d]
+                if {[file exists [file join $d $c.mag]]} {
+                    yaqa::util::cell_dir $c
+                    lappend out $c
+                    set found 1
+                }
+            }
+            if {!$found} { yaqa::util::fail "no yq cell (yq_*/yq_*.mag) in folder $w" }
+        } else {
+            yaqa::util::cell_dir $w
+            lappend out $w
+        }
+    }
+    return [lsort -unique $out]
+}
+
+# check_cell -- build one cell and run its four checks; returns the report.
+proc yaqa::drc::check_cell {rep cell dir} {
+    file mkdir $dir
+    yaqa::util::progress "drc $cell: building (yaqa build)"
+    try {
+        set b [yaqa::build::run $cell [file join $dir build]]
+    } trap {YAQA BUILD} {msg} {
+        set rep [yaqa::util::report_check $rep "$cell build" 0 $msg]
+        foreach k {alone array row378} {
+            set rep [yaqa::util::report_check $rep "$cell $k" 0 "not run: the build failed"]
+        }
+        return $rep
+    }
+    set gds [dict get $b gds]
+    set rep [yaqa::util::report_check $rep "$cell build" 1 "GDS $gds ([dict get $b width] x [dict get $b height] um)"]
+
+    yaqa::util::progress "drc $cell: kit run_drc.py on the cell alone"
+    set r [kit_drc $gds $cell [file join $dir alone] deep]
+    set rep [yaqa::util::report_check $rep "$cell alone" [dict get $r ok] [dict get $r detail]]
+
+    yaqa::util::progress "drc $cell: abutment array with [join [yaqa::spec::get drc.neighbours] {, }]"
+    set adir [file join $dir array]
+    file mkdir $adir
+    set a [array_gds $gds $cell $adir]
+    if {![dict get $a ok]} {
+        set rep [yaqa::util::report_check $rep "$cell array" 0 [dict get $a detail]]
+    } else {
+        yaqa::util::progress "drc $cell: kit run_drc.py on the array ([dict get $a placements] placements, [yaqa::spec::get drc.array_mode] mode)"
+        set r [kit_drc [dict get $a gds] [dict get $a top] $adir [yaqa::spec::get drc.array_mode]]
+        set rep [yaqa::util::report_check $rep "$cell array" [dict get $r ok] \
+                     "[dict get $a placements] placements: [dict get $r detail]"]
+    }
+
+    yaqa::util::progress "drc $cell: template deck row378 (yaqa::qa::row378)"
+    set q [row378 $gds $cell [file join $dir row378]]
+    set rep [yaqa::util::report_check $rep "$cell row378" [dict get $q ok] [dict get $q detail]]
+    return $rep
+}
+
+# row378 -- the template deck through yaqa::qa::row378; a missing package,
+# an error or a garbled answer is a failure. Returns {ok detail}.
+proc yaqa::drc::row378 {gds top dir} {
+    file mkdir $dir
+    if {[catch {package require yaqa::qa} msg]} {
+        return [dict create ok 0 detail "template deck not available (package yaqa::qa): $msg"]
+    }
+    if {[info commands ::yaqa::qa::row378] eq ""} {
+        return [dict create ok 0 detail "template deck not available: no proc yaqa::qa::row378"]
+    }
+    if {[catch {yaqa::qa::row378 $gds $top $dir} res]} {
+        return [dict create ok 0 detail "yaqa::qa::row378 failed: $res"]
+    }
+    if {![string is list $res] || [llength $res] % 2 || ![dict exists $res ok] || ![dict exists $res detail]
+        || [dict get $res ok] ni {0 1}} {
+        return [dict create ok 0 detail "yaqa::qa::row378 gave no {ok detail} answer: '$res'"]
+    }
+    return [dict create ok [dict get $res ok] detail [dict get $res detail]]
+}
+
+# array_gds -- the abutment array of a built cell (checks/abut.py) in DIR.
+# Returns {ok 1 gds PATH top NAME placements N} or {ok 0 detail TEXT}.
+proc yaqa::drc::array_gds {gds cell dir} {
+    set kitgds [file join [yaqa::spec::kit] [yaqa::spec::get kit.stdcell_gds]]
+    yaqa::util::need_file $kitgds "kit standard-cell GDS"
+    set top [yaqa::spec::get drc.array_top]
+    set out [file join $dir ${cell}_abut.gds]
+    set log [file join $dir abut.log]
+    set rc [yaqa::util::run $dir $log [yaqa::util::python] [yaqa::util::path checks abut.py] \
+                $gds $cell $kitgds $out $top {*}[yaqa::spec::get drc.neighbours]]
+    set text [yaqa::util::slurp $log]
+    set n [llength [regexp -all -line -inline {^place \S+ \S+ \S+ \S+$} $text]]
+    if {$rc != 0 || ![regexp -line {^done$} $text] || $n == 0 || ![file exists $out]} {
+        return [dict create ok 0 detail "abutment array not made (abut.py exit $rc): [string trim [string range $text 0 400]]"]
+    }
+    return [dict create ok 1 gds $out top $top placements $n]
+}
+
+# report_name -- the merged report run_drc.py writes for GDS and TOP in DIR:
+# <gds file name without .gds>_<top>_full.lyrdb.
+proc yaqa::drc::report_name {gds top dir} {
+    return [file join $dir "[file rootname [file tail $gds]]_${top}_full.lyrdb"]
+}
+
+# log_problems -- the lines of a DRC log that show the run went wrong
+# (a Python traceback or exception, an error logged by run_drc.py or by
+# KLayout); empty when none.
+proc yaqa::drc::log_problems {text} {
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp {Rule \S+: [0-9]+ error\(s\)} $line]} continue
+        if {[regexp -nocase {Traceback|Exception|\| *(ERROR|CRITICAL) *\||^ERROR|RuntimeError|Internal error|Segmentation fault|\(in .*\.drc:[0-9]+\)} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    return $bad
+}
+
+# count_markers -- marker counts by category of a .lyrdb through the
+# klayout.rdb API (checks/rdb_count.py). Returns {ok 1 counts DICT total N}
+# or {ok 0 detail TEXT} when the report is missing, empty or unreadable.
+proc yaqa::drc::count_markers {lyrdb dir} {
+    if {![file isfile $lyrdb] || [file size $lyrdb] == 0} {
+        return [dict create ok 0 detail "DRC report missing or empty: $lyrdb"]
+    }
+    set log [file join $dir [file rootname [file tail $lyrdb]].count]
+    set rc [yaqa::util::run $dir $log [yaqa::util::python] [yaqa::util::path checks rdb_count.py] $lyrdb]
+    set text [expr {[file exists $log] ? [yaqa::util::slurp $log] : ""}]
+    if {$rc != 0} {
+        return [dict create ok 0 detail "DRC report unreadable ($lyrdb): [string trim $text]"]
+    }
+    set counts {}
+    set total ""
+    set done 0
+    foreach line [split [string trim $text] \n] {
+        if {[regexp {^category (\S+) ([0-9]+)$} $line -> cat n]} {
+            dict set counts $cat $n
+        } elseif {[regexp {^total ([0-9]+)$} $line -> total]} {
+        } elseif {$line eq "done"} {
+            set done 1
+        } else {
+            return [dict create ok 0 detail "unparsed line from rdb_count.py: '$line'"]
+        }
+    }
+    if {!$done || $total eq ""} {
+        return [dict create ok 0 detail "marker count of $lyrdb did not finish"]
+    }
+    return [dict create ok 1 counts $counts total $total]
+}
+
+# kit_drc -- the kit's run_drc.py on GDS (top cell TOP) into DIR, in MODE
+# (deep: run_drc.py's default; flat: --run_mode=flat). Returns a dict: ok
+# (1 only when the run ended cleanly and its report has zero markers),
+# detail (the rule names with their marker counts, the run time), counts.
+proc yaqa::drc::kit_drc {gds top dir mode} {
+    set kit [yaqa::spec::kit]
+    set runner [yaqa::util::need_file [file join $kit [yaqa::spec::get kit.run_drc]] "kit DRC runner"]
+    set tmo [yaqa::util::need_tool timeout]
+    set limit [yaqa::spec::num drc.timeout]
+    file mkdir $dir
+    foreach f [glob -nocomplain -directory $dir *.lyrdb] { file delete $f }
+    set args [list --path=$gds --run_dir=$dir --topcell=$top {*}[yaqa::spec::get drc.options] \
+                  --density_thr=[yaqa::spec::get drc.threads]]
+    if {$mode eq "flat"} { lappend args --run_mode=flat }
+    set log [file join $dir run_drc.out]
+    set t0 [clock milliseconds]
+    set rc [yaqa::util::run $dir $log $tmo $limit [yaqa::util::python] $runner {*}$args]
+    set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    if {$rc == 124} {
+        return [dict create ok 0 counts {} detail "run_drc.py did not finish within $limit s (log $log)"]
+    }
+    set text [yaqa::util::slurp $log]
+    foreach f [glob -nocomplain -directory $dir *.log] { append text \n [yaqa::util::slurp $f] }
+    set bad [log_problems $text]
+    if {[llength $bad]} {
+        return [dict create ok 0 counts {} detail "run_drc.py log shows a failure: [join [lrange $bad 0 2] { | }] (log $log)"]
+    }
+    if {![regexp {Total DRC Run time} $text]} {
+        return [dict create ok 0 counts {} detail "run_drc.py did not finish (exit $rc, no closing line; log $log)"]
+    }
+    set lyrdb [report_name $gds $top $dir]
+    set m [count_markers $lyrdb $dir]
+    if {![dict get $m ok]} {
+        return [dict create ok 0 counts {} detail "[dict get $m detail] (run_drc.py exit $rc)"]
+    }
+    set total [dict get $m total]
+    set hit {}
+    dict for {c n} [dict get $m counts] { if {$n > 0} { lappend hit "$c $n" } }
+    set passed [regexp {DRC Check Passed} $text]
+    if {($total == 0) != $passed || ($total == 0) != ($rc == 0)} {
+        return [dict create ok 0 counts [dict get $m counts] \
+                    detail "report and run disagree: $total markers in $lyrdb, run_drc.py exit $rc, 'Check Passed' [expr {$passed ? {printed} : {absent}}]"]
+    }
+    set ncat [dict size [dict get $m counts]]
+    if {$total == 0} {
+        return [dict create ok 1 counts [dict get $m counts] \
+                    detail "0 markers ($ncat rule categories in [file tail $lyrdb]), $mode mode, $dt s"]
+    }
+    return [dict create ok 0 counts [dict get $m counts] \
+                detail "$total markers: [join $hit {, }] ($mode mode, $dt s, report $lyrdb)"]
+}

@@ -1,0 +1,444 @@
+# lvs.tcl -- 'yaqa lvs CELL|FOLDER': each cell's layout against its
+# hand-written CDL (cells/CELL/CELL.cdl), in three gates:
+#
+#   klayout-lvs  the kit's KLayout LVS (run_lvs.py, deck sg13g2.lvs) on the
+#                GDS that 'yaqa build' writes, against the CDL as it is;
+#   netgen-lvs   netgen with the kit's set-up (ihp-sg13g2_setup.tcl) on
+#                Magic's extraction, against a SPICE copy of the CDL;
+#   cdl-header   the CDL's .SUBCKT port order against the specification
+#                (cell.CELL.ports), and the ports against the pins of the
+#                committed LEF (cells/CELL/CELL.lef). Both LVS tools match a
+#                cell's top-level pins by name, so neither sees a reordered
+#                .SUBCKT line on its own.
+#
+# Verdicts come from the tools' report text, never from their exit codes:
+# run_lvs.py exits 0 on a mismatch, netgen exits 0 on a mismatch and prints
+# "Circuits match uniquely." even when "Property errors were found." follows.
+# A verdict that is missing, garbled or contradicted fails the gate.
+
+package require Tcl 8.6
+package require yaqa::util
+package require yaqa::spec
+package require json
+package provide yaqa::lvs 0.1
+
+namespace eval yaqa::lvs {}
+
+# usage -- the help text.
+proc yaqa::lvs::usage {} {
+    puts "usage: yaqa lvs CELL|FOLDER ...   (FOLDER: cells/ or cells/CELL)"
+    puts "  builds each cell (yaqa build), then three gates, each with its verdict:"
+    puts "  klayout-lvs  the kit's run_lvs.py on the GDS against cells/CELL/CELL.cdl"
+    puts "  netgen-lvs   netgen (kit set-up) on Magic's extraction against the same CDL"
+    puts "  cdl-header   .SUBCKT port order = spec cell.CELL.ports = pins of cells/CELL/CELL.lef"
+    puts "  exit 0 only if every gate of every cell passes; report.txt in runs/lvs/CELL"
+}
+
+# main -- 'yaqa lvs CELL|FOLDER ...'; 0 if every gate of every cell passed.
+proc yaqa::lvs::main {argv} {
+    lassign [yaqa::util::parse_opts $argv {help flag}] o words
+    if {[dict get $o help]} {
+        usage
+        return 0
+    }
+    if {![llength $words]} {
+        yaqa::util::fail "yaqa lvs needs a cell or a folder of cells (see yaqa lvs --help)"
+    }
+    set cells {}
+    foreach w $words {
+        lappend cells {*}[resolve $w]
+    }
+    # Tools and kit first: a missing one is bad input, before any work.
+    set tools [dict create python [yaqa::util::python] \
+                   netgen [yaqa::util::need_tool netgen] \
+                   klayout [yaqa::util::need_tool klayout]]
+    set kit [yaqa::spec::kit]
+    dict set tools run_lvs [yaqa::util::need_file [file join $kit [yaqa::spec::get kit.run_lvs]] "kit LVS runner"]
+    dict set tools setup [yaqa::util::need_file [file join $kit [yaqa::spec::get kit.netgen_setup]] "kit netgen set-up"]
+    # Each cell's inputs too, before the first build.
+    set inputs {}
+    foreach cell $cells {
+        dict set inputs $cell [inputs $cell]
+    }
+    package require yaqa::build
+    set rc 0
+    foreach cell $cells {
+        if {[cell $cell [dict get $inputs $cell] $tools] != 0} { set rc 1 }
+    }
+    return $rc
+}
+
+# resolve -- the cells named by one argument: a cell name, a cell's source
+# folder (cells/CELL) or a folder of cell folders (cells/).
+proc yaqa::lvs::resolve {word} {
+    if {![file isdirectory $word]} {
+        yaqa::util::cell_dir $word
+        return [list $word]
+    }
+    set d [file normalize $word]
+    set tail [file tail $d]
+    if {[file exists [file join $d $tail.mag]]} {
+        set found [list $tail]
+    } else {
+        set found {}
+        foreach sub [lsort [glob -nocomplain -type d -directory $d yq_*]] {
+            set c [file tail $sub]
+            if {[file exists [file join $sub $c.mag]]} { lappend found $c }
+        }
+    }
+    if {![llength $found]} {
+        yaqa::util::fail "no cell (yq_*/yq_*.mag) in folder $word"
+    }
+    foreach c $found {
+        # The build reads the cell's sources from the repository: a folder
+        # elsewhere would be checked against other files than it holds.
+        set src [file normalize [yaqa::util::cell_dir $c]]
+        if {$src ne [file normalize [file join $d [expr {$c eq $tail ? "" : $c}]]]} {
+            yaqa::util::fail "folder $word is not the source folder of $c ($src)"
+        }
+    }
+    return $found
+}
+
+# inputs -- a cell's committed inputs: dict {cdl lef ports}, or bad input.
+proc yaqa::lvs::inputs {cell} {
+    set src [yaqa::util::cell_dir $cell]
+    return [dict create \
+                cdl [yaqa::util::need_file [file join $src $cell.cdl] "CDL"] \
+                lef [yaqa::util::need_file [file join $src $cell.lef] "LEF"] \
+                ports [yaqa::spec::get cell.$cell.ports]]
+}
+
+# cell -- build one cell, run the three gates, write report.txt; 0 if all pass.
+proc yaqa::lvs::cell {cell in tools} {
+    dict with in {}
+    set dir [yaqa::util::rundir lvs $cell]
+    yaqa::util::progress "lvs $cell: building the layout (yaqa build)"
+    set missing {}
+    try {
+        set built [yaqa::build::run $cell [file join $dir build]]
+        foreach k {gds spice} {
+            if {![dict exists $built $k] || ![file isfile [dict get $built $k]]
+                || [file size [dict get $built $k]] == 0} {
+                lappend missing $k
+            }
+        }
+    } trap {YAQA INPUT} {msg opts} {
+        return -options $opts $msg
+    } on error {msg} {
+        set missing "(build error: $msg)"
+    }
+    if {[llength $missing]} {
+        # Nothing to compare: the check could not run, so it fails.
+        set rep [yaqa::util::report_open $dir "yaqa lvs $cell"]
+        set rep [yaqa::util::report_check $rep build 0 "yaqa build gave no usable [join $missing {, }]"]
+        return [yaqa::util::report_close $rep]
+    }
+    return [check $cell [dict get $built gds] [dict get $built spice] $cdl $lef $ports $dir $tools]
+}
+
+# check -- the three gates on given files; writes report.txt in dir and
+# returns 0 if all passed, 1 otherwise.
+proc yaqa::lvs::check {cell gds spice cdl lef ports dir tools} {
+    set rep [yaqa::util::report_open $dir "yaqa lvs $cell"]
+    set rep [yaqa::util::report_note $rep "layout: $gds"]
+    set rep [yaqa::util::report_note $rep "Magic extraction: $spice"]
+    set rep [yaqa::util::report_note $rep "CDL: $cdl"]
+
+    yaqa::util::progress "lvs $cell: kit KLayout LVS"
+    set t0 [clock milliseconds]
+    set kl [klayout $cell $gds $cdl [file join $dir klayout] $tools]
+    set rep [yaqa::util::report_check $rep klayout-lvs [dict get $kl ok] \
+                 "[dict get $kl detail] ([elapsed $t0])"]
+
+    yaqa::util::progress "lvs $cell: netgen on Magic's extraction"
+    set t0 [clock milliseconds]
+    set ng [netgen $cell $spice $cdl [file join $dir netgen] $tools]
+    set rep [yaqa::util::report_check $rep netgen-lvs [dict get $ng ok] \
+                 "[dict get $ng detail] ([elapsed $t0])"]
+
+    set hd [header $cell $cdl $lef $ports]
+    set rep [yaqa::util::report_check $rep cdl-header [dict get $hd ok] [dict get $hd detail]]
+    return [yaqa::util::report_close $rep]
+}
+
+# elapsed -- seconds since a [clock milliseconds] stamp, as text.
+proc yaqa::lvs::elapsed {t0} {
+    return [format "%.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# verdict -- a gate's result as a dict {ok detail}.
+proc yaqa::lvs::verdict {ok detail} {
+    return [dict create ok [expr {$ok ? 1 : 0}] detail $detail]
+}
+
+# ---- (a) the kit's KLayout LVS ---------------------------------------------
+
+# klayout -- run the kit's run_lvs.py on GDS against the CDL in folder dir;
+# returns the verdict read from its logs.
+proc yaqa::lvs::klayout {cell gds cdl dir tools} {
+    file mkdir $dir
+    set out [file join $dir run_lvs.out]
+    set rc [yaqa::util::run $dir $out [dict get $tools python] [dict get $tools run_lvs] \
+                --layout=[file normalize $gds] --netlist=[file normalize $cdl] \
+                --run_dir=[file normalize $dir] --topcell=$cell]
+    # run_lvs.py names the deck's log after the layout file up to its first dot.
+    set base [lindex [split [file tail $gds] .] 0]
+    set v [kl_verdict [file join $dir $base.log] [glob -nocomplain -directory $dir lvs_run_*.log]]
+    if {$rc != 0} {
+        return [verdict 0 "run_lvs.py exited $rc; [dict get $v detail]; see $out"]
+    }
+    return $v
+}
+
+# kl_verdict -- the KLayout verdict from the deck's log (the "Congratulations!
+# Netlists match." / "Netlists don't match" lines) and run_lvs.py's own log
+# (its summary line "| Status | PASS |"). Both must be found and agree.
+proc yaqa::lvs::kl_verdict {decklog mainlogs} {
+    if {![file isfile $decklog]} {
+        return [verdict 0 "no KLayout deck log [file tail $decklog]: no verdict"]
+    }
+    set text [yaqa::util::slurp $decklog]
+    set yes [string match "*Congratulations! Netlists match.*" $text]
+    set no [string match "*Netlists don't match*" $text]
+    if {$yes && $no} {
+        return [verdict 0 "deck log [file tail $decklog] says both 'match' and 'don't match'"]
+    }
+    if {!$yes && !$no} {
+        return [verdict 0 "deck log [file tail $decklog] has no verdict line"]
+    }
+    if {[llength $mainlogs] != 1} {
+        return [verdict 0 "expected one run_lvs.py log (lvs_run_*.log), found [llength $mainlogs]: no Status line"]
+    }
+    set status {}
+    foreach line [split [yaqa::util::slurp [lindex $mainlogs 0]] \n] {
+        if {[regexp {\|\s*Status\s*\|\s*(\S+)\s*\|} $line -> s]} { lappend status $s }
+    }
+    if {[llength $status] != 1} {
+        return [verdict 0 "run_lvs.py log has [llength $status] 'Status' lines, not one"]
+    }
+    set status [lindex $status 0]
+    set deck [expr {$yes ? "Netlists match" : "Netlists don't match"}]
+    if {$yes && $status eq "PASS"} {
+        return [verdict 1 "deck: $deck; Status: PASS"]
+    }
+    if {$no && $status eq "FAIL"} {
+        return [verdict 0 "deck: $deck; Status: FAIL"]
+    }
+    return [verdict 0 "deck: $deck, but Status: $status (verdicts disagree)"]
+}
+
+# ---- (b) netgen on Magic's extraction -------------------------------------
+
+# ref_spice -- the SPICE copy of a CDL that netgen reads, by a plain textual
+# rewrite of the CDL (nothing is taken from the layout):
+#   * a device line 'M...' becomes 'XM...': Magic writes the kit's MOS
+#     devices as subcircuit instances (X lines) of sg13_lv_nmos/pmos, and
+#     netgen compares an instance only with one of the same kind;
+#   * a CDL '/' before a subcircuit name on an X line is dropped.
+# Every other line is copied as it is.
+proc yaqa::lvs::ref_spice {cdl out} {
+    set lines {}
+    foreach line [split [yaqa::util::slurp $cdl] \n] {
+        if {[regexp {^(\s*)([Mm]\S*)(.*)$} $line -> ws name rest]} {
+            set line "${ws}X$name$rest"
+        } elseif {[regexp {^\s*[Xx]} $line]} {
+            regsub -all {\s/\s} $line " " line
+        }
+        lappend lines $line
+    }
+    yaqa::util::spit $out [join $lines \n]
+    return $out
+}
+
+# netgen -- netgen with the kit set-up on Magic's extraction against the
+# SPICE copy of the CDL, in folder dir; returns the verdict from its report.
+proc yaqa::lvs::netgen {cell spice cdl dir tools} {
+    file mkdir $dir
+    set lay [file join $dir layout.spice]
+    file copy -force $spice $lay
+    set ref [ref_spice $cdl [file join $dir ref.spice]]
+    set out [file join $dir out.txt]
+    set rc [yaqa::util::run $dir [file join $dir netgen.log] [dict get $tools netgen] -batch lvs \
+                "$lay $cell" "$ref $cell" [dict get $tools setup] $out -json]
+    set v [ng_verdict $cell $out [file rootname $out].json]
+    if {$rc != 0} {
+        return [verdict 0 "netgen exited $rc; [dict get $v detail]"]
+    }
+    return $v
+}
+
+# ng_verdict -- the netgen verdict from its report (the 'Final result:'
+# block) and its JSON (the top cell's bad nets, bad devices and property
+# errors). A pass needs "Circuits match uniquely." with no "Property errors
+# were found.", and a JSON that shows no error either.
+proc yaqa::lvs::ng_verdict {cell out json} {
+    if {![file isfile $out]} {
+        return [verdict 0 "no netgen report [file tail $out]: no verdict"]
+    }
+    set text [yaqa::util::slurp $out]
+    set at [string last "Final result:" $text]
+    if {$at < 0} {
+        return [verdict 0 "netgen report has no 'Final result:' line"]
+    }
+    set final [string range $text $at end]
+    set unique [string match "*Circuits match uniquely.*" $final]
+    set props [string match "*Property errors were found.*" $final]
+    set words [string trim [regsub -all {\s+} [string range $final 13 end] " "]]
+    if {!$unique} {
+        return [verdict 0 "netgen final result: $words"]
+    }
+    if {$props} {
+        return [verdict 0 "netgen: circuits match, but property errors were found[ng_props $json $cell]"]
+    }
+    set js [ng_json $json $cell]
+    if {![dict get $js ok]} {
+        return [verdict 0 "netgen report says 'Circuits match uniquely.', but its JSON: [dict get $js detail]"]
+    }
+    return [verdict 1 "netgen: Circuits match uniquely, no property errors ([dict get $js detail])"]
+}
+
+# ng_json -- read netgen's JSON: the entry of the top cell must list no bad
+# nets, no bad devices and no property errors. Returns {ok detail}.
+proc yaqa::lvs::ng_json {json cell} {
+    if {![file isfile $json]} {
+        return [verdict 0 "no JSON report [file tail $json]"]
+    }
+    if {[catch {json::json2dict [yaqa::util::slurp $json]} data]} {
+        return [verdict 0 "garbled JSON report: $data"]
+    }
+    set top {}
+    foreach e $data {
+        if {[catch {dict get $e name} n]} continue
+        if {$n eq [list $cell $cell]} { set top $e }
+    }
+    if {$top eq ""} {
+        return [verdict 0 "JSON has no entry for $cell"]
+    }
+    foreach k {devices nets badnets badelements} {
+        if {![dict exists $top $k]} {
+            return [verdict 0 "JSON entry of $cell lacks '$k'"]
+        }
+    }
+    set bad {}
+    foreach k {badnets badelements properties} {
+        if {[dict exists $top $k] && [llength [dict get $top $k]]} { lappend bad $k }
+    }
+    lassign [dict get $top nets] n1 n2
+    if {$n1 != $n2} { lappend bad "nets $n1 vs $n2" }
+    lassign [dict get $top devices] d1 d2
+    if {[lsort $d1] ne [lsort $d2]} { lappend bad "devices {$d1} vs {$d2}" }
+    if {[dict exists $top pins]} {
+        lassign [dict get $top pins] p1 p2
+        if {[lsort $p1] ne [lsort $p2]} { lappend bad "pins {$p1} vs {$p2}" }
+    }
+    if {[llength $bad]} {
+        return [verdict 0 "JSON lists [join $bad {, }]"]
+    }
+    set ndev 0
+    foreach d [lindex [dict get $top devices] 0] { incr ndev [lindex $d 1] }
+    return [verdict 1 "JSON: $ndev devices, $n1 nets, no bad nets or devices"]
+}
+
+# ng_props -- the property errors of the JSON as text (" : w 7.4e-7 vs ...").
+proc yaqa::lvs::ng_props {json cell} {
+    if {[catch {json::json2dict [yaqa::util::slurp $json]} data]} { return "" }
+    foreach e $data {
+        if {[catch {dict get $e name} n] || $n ne [list $cell $cell]} continue
+        if {![dict exists $e properties]} { return "" }
+        set out {}
+        foreach pair [dict get $e properties] {
+            lassign $pair a b
+            lappend out "[lindex $a 0] [join [lindex $a 1]] vs [lindex $b 0] [join [lindex $b 1]]"
+        }
+        return ": [join $out {; }]"
+    }
+    return ""
+}
+
+# ---- (c) the CDL header against the specification and the LEF -------------
+
+# header -- the CDL's .SUBCKT port order must equal the specification's
+# cell.CELL.ports; the ports must equal the LEF's pin set and the CDL's
+# *.PININFO names; the subcircuit must end with .ENDS.
+proc yaqa::lvs::header {cell cdl lef ports} {
+    set c [cdl_subckt [yaqa::util::slurp $cdl] $cell]
+    if {[dict exists $c error]} {
+        return [verdict 0 "CDL: [dict get $c error]"]
+    }
+    set got [dict get $c ports]
+    set bad {}
+    if {$got ne $ports} {
+        lappend bad "CDL .SUBCKT ports '$got' differ from spec cell.$cell.ports '$ports'"
+    }
+    set pins [lef_pins [yaqa::util::slurp $lef] $cell]
+    if {$pins eq "-"} {
+        lappend bad "LEF has no MACRO $cell"
+    } elseif {[lsort $pins] ne [lsort $got]} {
+        lappend bad "LEF pins '[lsort $pins]' differ from CDL ports '[lsort $got]'"
+    }
+    set info [dict get $c pininfo]
+    if {![llength $info]} {
+        lappend bad "no *.PININFO line"
+    } elseif {[lsort $info] ne [lsort $got]} {
+        lappend bad "*.PININFO names '[lsort $info]' differ from the ports"
+    }
+    if {[llength $bad]} {
+        return [verdict 0 [join $bad "; "]]
+    }
+    return [verdict 1 ".SUBCKT $cell [join $got] = spec = LEF pins = *.PININFO"]
+}
+
+# cdl_subckt -- the .SUBCKT of a cell in CDL text: dict {ports pininfo}, or
+# {error msg} if it is missing, defined twice or has no .ENDS.
+proc yaqa::lvs::cdl_subckt {text cell} {
+    # Join '+' continuation lines first.
+    set lines {}
+    foreach l [split $text \n] {
+        if {[regexp {^\s*\+(.*)$} $l -> more] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $more"
+        } else {
+            lappend lines $l
+        }
+    }
+    set found 0; set inside 0; set ended 0
+    set ports {}; set info {}
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt"} {
+            if {$inside} { return [dict create error ".SUBCKT inside .SUBCKT $cell (no .ENDS)"] }
+            if {[lindex $w 1] eq $cell} {
+                incr found
+                set inside 1
+                set ports [lsearch -all -inline -not [lrange $w 2 end] *=*]
+            }
+        } elseif {$inside && $key eq "*.pininfo"} {
+            foreach p [lrange $w 1 end] { lappend info [lindex [split $p :] 0] }
+        } elseif {$inside && [string match .ends* $key]} {
+            set inside 0
+            set ended 1
+        }
+    }
+    if {$found == 0} { return [dict create error "no .SUBCKT $cell"] }
+    if {$found > 1} { return [dict create error ".SUBCKT $cell defined $found times"] }
+    if {$inside || !$ended} { return [dict create error ".SUBCKT $cell has no .ENDS (truncated?)"] }
+    return [dict create ports $ports pininfo $info]
+}
+
+# lef_pins -- the PIN names of MACRO cell in LEF text, in file order, or '-'
+# if the LEF has no such macro.
+proc yaqa::lvs::lef_pins {text cell} {
+    set inside 0; set pins {}; set seen 0
+    foreach l [split $text \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[lindex $w 0] eq "MACRO" && [lindex $w 1] eq $cell} {
+            set inside 1; set seen 1
+        } elseif {$inside && [lindex $w 0] eq "END" && [lindex $w 1] eq $cell} {
+            set inside 0
+        } elseif {$inside && [lindex $w 0] eq "PIN"} {
+            lappend pins [lindex $w 1]
+        }
+    }
+    return [expr {$seen ? $pins : "-"}]
+}

@@ -1,0 +1,139 @@
+# build.test -- 'yaqa build': Magic in batch, .mag -> GDS (prBoundary, pSD
+# bands), extraction, ext2spice lvs netlist, netlist with parasitic
+# capacitance, LEF; and its bad input (exit 2).
+
+namespace eval ::bt {}
+
+# bt::pyrun -- run a small klayout.db script (text) with $PYTHON_EXE; returns its stdout.
+proc ::bt::pyrun {code args} {
+    return [exec $::env(PYTHON_EXE) -c $code {*}$args]
+}
+
+case build-ok "yaqa build yq_inv_1 writes every view; GDS has prBoundary and the row's pSD bands" {
+    set r [yt::yaqa build yq_inv_1]
+    yt::pass $r
+    set d [file join [yt::rundir] build yq_inv_1]
+    foreach f {yq_inv_1.gds yq_inv_1.ext yq_inv_1.spice yq_inv_1.pex.spice yq_inv_1.lef report.txt} {
+        if {![file exists [file join $d $f]] || [file size [file join $d $f]] == 0} { error "missing $f" }
+    }
+    # prBoundary and the pSD bands, read back from the GDS with klayout.db
+    set out [bt::pyrun {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1]); c = ly.cell("yq_inv_1")
+b = db.Region(c.shapes(ly.find_layer(189, 4))).bbox()
+p = db.Region(c.shapes(ly.find_layer(14, 0))).merged()
+print("bound", b.left, b.bottom, b.right, b.top)
+for q in p.each(): print("psd", q.bbox().left, q.bbox().bottom, q.bbox().right, q.bbox().top)
+} [file join $d yq_inv_1.gds]]
+    package require yaqa::spec
+    set ext [expr {round([yaqa::spec::num row.psd_ext] * 1000)}]
+    set H [expr {round([yaqa::spec::num row.height] * 1000)}]
+    if {![regexp {bound 0 0 (\d+) (\d+)} $out -> W h] || $h != $H} { error "prBoundary wrong: $out" }
+    foreach band {row.psd_low row.psd_high} {
+        lassign [yaqa::spec::get $band] y0 y1
+        set want "psd [expr {-$ext}] [expr {round($y0 * 1000)}] [expr {$W + $ext}] [expr {round($y1 * 1000)}]"
+        if {[string first $want $out] < 0} { error "no pSD band '$want' in:\n$out" }
+    }
+}
+
+case build-devices "the extracted netlist holds the six devices of the compensated inverter" {
+    set r [yt::yaqa build yq_inv_1]
+    yt::pass $r
+    set f [open [file join [yt::rundir] build yq_inv_1 yq_inv_1.spice]]; set txt [read $f]; close $f
+    # terminals d g s b of every device, sorted, with W and L
+    set got {}
+    foreach {- d g s b m w l} [regexp -all -inline -line {^X\S+ (\S+) (\S+) (\S+) (\S+) (\S+) .*w=(\S+) l=(\S+)$} $txt] {
+        lappend got [list $m [lsort [list $d $s]] $g $b $w $l]
+    }
+    set want [list \
+        "sg13_lv_nmos {VSS Y} A VSS 0.74u 0.13u" "sg13_lv_pmos {VDD Y} A VDD 1.12u 0.13u" \
+        "sg13_lv_nmos {VDD Y} Y VSS 0.74u 0.13u" "sg13_lv_nmos {VDD Y} Y VSS 0.74u 0.13u" \
+        "sg13_lv_pmos {VSS Y} Y VDD 1.12u 0.13u" "sg13_lv_pmos {VSS Y} Y VDD 1.12u 0.13u"]
+    if {[lsort $got] ne [lsort $want]} { error "devices differ:\n got  [join [lsort $got] "\n      "]\n want [join [lsort $want] "\n      "]" }
+    if {![regexp -line {^\.subckt yq_inv_1 Y A VDD VSS$} $txt]} { error "port order is not Y A VDD VSS" }
+}
+
+case build-run-api "yaqa::build::run returns absolute paths gds lef spice pex that exist" {
+    package require yaqa::build
+    set d [file join [yt::rundir] api]
+    set b [yaqa::build::run yq_inv_1 $d]
+    foreach k {gds lef spice pex} {
+        set p [dict get $b $k]
+        if {[file pathtype $p] ne "absolute" || ![file isfile $p]} { error "$k: bad path '$p'" }
+    }
+    set f [open [dict get $b pex]]; set txt [read $f]; close $f
+    if {![regexp -line {^C\S+ \S+ \S+ [0-9.e+-]+f?$} $txt]} { error "no capacitor in the pex netlist" }
+}
+
+case build-help "yaqa build --help exits 0" {
+    set r [yt::yaqa build --help]
+    yt::pass $r
+    if {![regexp {usage: yaqa build} [dict get $r out]]} { error "no usage text" }
+}
+
+case build-unknown-cell "an unknown cell is bad input (exit 2)" {
+    yt::fails [yt::yaqa build yq_nosuch_1] {unknown cell} 2
+}
+
+case build-no-cell "no cell given is bad input (exit 2)" {
+    yt::fails [yt::yaqa build] {no cell given} 2
+}
+
+case build-missing-mag "a cell folder without its .mag is bad input (exit 2)" {
+    set repo [yt::copy]
+    file delete [file join $repo cells yq_inv_1 yq_inv_1.mag]
+    file mkdir [file join $repo cells yq_inv_1]
+    yt::fails [yt::yaqa -repo $repo build yq_inv_1] {missing layout source} 2
+}
+
+case build-garbled-mag "a garbled .mag line is bad input (exit 2)" {
+    set repo [yt::copy]
+    set p [file join $repo cells yq_inv_1 yq_inv_1.mag]
+    set f [open $p]; set txt [read $f]; close $f
+    set txt [regsub -line {^rect 65 366 97 450$} $txt {rect 65 366 97}]
+    set f [open $p w]; puts -nonewline $f $txt; close $f
+    yt::fails [yt::yaqa -repo $repo build yq_inv_1] {garbled \.mag} 2
+}
+
+case build-truncated-mag "a .mag cut short (no << end >>) is bad input (exit 2)" {
+    set repo [yt::copy]
+    set p [file join $repo cells yq_inv_1 yq_inv_1.mag]
+    set f [open $p]; set txt [read $f]; close $f
+    set f [open $p w]; puts -nonewline $f [string range $txt 0 [expr {[string length $txt] / 2}]]; close $f
+    yt::fails [yt::yaqa -repo $repo build yq_inv_1] {garbled \.mag} 2
+}
+
+case build-unknown-layer "a .mag naming a layer Magic does not know is bad input (exit 2)" {
+    set repo [yt::copy]
+    set p [file join $repo cells yq_inv_1 yq_inv_1.mag]
+    set f [open $p]; set txt [read $f]; close $f
+    set txt [string map {"<< metal1 >>" "<< metalx >>"} $txt]
+    set f [open $p w]; puts -nonewline $f $txt; close $f
+    yt::fails [yt::yaqa -repo $repo build yq_inv_1] {magic could not build.*metalx} 2
+}
+
+case build-no-magic "magic not on PATH is bad input (exit 2)" {
+    set bin [file join [yt::rundir] bin]
+    file mkdir $bin
+    foreach tool {tclsh timeout} {
+        file link -symbolic [file join $bin $tool] [lindex [auto_execok $tool] 0]
+    }
+    set old $::env(PATH)
+    set ::env(PATH) $bin
+    try {
+        set r [yt::yaqa build yq_inv_1]
+    } finally {
+        set ::env(PATH) $old
+    }
+    yt::fails $r {missing tool: 'magic'} 2
+}
+
+case build-nokit "a kit name that is not installed (nokit) is bad input (exit 2)" {
+    set repo [yt::copy]
+    set p [file join $repo spec kit.spec]
+    set f [open $p]; set txt [read $f]; close $f
+    set n [regsub -line {^(value +kit\.name +)\S+} $txt {\1nokit} txt]
+    if {$n != 1} { error "kit.name not found in spec/kit.spec" }
+    set f [open $p w]; puts -nonewline $f $txt; close $f
+    yt::fails [yt::yaqa -repo $repo build yq_inv_1] {kit 'nokit' not found} 2
+}

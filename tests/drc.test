@@ -1,0 +1,129 @@
+# drc.test -- 'yaqa drc': the kit's run_drc.py --no_density on each cell
+# alone and in an abutment array, then the template deck row378. A planted
+# spacing cut must be caught by the kit's rule name; the same shape at the
+# rule passes; a missing or unreadable report, or an exception in the log,
+# fails; bad input exits 2.
+
+namespace eval ::dt {}
+
+# dt::write -- write text to a file.
+proc ::dt::write {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+case drc-clean "yq_inv_1 (given as the folder cells/) is clean alone, in the abutment array and under row378" {
+    set r [yt::yaqa drc [file join $yt::top cells]]
+    yt::pass $r
+    set out [dict get $r out]
+    foreach pat {{PASS yq_inv_1 alone: 0 markers} {PASS yq_inv_1 array: [0-9]+ placements: 0 markers \([0-9]+ rule categories .* flat mode}
+                 {PASS yq_inv_1 row378}} {
+        if {![regexp $pat $out]} { error "output lacks '$pat':\n[yt::tail $out]" }
+    }
+}
+
+case drc-spacing-cut "a Metal1 spacing 5 nm below M1.b (planted in the .mag) is caught by the kit rule name" {
+    set repo [yt::copy]
+    yt::patch $repo drc-spacing-cut.patch
+    set r [yt::yaqa -repo $repo drc yq_inv_1]
+    yt::fails $r {FAIL yq_inv_1 alone: [0-9]+ markers: ([^ ]+ [0-9]+, )*M1\.b [1-9]} 1
+    yt::fails $r {FAIL yq_inv_1 array: [0-9]+ placements: [0-9]+ markers: ([^ ]+ [0-9]+, )*M1\.b [1-9]} 1
+}
+
+case drc-spacing-at-rule "the same Metal1 shape exactly at M1.b (0.18 um) passes" {
+    set repo [yt::copy]
+    yt::patch $repo drc-spacing-at-rule.patch
+    yt::pass [yt::yaqa -repo $repo drc yq_inv_1]
+}
+
+case drc-report-missing "a DRC report that is not where yaqa drc reads it fails the check (exit 1)" {
+    set repo [yt::copy]
+    yt::patch $repo drc-report-missing.patch
+    set r [yt::yaqa -repo $repo drc yq_inv_1]
+    yt::fails $r {FAIL yq_inv_1 alone: DRC report missing} 1
+    yt::fails $r {FAIL yq_inv_1 array: .*DRC report missing} 1
+}
+
+case drc-report-garbled "a garbled or empty .lyrdb is unreadable, never zero markers" {
+    package require yaqa::drc
+    set d [yt::rundir]
+    set bad [file join $d garbled.lyrdb]
+    dt::write $bad "<?xml version=\"1.0\"?>\n<report-database><categories><category><name>M1.b"
+    set m [yaqa::drc::count_markers $bad $d]
+    if {[dict get $m ok]} { error "garbled report read as $m" }
+    set empty [file join $d empty.lyrdb]
+    dt::write $empty ""
+    set m [yaqa::drc::count_markers $empty $d]
+    if {[dict get $m ok]} { error "empty report read as $m" }
+    set m [yaqa::drc::count_markers [file join $d none.lyrdb] $d]
+    if {[dict get $m ok]} { error "missing report read as $m" }
+}
+
+case drc-log-exception "an exception or error in the DRC log is a failure; rule-count lines are not" {
+    package require yaqa::drc
+    set clean "Rule M1.b: 0 error(s)\nNumber of DRC errors for maximum rule set: 0\n17-Dec-2026 | INFO    | Total DRC Run time: 21 seconds"
+    if {[llength [yaqa::drc::log_problems $clean]]} { error "clean log flagged: [yaqa::drc::log_problems $clean]" }
+    foreach bad {
+        "Traceback (most recent call last):"
+        "17-Dec-2026 18:29:42 | ERROR   | Error while running main table"
+        "RuntimeError: No such layer"
+        "ERROR: In /opt/x/main.drc:12: undefined method"
+    } {
+        if {![llength [yaqa::drc::log_problems "$clean\n$bad"]]} { error "not flagged: $bad" }
+    }
+}
+
+case drc-no-qa "without the template deck (no checks/qa.tcl) yaqa drc fails (exit 1)" {
+    set repo [yt::copy]
+    file delete [file join $repo checks qa.tcl]
+    set r [yt::yaqa -repo $repo drc yq_inv_1]
+    yt::fails $r {FAIL yq_inv_1 row378: template deck not available} 1
+}
+
+case drc-help "yaqa drc --help exits 0" {
+    set r [yt::yaqa drc --help]
+    yt::pass $r
+    if {![regexp {usage: yaqa drc} [dict get $r out]]} { error "no usage text" }
+}
+
+case drc-unknown-cell "an unknown cell is bad input (exit 2)" {
+    yt::fails [yt::yaqa drc yq_nosuch_1] {unknown cell} 2
+}
+
+case drc-missing-mag "a cell without its .mag is bad input (exit 2)" {
+    set repo [yt::copy]
+    file delete [file join $repo cells yq_inv_1 yq_inv_1.mag]
+    yt::fails [yt::yaqa -repo $repo drc yq_inv_1] {missing layout source} 2
+}
+
+case drc-garbled-mag "a garbled .mag is bad input (exit 2)" {
+    set repo [yt::copy]
+    dt::write [file join $repo cells yq_inv_1 yq_inv_1.mag] "magic\ntech ihp-sg13g2\n<< metal1 >>\nrect 0 0 zz 1\n<< end >>\n"
+    yt::fails [yt::yaqa -repo $repo drc yq_inv_1] {garbled \.mag} 2
+}
+
+case drc-no-magic "magic not on PATH is bad input (exit 2)" {
+    set bin [file join [yt::rundir] bin]
+    file mkdir $bin
+    foreach tool {tclsh timeout} {
+        file link -symbolic [file join $bin $tool] [lindex [auto_execok $tool] 0]
+    }
+    set old $::env(PATH)
+    set ::env(PATH) $bin
+    try {
+        set r [yt::yaqa drc yq_inv_1]
+    } finally {
+        set ::env(PATH) $old
+    }
+    yt::fails $r {missing tool: 'magic'} 2
+}
+
+case drc-nokit "a kit name that is not installed (nokit) is bad input (exit 2)" {
+    set repo [yt::copy]
+    set p [file join $repo spec kit.spec]
+    set fh [open $p]; set txt [read $fh]; close $fh
+    if {[regsub -line {^(value +kit\.name +)\S+} $txt {\1nokit} txt] != 1} { error "kit.name not in spec/kit.spec" }
+    dt::write $p $txt
+    yt::fails [yt::yaqa -repo $repo drc yq_inv_1] {kit 'nokit' not found} 2
+}
