@@ -425,6 +425,8 @@ proc yaqa::block::drc_log_problems {text} {
         if {![regexp -nocase {traceback|exception|error|abort|fatal} $l]} continue
         if {[regexp {^Rule \S+: \d+ error\(s\)$} [string trim $l]]} continue
         if {[regexp {Number of DRC errors for [^:]*: \d+$} $l]} continue
+        # the verdict lines of a run that found markers (the markers are counted apart)
+        if {[regexp {\|\s*ERROR\s*\|\s*(=+|.*Violations were detected in the layout.*|Violated rules are.*)$} $l]} continue
         lappend out [string trim $l]
     }
     return $out
@@ -453,6 +455,7 @@ proc yaqa::block::drc_gate {in gds top dir} {
         return [dict create ok 0 detail "no marker database (.lyrdb) written (exit $rc, log $log)"]
     }
     set total 0
+    set rules 0
     set cats {}
     foreach db $dbs {
         set clog [file join $dir [file rootname [file tail $db]].count]
@@ -462,11 +465,12 @@ proc yaqa::block::drc_gate {in gds top dir} {
             return [dict create ok 0 detail "markers of [file tail $db] not counted: [string trim $ctext]"]
         }
         incr total $n
+        incr rules $ncat
         foreach {- c k} [regexp -all -inline -line {^category (\S+) (\d+)$} $ctext] {
             lappend cats "$c $k"
         }
     }
-    set detail "$total markers in [llength $dbs] database(s)"
+    set detail "$total markers in [llength $dbs] database(s) of $rules rule categories"
     if {[llength $cats]} { append detail ": [join $cats {, }]" }
     if {[llength $problems]} {
         return [dict create ok 0 detail "$detail; the log reports: [join [lrange $problems 0 4] { | }]"]
@@ -523,6 +527,7 @@ proc yaqa::block::lvs_gate {in odb gds top dir} {
 
 # lvs_run -- run_lvs.py on GDS against NET in DIR; verdict from the logs.
 proc yaqa::block::lvs_run {in net gds top dir} {
+    file mkdir $dir
     set run [file join $dir run]
     file delete -force $run
     set log [file join $dir lvs.log]
@@ -658,10 +663,12 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
         }
     }
     foreach sec {{max slew} {max capacitance} {max fanout}} {
-        if {![regexp "(?n)^$sec\\n\\n.*\\n-+\\n\\S+\\s+(\\S+)\\s+(\\S+)\\s+(\\S+) \\((MET|VIOLATED)\\)" $t - lim val sl v]} {
+        if {![regexp "(?n)^$sec\\n\\n.*\\n-+\\n(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+) \\((MET|VIOLATED)\\)" $t - pin lim val sl v]} {
             lappend problems "no '$sec' check in the report"
         } else {
             lappend dr "$sec [expr {$sec eq {max fanout} ? $val : [format %.4f $val]}]/$lim"
+            # the worst pin of each check; -violators below leaves ports out
+            if {$v ne "MET"} { lappend problems "$sec violated at $pin: $val, limit $lim" }
         }
     }
     if {![regexp {yaqa: violators begin\n(.*?)yaqa: violators end} $t - viol]} {
@@ -744,12 +751,17 @@ proc yaqa::block::cell_gds {cell dir} {
 
 # signoff -- 'yaqa block': the flow, then every gate; 0 when all passed.
 proc yaqa::block::signoff {} {
+    # the netlist first: a cell that no LEF defines is bad input
+    set design [yaqa::spec::get block.design]
+    set cell [yaqa::spec::get block.cell]
+    set known {}
+    foreach lef [list [yaqa::util::path cells $cell $cell.lef] [file join [yaqa::spec::kit] [yaqa::spec::get kit.stdcell_lef]]] {
+        lappend known {*}[lef_macros [yaqa::util::need_file $lef LEF]]
+    }
+    set netlist [yaqa::util::need_file [yaqa::util::path block $design.v] "block netlist"]
+    set masters [netlist_masters $netlist $design [yaqa::spec::get block.ports] $known]
     set in [inputs]
-    set design [dict get $in design]
-    set cell [dict get $in cell]
     set fills [yaqa::spec::get block.fill_cells]
-    set known [concat [lef_macros [dict get $in lef]] [lef_macros [dict get $in kit_lef]]]
-    set masters [netlist_masters [dict get $in netlist] $design [yaqa::spec::get block.ports] $known]
 
     set dir [yaqa::util::rundir block $design]
     set rep [yaqa::util::report_open $dir "yaqa block $design"]

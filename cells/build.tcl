@@ -82,6 +82,7 @@ proc yaqa::build::one {cell update_lef} {
         set rep [yaqa::util::report_check $rep $k 1 "$what: [dict get $b $k] ([dict get $b $k.detail])"]
     }
     set rep [yaqa::util::report_note $rep "cell size [dict get $b width] x [dict get $b height] um"]
+    set rep [yaqa::util::report_note $rep "Magic's own DRC (style drc(full)): [dict get $b magic_drc] errors (figure only; the verdict is yaqa drc)"]
     if {$update_lef} {
         set dst [yaqa::util::path cells $cell $cell.lef]
         file copy -force [dict get $b lef] $dst
@@ -194,6 +195,8 @@ proc yaqa::build::run {cell dir} {
     }
     lassign $fb bx0 by0 bx1 by1
     set out [dict create log $log width [expr {$bx1 - $bx0}] height [expr {$by1 - $by0}]]
+    set md [lindex [lsearch -inline $st {magic_drc *}] 1]
+    dict set out magic_drc [expr {$md eq "" ? "unknown" : $md}]
 
     # pSD bands of the row, past the cell edge, into the final GDS
     set raw [file join $dir $cell.magic.gds]

@@ -81,25 +81,29 @@ proc yaqa::char::bench::pins {netlist cell nodes} {
     return "$out $cell"
 }
 
-# window -- the times (ns) of one load's run: a dict with ramp, T1..T4, STOP
-# and STEP. See spec/char.spec (char.lead, char.settle_*, char.step_*).
-proc yaqa::char::bench::window {slew load} {
-    set lo [yaqa::spec::num char.slew_lo]
-    set hi [yaqa::spec::num char.slew_hi]
-    set ramp [expr {$slew / ($hi - $lo)}]
-    set w [expr {$ramp + [yaqa::spec::num char.settle_base] + [yaqa::spec::num char.settle_per_pf] * $load}]
+# window -- the times (ns) of one load's run: a dict with T1..T4, STOP,
+# STEP and the PWL points RISE and FALL of the input edges (the normalized
+# edges of SHAPE stretched to SLEW; see yaqa::char::wave). See spec/char.spec
+# (char.lead, char.settle_*, char.step_*, char.tau_per_pf).
+proc yaqa::char::bench::window {slew load shape vdd} {
+    set ramp [expr {$slew / ([yaqa::spec::num char.slew_hi] - [yaqa::spec::num char.slew_lo])}]
+    set drise [expr {[yaqa::char::wave::span $shape rise] * $slew}]
+    set dfall [expr {[yaqa::char::wave::span $shape fall] * $slew}]
+    set w [expr {max($drise, $dfall) + [yaqa::spec::num char.settle_base] + [yaqa::spec::num char.settle_per_pf] * $load}]
     set tau [expr {[yaqa::spec::num char.tau_per_pf] * $load}]
     set step [expr {min($ramp, $tau) / [yaqa::spec::num char.step_div]}]
     set step [expr {max([yaqa::spec::num char.step_min], min([yaqa::spec::num char.step_max], $step))}]
     set t1 [yaqa::spec::num char.lead]
     set t3 [expr {$t1 + $w}]
-    return [dict create ramp $ramp T1 $t1 T2 [expr {$t1 + $ramp}] T3 $t3 \
-                T4 [expr {$t3 + $ramp}] STOP [expr {$t3 + $w}] STEP $step]
+    set rise [lindex [yaqa::char::wave::edge $shape rise $slew $t1 $vdd] 0]
+    set fall [lindex [yaqa::char::wave::edge $shape fall $slew $t3 $vdd] 0]
+    return [dict create T1 $t1 T2 [expr {$t1 + $drise}] T3 $t3 T4 [expr {$t3 + $dfall}] \
+                STOP [expr {$t3 + $w}] STEP $step RISE $rise FALL $fall]
 }
 
-# table_deck -- write the table bench of one corner and one slew; returns
-# the deck's file name.
-proc yaqa::char::bench::table_deck {dir cell corner netlist in out slew} {
+# table_deck -- write the table bench of one corner and one slew (SHAPE:
+# the corner's normalized input edges); returns the deck's file name.
+proc yaqa::char::bench::table_deck {dir cell corner netlist in out slew shape} {
     set vdd [dict get $corner vdd]
     set map [corner_map $cell $corner $netlist]
     set nodes [dict create $in in $out out VDD vdd VSS vss]
@@ -110,19 +114,25 @@ proc yaqa::char::bench::table_deck {dir cell corner netlist in out slew} {
     set loads {}
     set i 0
     foreach c [yaqa::spec::get char.loads] {
-        set t [window $slew $c]
+        set t [window $slew $c $shape $vdd]
         set lmap [dict create LOAD $c I $i VDD $vdd \
                       VTH [fmt [expr {$vdd * [yaqa::spec::num char.delay_th]}]] \
                       VLO [fmt [expr {$vdd * [yaqa::spec::num char.slew_lo]}]] \
-                      VHI [fmt [expr {$vdd * [yaqa::spec::num char.slew_hi]}]]]
+                      VHI [fmt [expr {$vdd * [yaqa::spec::num char.slew_hi]}]] \
+                      RISE [dict get $t RISE] FALL [dict get $t FALL]]
         foreach k {T1 T2 T3 T4 STOP STEP} { dict set lmap $k [fmt [dict get $t $k]] }
+        dict set lmap TEND [fmt [expr {[dict get $t STOP] - [dict get $t STEP]}]]
+        switch -- [yaqa::spec::get char.cap_window] {
+            edge    { dict set lmap Q1END [fmt [dict get $t T2]]; dict set lmap Q2END [fmt [dict get $t T4]] }
+            window  { dict set lmap Q1END [fmt [dict get $t T3]]; dict set lmap Q2END [dict get $lmap TEND] }
+            default { yaqa::util::fail "spec char.cap_window: 'edge' or 'window', not '[yaqa::spec::get char.cap_window]'" }
+        }
         append loads [template table_load.sp $lmap]
         incr i
     }
     dict set map IN $in
     dict set map OUT $out
     dict set map SLEW $slew
-    dict set map RAMP [fmt [dict get [window $slew 0] ramp]]
     dict set map PINS [pins $netlist $cell $nodes]
     dict set map SIDE [join $side \n]
     dict set map LOADS $loads
@@ -208,25 +218,35 @@ proc yaqa::char::bench::run {dir decks} {
 # Ended -- (event handler) one ngspice process has ended.
 proc yaqa::char::bench::Ended {ch deck log} {
     variable pool
-    dict append pool out $deck [read $ch]
+    if {[catch {
+        dict set pool out $deck "[dict get $pool out $deck][read $ch]"
+    } e]} {
+        dict set pool out $deck "[dict get $pool out $deck]\nyaqa: reading ngspice output: $e"
+    }
     if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set msg ""
-    if {[catch {close $ch} e]} { set msg "exit: $e" }
-    set text [dict get $pool out $deck]
-    yaqa::util::spit $log $text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
-            append msg " [string trim $line]"
+    try {
+        fconfigure $ch -blocking 1
+        set msg ""
+        if {[catch {close $ch} e]} { set msg "exit: $e" }
+        set text [dict get $pool out $deck]
+        yaqa::util::spit $log $text
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
+                append msg " [string trim $line]"
+            }
         }
+        if {$msg ne ""} {
+            dict set pool err $deck "[string trim $msg] (log [file join [pwd] $log])"
+        }
+        dict set pool done $deck $text
+        set n [dict size [dict get $pool done]]
+        yaqa::util::progress "ngspice $n/[dict get $pool total] done: $deck ([expr {([clock milliseconds] - [dict get $pool t0]) / 1000.0}] s)"
+    } on error {e} {
+        dict set pool err $deck "yaqa: $e"
+        dict set pool done $deck ""
+    } finally {
+        dict incr pool busy -1
     }
-    if {$msg ne ""} {
-        dict set pool err $deck "[string trim $msg] (log [file join [pwd] $log])"
-    }
-    dict set pool done $deck $text
-    set n [dict size [dict get $pool done]]
-    yaqa::util::progress "ngspice $n/[dict get $pool total] done: $deck ([expr {([clock milliseconds] - [dict get $pool t0]) / 1000.0}] s)"
-    dict incr pool busy -1
 }
 
 # numbers -- the fields of a result line as numbers; a field that is not a

@@ -9,8 +9,9 @@
 # from the LEF that the same build writes. The benches are templates in
 # char/ (table.sp, table_load.sp, leakage.sp, resim.sp, func.sp, func_tb.v);
 # the helpers are char/bench.tcl (the characterizer's benches),
-# char/liberty.tcl (Liberty text), char/verilog.tcl (the Verilog models)
-# and char/post.tcl (re-simulation and function checks).
+# char/wave.tcl (waveforms and the input edge), char/liberty.tcl (Liberty
+# text), char/verilog.tcl (the Verilog models) and char/post.tcl
+# (re-simulation and function checks).
 
 package require Tcl 8.6
 package require yaqa::util
@@ -20,7 +21,7 @@ package provide yaqa::char 0.1
 namespace eval yaqa::char {
     variable here [file dirname [file normalize [info script]]]
 }
-foreach f {bench liberty verilog post} {
+foreach f {bench wave liberty verilog post} {
     source [file join $yaqa::char::here $f.tcl]
 }
 
@@ -122,15 +123,17 @@ proc yaqa::char::area {lef cell} {
 # dict for yaqa::char::liberty::write.
 proc yaqa::char::characterize {cells corners views dir} {
     bench::setup $dir
+    set shapes [shapes $corners $dir]
     set jobs {}
     set decks {}
     foreach corner $corners {
+        set shape [dict get $shapes [dict get $corner name]]
         foreach cell $cells {
             set net [dict get $views $cell pex]
             foreach arc [yaqa::spec::get char.$cell.arcs] {
                 lassign $arc in out
                 foreach slew [yaqa::spec::get char.slews] {
-                    set d [bench::table_deck $dir $cell $corner $net $in $out $slew]
+                    set d [bench::table_deck $dir $cell $corner $net $in $out $slew $shape]
                     lappend decks $d
                     dict set jobs $d [list table [dict get $corner name] $cell $in $out $slew]
                 }
@@ -152,6 +155,30 @@ proc yaqa::char::characterize {cells corners views dir} {
             dict set lib cells $cell [cell_data $cell $corner [dict get $views $cell] $jobs $logs]
         }
         dict set out $cn $lib
+    }
+    return $out
+}
+
+# shapes -- the normalized input edges of the table bench at each corner
+# (yaqa::char::wave): dict corner name -> shape.
+proc yaqa::char::shapes {corners dir} {
+    set decks {}
+    set info {}
+    foreach corner $corners {
+        lassign [wave::deck $dir $corner] deck file times
+        lappend decks $deck
+        dict set info $deck [list $corner $file $times]
+    }
+    yaqa::util::progress "input edges: a chain of [yaqa::spec::get char.wave.driver] at each corner"
+    set logs [bench::run $dir $decks]
+    set out {}
+    foreach deck $decks {
+        lassign [dict get $info $deck] corner file times
+        if {![string match *WAVE-WRITTEN* [dict get $logs $deck]]} {
+            error "$deck: ngspice did not write its waveforms"
+        }
+        set rows [wave::rows [file join $dir $file] 1]
+        dict set out [dict get $corner name] [wave::shape $rows [dict get $corner vdd] $times]
     }
     return $out
 }
@@ -438,7 +465,7 @@ proc yaqa::char::check_figures {rep cn committed regen} {
             set rep [yaqa::util::report_check $rep "$cn Liberty figure $name" 0 "committed $c, regenerated $v ($err)"]
         }
         regsub {\[[^\]]*\]$} $name {} g
-        regsub {^cell\(([^)]*)\)/.*timing\(related_pin=([^)]*)\)/([a-z_]+)\(.*$} $g {\1 \2-> \3 table} g
+        regsub {^cell\(([^)]*)\)/pin\(([^)]*)\)/timing\(related_pin=([^)]*)\)/([a-z_]+)\(.*$} $g {\1 \3->\2 \4 table} g
         dict lappend groups $g $r
     }
     set tabs 0

@@ -378,11 +378,12 @@ proc yaqa::char::liberty::Walk {body prefix outVar what} {
     }
 }
 
-# group -- the first group NAME(ARGS) in a body, or "" .
-proc yaqa::char::liberty::group {body name {args *}} {
+# group -- the first group NAME(args) in a body whose arguments (joined
+# with commas) match PATTERN, or "" .
+proc yaqa::char::liberty::group {body name {pattern *}} {
     foreach st $body {
         if {[dict get $st type] eq "group" && [dict get $st name] eq $name
-            && [string match $args [join [dict get $st args] ,]]} {
+            && [string match $pattern [join [dict get $st args] ,]]} {
             return $st
         }
     }

@@ -1,63 +1,13 @@
 # post.tcl -- yaqa::char::post: the post-extraction checks of 'yaqa char
 # check' on the extracted netlist with parasitics:
 #   resim -- one arc re-simulated on an independent bench (char/resim.sp:
-#            a kit inverter drives the input, a load off the grid, crossings
+#            a real gate drives the input, a load off the grid, crossings
 #            found here from wrdata waveforms) against the Liberty tables
 #            interpolated at the measured slew and that load;
 #   func  -- ngspice (char/func.sp) against the Verilog model under iverilog
 #            (char/func_tb.v): the same stimulus, the same sample times.
 
 namespace eval yaqa::char::post {}
-
-# ---- waveforms ---------------------------------------------------------------
-
-# wave -- a wrdata file (one time column, then one column a vector) as a
-# list of rows {t v1 v2 ...}; bad or short data is an error.
-proc yaqa::char::post::wave {path ncols} {
-    set rows {}
-    foreach line [split [yaqa::util::slurp $path] \n] {
-        set w [regexp -inline -all {\S+} $line]
-        if {![llength $w]} continue
-        if {![string is double -strict [lindex $w 0]]} continue
-        if {[llength $w] != $ncols + 1} {
-            error "$path: a row has [llength $w] columns, expected [expr {$ncols + 1}]"
-        }
-        lappend rows $w
-    }
-    if {[llength $rows] < 10} { error "$path: only [llength $rows] rows" }
-    return $rows
-}
-
-# crossing -- the time (s) at which column COL of the rows first crosses
-# LEVEL after time FROM (linear interpolation between rows), or an error.
-proc yaqa::char::post::crossing {rows col level from} {
-    set pt ""; set pv ""
-    foreach r $rows {
-        set t [lindex $r 0]
-        set v [lindex $r $col]
-        if {$t < $from} { set pt $t; set pv $v; continue }
-        if {$pv ne "" && $pt >= $from - 1e-15 && (($pv - $level) * ($v - $level) <= 0) && $pv != $v} {
-            return [expr {$pt + ($level - $pv) * ($t - $pt) / ($v - $pv)}]
-        }
-        set pt $t; set pv $v
-    }
-    error "no crossing of $level after [format %.4g $from] s"
-}
-
-# level -- the value of column COL at time T (linear interpolation).
-proc yaqa::char::post::level {rows col t} {
-    set pt ""; set pv ""
-    foreach r $rows {
-        set rt [lindex $r 0]
-        set v [lindex $r $col]
-        if {$rt >= $t} {
-            if {$pt eq "" || $rt == $pt} { return $v }
-            return [expr {$pv + ($v - $pv) * ($t - $pt) / ($rt - $pt)}]
-        }
-        set pt $rt; set pv $v
-    }
-    return $pv
-}
 
 # edge -- the measured edge of the input (column 1) and output (column 2)
 # between FROM and the window's end: dict {in_dir out_dir slew delay
@@ -68,14 +18,14 @@ proc yaqa::char::post::edge {rows vdd from to} {
     set hi [expr {$vdd * [yaqa::spec::num char.slew_hi]}]
     set out {}
     foreach col {1 2} name {in out} {
-        set a [level $rows $col $from]
-        set b [level $rows $col $to]
+        set a [yaqa::char::wave::level $rows $col $from]
+        set b [yaqa::char::wave::level $rows $col $to]
         if {abs($b - $a) < 0.5 * $vdd} {
             error "the $name node does not switch between [format %.4g $from] and [format %.4g $to] s ($a V -> $b V)"
         }
         dict set out ${name}_dir [expr {$b > $a ? "rise" : "fall"}]
-        dict set out ${name}_50 [crossing $rows $col $th $from]
-        dict set out ${name}_tr [expr {abs([crossing $rows $col $hi $from] - [crossing $rows $col $lo $from]) * 1e9}]
+        dict set out ${name}_50 [yaqa::char::wave::crossing $rows $col $th $from]
+        dict set out ${name}_tr [expr {abs([yaqa::char::wave::crossing $rows $col $hi $from] - [yaqa::char::wave::crossing $rows $col $lo $from]) * 1e9}]
     }
     dict set out slew [dict get $out in_tr]
     dict set out delay [expr {([dict get $out out_50] - [dict get $out in_50]) * 1e9}]
@@ -91,8 +41,14 @@ proc yaqa::char::post::resim_deck {dir cell corner netlist} {
     lassign [lindex [yaqa::spec::get char.$cell.arcs] 0] in out
     set map [yaqa::char::bench::corner_map $cell $corner $netlist]
     set drv [yaqa::spec::get char.resim.driver]
-    set drvnet [file join [yaqa::spec::kit] [yaqa::spec::get char.resim.driver_netlist]]
-    yaqa::util::need_file $drvnet "kit cell netlist"
+    if {$drv eq $cell} {
+        set drvnet $netlist
+        set inc "* the driver is a $cell of the netlist above"
+    } else {
+        set drvnet [file join [yaqa::spec::kit] [yaqa::spec::get char.kit_netlist]]
+        yaqa::util::need_file $drvnet "kit cell netlist"
+        set inc ".include $drvnet"
+    }
     set ramp [yaqa::spec::num char.resim.driver_ramp]
     set win [yaqa::spec::num char.resim.window]
     set t1 [yaqa::spec::num char.lead]
@@ -102,7 +58,7 @@ proc yaqa::char::post::resim_deck {dir cell corner netlist} {
     dict set map IN $in
     dict set map OUT $out
     dict set map DRIVER $drv
-    dict set map DRVNETLIST $drvnet
+    dict set map DRVINCLUDE $inc
     dict set map RAMP $ramp
     dict set map CIN [yaqa::spec::get char.resim.driver_load]
     dict set map LOAD [yaqa::spec::get char.resim.load]
@@ -261,12 +217,12 @@ proc yaqa::char::post::verilog_samples {dir cell model stim} {
     yaqa::util::spit $tb [yaqa::char::bench::template func_tb.v $map]
     set exe [file join $dir func_tb_$cell.vvp]
     set rc [yaqa::util::run $dir iverilog_$cell.out $iverilog -gspecify -o $exe $model $tb]
-    set log [yaqa::util::slurp [file join $dir iverilog_$cell.out]]
+    set log [Text [file join $dir iverilog_$cell.out]]
     if {$rc != 0 || [regexp -nocase {error|syntax} $log]} {
         error "iverilog could not compile $model: [string trim $log]"
     }
     set rc [yaqa::util::run $dir vvp_$cell.out $vvp -n $exe]
-    set log [yaqa::util::slurp [file join $dir vvp_$cell.out]]
+    set log [Text [file join $dir vvp_$cell.out]]
     set got {}
     foreach line [split $log \n] {
         if {[regexp {^SAMPLE\s+(\d+)\s+(\S+)\s*$} $line -> k v]} { dict set got $k $v }
@@ -277,6 +233,15 @@ proc yaqa::char::post::verilog_samples {dir cell model stim} {
         lappend out [dict get $got $k]
     }
     return $out
+}
+
+# Text -- a tool's output file (empty if there is none).
+proc yaqa::char::post::Text {path} {
+    if {![file exists $path]} { return "" }
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
 }
 
 # func_compare -- {ok detail}: are the ngspice and Verilog samples the same

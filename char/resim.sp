@@ -1,15 +1,15 @@
 * yaqa char -- re-simulation of one arc, independent of the table bench
 * (template; yaqa::char::post fills in its keys, the words between at-signs). @CELL@ at corner @CORNER@
-* (@MODEL@, @VDD@ V, @TEMP@ C): the kit's @DRIVER@ drives the input @IN@
-* (with @CIN@ pF more on it) from a linear ramp of @RAMP@ ns, so the input
-* edge is a real gate's edge, not a ramp; the output @OUT@ carries @LOAD@ pF,
+* (@MODEL@, @VDD@ V, @TEMP@ C): a @DRIVER@ drives the input @IN@ (with
+* @CIN@ pF more on it) from a linear ramp of @RAMP@ ns, so the input edge
+* is a real gate's edge; the output @OUT@ carries @LOAD@ pF,
 * a load off the table grid. The waveforms are written with wrdata; yaqa
 * finds the crossings itself (not with .meas) and compares the delays and
 * transitions with the Liberty tables interpolated at the measured input
 * slew and this load.
 .lib @MOSLIB@ @MODEL@
 .include @NETLIST@
-.include @DRVNETLIST@
+@DRVINCLUDE@
 .options method=gear reltol=1e-4 minbreak=1e-14
 .temp @TEMP@
 VDD vdd 0 @VDD@

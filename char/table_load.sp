@@ -1,19 +1,19 @@
 * -- load @LOAD@ pF (index @I@)
 alter cl @LOAD@p
-alter @vin[pwl] = [ 0 0 @T1@n 0 @T2@n @VDD@ @T3@n @VDD@ @T4@n 0 ]
+alter @vin[pwl] = [ 0 0 @RISE@ @FALL@ ]
 tran @STEP@n @STOP@n
 meas tran a1 when v(in)=@VTH@ td=@T1@n cross=1
 meas tran y1 when v(out)=@VTH@ td=@T1@n cross=1
 meas tran l1 when v(out)=@VLO@ td=@T1@n cross=1
 meas tran h1 when v(out)=@VHI@ td=@T1@n cross=1
-meas tran q1 integ i(vin) from=@T1@n to=@T3@n
+meas tran q1 integ i(vin) from=@T1@n to=@Q1END@n
 meas tran a2 when v(in)=@VTH@ td=@T3@n cross=1
 meas tran y2 when v(out)=@VTH@ td=@T3@n cross=1
 meas tran l2 when v(out)=@VLO@ td=@T3@n cross=1
 meas tran h2 when v(out)=@VHI@ td=@T3@n cross=1
-meas tran q2 integ i(vin) from=@T3@n to=@STOP@n
+meas tran q2 integ i(vin) from=@T3@n to=@Q2END@n
 meas tran v0 find v(out) at=@T1@n
 meas tran v1 find v(out) at=@T3@n
-meas tran v2 find v(out) at=@STOP@n
+meas tran v2 find v(out) at=@TEND@n
 echo RESULT @I@ @LOAD@ $&a1 $&y1 $&l1 $&h1 $&q1 $&a2 $&y2 $&l2 $&h2 $&q2 $&v0 $&v1 $&v2
 destroy all

@@ -77,12 +77,14 @@ proc yaqa::char::verilog::specify {path cell} {
     if {![regexp "module\\s+$cell\\s*\\(" $text]} {
         yaqa::util::fail "Verilog model $path has no module $cell"
     }
-    if {![regexp {specify(.*?)endspecify} $text -> body]} {
+    set lines [lmap l [split $text \n] {string trim $l}]
+    set a [lsearch -exact $lines specify]
+    set b [lsearch -exact $lines endspecify]
+    if {$a < 0 || $b < $a} {
         yaqa::util::fail "Verilog model $path has no specify block"
     }
     set out {}
-    foreach line [split $body \n] {
-        set line [string trim $line]
+    foreach line [lrange $lines $a+1 $b-1] {
         if {$line eq "" || [string match //* $line]} continue
         set num {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
         if {![regexp "^\\((posedge|negedge)\\s+(\\w+)\\s*=>\\s*\\((\\w+)\\s*:\\s*\\w+\\)\\)\\s*=\\s*\\(\\s*($num)\\s*,\\s*($num)\\s*\\)\\s*;$" \

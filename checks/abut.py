@@ -4,13 +4,13 @@
 
 Reads the yq cell (its GDS from 'yaqa build') and the named neighbour cells
 from the kit's sg13g2_stdcell GDS (read where the kit installs it; nothing is
-copied into the repository), and writes OUT.gds whose top cell TOP holds two
-rows sharing the VDD rail: row 0 placed as drawn (R0, and MY mirror images),
-row 1 above it mirrored about x (MX, and R180), so that its VDD rail lies on
-row 0's. In each row the yq cell abuts itself (as drawn and mirrored) and
-every neighbour on both sides; row 1 shifts the order so that every cell
-also sits over a different cell. Widths come from each cell's prBoundary
-(189/4). Prints one line a placement ('place CELL ORIENT X Y') and 'done';
+copied into the repository), and writes OUT.gds whose top cell TOP holds
+three rows: row 0 placed as drawn (R0, and MY mirror images), row 1 above it
+and row -1 below it mirrored about x (MX, and R180), so that row 1 shares
+row 0's VDD rail and row -1 its VSS rail. In each row the yq cell abuts
+itself (as drawn and mirrored) and every neighbour on both sides; rows 1 and
+-1 shift the order so that every cell also sits over and under different
+cells. Widths come from each cell's prBoundary (189/4). Prints one line a placement ('place CELL ORIENT X Y') and 'done';
 exits 3 when a cell or its prBoundary is missing.
 """
 
@@ -82,25 +82,27 @@ def main(argv):
             print(f"abut: {n} is {bb[n].height()} dbu high, {yq_name} {height}: not one row", file=sys.stderr)
             return 3
     top = ly.create_cell(top_name)
-    for row in (0, 1):
+    # row 0 as drawn (y 0 .. height); row 1 above it and row -1 below it,
+    # both mirrored about x: row 1 shares row 0's VDD rail, row -1 its VSS rail
+    for row, shift in ((0, 0), (1, 3), (-1, 5)):
         x = 0
-        for name, mirror in row_order(yq_name, neighbours, 3 * row):
+        for name, mirror in row_order(yq_name, neighbours, shift):
             b = bb[name]
             w = b.width()
             cidx = ly.cell(name).cell_index()
-            # R0 / MY on row 0; MX / R180 on row 1 (y = 2 * height, flipped)
             if row == 0:
                 if mirror:
-                    t = db.Trans(db.Trans.M90, x + w + b.left, 0)   # MY: x -> -x
+                    t = db.Trans(db.Trans.M90, x + w + b.left, 0)      # MY: x -> -x
                 else:
                     t = db.Trans(db.Trans.R0, x - b.left, 0)
             else:
+                y = 2 * height if row == 1 else 0                     # y -> y0 - y
                 if mirror:
-                    t = db.Trans(db.Trans.R180, x + w + b.left, 2 * height)
+                    t = db.Trans(db.Trans.R180, x + w + b.left, y)
                 else:
-                    t = db.Trans(db.Trans.M0, x - b.left, 2 * height)  # MX: y -> -y
+                    t = db.Trans(db.Trans.M0, x - b.left, y)          # MX: y -> -y
             top.insert(db.CellInstArray(cidx, t))
-            orient = {(0, False): "R0", (0, True): "MY", (1, False): "MX", (1, True): "R180"}[(row, mirror)]
+            orient = ("MY" if mirror else "R0") if row == 0 else ("R180" if mirror else "MX")
             print(f"place {name} {orient} {x * ly.dbu:.3f} {row * height * ly.dbu:.3f}")
             x += w
     # keep only the array and what it uses

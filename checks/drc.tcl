@@ -6,8 +6,9 @@
 #   alone   the kit's run_drc.py (drc.options, i.e. --no_density) on the cell
 #   array   checks/abut.py places the cell beside itself (as drawn and
 #           mirrored) and beside the kit cells of drc.neighbours, read from
-#           the kit's GDS at run time, in two rows sharing the VDD rail (the
-#           second mirrored about x); run_drc.py on it in flat mode
+#           the kit's GDS at run time, in three rows (the outer two
+#           mirrored about x, sharing the middle row's VDD and VSS rails);
+#           run_drc.py on it in flat mode
 #           (drc.array_mode), where markers are counted per placement
 #   row378  yaqa::qa::row378 GDS TOPCELL DIR (package yaqa::qa)
 #
@@ -29,8 +30,9 @@ namespace eval yaqa::drc {}
 proc yaqa::drc::usage {} {
     puts "usage: yaqa drc CELL|DIR ...   (DIR: cells/ or cells/CELL)"
     puts "  for each yq cell: yaqa build, then the kit's run_drc.py [join [yaqa::spec::get drc.options]] on the"
-    puts "  cell alone and on an abutment array (itself and [join [yaqa::spec::get drc.neighbours] {, }],"
-    puts "  two rows sharing a rail, the second mirrored; flat mode), then the template deck row378."
+    puts "  cell alone and on an abutment array (itself and [join [yaqa::spec::get drc.neighbours] {, }];"
+    puts "  three rows, the outer two mirrored and sharing the VDD and VSS rails; flat mode),"
+    puts "  then the template deck row378 (yaqa::qa::row378)."
     puts "  Markers are counted by category (kit rule name) from the .lyrdb with the klayout.rdb API."
     puts "  exit 0 every check of every cell passes; 1 a check failed or could not run; 2 bad input"
     puts "  report.txt in runs/drc/CELL (or runs/drc/cells for several cells)"
@@ -181,6 +183,8 @@ proc yaqa::drc::log_problems {text} {
     set bad {}
     foreach line [split $text \n] {
         if {[regexp {Rule \S+: [0-9]+ error\(s\)} $line]} continue
+        # run_drc.py's verdict banner is logged at ERROR level: not a crash
+        if {[regexp {\| ERROR +\| (=+|.*DRC Check Failed: Violations were detected.*|Violated rules are : \{[^\}]*\})$} $line]} continue
         if {[regexp -nocase {Traceback|Exception|\| *(ERROR|CRITICAL) *\||^ERROR|RuntimeError|Internal error|Segmentation fault|\(in .*\.drc:[0-9]+\)} $line]} {
             lappend bad [string trim $line]
         }
@@ -259,6 +263,16 @@ proc yaqa::drc::kit_drc {gds top dir mode} {
     set hit {}
     dict for {c n} [dict get $m counts] { if {$n > 0} { lappend hit "$c $n" } }
     set passed [regexp {DRC Check Passed} $text]
+    # the rules run_drc.py names as violated must be those with markers
+    set named {}
+    if {[regexp {Violated rules are : \{([^\}]*)\}} $text -> vr]} {
+        set named [lsort -unique [regexp -all -inline {[^', ]+} $vr]]
+    }
+    set cats [lsort -unique [lmap h $hit {lindex [split [lindex $h 0] /] 0}]]
+    if {$named ne $cats} {
+        return [dict create ok 0 counts [dict get $m counts] \
+                    detail "report and log disagree: markers in {$cats}, run_drc.py names {$named} as violated"]
+    }
     if {($total == 0) != $passed || ($total == 0) != ($rc == 0)} {
         return [dict create ok 0 counts [dict get $m counts] \
                     detail "report and run disagree: $total markers in $lyrdb, run_drc.py exit $rc, 'Check Passed' [expr {$passed ? {printed} : {absent}}]"]

@@ -208,6 +208,16 @@ proc yaqa::lef::Macro {toks i lefvar} {
 
 # ---- the two checks ----------------------------------------------------------
 
+# Shown -- a LEF line for the report: indentation dropped, a trailing blank
+# or carriage return made visible.
+proc yaqa::lef::Shown {line} {
+    set line [string trimleft $line]
+    if {[regexp {[ \t\r]+$} $line tail]} {
+        set line "[string trimright $line][string map [list \r {\r} \t {\t} { } {\s}] $tail]"
+    }
+    return $line
+}
+
 # compare -- committed against regenerated LEF text, line for line. Returns
 # {ok detail}; detail names the first differing lines.
 proc yaqa::lef::compare {committed regenerated} {
@@ -225,7 +235,7 @@ proc yaqa::lef::compare {committed regenerated} {
         if {$x ne $y} {
             incr count
             if {[llength $diffs] < $show} {
-                lappend diffs "line [expr {$k + 1}]: committed '[string trim $x]', regenerated '[string trim $y]'"
+                lappend diffs "line [expr {$k + 1}]: committed '[Shown $x]', regenerated '[Shown $y]'"
             }
         }
     }

@@ -15,6 +15,12 @@
 # run_lvs.py exits 0 on a mismatch, netgen exits 0 on a mismatch and prints
 # "Circuits match uniquely." even when "Property errors were found." follows.
 # A verdict that is missing, garbled or contradicted fails the gate.
+#
+# Tolerances are the tools' own (spec/lvs.spec): KLayout flags a W or L
+# difference 2|a-b|/(a+b) above 1e-6, the kit's netgen set-up above 0.01.
+# Both tools merge parallel devices (W added), so the two compensation
+# devices of a pair are compared as one device of their summed W: LVS does
+# not see how the W is split between them.
 
 package require Tcl 8.6
 package require yaqa::util
@@ -144,6 +150,8 @@ proc yaqa::lvs::check {cell gds spice cdl lef ports dir tools} {
     set rep [yaqa::util::report_note $rep "layout: $gds"]
     set rep [yaqa::util::report_note $rep "Magic extraction: $spice"]
     set rep [yaqa::util::report_note $rep "CDL: $cdl"]
+    set rep [yaqa::util::report_note $rep "MOS W/L tolerance (relative): KLayout\
+        [yaqa::spec::get lvs.klayout.mos_rel_tol], netgen [yaqa::spec::get lvs.netgen.mos_rel_tol] (spec/lvs.spec)"]
 
     yaqa::util::progress "lvs $cell: kit KLayout LVS"
     set t0 [clock milliseconds]
@@ -259,8 +267,12 @@ proc yaqa::lvs::netgen {cell spice cdl dir tools} {
     file copy -force $spice $lay
     set ref [ref_spice $cdl [file join $dir ref.spice]]
     set out [file join $dir out.txt]
+    # File names relative to the run folder (util::run runs in it): netgen
+    # writes no report at all when its report path contains the string
+    # 'nolog' anywhere (netgen.tcl, proc netgen::lvs), so a run folder of
+    # that name must not reach it.
     set rc [yaqa::util::run $dir [file join $dir netgen.log] [dict get $tools netgen] -batch lvs \
-                "$lay $cell" "$ref $cell" [dict get $tools setup] $out -json]
+                "layout.spice $cell" "ref.spice $cell" [dict get $tools setup] out.txt -json]
     set v [ng_verdict $cell $out [file rootname $out].json]
     if {$rc != 0} {
         return [verdict 0 "netgen exited $rc; [dict get $v detail]"]
@@ -337,7 +349,7 @@ proc yaqa::lvs::ng_json {json cell} {
     }
     set ndev 0
     foreach d [lindex [dict get $top devices] 0] { incr ndev [lindex $d 1] }
-    return [verdict 1 "JSON: $ndev devices, $n1 nets, no bad nets or devices"]
+    return [verdict 1 "JSON: $ndev devices after parallel merging, $n1 nets, no bad nets or devices"]
 }
 
 # ng_props -- the property errors of the JSON as text (" : w 7.4e-7 vs ...").

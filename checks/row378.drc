@@ -83,26 +83,29 @@ extent_box = top.bbox
 extent_box = RBA::Box.new(0, 0, 0, 0) if extent_box.empty?
 extent = RBA::Region.new(extent_box)
 
-h_marks = RBA::Region.new
-w_marks = RBA::Region.new
+h_bad = true
+w_bad = true
+marks = extent
 bnd_text = ''
 if n_bnd != 1
   bnd_text = "#{n_bnd} prBoundary shapes (#{bnd_layer}/#{bnd_dtype}) in #{top_name}, need exactly one"
-  h_marks = extent.dup
-  w_marks = extent.dup
 else
   poly = bnd.each.to_a.first
-  if poly.nil? || !poly.is_box?
+  if poly.nil? || !poly.is_box? || poly.bbox.empty? || poly.area == 0
     bnd_text = "the prBoundary (#{bnd_layer}/#{bnd_dtype}) of #{top_name} is not a rectangle"
-    h_marks = bnd.dup
-    w_marks = bnd.dup
   else
     box = poly.bbox
-    h_marks = bnd.dup if box.height != height_dbu
-    w_marks = bnd.dup if box.width <= 0 || (box.width % site_dbu) != 0
+    marks = RBA::Region.new(box)
+    h_bad = box.height != height_dbu
+    w_bad = box.width <= 0 || (box.width % site_dbu) != 0
     bnd_text = format('prBoundary %.3f x %.3f um', box.width * dbu, box.height * dbu)
   end
 end
+# a violation always leaves a marker: a degenerate marker shape is replaced
+# by one database unit square at the origin
+marks = RBA::Region.new(RBA::Box.new(0, 0, 1, 1)) if marks.is_empty?
+h_marks = h_bad ? marks.dup : RBA::Region.new
+w_marks = w_bad ? marks.dup : RBA::Region.new
 puts "row378 #{top_name}: #{bnd_text}"
 
 #================================================

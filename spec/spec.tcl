@@ -101,8 +101,12 @@ proc yaqa::spec::source {name} {
 }
 
 # rd_args -- KLayout '-rd name=value' arguments for the names matching a
-# pattern; dots become underscores (row.height -> row_height).
+# pattern; dots become underscores (row.height -> row_height). A plain name
+# (no wildcard) that is not in the specification is bad input.
 proc yaqa::spec::rd_args {{pattern *}} {
+    if {![string match {*[*?]*} $pattern]} {
+        get $pattern
+    }
     set out {}
     foreach n [names $pattern] {
         lappend out -rd "[string map {. _} $n]=[get $n]"

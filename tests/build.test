@@ -90,7 +90,8 @@ case build-garbled-mag "a garbled .mag line is bad input (exit 2)" {
     set repo [yt::copy]
     set p [file join $repo cells yq_inv_1 yq_inv_1.mag]
     set f [open $p]; set txt [read $f]; close $f
-    set txt [regsub -line {^rect 65 366 97 450$} $txt {rect 65 366 97}]
+    # the first rect line loses its last coordinate
+    if {[regsub -line {^rect (\S+) (\S+) (\S+) (\S+)$} $txt {rect \1 \2 \3} txt] != 1} { error "no rect line" }
     set f [open $p w]; puts -nonewline $f $txt; close $f
     yt::fails [yt::yaqa -repo $repo build yq_inv_1] {garbled \.mag} 2
 }

@@ -63,6 +63,10 @@ case drc-report-garbled "a garbled or empty .lyrdb is unreadable, never zero mar
 case drc-log-exception "an exception or error in the DRC log is a failure; rule-count lines are not" {
     package require yaqa::drc
     set clean "Rule M1.b: 0 error(s)\nNumber of DRC errors for maximum rule set: 0\n17-Dec-2026 | INFO    | Total DRC Run time: 21 seconds"
+    # run_drc.py logs its verdict banner at ERROR level: that is a verdict, not a crash
+    append clean "\n17-Dec-2026 18:34:27 | ERROR   | =========================="
+    append clean "\n17-Dec-2026 18:34:27 | ERROR   | \u274c --- KLayout DRC Check Failed: Violations were detected in the layout. --- \u274c"
+    append clean "\n17-Dec-2026 18:34:27 | ERROR   | Violated rules are : {'M1.b'}"
     if {[llength [yaqa::drc::log_problems $clean]]} { error "clean log flagged: [yaqa::drc::log_problems $clean]" }
     foreach bad {
         "Traceback (most recent call last):"

@@ -6,12 +6,6 @@
 
 namespace eval lvst {}
 
-# lvst::local -- run a case body in its own scope (the runner evaluates
-# bodies at global level, where its own variables live).
-proc lvst::local {script} {
-    return [apply [list {} $script]]
-}
-
 # lvst::run -- 'yaqa lvs yq_inv_1' on a copy with PATCH applied (none: the
 # checkout); returns the yt::yaqa result.
 proc lvst::run {{patch ""}} {
@@ -99,7 +93,7 @@ proc lvst::without {tool} {
 
 # ---- the cell as committed ---------------------------------------------------
 
-case lvs-pass "yq_inv_1 matches its CDL in KLayout and netgen, and its CDL header passes" { lvst::local {
+case lvs-pass "yq_inv_1 matches its CDL in KLayout and netgen, and its CDL header passes" {
     set r [lvst::run]
     yt::pass $r
     lvst::gate $r klayout-lvs PASS
@@ -109,69 +103,87 @@ case lvs-pass "yq_inv_1 matches its CDL in KLayout and netgen, and its CDL heade
     if {![regexp {verdict: PASS \(3 checks, 0 failed\)} [yaqa::util::slurp $rep]]} {
         error "report.txt lacks the PASS verdict"
     }
-}}
+}
 
-case lvs-folder "yaqa lvs takes a cell's source folder as well as its name" { lvst::local {
+case lvs-folder "yaqa lvs takes a cell's source folder as well as its name" {
     set r [yt::yaqa lvs [file join $yt::top cells yq_inv_1]]
     yt::pass $r
     lvst::gate $r klayout-lvs PASS
-}}
+}
 
-case lvs-help "yaqa lvs --help prints usage and exits 0" { lvst::local {
+case lvs-help "yaqa lvs --help prints usage and exits 0" {
     set r [yt::yaqa lvs --help]
     yt::pass $r
     if {![string match "*usage: yaqa lvs*" [dict get $r out]]} { error "no usage text" }
-}}
+}
 
-case lvs-unknown-cell "an unknown cell is bad input (exit 2)" { lvst::local {
+case lvs-unknown-cell "an unknown cell is bad input (exit 2)" {
     yt::fails [yt::yaqa lvs yq_nosuch_1] {unknown cell} 2
-}}
+}
+
+# ---- faults in the layout ------------------------------------------------------
+
+case lvs-contact-removed "the only poly contact of input A removed from the .mag: both LVS tools fail" {
+    set r [lvst::run lvs-contact-removed.patch]
+    yt::fails $r "yaqa lvs yq_inv_1: FAIL" 1
+    lvst::gate $r klayout-lvs FAIL
+    lvst::gate $r netgen-lvs FAIL
+    lvst::gate $r cdl-header PASS
+}
+
+case lvs-inner-cut "a compensation NMOS's source cut from Y in the .mag: both LVS tools fail" {
+    set r [lvst::run lvs-inner-cut.patch]
+    yt::fails $r "yaqa lvs yq_inv_1: FAIL" 1
+    lvst::gate $r klayout-lvs FAIL
+    lvst::gate $r netgen-lvs FAIL
+    lvst::gate $r cdl-header PASS
+}
 
 # ---- W just past and just inside each tool's tolerance ------------------------
 # Thresholds measured on this machine (spec/lvs.spec): KLayout flags a W
 # difference 2|a-b|/(a+b) above 1e-6, netgen (kit set-up) above 0.01.
 
-case lvs-kl-past "MN1 W +1.01e-6 relative (just past KLayout's 1e-6): klayout-lvs fails" { lvst::local {
+case lvs-kl-past "MN1 W +1.01e-6 relative (just past KLayout's 1e-6): klayout-lvs fails" {
     set r [lvst::tolerance_case lvs-kl-past.patch klayout past]
     lvst::gate $r netgen-lvs PASS
-}}
+}
 
-case lvs-kl-inside "MN1 W +0.99999950e-6 relative (just inside KLayout's 1e-6): every gate passes" { lvst::local {
+case lvs-kl-inside "MN1 W +0.99999950e-6 relative (just inside KLayout's 1e-6): every gate passes" {
     set r [lvst::tolerance_case lvs-kl-inside.patch klayout inside]
     yt::pass $r
-}}
+}
 
-case lvs-kl-past-narrow "MN1 W -1.01e-6 relative (just past KLayout's 1e-6): klayout-lvs fails" { lvst::local {
+case lvs-kl-past-narrow "MN1 W -1.01e-6 relative (just past KLayout's 1e-6): klayout-lvs fails" {
     set r [lvst::tolerance_case lvs-kl-past-narrow.patch klayout past]
     lvst::gate $r netgen-lvs PASS
-}}
+}
 
-case lvs-kl-inside-narrow "MN1 W -0.9865e-6 relative (just inside KLayout's 1e-6): every gate passes" { lvst::local {
+case lvs-kl-inside-narrow "MN1 W -0.9865e-6 relative (just inside KLayout's 1e-6): every gate passes" {
     set r [lvst::tolerance_case lvs-kl-inside-narrow.patch klayout inside]
     yt::pass $r
-}}
+}
 
-case lvs-ng-past "MN1 W +1.000002 % relative (just past netgen's 0.01): netgen-lvs fails" { lvst::local {
+case lvs-ng-past "MN1 W +1.000002 % relative (just past netgen's 0.01): netgen-lvs fails" {
     lvst::tolerance_case lvs-ng-past.patch netgen past
-}}
+}
 
-case lvs-ng-inside "MN1 W +0.999975 % relative (just inside netgen's 0.01): netgen-lvs passes, klayout-lvs fails" { lvst::local {
+case lvs-ng-inside "MN1 W +0.999975 % relative (just inside netgen's 0.01): netgen-lvs passes, klayout-lvs fails" {
     set r [lvst::tolerance_case lvs-ng-inside.patch netgen inside]
     lvst::gate $r klayout-lvs FAIL
     yt::fails $r "yaqa lvs yq_inv_1: FAIL" 1
-}}
+}
 
-case lvs-ng-past-narrow "MN1 W -1.000002 % relative (just past netgen's 0.01): netgen-lvs fails" { lvst::local {
+case lvs-ng-past-narrow "MN1 W -1.000002 % relative (just past netgen's 0.01): netgen-lvs fails" {
     lvst::tolerance_case lvs-ng-past-narrow.patch netgen past
-}}
+}
 
-case lvs-ng-inside-narrow "MN1 W -0.999975 % relative (just inside netgen's 0.01): netgen-lvs passes, klayout-lvs fails" { lvst::local {
+case lvs-ng-inside-narrow "MN1 W -0.999975 % relative (just inside netgen's 0.01): netgen-lvs passes, klayout-lvs fails" {
     set r [lvst::tolerance_case lvs-ng-inside-narrow.patch netgen inside]
     lvst::gate $r klayout-lvs FAIL
     yt::fails $r "yaqa lvs yq_inv_1: FAIL" 1
-}}
+}
 
-case lvs-tol-setup "the kit netgen set-up still sets the tolerance recorded in spec lvs.netgen.mos_rel_tol" { lvst::local {
+case lvs-tol-setup "the kit netgen set-up still sets the tolerance recorded in spec lvs.netgen.mos_rel_tol" {
     package require yaqa::spec
     set tol [yaqa::spec::get lvs.netgen.mos_rel_tol]
     set f [file join [yaqa::spec::kit] [yaqa::spec::get kit.netgen_setup]]
@@ -182,43 +194,43 @@ case lvs-tol-setup "the kit netgen set-up still sets the tolerance recorded in s
     }
     set n [regexp -all -- "tolerance \\{w $tol\\} \\{l $tol\\}" $block]
     if {$n != 2} { error "expected 2 'tolerance {w $tol} {l $tol}' lines in the MOS block, found $n" }
-}}
+}
 
 # ---- ports swapped on the .SUBCKT line ----------------------------------------
 
-case lvs-ports-swapped "Y and A swapped on the CDL's .SUBCKT line: cdl-header fails (each tool alone passes it)" { lvst::local {
+case lvs-ports-swapped "Y and A swapped on the CDL's .SUBCKT line: cdl-header fails (each tool alone passes it)" {
     set r [lvst::run lvs-ports-swapped.patch]
     yt::fails $r "FAIL cdl-header: CDL .SUBCKT ports 'A Y VDD VSS' differ from spec" 1
     # What each tool said alone: both match pins by name, so both pass it
     # (KIT-NOTES: a reordered .SUBCKT line is invisible to single-cell LVS).
     lvst::gate $r klayout-lvs PASS
     lvst::gate $r netgen-lvs PASS
-}}
+}
 
 # ---- removed or garbled input -------------------------------------------------
 
-case lvs-cdl-missing "a missing CDL is bad input (exit 2)" { lvst::local {
+case lvs-cdl-missing "a missing CDL is bad input (exit 2)" {
     set repo [yt::copy]
     file delete [file join $repo cells yq_inv_1 yq_inv_1.cdl]
     yt::fails [yt::yaqa -repo $repo lvs yq_inv_1] {missing CDL} 2
-}}
+}
 
-case lvs-cdl-truncated "a CDL cut mid-device with no .ENDS fails every gate" { lvst::local {
+case lvs-cdl-truncated "a CDL cut mid-device with no .ENDS fails every gate" {
     set r [lvst::run lvs-cdl-truncated.patch]
     yt::fails $r {FAIL cdl-header: CDL: .SUBCKT yq_inv_1 has no .ENDS} 1
     lvst::gate $r klayout-lvs FAIL
     lvst::gate $r netgen-lvs FAIL
-}}
+}
 
-case lvs-no-netgen "netgen missing from PATH is bad input (exit 2)" { lvst::local {
+case lvs-no-netgen "netgen missing from PATH is bad input (exit 2)" {
     yt::fails [lvst::without netgen] {missing tool: 'netgen'} 2
-}}
+}
 
-case lvs-no-klayout "klayout missing from PATH is bad input (exit 2)" { lvst::local {
+case lvs-no-klayout "klayout missing from PATH is bad input (exit 2)" {
     yt::fails [lvst::without klayout] {missing tool: 'klayout'} 2
-}}
+}
 
-case lvs-nokit "a kit named 'nokit' is bad input (exit 2)" { lvst::local {
+case lvs-nokit "a kit named 'nokit' is bad input (exit 2)" {
     set repo [yt::copy]
     set f [file join $repo spec kit.spec]
     set t [yaqa::util::slurp $f]
@@ -226,21 +238,36 @@ case lvs-nokit "a kit named 'nokit' is bad input (exit 2)" { lvst::local {
     if {$n != 1} { error "kit.name not found in spec/kit.spec" }
     yaqa::util::spit $f $t
     yt::fails [yt::yaqa -repo $repo lvs yq_inv_1] {kit 'nokit' not found} 2
-}}
+}
 
-case lvs-kl-nolog "lvs.tcl patched to read the wrong KLayout deck log: klayout-lvs fails, never passes" { lvst::local {
-    set r [lvst::run lvs-kl-nolog.patch]
+case lvs-runs-path-nolog "a run folder whose path holds 'nolog' (netgen then writes no report for an absolute report path): yq_inv_1 still passes" {
+    set old $::env(YAQA_RUNS)
+    set ::env(YAQA_RUNS) [file join $old runs-nolog]
+    file mkdir $::env(YAQA_RUNS)
+    try {
+        set r [yt::yaqa lvs yq_inv_1]
+    } finally {
+        set ::env(YAQA_RUNS) $old
+    }
+    yt::pass $r
+    lvst::gate $r netgen-lvs PASS
+}
+
+case lvs-kl-wronglog "lvs.tcl patched to read the wrong KLayout deck log: klayout-lvs fails, never passes" {
+    set r [lvst::run lvs-kl-wronglog.patch]
     lvst::gate $r klayout-lvs FAIL
     yt::fails $r {FAIL klayout-lvs: no KLayout deck log} 1
-}}
+    lvst::gate $r netgen-lvs PASS
+}
 
-case lvs-ng-nolog "lvs.tcl patched to read the wrong netgen report: netgen-lvs fails, never passes" { lvst::local {
-    set r [lvst::run lvs-ng-nolog.patch]
+case lvs-ng-wronglog "lvs.tcl patched to read the wrong netgen report: netgen-lvs fails, never passes" {
+    set r [lvst::run lvs-ng-wronglog.patch]
     lvst::gate $r netgen-lvs FAIL
     yt::fails $r {FAIL netgen-lvs: no netgen report} 1
-}}
+    lvst::gate $r klayout-lvs PASS
+}
 
-case lvs-verdict-lines "real tool logs with a verdict line removed, contradicted or doubled: each verdict fails" { lvst::local {
+case lvs-verdict-lines "real tool logs with a verdict line removed, contradicted or doubled: each verdict fails" {
     package require yaqa::lvs
     set r [lvst::run]
     yt::pass $r
@@ -287,4 +314,4 @@ case lvs-verdict-lines "real tool logs with a verdict line removed, contradicted
     set t [yaqa::util::slurp $json]
     set cut [yaqa::util::spit [file join $edits j2.json] [string range $t 0 [expr {[string length $t] / 2}]]]
     lvst::expect [yaqa::lvs::ng_verdict yq_inv_1 $out $cut] 0 "JSON cut short"
-}}
+}

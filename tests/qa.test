@@ -94,6 +94,10 @@ case row378-no-boundary "no prBoundary: row378.1 and row378.2 fail, never pass" 
     yt::qa::run no-boundary {row378.1 FAIL row378.2 FAIL}
 }
 
+case row378-empty-cell "a cell with no shape at all: row378.1 and row378.2 fail (a marker even with nothing to mark)" {
+    yt::qa::run empty-cell {row378.1 FAIL row378.2 FAIL}
+}
+
 case row378-two-boundaries "two prBoundary boxes: row378.1 and row378.2 fail" {
     yt::qa::run two-boundaries {row378.1 FAIL row378.2 FAIL}
 }

@@ -127,7 +127,7 @@ dict for {id rec} $yt::cases {
     file delete -force $::env(YAQA_RUNS)
     file mkdir $::env(YAQA_RUNS)
     set t [clock seconds]
-    set ok [expr {[catch {uplevel #0 $body} msg] == 0}]
+    set ok [expr {[catch {apply [list {} $body]} msg] == 0}]
     set dt [expr {[clock seconds] - $t}]
     set listed [expr {$id in $misses}]
     if {$ok && !$listed} {

@@ -54,6 +54,16 @@ proc gen::pin {name idx use class x0 y0 x1 y1} {
     port class $class
 }
 
+# cut_column -- the y extent of the largest column of cuts (size CT, space
+# SP) that fits in a diffusion strip y0 .. y1 with enclosure ENC, centred.
+proc gen::cut_column {y0 y1 ct sp enc} {
+    set avail [expr {$y1 - $y0 - 2 * $enc}]
+    set n [expr {int(floor(($avail + $sp) / ($ct + $sp) + 1e-9))}]
+    set h [expr {$n * $ct + ($n - 1) * $sp}]
+    set mid [expr {($y0 + $y1) / 2.0}]
+    return [list [expr {$mid - $h / 2.0}] [expr {$mid + $h / 2.0}]]
+}
+
 proc gen::build {} {
     variable cell
     # --- values of the specification ---
@@ -75,7 +85,7 @@ proc gen::build {} {
     set L     [lindex [yaqa::spec::get device.l_set] 0]
     set wn    [v layout.yq_inv_1.wn]
     set wp    [v layout.yq_inv_1.wp]
-    foreach k {Act.b Gat.b Gat.c Gat.d pSD.i pSD.j Cnt.c Cnt.d Cnt.e Cnt.f M1.b M1.c1 M1.e} {
+    foreach k {Act.b Gat.b Gat.c Gat.d pSD.i pSD.j Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f M1.b M1.c1 M1.e} {
         set R($k) [v rule.$k]
     }
 
@@ -112,10 +122,20 @@ proc gen::build {} {
     # --- diffusion strips and their contact columns ---
     paint pdiff [expr {$c(0) - $half}] $yp0 [expr {$c(3) + $half}] $yp1
     paint ndiff [expr {$c(2) - $half}] $yn0 [expr {$c(5) + $half}] $yn1
-    set pc0 [expr {$yp0 + $R(Cnt.c)}]; set pc1 [expr {$yp1 - $R(Cnt.c)}]
-    set nc0 [expr {$yn0 + $R(Cnt.c)}]; set nc1 [expr {$yn1 - $R(Cnt.c)}]
-    foreach i {0 1 2 3} { paint pdc [expr {$c($i) - $hc}] $pc0 [expr {$c($i) + $hc}] $pc1 }
-    foreach i {2 3 4 5} { paint ndc [expr {$c($i) - $hc}] $nc0 [expr {$c($i) + $hc}] $nc1 }
+    # contact areas exactly as tall as their column of cuts (Magic places
+    # the cuts), centred in the strip; Metal1 over them M1.c1 longer
+    lassign [cut_column $yp0 $yp1 $ct $R(Cnt.b) $R(Cnt.c)] pa0 pa1
+    lassign [cut_column $yn0 $yn1 $ct $R(Cnt.b) $R(Cnt.c)] na0 na1
+    set pc0 [expr {$pa0 - $R(M1.c1)}]; set pc1 [expr {$pa1 + $R(M1.c1)}]
+    set nc0 [expr {$na0 - $R(M1.c1)}]; set nc1 [expr {$na1 + $R(M1.c1)}]
+    foreach i {0 1 2 3} {
+        paint pdc [expr {$c($i) - $hc}] $pa0 [expr {$c($i) + $hc}] $pa1
+        paint m1  [expr {$c($i) - $hc}] $pc0 [expr {$c($i) + $hc}] $pc1
+    }
+    foreach i {2 3 4 5} {
+        paint ndc [expr {$c($i) - $hc}] $na0 [expr {$c($i) + $hc}] $na1
+        paint m1  [expr {$c($i) - $hc}] $nc0 [expr {$c($i) + $hc}] $nc1
+    }
 
     # --- the space between the strips, bottom up ---
     set abar0 [expr {$yn1 + $R(Gat.d)}]              ;# A bar (GatPoly)

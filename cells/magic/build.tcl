@@ -37,6 +37,12 @@ proc yq_build {} {
     }
     select top cell
     yq_status "fixed_bbox $fb"
+    # Magic's own design-rule count (a figure for the report; the verdict
+    # on design rules is the kit's KLayout DRC, run by yaqa drc)
+    drc style drc(full)
+    drc check
+    drc catchup
+    yq_status "magic_drc [drc list count total]"
     yq_status "bbox [box values]"
 
     # GDS (prBoundary comes from FIXED_BBOX in the kit's cifout style)

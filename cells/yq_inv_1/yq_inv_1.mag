@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797532105
+timestamp 1797532667
 << checkpaint >>
 rect -2048 -1650 2720 2834
 rect -2000 -2044 2672 -1650
@@ -16,49 +16,49 @@ rect 119 436 145 660
 rect 221 436 247 660
 rect 323 436 349 660
 << ndiff >>
-rect 255 230 323 244
-rect 255 110 269 230
-rect 301 110 323 230
-rect 255 96 323 110
-rect 349 230 425 244
-rect 349 110 371 230
-rect 403 110 425 230
-rect 349 96 425 110
-rect 451 230 527 244
-rect 451 110 473 230
-rect 505 110 527 230
-rect 451 96 527 110
-rect 553 230 621 244
-rect 553 110 575 230
-rect 607 110 621 230
-rect 553 96 621 110
+rect 255 220 323 244
+rect 255 120 269 220
+rect 301 120 323 220
+rect 255 96 323 120
+rect 349 220 425 244
+rect 349 120 371 220
+rect 403 120 425 220
+rect 349 96 425 120
+rect 451 220 527 244
+rect 451 120 473 220
+rect 505 120 527 220
+rect 451 96 527 120
+rect 553 220 621 244
+rect 553 120 575 220
+rect 607 120 621 220
+rect 553 96 621 120
 << pdiff >>
-rect 51 646 119 660
-rect 51 450 65 646
-rect 97 450 119 646
-rect 51 436 119 450
-rect 145 646 221 660
-rect 145 450 167 646
-rect 199 450 221 646
-rect 145 436 221 450
-rect 247 646 323 660
-rect 247 450 269 646
-rect 301 450 323 646
-rect 247 436 323 450
-rect 349 646 417 660
-rect 349 450 371 646
-rect 403 450 417 646
-rect 349 436 417 450
+rect 51 632 119 660
+rect 51 464 65 632
+rect 97 464 119 632
+rect 51 436 119 464
+rect 145 632 221 660
+rect 145 464 167 632
+rect 199 464 221 632
+rect 145 436 221 464
+rect 247 632 323 660
+rect 247 464 269 632
+rect 301 464 323 632
+rect 247 436 323 464
+rect 349 632 417 660
+rect 349 464 371 632
+rect 403 464 417 632
+rect 349 436 417 464
 << ndiffc >>
-rect 269 110 301 230
-rect 371 110 403 230
-rect 473 110 505 230
-rect 575 110 607 230
+rect 269 120 301 220
+rect 371 120 403 220
+rect 473 120 505 220
+rect 575 120 607 220
 << pdiffc >>
-rect 65 450 97 646
-rect 167 450 199 646
-rect 269 450 301 646
-rect 371 450 403 646
+rect 65 464 97 632
+rect 167 464 199 632
+rect 269 464 301 632
+rect 371 464 403 632
 << psubdiff >>
 rect 0 16 672 30
 rect 0 -16 32 16
@@ -142,23 +142,31 @@ rect 448 740 512 772
 rect 544 740 608 772
 rect 640 740 672 772
 rect 0 712 672 740
-rect 371 646 403 712
-rect 65 366 97 450
+rect 65 632 97 642
+rect 65 366 97 464
 rect 65 324 97 334
+rect 167 632 199 642
 rect 18 270 123 288
 rect 18 238 65 270
 rect 97 238 123 270
 rect 18 80 123 238
-rect 167 44 199 450
-rect 269 414 301 450
-rect 241 366 431 414
+rect 167 44 199 464
+rect 269 632 301 642
+rect 269 418 301 464
+rect 371 632 403 712
+rect 371 454 403 464
+rect 241 366 431 418
 rect 273 334 399 366
 rect 241 266 431 334
-rect 371 230 403 266
-rect 473 230 505 712
+rect 269 220 301 230
+rect 269 44 301 120
+rect 371 220 403 266
+rect 371 110 403 120
+rect 473 220 505 712
+rect 473 110 505 120
 rect 575 366 607 376
-rect 575 230 607 334
-rect 269 44 301 110
+rect 575 220 607 334
+rect 575 110 607 120
 rect 0 16 672 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -170,7 +178,7 @@ rect 544 -16 608 16
 rect 640 -16 672 16
 rect 0 -44 672 -16
 << labels >>
-rlabel metal1 241 266 431 414 0 Y
+rlabel metal1 241 266 431 418 0 Y
 port 1 nsew signal output
 rlabel metal1 18 80 123 288 0 A
 port 2 nsew signal input

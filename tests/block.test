@@ -1,0 +1,313 @@
+# block.test -- the block (block/, spec/block.spec, yaqa block): the SDC,
+# derates, limits and corner-RC pairs against the specification; the flow
+# and its gates (masters, DRC, LVS, STA) on the routed block; each gate with
+# cases just past its limit on each side, just inside, and a removed or
+# garbled input; bad input (a netlist naming a missing cell, openroad not
+# on PATH).
+#
+# The flow runs once (case block-flow); the gate cases after it reuse its
+# run folder, or run the flow themselves when run alone.
+
+package require yaqa::block
+
+namespace eval ytb {
+    variable flowrun ""
+}
+
+# ytb::local -- run a case body in a scope of its own (the runner evaluates
+# bodies at global level, where its own variables live).
+proc ytb::local {body} {
+    apply [list {} $body]
+}
+
+# ytb::flowrun -- the run folder of a passing `yaqa block` (runs it if no
+# earlier case did).
+proc ytb::flowrun {} {
+    variable flowrun
+    set design [yaqa::spec::get block.design]
+    if {$flowrun ne "" && [file exists [file join $flowrun report.txt]]} {
+        return $flowrun
+    }
+    set r [yt::yaqa block]
+    yt::pass $r " of yaqa block"
+    set flowrun [file join [yt::rundir] block $design]
+    return $flowrun
+}
+
+# ytb::results -- the flow's results folder inside a block run folder.
+proc ytb::results {run} {
+    return [file join $run flow results ihp-sg13g2 [yaqa::spec::get block.design] base]
+}
+
+# ytb::variant -- a copy of FILE with one regsub (exactly one match), written
+# as NAME in the case's run folder; returns its path.
+proc ytb::variant {file name from to} {
+    set t [yaqa::util::slurp $file]
+    set n [regsub -line -- $from $t $to t]
+    if {$n != 1} { error "variant $name: '$from' matched $n times in [file tail $file]" }
+    return [yaqa::util::spit [file join [yt::rundir] $name] $t]
+}
+
+# ytb::expect -- a gate result dict has ok = OK and its detail matches PATTERN.
+proc ytb::expect {res ok pattern what} {
+    set d [dict get $res detail]
+    if {[dict get $res ok] != $ok} {
+        error "$what: expected [expr {$ok ? "a pass" : "a failure"}], got [expr {[dict get $res ok] ? "a pass" : "a failure"}]: $d"
+    }
+    if {![regexp -nocase -- $pattern $d]} {
+        error "$what: detail lacks '$pattern': $d"
+    }
+}
+
+# ---- constraints -------------------------------------------------------------
+
+case block-help "yaqa block --help prints its usage (exit 0)" {ytb::local {
+    set r [yt::yaqa block --help]
+    yt::pass $r
+    if {![regexp {yaqa block --constraints} [dict get $r out]]} { error "no usage text" }
+}}
+
+case block-constraints "block/constraint.sdc, the derates, limits and corner-RC pairs equal the specification" {ytb::local {
+    set r [yt::yaqa block --constraints]
+    yt::pass $r
+    foreach k {clock.period input_delay output_delay input_transition load derate-late derate-early
+               max_transition max_capacitance max_fanout rc.typ rc.slow} {
+        set rep [yaqa::util::slurp [file join [yt::rundir] block constraints report.txt]]
+        if {![regexp -line "^  same $k: " $rep]} { error "report lacks 'same $k'" }
+    }
+}}
+
+case block-sdc-differs "planted: block-sdc-differs.patch (max transition one digit up) fails the constraints gate" {ytb::local {
+    set repo [yt::copy]
+    yt::patch $repo block-sdc-differs.patch
+    yt::fails [yt::yaqa -repo $repo block --constraints] {DIFFERS max_transition: 2.5075} 1
+}}
+
+case block-sdc-sides "each SDC value one step above and below the specification fails; the same values written otherwise pass" {ytb::local {
+    set sdc [file join $yt::top block constraint.sdc]
+    set steps {
+        {^set clk_period 10.0$}             {set clk_period 10.001}     {set clk_period 9.999}     clock.period
+        {^set clk_io_pct 0.2$}              {set clk_io_pct 0.2001}     {set clk_io_pct 0.1999}    input_delay
+        {^set_input_transition 0.1 }        {set_input_transition 0.1001 } {set_input_transition 0.0999 } input_transition
+        {^set_load 0.00287 }                {set_load 0.002871 }        {set_load 0.002869 }       load
+        {^set_timing_derate -late 1.05$}    {set_timing_derate -late 1.0501} {set_timing_derate -late 1.0499} derate-late
+        {^set_timing_derate -early 0.95$}   {set_timing_derate -early 0.9501} {set_timing_derate -early 0.9499} derate-early
+        {^set_max_transition 2.5074 }       {set_max_transition 2.5075 } {set_max_transition 2.5073 } max_transition
+        {^set_max_capacitance 0.3 }         {set_max_capacitance 0.3001 } {set_max_capacitance 0.2999 } max_capacitance
+        {^set_max_fanout 8 }                {set_max_fanout 9 }         {set_max_fanout 7 }         max_fanout
+    }
+    set i 0
+    foreach {from up down name} $steps {
+        foreach to [list $up $down] {
+            set f [ytb::variant $sdc v[incr i].sdc $from $to]
+            ytb::expect [yaqa::block::constraints_gate $f] 0 "differs.*$name" "$name '$to'"
+        }
+    }
+    # a clock of another name, a clock on a port: fail
+    set f [ytb::variant $sdc name.sdc {^create_clock -name vclk } {create_clock -name vclk2 }]
+    ytb::expect [yaqa::block::constraints_gate $f] 0 {clock.name} "clock name"
+    set f [ytb::variant $sdc port.sdc {^create_clock -name vclk -period \$clk_period$} {create_clock -name vclk -period $clk_period [get_ports A]}]
+    ytb::expect [yaqa::block::constraints_gate $f] 0 {clock.virtual} "clock on a port"
+    # the same numbers written otherwise: pass
+    set f [ytb::variant $sdc same1.sdc {^set clk_period 10.0$} {set clk_period 1e1}]
+    set f [ytb::variant $f same2.sdc {^set_max_transition 2.5074 } {set_max_transition 2.50740 }]
+    ytb::expect [yaqa::block::constraints_gate $f] 1 {equal the specification} "same values written otherwise"
+    ytb::expect [yaqa::block::constraints_gate $sdc] 1 {equal the specification} "committed SDC"
+}}
+
+case block-sdc-garbled "an SDC with a value removed, an unknown command or broken Tcl fails; a missing SDC is bad input" {ytb::local {
+    set sdc [file join $yt::top block constraint.sdc]
+    set f [ytb::variant $sdc nofanout.sdc {^set_max_fanout 8 \[current_design\]$} {}]
+    ytb::expect [yaqa::block::constraints_gate $f] 0 {max_fanout} "max fanout removed"
+    set f [ytb::variant $sdc unknown.sdc {^set_max_fanout 8 \[current_design\]$} "set_max_fanout 8 \[current_design\]\nset_max_area 0"]
+    ytb::expect [yaqa::block::constraints_gate $f] 0 {SDC not read.*set_max_area} "unknown command"
+    set f [ytb::variant $sdc option.sdc {^set_timing_derate -late 1.05$} {set_timing_derate -late -cell_delay 1.05}]
+    ytb::expect [yaqa::block::constraints_gate $f] 0 {SDC not read.*-cell_delay} "unread option"
+    set f [ytb::variant $sdc broken.sdc {^set_max_fanout 8 \[current_design\]$} "set_max_fanout 8 \[current_design"]
+    ytb::expect [yaqa::block::constraints_gate $f] 0 {SDC not read} "broken Tcl"
+    set repo [yt::copy]
+    file delete [file join $repo block constraint.sdc]
+    yt::fails [yt::yaqa -repo $repo block --constraints] {missing block constraints} 2
+}}
+
+case block-rc-pairs "a corner paired with an RC model its rules file lacks fails; a missing rules file is bad input" {ytb::local {
+    set spec [file join [yt::rundir] spec]
+    file mkdir $spec
+    foreach f [glob -directory [file join $yt::top spec] *.spec] { file copy $f $spec }
+    set bs [file join $spec block.spec]
+    set orig [yaqa::util::slurp $bs]
+    try {
+        set ::env(YAQA_SPEC) $spec
+        ytb::variant $bs block.spec.1 {^value block.rc.slow  \{(\S+) 0\}} {value block.rc.slow  {\1 1}}
+        file copy -force [file join [yt::rundir] block.spec.1] $bs
+        yt::fails [yt::yaqa block --constraints] {DIFFERS rc.slow: IHP_rcx_patterns.rules model 1 \(1 model in the file\)} 1
+        yaqa::util::spit $bs $orig
+        ytb::variant $bs block.spec.2 {^value block.rc.slow  \{(\S+) 0\}} {value block.rc.slow  {\1.missing 0}}
+        file copy -force [file join [yt::rundir] block.spec.2] $bs
+        yt::fails [yt::yaqa block --constraints] {missing RC rules of corner slow} 2
+        yaqa::util::spit $bs $orig
+        yt::pass [yt::yaqa block --constraints] " with the unchanged copy"
+    } finally {
+        unset -nocomplain ::env(YAQA_SPEC)
+    }
+}}
+
+# ---- bad input ---------------------------------------------------------------
+
+case block-missing-cell "planted: block-missing-cell.patch (a netlist naming a cell no LEF defines) is bad input (exit 2)" {ytb::local {
+    set repo [yt::copy]
+    yt::patch $repo block-missing-cell.patch
+    yt::fails [yt::yaqa -repo $repo block] {instance u16 names cell 'yq_inv_9', which no LEF of the flow defines} 2
+}}
+
+case block-no-openroad "openroad missing from PATH is bad input (exit 2)" {ytb::local {
+    set bin [file join [yt::rundir] bin]
+    file mkdir $bin
+    foreach d [split $::env(PATH) :] {
+        foreach f [glob -nocomplain -directory $d -types {f l} *] {
+            set n [file tail $f]
+            if {$n eq "openroad" || [file exists [file join $bin $n]] || ![file executable $f]} continue
+            file link -symbolic [file join $bin $n] $f
+        }
+    }
+    set path $::env(PATH)
+    try {
+        set ::env(PATH) $bin
+        if {[auto_execok openroad] ne ""} { error "openroad still found on the test PATH" }
+        set r [yt::yaqa block]
+    } finally {
+        set ::env(PATH) $path
+        auto_reset
+    }
+    yt::fails $r {missing tool: 'openroad' is not on PATH} 2
+}}
+
+# ---- the flow and its gates --------------------------------------------------
+
+case block-flow "yaqa block: the flow, then masters, DRC, LVS and STA at every corner pass" {ytb::local {
+    set run [ytb::flowrun]
+    set rep [yaqa::util::slurp [file join $run report.txt]]
+    set gates {constraints flow masters drc lvs}
+    foreach c [yaqa::spec::get corner.names] { lappend gates sta.$c }
+    foreach g $gates {
+        if {![regexp -line "^PASS $g: " $rep]} { error "report.txt lacks 'PASS $g'" }
+    }
+    foreach l {{^die: 90.00 x 94.00 um$} {^cell area: .* utilisation} {^flow time: \d+ s$}
+               {^PASS masters: .*\m31 yq_inv_1$} {^PASS lvs: Status PASS, 'Netlists match'$}} {
+        if {![regexp -line $l $rep]} { error "report.txt lacks a line '$l'" }
+    }
+}}
+
+case block-masters-sides "masters gate: 30 or 32 inverters, a kit cell in place of one, a decap among the fill, a garbled DEF fail" {ytb::local {
+    set def [yaqa::util::slurp [file join [ytb::results [ytb::flowrun]] 6_final.def]]
+    set cell [yaqa::spec::get block.cell]
+    set fills [yaqa::spec::get block.fill_cells]
+    set n [yaqa::spec::num block.stages]
+    ytb::expect [yaqa::block::masters_gate $def $cell $fills $n] 1 "\\m$n $cell" "routed DEF"
+    # one inverter less (component dropped, count line fixed)
+    regexp {COMPONENTS (\d+) ;} $def - nc
+    set less [regsub -line {^\s*- u7 yq_inv_1 .*;$} $def ""]
+    set less [regsub {COMPONENTS \d+ ;} $less "COMPONENTS [expr {$nc - 1}] ;"]
+    ytb::expect [yaqa::block::masters_gate $less $cell $fills $n] 0 "[expr {$n - 1}] $cell, block.stages" "one inverter less"
+    # one inverter more
+    regexp -line {^\s*- u7 yq_inv_1 .*;$} $def line
+    set more [string map [list $line "$line\n[string map {{- u7 } {- u7b }} $line]"] $def]
+    set more [regsub {COMPONENTS \d+ ;} $more "COMPONENTS [expr {$nc + 1}] ;"]
+    ytb::expect [yaqa::block::masters_gate $more $cell $fills $n] 0 "[expr {$n + 1}] $cell, block.stages" "one inverter more"
+    # a kit inverter in place of one yq inverter; a decap among the fill
+    set kit [regsub -line {^(\s*)- u7 yq_inv_1 } $def {\1- u7 sg13g2_inv_1 }]
+    ytb::expect [yaqa::block::masters_gate $kit $cell $fills $n] 0 {other than .*sg13g2_inv_1} "kit inverter"
+    set decap [regsub -line {^(\s*- FILLER\S+) sg13g2_fill_8 } $def {\1 sg13g2_decap_8 }]
+    ytb::expect [yaqa::block::masters_gate $decap $cell $fills $n] 0 {other than .*sg13g2_decap_8} "decap"
+    # garbled: a count that disagrees, an unread line, no section
+    set miscount [regsub {COMPONENTS \d+ ;} $def "COMPONENTS [expr {$nc + 1}] ;"]
+    ytb::expect [yaqa::block::masters_gate $miscount $cell $fills $n] 0 {declares} "miscount"
+    set garbled [regsub -line {^(\s*)- u7 yq_inv_1 } $def {\1+ u7 yq_inv_1 }]
+    ytb::expect [yaqa::block::masters_gate $garbled $cell $fills $n] 0 {unread line} "garbled line"
+    ytb::expect [yaqa::block::masters_gate "VERSION 5.8 ;\n" $cell $fills $n] 0 {no COMPONENTS} "no section"
+}}
+
+# ytb::sliver_py -- adds a Metal1 (8/0) sliver 0.15 um wide (rule M1.a:
+# 0.16 um), 5 um long, in the empty die margin: python IN OUT TOPCELL.
+set ytb::sliver_py {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+top = ly.cell(sys.argv[3])
+top.shapes(ly.layer(8, 0)).insert(db.DBox(5.0, 5.0, 5.15, 10.0))
+ly.write(sys.argv[2])
+print("sliver added")
+}
+
+case block-drc-planted "DRC gate: a Metal1 sliver below its width rule in the routed GDS fails; a missing GDS and a logged exception fail" {ytb::local {
+    set in [yaqa::block::inputs]
+    set gds [file join [ytb::results [ytb::flowrun]] 6_final.gds]
+    set design [yaqa::spec::get block.design]
+    set bad [file join [yt::rundir] sliver.gds]
+    set py $ytb::sliver_py
+    exec [dict get $in python] -c $py $gds $bad $design
+    set r [yaqa::block::drc_gate $in $bad $design [file join [yt::rundir] drc]]
+    ytb::expect $r 0 {M1\.a} "Metal1 sliver"
+    set r [yaqa::block::drc_gate $in [file join [yt::rundir] none.gds] $design [file join [yt::rundir] drc-none]]
+    ytb::expect $r 0 {no marker database|log reports} "missing GDS"
+    set p [yaqa::block::drc_log_problems "Rule M1.a: 0 error(s)\nNumber of DRC errors for maximum rule set: 0\nTraceback (most recent call last):\nRuntimeError: boom"]
+    if {[llength $p] != 2} { error "drc_log_problems read [llength $p] problem lines, want 2: $p" }
+}}
+
+case block-lvs-planted "LVS gate: two nets swapped on one instance of the block's CDL fails; a truncated CDL fails" {ytb::local {
+    set in [yaqa::block::inputs]
+    set run [ytb::flowrun]
+    set design [yaqa::spec::get block.design]
+    set gds [file join [ytb::results $run] 6_final.gds]
+    set net [file join $run lvs $design.cdl]
+    set swap [ytb::variant $net swap.cdl {^Xu5 (\S+) (\S+) } {Xu5 \2 \1 }]
+    ytb::expect [yaqa::block::lvs_run $in $swap $gds $design [file join [yt::rundir] lvs-swap]] 0 {Status FAIL} "swapped nets"
+    set t [yaqa::util::slurp $net]
+    set cut [yaqa::util::spit [file join [yt::rundir] cut.cdl] [string range $t 0 [expr {[string first "Xu20 " $t] - 1}]]]
+    ytb::expect [yaqa::block::lvs_run $in $cut $gds $design [file join [yt::rundir] lvs-cut]] 0 {.} "truncated CDL"
+}}
+
+case block-sta-sides "STA gate: setup slack, max transition, capacitance and fanout just past their limits fail, just inside pass; a Liberty in other units fails" {ytb::local {
+    set in [yaqa::block::inputs]
+    set run [ytb::flowrun]
+    set res [ytb::results $run]
+    set design [yaqa::spec::get block.design]
+    set odb [file join $res 6_final.odb]
+    set v [file join $res 6_final.v]
+    set sdc [file join $yt::top block constraint.sdc]
+    set corner [lindex [yaqa::spec::get corner.names] 0]
+    set dir [file join [yt::rundir] sta]
+    set r0 [yaqa::block::sta_gate $in $corner $odb $v $sdc $dir]
+    ytb::expect $r0 1 {setup slack} "committed SDC"
+    regexp {setup slack (\S+) ns} [dict get $r0 detail] - s0
+    regexp {max slew (\S+)/} [dict get $r0 detail] - slew
+    regexp {max capacitance (\S+)/} [dict get $r0 detail] - cap
+    regexp {max fanout (\S+)/} [dict get $r0 detail] - fo
+    # setup: slack = P (1 - 2 io_pct) - chain; chain from the pass run
+    set p0 [yaqa::spec::num block.sdc.period]
+    set k [expr {1 - 2 * [yaqa::spec::num block.sdc.io_pct]}]
+    set chain [expr {$p0 * $k - $s0}]
+    foreach {s ok} {-0.001 0 0.001 1} {
+        set p [format %.6f [expr {($chain + $s) / $k}]]
+        set f [ytb::variant $sdc period$ok.sdc {^set clk_period 10.0$} "set clk_period $p"]
+        set r [yaqa::block::sta_gate $in $corner $odb $v $f [file join $dir p$ok]]
+        ytb::expect $r $ok [expr {$ok ? {setup slack 0\.00} : {setup slack -0\.00.* < 0}}] "period $p (slack $s)"
+    }
+    # slew and capacitance are reported to 4 digits: one step either side of
+    # the worst value; fanout is a count: one less fails, equal passes
+    foreach {name line val step inside} [list slew {^set_max_transition 2.5074 } $slew 0.001 1 \
+                                              capacitance {^set_max_capacitance 0.3 } $cap 0.0002 1 \
+                                              fanout {^set_max_fanout 8 } $fo 1 0] {
+        set cmd [lindex [regexp -inline {set_max_\w+} $line] 0]
+        foreach {sign ok} [list -1 0 $inside 1] {
+            set lim [expr {$val + $sign * $step}]
+            set f [ytb::variant $sdc $name$ok.sdc $line "$cmd $lim "]
+            set r [yaqa::block::sta_gate $in $corner $odb $v $f [file join $dir $name$ok]]
+            ytb::expect $r $ok [expr {$ok ? "max $name" : "max $name violated at|violations:.*max $name"}] "max $name $lim (worst $val)"
+        }
+    }
+    # a Liberty in picoseconds is not the one the SDC's nanoseconds were written for
+    set lib [dict get $in lib.$corner]
+    set ps [ytb::variant $lib ps.lib {time_unit\s*:\s*"?1ns"?\s*;} {time_unit : "1ps" ;}]
+    set p [yaqa::block::liberty_header $ps $corner]
+    if {![string match "*time_unit*" $p]} { error "liberty_header missed time_unit 1ps: $p" }
+}}
