@@ -500,7 +500,7 @@ proc yaqa::block::write_cdl {in odb dir} {
         [list read_db $odb] \
         [list write_cdl -include_fillers -masters $masters $top]] \n]\n
     set log [file join $dir write_cdl.log]
-    set rc [yaqa::util::run $dir $log [dict get $in tool.timeout] [yaqa::spec::num block.timeout.sta] \
+    set rc [yaqa::util::run $dir $log [dict get $in tool.timeout] [yaqa::spec::num block.timeout.lvs] \
                 [dict get $in tool.openroad] -no_init -exit write_cdl.tcl]
     set text [yaqa::util::slurp $log]
     if {$rc != 0 || [regexp -line {^\[?ERROR|^Error} $text] || ![file exists $top]} {
@@ -513,7 +513,9 @@ proc yaqa::block::write_cdl {in odb dir} {
 }
 
 # lvs_gate -- the kit's run_lvs.py --run_mode=deep on GDS against the CDL
-# written from ODB; the verdict from its logs. Returns {ok detail}.
+# written from ODB; the verdict from its logs. Returns {ok detail}. (Deep
+# mode needs VDD and VSS labels on the top cell: the flow's GDS has them,
+# on the power grid's TopMetal pins.)
 proc yaqa::block::lvs_gate {in odb gds top dir} {
     file delete -force $dir
     file mkdir $dir
@@ -559,7 +561,7 @@ proc yaqa::block::lvs_run {in net gds top dir} {
 # specification: library name, units, nominal voltage and temperature.
 proc yaqa::block::liberty_header {path corner} {
     set c [yaqa::spec::corner $corner]
-    set text [string range [yaqa::util::slurp $path] 0 20000]
+    set text [yaqa::util::slurp $path]
     set out {}
     set want [yaqa::spec::get liberty.prefix]_[dict get $c lib]
     if {![regexp {library\s*\(\s*"?([^")\s]+)"?\s*\)} $text - name] || $name ne $want} {
@@ -570,6 +572,10 @@ proc yaqa::block::liberty_header {path corner} {
     }
     if {![regexp -nocase {capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)} $text]} {
         lappend out "capacitive_load_unit is not (1,pf) (the SDC values are in pF)"
+    }
+    # without fanout_load OpenSTA counts every fanout as 0: no fanout check
+    if {![regexp {(default_)?fanout_load\s*:\s*[0-9.]+\s*;} $text]} {
+        lappend out "no default_fanout_load (nor a pin fanout_load): OpenSTA counts every fanout as 0, the max fanout check measures nothing"
     }
     foreach {k spec} {nom_voltage vdd nom_temperature temp} {
         if {![regexp "$k\\s*:\\s*(\[-0-9.eE+\]+)\\s*;" $text - x] || ![same $x [dict get $c $spec]]} {
@@ -669,6 +675,8 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
             lappend dr "$sec [expr {$sec eq {max fanout} ? $val : [format %.4f $val]}]/$lim"
             # the worst pin of each check; -violators below leaves ports out
             if {$v ne "MET"} { lappend problems "$sec violated at $pin: $val, limit $lim" }
+            # every net of the block has a load: a fanout of 0 is a count that did not run
+            if {$sec eq {max fanout} && $val == 0} { lappend problems "max fanout counted 0 at $pin: no fanout_load in the Liberty" }
         }
     }
     if {![regexp {yaqa: violators begin\n(.*?)yaqa: violators end} $t - viol]} {

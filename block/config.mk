@@ -23,8 +23,9 @@ export ADDITIONAL_GDS       = $(YQ_GDS)
 export ADDITIONAL_TYP_LIBS  = $(YQ_ROOT)/liberty/$(YQ_TYP_LIB)
 export ADDITIONAL_SLOW_LIBS = $(YQ_ROOT)/liberty/$(YQ_SLOW_LIB)
 
-# Kit cells: fill cells only. Every other kit cell is dont_use, so that no
-# step (resizer, port buffering, tie repair, antenna repair) can insert one.
+# Kit cells: fill cells only. Every other kit cell is dont_use (the resizer
+# has none to insert); the masters gate of `yaqa block` fails any cell other
+# than yq_inv_1 and fill in the routed block (an antenna diode too).
 export FILL_CELLS     = $(YQ_FILL_CELLS)
 export DONT_USE_CELLS = $(YQ_KIT_DONT_USE)
 # No buffer may be inserted: ports unbuffered, no tie repair, no timing-

@@ -157,7 +157,6 @@ proc yaqa::build::run {cell dir} {
     set mag  [yaqa::util::need_file [file join $cdir $cell.mag] "layout source (.mag)"]
     mag_check $mag $cell
     set magic [yaqa::util::need_tool magic]
-    set tmo   [yaqa::util::need_tool timeout]
     set kit   [yaqa::spec::kit]
     set rc    [yaqa::util::need_file [file join $kit [yaqa::spec::get kit.magicrc]] "kit Magic start-up file"]
     set py    [yaqa::util::python]
@@ -173,20 +172,23 @@ proc yaqa::build::run {cell dir} {
         [list set yq(out) $dir] \
         [list source $script]] \n]\n
     set log [file join $dir magic.log]
-    set limit [yaqa::spec::num build.timeout]
-    set code [yaqa::util::run $dir $log $tmo $limit $magic -dnull -noconsole -rcfile $rc start.tcl]
-    if {$code == 124} {
-        return -code error -errorcode {YAQA BUILD} "magic did not finish within $limit s (log $log)"
-    }
+    set code [yaqa::util::run $dir $log $magic -dnull -noconsole -rcfile $rc start.tcl]
     set status [file join $dir build.status]
     if {![file exists $status]} {
         return -code error -errorcode {YAQA BUILD} "magic exited $code without a build status (log $log)"
     }
     set st [split [string trim [yaqa::util::slurp $status]] \n]
-    set errs [magic_errors $log]
-    if {[lindex $st end] ne "ok" || [llength $errs]} {
-        set why [concat [lsearch -all -inline $st error:*] $errs]
+    set why [concat [lsearch -all -inline $st error:*] [magic_errors $log]]
+    if {[llength $why]} {
         yaqa::util::fail "magic could not build $cell from $mag: [join [lrange $why 0 4] {; }] (log $log)"
+    }
+    # no time limit: a Magic that crashes or stops early has not written
+    # the closing 'ok', and one that fails on its way out exits non-zero
+    if {[lindex $st end] ne "ok"} {
+        return -code error -errorcode {YAQA BUILD} "magic exited $code without the closing 'ok' build status (last: '[lindex $st end]'; log $log)"
+    }
+    if {$code != 0} {
+        return -code error -errorcode {YAQA BUILD} "magic exited $code after its 'ok' build status (log $log)"
     }
     # the abutment box, in um (Magic prints it with 'units microns')
     set fb [lrange [lsearch -inline $st {fixed_bbox *}] 1 end]

@@ -90,7 +90,7 @@ proc yaqa::char::bench::window {slew load shape vdd} {
     set drise [expr {[yaqa::char::wave::span $shape rise] * $slew}]
     set dfall [expr {[yaqa::char::wave::span $shape fall] * $slew}]
     set w [expr {max($drise, $dfall) + [yaqa::spec::num char.settle_base] + [yaqa::spec::num char.settle_per_pf] * $load}]
-    set tau [expr {[yaqa::spec::num char.tau_per_pf] * $load}]
+    set tau [expr {max([yaqa::spec::num char.tau_per_pf] * $load, [yaqa::spec::num char.tau_per_slew] * $slew)}]
     set step [expr {min($ramp, $tau) / [yaqa::spec::num char.step_div]}]
     set step [expr {max([yaqa::spec::num char.step_min], min([yaqa::spec::num char.step_max], $step))}]
     set t1 [yaqa::spec::num char.lead]
@@ -272,9 +272,12 @@ proc yaqa::char::bench::numbers {deck names fields} {
 proc yaqa::char::bench::table_results {deck log vdd} {
     set names {i load a1 y1 l1 h1 q1 a2 y2 l2 h2 q2 v0 v1 v2}
     set rows {}
+    set why [regexp -all -inline -line {^.*(?:Timestep too small|aborted).*$} $log]
     foreach line [split $log \n] {
         if {[regexp {^RESULT\s+(.*)$} $line -> rest]} {
-            set r [numbers $deck $names [regexp -inline -all {\S+} $rest]]
+            if {[catch {numbers $deck $names [regexp -inline -all {\S+} $rest]} r]} {
+                error "$r; ngspice said: [join $why { | }]"
+            }
             dict set rows [expr {int([dict get $r i])}] $r
         }
     }

@@ -514,7 +514,7 @@ proc yaqa::char::check_post {rep dir cells corners views committed} {
             if {![string match *WAVE-WRITTEN* [dict get $logs $deck]]} {
                 error "$deck: ngspice did not write its waveforms"
             }
-            set rows [yaqa::char::post::wave [file join $dir $wave] 2]
+            set rows [yaqa::char::wave::rows [file join $dir $wave] 2]
             set tree [dict get $committed $cn tree]
             foreach r [yaqa::char::post::resim_compare $tree $cell $rows $vdd $times] {
                 lassign $r name ok m tv detail

@@ -101,14 +101,21 @@ proc yaqa::char::post::resim_compare {tree cell rows vdd times} {
                 continue
             }
             set m [dict get $e $what]
-            set d [expr {abs($m - $tv)}]
-            set lim [expr {max($rel * abs($tv), $abs)}]
-            lappend res [list $name [expr {$d <= $lim}] $m $tv \
-                             [format "measured %.4f ns, table %.4f ns, off %.2f %% (%.2f ps; limit %.2f ps)" \
-                                  $m $tv [expr {100 * $d / abs($tv)}] [expr {1000 * $d}] [expr {1000 * $lim}]]]
+            lassign [judge $m $tv $rel $abs] ok detail
+            lappend res [list $name $ok $m $tv $detail]
         }
     }
     return $res
+}
+
+# judge -- {ok detail}: does a measured time M (ns) lie within REL of the
+# table value TV or within ABS (ns), whichever is larger?
+proc yaqa::char::post::judge {m tv rel abs} {
+    set d [expr {abs($m - $tv)}]
+    set lim [expr {max($rel * abs($tv), $abs)}]
+    return [list [expr {$d <= $lim}] \
+                [format "measured %.4f ns, table %.4f ns, off %.2f %% (%.2f ps; limit %.2f ps)" \
+                     $m $tv [expr {$tv == 0 ? Inf : 100 * $d / abs($tv)}] [expr {1000 * $d}] [expr {1000 * $lim}]]]
 }
 
 # ---- function against the Verilog model ------------------------------------

@@ -17,7 +17,8 @@
 # the klayout.rdb API (checks/rdb_count.py); the run's log must have ended
 # (run_drc.py's closing 'Total DRC Run time' line), hold no exception or
 # error line, and agree with the count. A missing or unreadable report, a
-# run past drc.timeout or a crash is a failure, never a pass.
+# run without its closing line or a crash is a failure, never a pass (no
+# time limit is set: a run is judged by its log and report alone).
 
 package require Tcl 8.6
 package require yaqa::util
@@ -45,7 +46,7 @@ proc yaqa::drc::main {argv} {
         usage
         return 0
     }
-    set cells [targets $words]
+    set cells [yaqa::util::targets $words drc]
     package require yaqa::build
     set name [expr {[llength $cells] == 1 ? [lindex $cells 0] : "cells"}]
     set dir [yaqa::util::rundir drc $name]
@@ -60,37 +61,6 @@ proc yaqa::drc::main {argv} {
         }
     }
     return [yaqa::util::report_close $rep]
-}
-
-# targets -- the yq cells named by words: a cell name, a cell's folder, or a
-# folder of cell folders. Bad input if a word names none.
-proc yaqa::drc::targets {words} {
-    if {![llength $words]} { yaqa::util::fail "no cell or folder given (yaqa drc --help)" }
-    set out {}
-    foreach w $words {
-        if {[file isdirectory $w]} {
-            set tail [file tail [file normalize $w]]
-            if {[file exists [file join $w $tail.mag]]} {
-                yaqa::util::cell_dir $tail
-                lappend out $tail
-                continue
-            }
-            set found 0
-            foreach d [lsort [glob -nocomplain -type d -directory $w yq_*]] {
-                set c [file tail $d]
-                if {[file exists [file join $d $c.mag]]} {
-                    yaqa::util::cell_dir $c
-                    lappend out $c
-                    set found 1
-                }
-            }
-            if {!$found} { yaqa::util::fail "no yq cell (yq_*/yq_*.mag) in folder $w" }
-        } else {
-            yaqa::util::cell_dir $w
-            lappend out $w
-        }
-    }
-    return [lsort -unique $out]
 }
 
 # check_cell -- build one cell and run its four checks; returns the report.
@@ -231,8 +201,6 @@ proc yaqa::drc::count_markers {lyrdb dir} {
 proc yaqa::drc::kit_drc {gds top dir mode} {
     set kit [yaqa::spec::kit]
     set runner [yaqa::util::need_file [file join $kit [yaqa::spec::get kit.run_drc]] "kit DRC runner"]
-    set tmo [yaqa::util::need_tool timeout]
-    set limit [yaqa::spec::num drc.timeout]
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *.lyrdb] { file delete $f }
     set args [list --path=$gds --run_dir=$dir --topcell=$top {*}[yaqa::spec::get drc.options] \
@@ -240,11 +208,8 @@ proc yaqa::drc::kit_drc {gds top dir mode} {
     if {$mode eq "flat"} { lappend args --run_mode=flat }
     set log [file join $dir run_drc.out]
     set t0 [clock milliseconds]
-    set rc [yaqa::util::run $dir $log $tmo $limit [yaqa::util::python] $runner {*}$args]
+    set rc [yaqa::util::run $dir $log [yaqa::util::python] $runner {*}$args]
     set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    if {$rc == 124} {
-        return [dict create ok 0 counts {} detail "run_drc.py did not finish within $limit s (log $log)"]
-    }
     set text [yaqa::util::slurp $log]
     foreach f [glob -nocomplain -directory $dir *.log] { append text \n [yaqa::util::slurp $f] }
     set bad [log_problems $text]

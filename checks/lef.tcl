@@ -335,8 +335,7 @@ proc yaqa::lef::main {argv} {
         puts [usage]
         return 0
     }
-    package require yaqa::qa
-    set cells [yaqa::qa::targets $words]
+    set cells [yaqa::util::targets $words lef]
     foreach cell $cells {
         yaqa::util::need_file [yaqa::util::path cells $cell $cell.lef] "committed LEF"
     }

@@ -1,5 +1,5 @@
 # lvs.tcl -- 'yaqa lvs CELL|FOLDER': each cell's layout against its
-# hand-written CDL (cells/CELL/CELL.cdl), in three gates:
+# hand-written CDL (cells/CELL/CELL.cdl), in four gates:
 #
 #   klayout-lvs  the kit's KLayout LVS (run_lvs.py, deck sg13g2.lvs) on the
 #                GDS that 'yaqa build' writes, against the CDL as it is;
@@ -10,6 +10,19 @@
 #                committed LEF (cells/CELL/CELL.lef). Both LVS tools match a
 #                cell's top-level pins by name, so neither sees a reordered
 #                .SUBCKT line on its own.
+#   device-list  the unmerged device list of Magic's extraction (the build's
+#                ext2spice lvs netlist) against the CDL's device lines, as
+#                multisets of (model, W, L, terminal nets): W and L within
+#                the netgen tolerance, source and drain an unordered pair.
+#                Both LVS tools merge parallel devices (W added), so the
+#                two compensation devices of a pair are compared by them as
+#                one device of the summed W; this gate sees how the W is
+#                split between devices and how many there are (Magic's
+#                ext2spice merges no devices: 'ext2spice merge' is 'none',
+#                also after 'ext2spice lvs', in Magic 8.3.629). Nets are
+#                compared by name: the ports by their names, as both tools
+#                do; an internal net must carry the same name in the layout
+#                (a label) and the CDL, or its devices are unmatched.
 #
 # Verdicts come from the tools' report text, never from their exit codes:
 # run_lvs.py exits 0 on a mismatch, netgen exits 0 on a mismatch and prints
@@ -17,10 +30,8 @@
 # A verdict that is missing, garbled or contradicted fails the gate.
 #
 # Tolerances are the tools' own (spec/lvs.spec): KLayout flags a W or L
-# difference 2|a-b|/(a+b) above 1e-6, the kit's netgen set-up above 0.01.
-# Both tools merge parallel devices (W added), so the two compensation
-# devices of a pair are compared as one device of their summed W: LVS does
-# not see how the W is split between them.
+# difference 2|a-b|/(a+b) above 1e-6, the kit's netgen set-up above 0.01;
+# device-list uses the netgen one (lvs.netgen.mos_rel_tol).
 
 package require Tcl 8.6
 package require yaqa::util
@@ -33,10 +44,12 @@ namespace eval yaqa::lvs {}
 # usage -- the help text.
 proc yaqa::lvs::usage {} {
     puts "usage: yaqa lvs CELL|FOLDER ...   (FOLDER: cells/ or cells/CELL)"
-    puts "  builds each cell (yaqa build), then three gates, each with its verdict:"
+    puts "  builds each cell (yaqa build), then four gates, each with its verdict:"
     puts "  klayout-lvs  the kit's run_lvs.py on the GDS against cells/CELL/CELL.cdl"
     puts "  netgen-lvs   netgen (kit set-up) on Magic's extraction against the same CDL"
     puts "  cdl-header   .SUBCKT port order = spec cell.CELL.ports = pins of cells/CELL/CELL.lef"
+    puts "  device-list  Magic's extraction, devices unmerged, against the CDL's device lines:"
+    puts "               (model, W, L, nets) each, W and L within lvs.netgen.mos_rel_tol"
     puts "  exit 0 only if every gate of every cell passes; report.txt in runs/lvs/CELL"
 }
 
@@ -47,13 +60,7 @@ proc yaqa::lvs::main {argv} {
         usage
         return 0
     }
-    if {![llength $words]} {
-        yaqa::util::fail "yaqa lvs needs a cell or a folder of cells (see yaqa lvs --help)"
-    }
-    set cells {}
-    foreach w $words {
-        lappend cells {*}[resolve $w]
-    }
+    set cells [yaqa::util::targets $words lvs]
     # Tools and kit first: a missing one is bad input, before any work.
     set tools [dict create python [yaqa::util::python] \
                    netgen [yaqa::util::need_tool netgen] \
@@ -61,6 +68,9 @@ proc yaqa::lvs::main {argv} {
     set kit [yaqa::spec::kit]
     dict set tools run_lvs [yaqa::util::need_file [file join $kit [yaqa::spec::get kit.run_lvs]] "kit LVS runner"]
     dict set tools setup [yaqa::util::need_file [file join $kit [yaqa::spec::get kit.netgen_setup]] "kit netgen set-up"]
+    # The device-list gate's values too (a missing one is bad input).
+    yaqa::spec::num lvs.netgen.mos_rel_tol
+    yaqa::spec::get lvs.device_list.models
     # Each cell's inputs too, before the first build.
     set inputs {}
     foreach cell $cells {
@@ -74,38 +84,6 @@ proc yaqa::lvs::main {argv} {
     return $rc
 }
 
-# resolve -- the cells named by one argument: a cell name, a cell's source
-# folder (cells/CELL) or a folder of cell folders (cells/).
-proc yaqa::lvs::resolve {word} {
-    if {![file isdirectory $word]} {
-        yaqa::util::cell_dir $word
-        return [list $word]
-    }
-    set d [file normalize $word]
-    set tail [file tail $d]
-    if {[file exists [file join $d $tail.mag]]} {
-        set found [list $tail]
-    } else {
-        set found {}
-        foreach sub [lsort [glob -nocomplain -type d -directory $d yq_*]] {
-            set c [file tail $sub]
-            if {[file exists [file join $sub $c.mag]]} { lappend found $c }
-        }
-    }
-    if {![llength $found]} {
-        yaqa::util::fail "no cell (yq_*/yq_*.mag) in folder $word"
-    }
-    foreach c $found {
-        # The build reads the cell's sources from the repository: a folder
-        # elsewhere would be checked against other files than it holds.
-        set src [file normalize [yaqa::util::cell_dir $c]]
-        if {$src ne [file normalize [file join $d [expr {$c eq $tail ? "" : $c}]]]} {
-            yaqa::util::fail "folder $word is not the source folder of $c ($src)"
-        }
-    }
-    return $found
-}
-
 # inputs -- a cell's committed inputs: dict {cdl lef ports}, or bad input.
 proc yaqa::lvs::inputs {cell} {
     set src [yaqa::util::cell_dir $cell]
@@ -115,7 +93,7 @@ proc yaqa::lvs::inputs {cell} {
                 ports [yaqa::spec::get cell.$cell.ports]]
 }
 
-# cell -- build one cell, run the three gates, write report.txt; 0 if all pass.
+# cell -- build one cell, run the four gates, write report.txt; 0 if all pass.
 proc yaqa::lvs::cell {cell in tools} {
     dict with in {}
     set dir [yaqa::util::rundir lvs $cell]
@@ -143,7 +121,7 @@ proc yaqa::lvs::cell {cell in tools} {
     return [check $cell [dict get $built gds] [dict get $built spice] $cdl $lef $ports $dir $tools]
 }
 
-# check -- the three gates on given files; writes report.txt in dir and
+# check -- the four gates on given files; writes report.txt in dir and
 # returns 0 if all passed, 1 otherwise.
 proc yaqa::lvs::check {cell gds spice cdl lef ports dir tools} {
     set rep [yaqa::util::report_open $dir "yaqa lvs $cell"]
@@ -167,6 +145,9 @@ proc yaqa::lvs::check {cell gds spice cdl lef ports dir tools} {
 
     set hd [header $cell $cdl $lef $ports]
     set rep [yaqa::util::report_check $rep cdl-header [dict get $hd ok] [dict get $hd detail]]
+
+    set dl [device_list $cell $spice $cdl]
+    set rep [yaqa::util::report_check $rep device-list [dict get $dl ok] [dict get $dl detail]]
     return [yaqa::util::report_close $rep]
 }
 
@@ -453,4 +434,240 @@ proc yaqa::lvs::lef_pins {text cell} {
         }
     }
     return [expr {$seen ? $pins : "-"}]
+}
+
+# ---- (d) the unmerged device lists ------------------------------------------
+
+# device_list -- the devices of Magic's extraction (SPICE) against the CDL's
+# device lines, one by one: each side read strictly (devices), then matched
+# as multisets of (model, gate, bulk, {drain source}) with W and L within
+# lvs.netgen.mos_rel_tol. Returns the verdict {ok detail}.
+proc yaqa::lvs::device_list {cell spice cdl} {
+    set tol [yaqa::spec::num lvs.netgen.mos_rel_tol]
+    set models [yaqa::spec::get lvs.device_list.models]
+    foreach {side path what} [list lay $spice "Magic's extraction" ref $cdl CDL] {
+        if {[catch {yaqa::util::slurp $path} text]} {
+            return [verdict 0 "$what: $text"]
+        }
+        set got [devices $text $cell $models]
+        if {[dict exists $got error]} {
+            return [verdict 0 "$what [file tail $path]: [dict get $got error]"]
+        }
+        set $side [dict get $got devices]
+    }
+    set nl [llength $lay]
+    set nr [llength $ref]
+    if {$nl == 0 || $nr == 0} {
+        return [verdict 0 "no devices to compare: $nl in the extraction, $nr in the CDL"]
+    }
+    lassign [match_devices $lay $ref $tol] ul ur
+    if {![llength $ul] && ![llength $ur]} {
+        return [verdict 1 "$nl devices, unmerged, each matched (model, W, L, nets; W and L within $tol)"]
+    }
+    set parts [list "$nl devices in the extraction, $nr in the CDL"]
+    if {[llength $ul]} {
+        lappend parts "unmatched in the extraction: [join [lmap d $ul {device_text $d}] {; }]"
+    }
+    if {[llength $ur]} {
+        lappend parts "unmatched in the CDL: [join [lmap d $ur {device_text $d}] {; }]"
+    }
+    return [verdict 0 [join $parts ". "]]
+}
+
+# device_text -- one device for a report line.
+proc yaqa::lvs::device_text {dev} {
+    set um {}
+    foreach k {w l} { lappend um [format %.7g [expr {[dict get $dev $k] * 1e6}]] }
+    return [format "%s %s W %s um L %s um d/s {%s} g %s b %s" [dict get $dev name] [dict get $dev model] \
+                {*}$um [lsort [list [dict get $dev d] [dict get $dev s]]] [dict get $dev g] [dict get $dev b]]
+}
+
+# spice_number -- a SPICE number (0.74u, 1.3e-7, 2) as a double, or "" if it
+# is not one.
+proc yaqa::lvs::spice_number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> num suf]} {
+        return ""
+    }
+    if {$suf eq ""} { return [expr {double($num)}] }
+    return [expr {$num * [dict get $scale [string tolower $suf]]}]
+}
+
+# devices -- the MOS devices of subcircuit CELL in SPICE or CDL text, read
+# strictly: dict {devices LIST} (each a dict name model d g s b w l), or
+# {error TEXT} naming the first line that is not understood. Outside the
+# subcircuit only comments, blank lines and '.end' may stand; inside only
+# comments, blank lines, '.ends' and device lines
+#     [MX]NAME D G S B MODEL KEY=VALUE ...
+# with MODEL one of MODELS, w and l given, m a whole number of parallel
+# copies (each listed), ng 1, and ad as pd ps (areas and perimeters, not
+# compared). Anything else, or no such subcircuit, is an error.
+proc yaqa::lvs::devices {text cell models} {
+    set lines {}
+    set n 0
+    foreach l [split $text \n] {
+        incr n
+        set l [string trimright $l "\r"]
+        if {[regexp {^\+(.*)$} $l -> more]} {
+            if {![llength $lines]} { return [dict create error "line $n: '+' continuation with nothing before it"] }
+            lset lines end 1 "[lindex $lines end 1] $more"
+        } else {
+            lappend lines [list $n $l]
+        }
+    }
+    set found 0
+    set inside 0
+    set out {}
+    foreach rec $lines {
+        lassign $rec n l
+        set w [regexp -all -inline {\S+} $l]
+        set key [string tolower [lindex $w 0]]
+        if {![llength $w] || [string index $key 0] eq "*"} continue
+        if {!$inside} {
+            if {$key eq ".subckt" && [lindex $w 1] eq $cell} {
+                if {$found} { return [dict create error "line $n: .subckt $cell a second time"] }
+                set found 1
+                set inside 1
+            } elseif {$key eq ".end"} {
+            } else {
+                return [dict create error "line $n not understood outside .subckt $cell: '[string trim $l]'"]
+            }
+            continue
+        }
+        if {$key eq ".ends"} {
+            set inside 0
+            continue
+        }
+        set d [device_line $w $models]
+        if {[dict exists $d error]} {
+            return [dict create error "line $n: [dict get $d error]: '[string trim $l]'"]
+        }
+        for {set k 0} {$k < [dict get $d m]} {incr k} {
+            set one [dict remove $d m]
+            if {[dict get $d m] > 1} { dict append one name "/m[expr {$k + 1}]" }
+            lappend out $one
+        }
+    }
+    if {!$found} { return [dict create error "no .subckt $cell"] }
+    if {$inside} { return [dict create error ".subckt $cell has no .ends (truncated?)"] }
+    return [dict create devices $out]
+}
+
+# device_line -- one device line (as words) read into a dict name model d g
+# s b w l m, or {error TEXT}.
+proc yaqa::lvs::device_line {words models} {
+    if {![regexp {^[MmXx]\S*$} [lindex $words 0]]} {
+        return [dict create error "not a MOS device line"]
+    }
+    if {[llength $words] < 8} {
+        return [dict create error "a device line needs NAME D G S B MODEL w=... l=..."]
+    }
+    lassign $words name d g s b model
+    foreach net [list $d $g $s $b] {
+        if {[string first = $net] >= 0 || $net eq "/"} {
+            return [dict create error "terminal '$net' is not a net name"]
+        }
+    }
+    if {$model ni $models} {
+        return [dict create error "model '$model' is not one of lvs.device_list.models ([join $models {, }])"]
+    }
+    set p {}
+    set raw {}
+    foreach kv [lrange $words 6 end] {
+        if {![regexp {^([A-Za-z]+)=(\S+)$} $kv -> k v]} {
+            return [dict create error "'$kv' is not KEY=VALUE"]
+        }
+        set k [string tolower $k]
+        if {$k ni {w l m ng ad as pd ps}} {
+            return [dict create error "parameter '$k' not understood"]
+        }
+        if {[dict exists $p $k]} {
+            return [dict create error "parameter '$k' given twice"]
+        }
+        set x [spice_number $v]
+        if {$x eq ""} {
+            return [dict create error "parameter $k='$v' is not a number"]
+        }
+        dict set p $k $x
+        dict set raw $k $v
+    }
+    foreach k {w l} {
+        if {![dict exists $p $k]} { return [dict create error "no $k="] }
+        if {[dict get $p $k] <= 0} { return [dict create error "$k is not positive"] }
+    }
+    set m 1
+    if {[dict exists $p m]} {
+        set m [dict get $p m]
+        if {$m != round($m) || $m < 1} { return [dict create error "m=[dict get $raw m] is not a whole number of copies"] }
+        set m [expr {int(round($m))}]
+    }
+    if {[dict exists $p ng] && [dict get $p ng] != 1} {
+        return [dict create error "ng=[dict get $raw ng]: multi-finger devices are not read (only ng=1)"]
+    }
+    return [dict create name $name model $model d $d g $g s $s b $b w [dict get $p w] l [dict get $p l] m $m]
+}
+
+# match_devices -- match layout devices LAY to reference devices REF: same
+# model, gate and bulk net, the same {drain source} pair, W and L each within
+# the relative tolerance TOL (2|a-b|/(a+b) <= TOL). A maximum matching is
+# found (augmenting paths), so the order of the lines does not matter.
+# Returns {unmatched-layout unmatched-reference}.
+proc yaqa::lvs::match_devices {lay ref tol} {
+    set nl [llength $lay]
+    set nr [llength $ref]
+    # fits($i) -- the reference devices that layout device i may stand for
+    for {set i 0} {$i < $nl} {incr i} {
+        set fits($i) {}
+        set a [lindex $lay $i]
+        for {set j 0} {$j < $nr} {incr j} {
+            set b [lindex $ref $j]
+            if {[dict get $a model] ne [dict get $b model]
+                || [dict get $a g] ne [dict get $b g] || [dict get $a b] ne [dict get $b b]
+                || [lsort [list [dict get $a d] [dict get $a s]]] ne [lsort [list [dict get $b d] [dict get $b s]]]} {
+                continue
+            }
+            if {[reldiff [dict get $a w] [dict get $b w]] > $tol
+                || [reldiff [dict get $a l] [dict get $b l]] > $tol} {
+                continue
+            }
+            lappend fits($i) $j
+        }
+    }
+    set owner [lrepeat $nr -1]
+    for {set i 0} {$i < $nl} {incr i} {
+        set seen [lrepeat $nr 0]
+        augment $i fits owner seen
+    }
+    set ur {}
+    set used {}
+    for {set j 0} {$j < $nr} {incr j} {
+        set o [lindex $owner $j]
+        if {$o < 0} { lappend ur [lindex $ref $j] } else { dict set used $o 1 }
+    }
+    set ul {}
+    for {set i 0} {$i < $nl} {incr i} {
+        if {![dict exists $used $i]} { lappend ul [lindex $lay $i] }
+    }
+    return [list $ul $ur]
+}
+
+# augment -- one augmenting-path step of the matching (Kuhn's algorithm):
+# find a reference device for layout device i, moving earlier choices.
+proc yaqa::lvs::augment {i fitsvar ownervar seenvar} {
+    upvar 1 $fitsvar fits $ownervar owner $seenvar seen
+    foreach j $fits($i) {
+        if {[lindex $seen $j]} continue
+        lset seen $j 1
+        set o [lindex $owner $j]
+        if {$o < 0 || [augment $o fits owner seen]} {
+            lset owner $j $i
+            return 1
+        }
+    }
+    return 0
+}
+
+# reldiff -- the relative difference 2|a-b|/(a+b) of two positive values.
+proc yaqa::lvs::reldiff {a b} {
+    return [expr {2.0 * abs($a - $b) / ($a + $b)}]
 }

@@ -61,39 +61,6 @@ proc yaqa::qa::template {name} {
     return [dict get $templates $name]
 }
 
-# targets -- the yq cells named by words: a cell name, a cell's folder
-# (cells/CELL), or a folder holding cell folders. Bad input if none.
-proc yaqa::qa::targets {words} {
-    set out {}
-    foreach w $words {
-        if {[file isdirectory $w]} {
-            set tail [file tail [file normalize $w]]
-            if {[file exists [file join $w $tail.mag]]} {
-                lappend out [file tail [yaqa::util::cell_dir $tail]]
-                continue
-            }
-            set found 0
-            foreach d [lsort [glob -nocomplain -type d -directory $w yq_*]] {
-                set c [file tail $d]
-                if {[file exists [file join $d $c.mag]]} {
-                    yaqa::util::cell_dir $c
-                    lappend out $c
-                    set found 1
-                }
-            }
-            if {!$found} { yaqa::util::fail "no yq cell (yq_*/yq_*.mag) in folder $w" }
-        } else {
-            yaqa::util::cell_dir $w
-            if {![file exists [yaqa::util::path cells $w $w.mag]]} {
-                yaqa::util::fail "cell $w has no layout source cells/$w/$w.mag"
-            }
-            lappend out $w
-        }
-    }
-    if {![llength $out]} { yaqa::util::fail "no cell given (yaqa qa --help)" }
-    return [lsort -unique $out]
-}
-
 # deck_args -- the -rd arguments of the row378 deck from the specification
 # (a value missing from the specification is bad input: get raises).
 proc yaqa::qa::deck_args {} {
@@ -239,7 +206,7 @@ proc yaqa::qa::main {argv} {
         set rep [check_one $rep $top $gds $top $dir]
         return [yaqa::util::report_close [unbuilt_notes $rep]]
     }
-    set cells [targets $words]
+    set cells [yaqa::util::targets $words qa]
     package require yaqa::build
     set dir [yaqa::util::rundir qa [expr {[llength $cells] == 1 ? [lindex $cells 0] : "cells"}]]
     set rep [yaqa::util::report_open $dir "yaqa qa --template row378 [join $cells { }]"]

@@ -135,8 +135,7 @@ proc yaqa::xor::main {argv} {
         set rep [check_one $rep $top $gds $top $dir]
         return [yaqa::util::report_close $rep]
     }
-    package require yaqa::qa
-    set cells [yaqa::qa::targets $words]
+    set cells [yaqa::util::targets $words xor]
     kit_gds
     package require yaqa::build
     set dir [yaqa::util::rundir xor [expr {[llength $cells] == 1 ? [lindex $cells 0] : "cells"}]]

@@ -148,6 +148,49 @@ proc yaqa::util::cell_dir {cell} {
     return [path cells $cell]
 }
 
+# targets -- the yq cells named by the CELL|DIR arguments of command CMD,
+# sorted, each once. A word is a cell name (cells/CELL/CELL.mag), a cell's
+# source folder (cells/CELL) or a folder of cell folders (cells/); a folder
+# must be this repository's own, since every check builds the cell from
+# cells/CELL. Bad input: no word, an unknown cell, a cell without its .mag,
+# a folder holding no yq_*/yq_*.mag, or a folder other than the source.
+proc yaqa::util::targets {words cmd} {
+    if {![llength $words]} {
+        fail "no cell or folder given (yaqa $cmd --help)"
+    }
+    set out {}
+    foreach w $words {
+        if {![file isdirectory $w]} {
+            need_file [file join [cell_dir $w] $w.mag] "layout source (.mag)"
+            lappend out $w
+            continue
+        }
+        set d [file normalize $w]
+        set tail [file tail $d]
+        set found {}
+        if {[file exists [file join $d $tail.mag]]} {
+            dict set found $tail $d
+        } else {
+            foreach sub [lsort [glob -nocomplain -type d -directory $d yq_*]] {
+                set c [file tail $sub]
+                if {[file exists [file join $sub $c.mag]]} { dict set found $c $sub }
+            }
+        }
+        if {![dict size $found]} {
+            fail "no yq cell (yq_*/yq_*.mag) in folder $w"
+        }
+        dict for {c sub} $found {
+            set src [file normalize [cell_dir $c]]
+            if {$src ne $sub} {
+                fail "folder $w is not the source folder of $c ($src)"
+            }
+            need_file [file join $src $c.mag] "layout source (.mag)"
+            lappend out $c
+        }
+    }
+    return [lsort -unique $out]
+}
+
 # ---- short reports ----------------------------------------------------------
 # A report is a dict {path title lines fails}; check adds one verdict line.
 

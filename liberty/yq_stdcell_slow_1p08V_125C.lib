@@ -60,52 +60,52 @@ library (yq_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.050882, 0.14857, 0.21599, 0.32735, 0.51372, 0.82427, 1.34181", \
-            "0.085064, 0.1833, 0.25094, 0.36253, 0.54908, 0.85975, 1.37737", \
-            "0.114776, 0.21827, 0.28599, 0.39762, 0.58423, 0.89499, 1.41267", \
-            "0.15658, 0.28918, 0.35684, 0.4685, 0.65514, 0.96598, 1.4837", \
-            "0.2117, 0.41221, 0.49743, 0.61124, 0.79782, 1.10863, 1.6264", \
-            "0.27977, 0.58201, 0.71217, 0.87639, 1.08378, 1.39444, 1.912", \
-            "0.35913, 0.8031, 1.00136, 1.25317, 1.5696, 1.9611, 2.4845" \
+            "0.05331, 0.15103, 0.21845, 0.32982, 0.5162, 0.82675, 1.34429", \
+            "0.088462, 0.19486, 0.2636, 0.37535, 0.56192, 0.87261, 1.39024", \
+            "0.11494, 0.23395, 0.30544, 0.41991, 0.60734, 0.91815, 1.43589", \
+            "0.15414, 0.30292, 0.38139, 0.50203, 0.69566, 1.00959, 1.52745", \
+            "0.20712, 0.41328, 0.51056, 0.64827, 0.85598, 1.18284, 1.7102", \
+            "0.27354, 0.57258, 0.70721, 0.88649, 1.13384, 1.4929, 2.0471", \
+            "0.3518, 0.7852, 0.9817, 1.2368, 1.5713, 2.0182, 2.6461" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.047238, 0.18558, 0.28193, 0.44129, 0.70812, 1.15284, 1.89398", \
-            "0.052528, 0.1856, 0.28195, 0.4413, 0.70813, 1.15283, 1.89401", \
-            "0.071218, 0.18618, 0.28195, 0.44132, 0.70815, 1.15285, 1.89401", \
-            "0.10763, 0.20494, 0.28822, 0.44132, 0.70816, 1.15285, 1.89405", \
-            "0.16591, 0.27818, 0.34099, 0.46756, 0.71146, 1.15287, 1.8941", \
-            "0.25572, 0.42635, 0.49876, 0.59748, 0.79052, 1.17467, 1.894", \
-            "0.39474, 0.66, 0.7702, 0.90877, 1.0877, 1.3792, 1.9797" \
+            "0.047761, 0.18558, 0.28194, 0.44129, 0.70812, 1.15284, 1.89401", \
+            "0.060189, 0.19145, 0.28545, 0.44279, 0.70829, 1.15283, 1.89407", \
+            "0.07688, 0.20285, 0.2949, 0.44935, 0.71188, 1.15355, 1.89401", \
+            "0.10867, 0.2327, 0.32033, 0.47052, 0.72727, 1.1626, 1.8967", \
+            "0.16254, 0.30135, 0.38532, 0.52693, 0.77384, 1.19828, 1.9189", \
+            "0.24766, 0.43079, 0.52261, 0.66259, 0.8958, 1.2995, 1.9997", \
+            "0.3804, 0.6469, 0.7663, 0.9303, 1.1725, 1.5584, 2.219" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.045647, 0.12859, 0.185859, 0.280474, 0.438824, 0.702691, 1.14244", \
-            "0.08082, 0.1644, 0.221848, 0.316641, 0.475129, 0.739088, 1.17889", \
-            "0.110086, 0.200369, 0.257886, 0.352688, 0.511215, 0.77524, 1.21508", \
-            "0.152783, 0.273399, 0.330753, 0.425519, 0.584008, 0.84806, 1.28795", \
-            "0.211809, 0.39502, 0.47262, 0.57246, 0.7306, 0.99446, 1.43427", \
-            "0.28987, 0.56789, 0.68677, 0.83648, 1.02479, 1.28825, 1.72736", \
-            "0.39061, 0.80381, 0.9859, 1.21631, 1.50514, 1.86163, 2.31643" \
+            "0.050046, 0.133005, 0.190269, 0.28488, 0.443228, 0.707092, 1.14684", \
+            "0.087291, 0.185149, 0.244486, 0.339614, 0.498039, 0.761959, 1.20174", \
+            "0.113446, 0.227488, 0.292486, 0.392569, 0.552622, 0.816525, 1.25629", \
+            "0.152827, 0.297899, 0.372661, 0.484398, 0.656431, 0.926071, 1.36605", \
+            "0.208434, 0.407354, 0.502344, 0.635524, 0.830724, 1.12645, 1.58376", \
+            "0.28289, 0.56745, 0.69781, 0.87265, 1.11412, 1.4557, 1.96555", \
+            "0.37978, 0.79011, 0.97736, 1.22284, 1.54814, 1.98453, 2.58937" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.037464, 0.147733, 0.224531, 0.351545, 0.564219, 0.918678, 1.50944", \
-            "0.043376, 0.147745, 0.224547, 0.351562, 0.56423, 0.918681, 1.50945", \
-            "0.061861, 0.149141, 0.224556, 0.351574, 0.564252, 0.918695, 1.50945", \
-            "0.096006, 0.170141, 0.233348, 0.352084, 0.564267, 0.918723, 1.50947", \
-            "0.151968, 0.244863, 0.290108, 0.38395, 0.57113, 0.91872, 1.50947", \
-            "0.24045, 0.3847, 0.44425, 0.5214, 0.65992, 0.95082, 1.50973", \
-            "0.37978, 0.60979, 0.7023, 0.81717, 0.96297, 1.1727, 1.61941" \
+            "0.038417, 0.147732, 0.224531, 0.351545, 0.564219, 0.918674, 1.50945", \
+            "0.054919, 0.159104, 0.231581, 0.354491, 0.564704, 0.918687, 1.50944", \
+            "0.07155, 0.177458, 0.24899, 0.367808, 0.571735, 0.920272, 1.50945", \
+            "0.101654, 0.213381, 0.286056, 0.404677, 0.602304, 0.938367, 1.515", \
+            "0.152805, 0.283475, 0.35852, 0.47889, 0.67819, 1.0062, 1.56047", \
+            "0.23498, 0.40696, 0.49333, 0.62241, 0.82495, 1.15806, 1.70605", \
+            "0.36519, 0.61295, 0.72547, 0.88068, 1.10697, 1.45133, 2.00784" \
           );
         }
       }
@@ -113,11 +113,11 @@ library (yq_stdcell_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00358979;
-      rise_capacitance : 0.00358979;
-      rise_capacitance_range (0.0033794, 0.00469016);
-      fall_capacitance : 0.00352514;
-      fall_capacitance_range (0.00333364, 0.00468957);
+      capacitance : 0.00452869;
+      rise_capacitance : 0.00452869;
+      rise_capacitance_range (0.00346512, 0.00469069);
+      fall_capacitance : 0.00436974;
+      fall_capacitance_range (0.00341283, 0.00469104);
     }
   }
 }

@@ -60,52 +60,52 @@ library (yq_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.034686, 0.09731, 0.14039, 0.2115, 0.33046, 0.52865, 0.85893", \
-            "0.065327, 0.13047, 0.17369, 0.24497, 0.36409, 0.5624, 0.89277", \
-            "0.085536, 0.16399, 0.2072, 0.27844, 0.39759, 0.59596, 0.92637", \
-            "0.1126, 0.22566, 0.2749, 0.34617, 0.46525, 0.66362, 0.99406", \
-            "0.14667, 0.31195, 0.38488, 0.47813, 0.60141, 0.7997, 1.1301", \
-            "0.18731, 0.42403, 0.5322, 0.67143, 0.84891, 1.07206, 1.4025", \
-            "0.23203, 0.56308, 0.71946, 0.92487, 1.1903, 1.5242, 1.9403" \
+            "0.036761, 0.09971, 0.14279, 0.21391, 0.33287, 0.53107, 0.86135", \
+            "0.065425, 0.13933, 0.18454, 0.25714, 0.37653, 0.57489, 0.90527", \
+            "0.08429, 0.17269, 0.22117, 0.2968, 0.41906, 0.61836, 0.94886", \
+            "0.11025, 0.22737, 0.28474, 0.36819, 0.49709, 0.70267, 1.03629", \
+            "0.14346, 0.3075, 0.38364, 0.48731, 0.63446, 0.85491, 1.2018", \
+            "0.18342, 0.41488, 0.52242, 0.66439, 0.85481, 1.1162, 1.4959", \
+            "0.2278, 0.5502, 0.7032, 0.9057, 1.1724, 1.5214, 1.9895" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.030137, 0.11965, 0.18198, 0.28509, 0.45773, 0.74546, 1.225", \
-            "0.042788, 0.11974, 0.182, 0.2851, 0.45773, 0.74547, 1.22501", \
-            "0.061336, 0.12756, 0.18382, 0.28513, 0.45777, 0.74549, 1.22502", \
-            "0.09046, 0.16096, 0.20631, 0.29388, 0.45797, 0.74548, 1.22504", \
-            "0.13504, 0.23729, 0.28245, 0.35095, 0.48785, 0.74989, 1.225", \
-            "0.20386, 0.3562, 0.42235, 0.50732, 0.62153, 0.83308, 1.2491", \
-            "0.31397, 0.53592, 0.63583, 0.7632, 0.9248, 1.1314, 1.458" \
+            "0.031249, 0.11971, 0.18199, 0.28509, 0.45773, 0.74546, 1.22501", \
+            "0.046225, 0.12862, 0.18851, 0.28893, 0.45934, 0.74566, 1.22499", \
+            "0.06197, 0.14281, 0.20052, 0.29877, 0.46606, 0.74925, 1.22572", \
+            "0.08877, 0.17616, 0.23128, 0.32505, 0.48752, 0.76458, 1.2346", \
+            "0.13099, 0.24115, 0.29916, 0.39032, 0.54462, 0.81137, 1.2699", \
+            "0.19666, 0.35008, 0.42218, 0.52406, 0.6788, 0.933, 1.371", \
+            "0.3018, 0.5201, 0.621, 0.7549, 0.9383, 1.205, 1.6274" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.030347, 0.080151, 0.114423, 0.171009, 0.265691, 0.423445, 0.686339", \
-            "0.061558, 0.11515, 0.149524, 0.206242, 0.301033, 0.458868, 0.721814", \
-            "0.082334, 0.150403, 0.184754, 0.241418, 0.336203, 0.49407, 0.75704", \
-            "0.111546, 0.211775, 0.254838, 0.312564, 0.407211, 0.565033, 0.82799", \
-            "0.150807, 0.299591, 0.364085, 0.44598, 0.55032, 0.70781, 0.97057", \
-            "0.2022, 0.41952, 0.51655, 0.64028, 0.79673, 0.99193, 1.25642", \
-            "0.26835, 0.57855, 0.72162, 0.90718, 1.14424, 1.43967, 1.80498" \
+            "0.034246, 0.084625, 0.118886, 0.175467, 0.270144, 0.427895, 0.690787", \
+            "0.063588, 0.130979, 0.169552, 0.228793, 0.324192, 0.481988, 0.744908", \
+            "0.082637, 0.165589, 0.209261, 0.27491, 0.375954, 0.535771, 0.798689", \
+            "0.110045, 0.220189, 0.274022, 0.350545, 0.464339, 0.637215, 0.906355", \
+            "0.147351, 0.300881, 0.372601, 0.470141, 0.607151, 0.804741, 1.10221", \
+            "0.19658, 0.41355, 0.51427, 0.64778, 0.82727, 1.07241, 1.41847", \
+            "0.2603, 0.56478, 0.70794, 0.89733, 1.1474, 1.4761, 1.91643" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0223, 0.088767, 0.135066, 0.211641, 0.339859, 0.553558, 0.909725", \
-            "0.03539, 0.089362, 0.135099, 0.21167, 0.339878, 0.553569, 0.90973", \
-            "0.05215, 0.098784, 0.138497, 0.211714, 0.339921, 0.553592, 0.909745", \
-            "0.079617, 0.134073, 0.163783, 0.224384, 0.341556, 0.553622, 0.909764", \
-            "0.123008, 0.2045, 0.239328, 0.28643, 0.378704, 0.56353, 0.90976", \
-            "0.19145, 0.31665, 0.36899, 0.43517, 0.52086, 0.65939, 0.94841", \
-            "0.30216, 0.49158, 0.57288, 0.6746, 0.80149, 0.96063, 1.17974" \
+            "0.02439, 0.088927, 0.135068, 0.21164, 0.339859, 0.553558, 0.909719", \
+            "0.040885, 0.105179, 0.148171, 0.219931, 0.343309, 0.554187, 0.909725", \
+            "0.055507, 0.123096, 0.167192, 0.238358, 0.357703, 0.561725, 0.911511", \
+            "0.080442, 0.157529, 0.202964, 0.276217, 0.396133, 0.593778, 0.930509", \
+            "0.120607, 0.218672, 0.269707, 0.347113, 0.47043, 0.67199, 1.00073", \
+            "0.18435, 0.32041, 0.38474, 0.47525, 0.60987, 0.81774, 1.15571", \
+            "0.28746, 0.4824, 0.57149, 0.6904, 0.85412, 1.08852, 1.44369" \
           );
         }
       }
@@ -113,11 +113,11 @@ library (yq_stdcell_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00389491;
-      rise_capacitance : 0.00389491;
-      rise_capacitance_range (0.00358058, 0.00488226);
-      fall_capacitance : 0.00379759;
-      fall_capacitance_range (0.00353037, 0.00488185);
+      capacitance : 0.0048742;
+      rise_capacitance : 0.0048742;
+      rise_capacitance_range (0.00363527, 0.00488262);
+      fall_capacitance : 0.00481927;
+      fall_capacitance_range (0.00357286, 0.00488299);
     }
   }
 }

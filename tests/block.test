@@ -14,12 +14,6 @@ namespace eval ytb {
     variable flowrun ""
 }
 
-# ytb::local -- run a case body in a scope of its own (the runner evaluates
-# bodies at global level, where its own variables live).
-proc ytb::local {body} {
-    apply [list {} $body]
-}
-
 # ytb::flowrun -- the run folder of a passing `yaqa block` (runs it if no
 # earlier case did).
 proc ytb::flowrun {} {
@@ -61,13 +55,13 @@ proc ytb::expect {res ok pattern what} {
 
 # ---- constraints -------------------------------------------------------------
 
-case block-help "yaqa block --help prints its usage (exit 0)" {ytb::local {
+case block-help "yaqa block --help prints its usage (exit 0)" {
     set r [yt::yaqa block --help]
     yt::pass $r
     if {![regexp {yaqa block --constraints} [dict get $r out]]} { error "no usage text" }
-}}
+}
 
-case block-constraints "block/constraint.sdc, the derates, limits and corner-RC pairs equal the specification" {ytb::local {
+case block-constraints "block/constraint.sdc, the derates, limits and corner-RC pairs equal the specification" {
     set r [yt::yaqa block --constraints]
     yt::pass $r
     foreach k {clock.period input_delay output_delay input_transition load derate-late derate-early
@@ -75,15 +69,15 @@ case block-constraints "block/constraint.sdc, the derates, limits and corner-RC 
         set rep [yaqa::util::slurp [file join [yt::rundir] block constraints report.txt]]
         if {![regexp -line "^  same $k: " $rep]} { error "report lacks 'same $k'" }
     }
-}}
+}
 
-case block-sdc-differs "planted: block-sdc-differs.patch (max transition one digit up) fails the constraints gate" {ytb::local {
+case block-sdc-differs "planted: block-sdc-differs.patch (max transition one digit up) fails the constraints gate" {
     set repo [yt::copy]
     yt::patch $repo block-sdc-differs.patch
     yt::fails [yt::yaqa -repo $repo block --constraints] {DIFFERS max_transition: 2.5075} 1
-}}
+}
 
-case block-sdc-sides "each SDC value one step above and below the specification fails; the same values written otherwise pass" {ytb::local {
+case block-sdc-sides "each SDC value one step above and below the specification fails; the same values written otherwise pass" {
     set sdc [file join $yt::top block constraint.sdc]
     set steps {
         {^set clk_period 10.0$}             {set clk_period 10.001}     {set clk_period 9.999}     clock.period
@@ -113,9 +107,9 @@ case block-sdc-sides "each SDC value one step above and below the specification 
     set f [ytb::variant $f same2.sdc {^set_max_transition 2.5074 } {set_max_transition 2.50740 }]
     ytb::expect [yaqa::block::constraints_gate $f] 1 {equal the specification} "same values written otherwise"
     ytb::expect [yaqa::block::constraints_gate $sdc] 1 {equal the specification} "committed SDC"
-}}
+}
 
-case block-sdc-garbled "an SDC with a value removed, an unknown command or broken Tcl fails; a missing SDC is bad input" {ytb::local {
+case block-sdc-garbled "an SDC with a value removed, an unknown command or broken Tcl fails; a missing SDC is bad input" {
     set sdc [file join $yt::top block constraint.sdc]
     set f [ytb::variant $sdc nofanout.sdc {^set_max_fanout 8 \[current_design\]$} {}]
     ytb::expect [yaqa::block::constraints_gate $f] 0 {max_fanout} "max fanout removed"
@@ -128,9 +122,9 @@ case block-sdc-garbled "an SDC with a value removed, an unknown command or broke
     set repo [yt::copy]
     file delete [file join $repo block constraint.sdc]
     yt::fails [yt::yaqa -repo $repo block --constraints] {missing block constraints} 2
-}}
+}
 
-case block-rc-pairs "a corner paired with an RC model its rules file lacks fails; a missing rules file is bad input" {ytb::local {
+case block-rc-pairs "a corner paired with an RC model its rules file lacks fails; a missing rules file is bad input" {
     set spec [file join [yt::rundir] spec]
     file mkdir $spec
     foreach f [glob -directory [file join $yt::top spec] *.spec] { file copy $f $spec }
@@ -150,17 +144,17 @@ case block-rc-pairs "a corner paired with an RC model its rules file lacks fails
     } finally {
         unset -nocomplain ::env(YAQA_SPEC)
     }
-}}
+}
 
 # ---- bad input ---------------------------------------------------------------
 
-case block-missing-cell "planted: block-missing-cell.patch (a netlist naming a cell no LEF defines) is bad input (exit 2)" {ytb::local {
+case block-missing-cell "planted: block-missing-cell.patch (a netlist naming a cell no LEF defines) is bad input (exit 2)" {
     set repo [yt::copy]
     yt::patch $repo block-missing-cell.patch
     yt::fails [yt::yaqa -repo $repo block] {instance u16 names cell 'yq_inv_9', which no LEF of the flow defines} 2
-}}
+}
 
-case block-no-openroad "openroad missing from PATH is bad input (exit 2)" {ytb::local {
+case block-no-openroad "openroad missing from PATH is bad input (exit 2)" {
     set bin [file join [yt::rundir] bin]
     file mkdir $bin
     foreach d [split $::env(PATH) :] {
@@ -180,11 +174,21 @@ case block-no-openroad "openroad missing from PATH is bad input (exit 2)" {ytb::
         auto_reset
     }
     yt::fails $r {missing tool: 'openroad' is not on PATH} 2
-}}
+}
 
 # ---- the flow and its gates --------------------------------------------------
 
-case block-flow "yaqa block: the flow, then masters, DRC, LVS and STA at every corner pass" {ytb::local {
+case block-flow-fails "planted: block-flow-fails.patch (the CTS hook removed) stops the flow; yaqa block fails (exit 1)" {
+    set repo [yt::copy]
+    yt::patch $repo block-flow-fails.patch
+    set r [yt::yaqa -repo $repo block]
+    yt::fails $r {FAIL flow: the flow failed \(exit \d+.*RSZ-0110} 1
+    foreach g {masters drc lvs} {
+        if {![regexp -line "^  FAIL $g: not run: the flow failed" [dict get $r out]]} { error "no 'FAIL $g: not run'" }
+    }
+}
+
+case block-flow "yaqa block: the flow, then masters, DRC, LVS and STA at every corner pass" {
     set run [ytb::flowrun]
     set rep [yaqa::util::slurp [file join $run report.txt]]
     set gates {constraints flow masters drc lvs}
@@ -196,9 +200,9 @@ case block-flow "yaqa block: the flow, then masters, DRC, LVS and STA at every c
                {^PASS masters: .*\m31 yq_inv_1$} {^PASS lvs: Status PASS, 'Netlists match'$}} {
         if {![regexp -line $l $rep]} { error "report.txt lacks a line '$l'" }
     }
-}}
+}
 
-case block-masters-sides "masters gate: 30 or 32 inverters, a kit cell in place of one, a decap among the fill, a garbled DEF fail" {ytb::local {
+case block-masters-sides "masters gate: 30 or 32 inverters, a kit cell in place of one, a decap among the fill, a garbled DEF fail" {
     set def [yaqa::util::slurp [file join [ytb::results [ytb::flowrun]] 6_final.def]]
     set cell [yaqa::spec::get block.cell]
     set fills [yaqa::spec::get block.fill_cells]
@@ -225,7 +229,7 @@ case block-masters-sides "masters gate: 30 or 32 inverters, a kit cell in place 
     set garbled [regsub -line {^(\s*)- u7 yq_inv_1 } $def {\1+ u7 yq_inv_1 }]
     ytb::expect [yaqa::block::masters_gate $garbled $cell $fills $n] 0 {unread line} "garbled line"
     ytb::expect [yaqa::block::masters_gate "VERSION 5.8 ;\n" $cell $fills $n] 0 {no COMPONENTS} "no section"
-}}
+}
 
 # ytb::sliver_py -- adds a Metal1 (8/0) sliver 0.15 um wide (rule M1.a:
 # 0.16 um), 5 um long, in the empty die margin: python IN OUT TOPCELL.
@@ -238,7 +242,7 @@ ly.write(sys.argv[2])
 print("sliver added")
 }
 
-case block-drc-planted "DRC gate: a Metal1 sliver below its width rule in the routed GDS fails; a missing GDS and a logged exception fail" {ytb::local {
+case block-drc-planted "DRC gate: a Metal1 sliver below its width rule in the routed GDS fails; a missing GDS and a logged exception fail" {
     set in [yaqa::block::inputs]
     set gds [file join [ytb::results [ytb::flowrun]] 6_final.gds]
     set design [yaqa::spec::get block.design]
@@ -251,9 +255,9 @@ case block-drc-planted "DRC gate: a Metal1 sliver below its width rule in the ro
     ytb::expect $r 0 {no marker database|log reports} "missing GDS"
     set p [yaqa::block::drc_log_problems "Rule M1.a: 0 error(s)\nNumber of DRC errors for maximum rule set: 0\nTraceback (most recent call last):\nRuntimeError: boom"]
     if {[llength $p] != 2} { error "drc_log_problems read [llength $p] problem lines, want 2: $p" }
-}}
+}
 
-case block-lvs-planted "LVS gate: two nets swapped on one instance of the block's CDL fails; a truncated CDL fails" {ytb::local {
+case block-lvs-planted "LVS gate: two nets swapped on one instance of the block's CDL fails; a truncated CDL fails" {
     set in [yaqa::block::inputs]
     set run [ytb::flowrun]
     set design [yaqa::spec::get block.design]
@@ -264,9 +268,9 @@ case block-lvs-planted "LVS gate: two nets swapped on one instance of the block'
     set t [yaqa::util::slurp $net]
     set cut [yaqa::util::spit [file join [yt::rundir] cut.cdl] [string range $t 0 [expr {[string first "Xu20 " $t] - 1}]]]
     ytb::expect [yaqa::block::lvs_run $in $cut $gds $design [file join [yt::rundir] lvs-cut]] 0 {.} "truncated CDL"
-}}
+}
 
-case block-sta-sides "STA gate: setup slack, max transition, capacitance and fanout just past their limits fail, just inside pass; a Liberty in other units fails" {ytb::local {
+case block-sta-sides "STA gate: setup slack, max transition, capacitance and fanout just past their limits fail, just inside pass; a Liberty in other units fails" {
     set in [yaqa::block::inputs]
     set run [ytb::flowrun]
     set res [ytb::results $run]
@@ -310,4 +314,10 @@ case block-sta-sides "STA gate: setup slack, max transition, capacitance and fan
     set ps [ytb::variant $lib ps.lib {time_unit\s*:\s*"?1ns"?\s*;} {time_unit : "1ps" ;}]
     set p [yaqa::block::liberty_header $ps $corner]
     if {![string match "*time_unit*" $p]} { error "liberty_header missed time_unit 1ps: $p" }
-}}
+    # a Liberty without fanout_load gives OpenSTA fanouts of 0: no fanout check
+    set nofo [yaqa::util::spit [file join [yt::rundir] nofo.lib] \
+                  [regsub -all -line {^\s*(default_)?fanout_load\s*:.*;\s*$} [yaqa::util::slurp $lib] ""]]
+    set p [yaqa::block::liberty_header $nofo $corner]
+    if {![string match "*fanout_load*" $p]} { error "liberty_header missed the missing fanout_load: $p" }
+    if {[llength [yaqa::block::liberty_header $lib $corner]]} { error "liberty_header: [yaqa::block::liberty_header $lib $corner]" }
+}

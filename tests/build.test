@@ -116,9 +116,7 @@ case build-unknown-layer "a .mag naming a layer Magic does not know is bad input
 case build-no-magic "magic not on PATH is bad input (exit 2)" {
     set bin [file join [yt::rundir] bin]
     file mkdir $bin
-    foreach tool {tclsh timeout} {
-        file link -symbolic [file join $bin $tool] [lindex [auto_execok $tool] 0]
-    }
+    file link -symbolic [file join $bin tclsh] [lindex [auto_execok tclsh] 0]
     set old $::env(PATH)
     set ::env(PATH) $bin
     try {
@@ -137,4 +135,25 @@ case build-nokit "a kit name that is not installed (nokit) is bad input (exit 2)
     if {$n != 1} { error "kit.name not found in spec/kit.spec" }
     set f [open $p w]; puts -nonewline $f $txt; close $f
     yt::fails [yt::yaqa -repo $repo build yq_inv_1] {kit 'nokit' not found} 2
+}
+
+case build-mag-locked "a .mag that another program holds a lock on (a second Magic reading it, say) still builds" {
+    set repo [yt::copy]
+    set mag [file join $repo cells yq_inv_1 yq_inv_1.mag]
+    # a Python that holds a POSIX write lock on the .mag (Magic's own kind of
+    # lock) until its stdin closes
+    set holder [open [list | $::env(PYTHON_EXE) -c {
+import fcntl, sys
+f = open(sys.argv[1], "r+")
+fcntl.lockf(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+print("locked", flush=True)
+sys.stdin.read()
+} $mag] r+]
+    try {
+        if {[gets $holder] ne "locked"} { error "could not lock $mag" }
+        set r [yt::yaqa -repo $repo build yq_inv_1]
+    } finally {
+        close $holder
+    }
+    yt::pass $r " with the .mag locked"
 }

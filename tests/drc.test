@@ -110,9 +110,7 @@ case drc-garbled-mag "a garbled .mag is bad input (exit 2)" {
 case drc-no-magic "magic not on PATH is bad input (exit 2)" {
     set bin [file join [yt::rundir] bin]
     file mkdir $bin
-    foreach tool {tclsh timeout} {
-        file link -symbolic [file join $bin $tool] [lindex [auto_execok $tool] 0]
-    }
+    file link -symbolic [file join $bin tclsh] [lindex [auto_execok tclsh] 0]
     set old $::env(PATH)
     set ::env(PATH) $bin
     try {

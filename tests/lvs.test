@@ -1,5 +1,5 @@
-# lvs.test -- 'yaqa lvs' on yq_inv_1: its three gates (klayout-lvs,
-# netgen-lvs, cdl-header), the planted faults that each must catch, W just
+# lvs.test -- 'yaqa lvs' on yq_inv_1: its four gates (klayout-lvs,
+# netgen-lvs, cdl-header, device-list), the planted faults that each must catch, W just
 # past and just inside each tool's tolerance on both sides, and removed or
 # garbled input. Planted faults are tests/patches/lvs-*.patch applied to a
 # copy of the repository.
@@ -40,7 +40,8 @@ proc lvst::reldiff {patch} {
 # lvst::tolerance_case -- a W-tolerance patch: its planted difference lies on
 # the side of the named tool's tolerance (spec) that the case says, and that
 # tool's gate gives the matching verdict; the whole command fails when any
-# gate fails.
+# gate fails. The device-list gate uses the netgen tolerance: it fails
+# exactly the cases past netgen's.
 proc lvst::tolerance_case {patch tool side} {
     package require yaqa::spec
     set tol [yaqa::spec::num lvs.$tool.mos_rel_tol]
@@ -55,6 +56,7 @@ proc lvst::tolerance_case {patch tool side} {
     } else {
         lvst::gate $r $gate PASS
     }
+    lvst::gate $r device-list [expr {$tool eq "netgen" && $side eq "past" ? "FAIL" : "PASS"}]
     return $r
 }
 
@@ -93,14 +95,15 @@ proc lvst::without {tool} {
 
 # ---- the cell as committed ---------------------------------------------------
 
-case lvs-pass "yq_inv_1 matches its CDL in KLayout and netgen, and its CDL header passes" {
+case lvs-pass "yq_inv_1 matches its CDL in KLayout and netgen, device by device (device-list), and its CDL header passes" {
     set r [lvst::run]
     yt::pass $r
     lvst::gate $r klayout-lvs PASS
     lvst::gate $r netgen-lvs PASS
     lvst::gate $r cdl-header PASS
+    lvst::gate $r device-list PASS
     set rep [file join [yt::rundir] lvs yq_inv_1 report.txt]
-    if {![regexp {verdict: PASS \(3 checks, 0 failed\)} [yaqa::util::slurp $rep]]} {
+    if {![regexp {verdict: PASS \(4 checks, 0 failed\)} [yaqa::util::slurp $rep]]} {
         error "report.txt lacks the PASS verdict"
     }
 }
@@ -163,21 +166,21 @@ case lvs-kl-inside-narrow "MN1 W -0.9865e-6 relative (just inside KLayout's 1e-6
     yt::pass $r
 }
 
-case lvs-ng-past "MN1 W +1.000002 % relative (just past netgen's 0.01): netgen-lvs fails" {
+case lvs-ng-past "MN1 W +1.000002 % relative (just past netgen's 0.01): netgen-lvs and device-list fail" {
     lvst::tolerance_case lvs-ng-past.patch netgen past
 }
 
-case lvs-ng-inside "MN1 W +0.999975 % relative (just inside netgen's 0.01): netgen-lvs passes, klayout-lvs fails" {
+case lvs-ng-inside "MN1 W +0.999975 % relative (just inside netgen's 0.01): netgen-lvs and device-list pass, klayout-lvs fails" {
     set r [lvst::tolerance_case lvs-ng-inside.patch netgen inside]
     lvst::gate $r klayout-lvs FAIL
     yt::fails $r "yaqa lvs yq_inv_1: FAIL" 1
 }
 
-case lvs-ng-past-narrow "MN1 W -1.000002 % relative (just past netgen's 0.01): netgen-lvs fails" {
+case lvs-ng-past-narrow "MN1 W -1.000002 % relative (just past netgen's 0.01): netgen-lvs and device-list fail" {
     lvst::tolerance_case lvs-ng-past-narrow.patch netgen past
 }
 
-case lvs-ng-inside-narrow "MN1 W -0.999975 % relative (just inside netgen's 0.01): netgen-lvs passes, klayout-lvs fails" {
+case lvs-ng-inside-narrow "MN1 W -0.999975 % relative (just inside netgen's 0.01): netgen-lvs and device-list pass, klayout-lvs fails" {
     set r [lvst::tolerance_case lvs-ng-inside-narrow.patch netgen inside]
     lvst::gate $r klayout-lvs FAIL
     yt::fails $r "yaqa lvs yq_inv_1: FAIL" 1
@@ -205,6 +208,7 @@ case lvs-ports-swapped "Y and A swapped on the CDL's .SUBCKT line: cdl-header fa
     # (KIT-NOTES: a reordered .SUBCKT line is invisible to single-cell LVS).
     lvst::gate $r klayout-lvs PASS
     lvst::gate $r netgen-lvs PASS
+    lvst::gate $r device-list PASS
 }
 
 # ---- removed or garbled input -------------------------------------------------
@@ -220,6 +224,7 @@ case lvs-cdl-truncated "a CDL cut mid-device with no .ENDS fails every gate" {
     yt::fails $r {FAIL cdl-header: CDL: .SUBCKT yq_inv_1 has no .ENDS} 1
     lvst::gate $r klayout-lvs FAIL
     lvst::gate $r netgen-lvs FAIL
+    yt::fails $r {FAIL device-list: CDL yq_inv_1.cdl: line [0-9]+: no l=} 1
 }
 
 case lvs-no-netgen "netgen missing from PATH is bad input (exit 2)" {
@@ -314,4 +319,131 @@ case lvs-verdict-lines "real tool logs with a verdict line removed, contradicted
     set t [yaqa::util::slurp $json]
     set cut [yaqa::util::spit [file join $edits j2.json] [string range $t 0 [expr {[string length $t] / 2}]]]
     lvst::expect [yaqa::lvs::ng_verdict yq_inv_1 $out $cut] 0 "JSON cut short"
+}
+
+# ---- device-list: the unmerged device lists ----------------------------------
+# Both LVS tools merge parallel devices (W added): the thesis's n = 2 NMOS
+# compensation devices MN2, MN3 reach them as one device of 1.48 um. The
+# device-list gate compares Magic's extraction and the CDL device by device.
+
+# lvst::dl_case -- a CDL patch that both LVS tools pass and device-list must fail.
+proc lvst::dl_case {patch} {
+    set r [lvst::run $patch]
+    lvst::gate $r klayout-lvs PASS
+    lvst::gate $r netgen-lvs PASS
+    lvst::gate $r cdl-header PASS
+    set line [lvst::gate $r device-list FAIL]
+    yt::fails $r "yaqa lvs yq_inv_1: FAIL" 1
+    return $line
+}
+
+case lvs-dl-merged "MN2+MN3 written as one 1.48 um device in the CDL: both LVS tools pass it, device-list fails" {
+    set line [lvst::dl_case lvs-dl-merged.patch]
+    if {![string match "*6 devices in the extraction, 5 in the CDL*unmatched in the CDL: MN2 sg13_lv_nmos W 1.48 um*" $line]} {
+        error "device-list line does not name the counts and MN2:\n$line"
+    }
+}
+
+case lvs-dl-split "MN2, MN3 written 0.54 + 0.94 um in the CDL (sum 1.48 um): both LVS tools pass it, device-list fails" {
+    set line [lvst::dl_case lvs-dl-split.patch]
+    if {![string match "*unmatched in the CDL: MN2 sg13_lv_nmos W 0.54 um*MN3 sg13_lv_nmos W 0.94 um*" $line]} {
+        error "device-list line does not name MN2 and MN3:\n$line"
+    }
+}
+
+# lvst::split_reldiff -- the largest relative W difference 2|a-b|/(a+b) that a
+# split patch plants on MN2 and MN3 against their drawn 0.74 um (the '-' lines).
+proc lvst::split_reldiff {patch} {
+    set t [yaqa::util::slurp [file join $yt::top tests patches $patch]]
+    set worst 0
+    foreach n {MN2 MN3} {
+        foreach s {- +} {
+            if {![regexp -line "^\\$s$n .* w=(\[0-9.\]+)u " $t -> w($s)]} { error "$patch: no $s$n line with w=...u" }
+        }
+        set worst [expr {max($worst, 2.0 * abs($w(+) - $w(-)) / ($w(+) + $w(-)))}]
+    }
+    return $worst
+}
+
+case lvs-dl-split-past "MN3 just past the netgen tolerance (1.000016e-2), MN2+MN3 still 1.48 um: device-list fails" {
+    package require yaqa::spec
+    set d [lvst::split_reldiff lvs-dl-split-past.patch]
+    if {!($d > [yaqa::spec::num lvs.netgen.mos_rel_tol])} { error "the patch plants $d, not past the tolerance" }
+    set line [lvst::dl_case lvs-dl-split-past.patch]
+    if {![string match "*unmatched in the CDL: MN3 sg13_lv_nmos W 0.7326367 um*" $line]} {
+        error "device-list line does not name MN3 alone:\n$line"
+    }
+}
+
+case lvs-dl-split-inside "MN3 just inside the netgen tolerance (0.999975e-2), MN2+MN3 still 1.48 um: every gate passes" {
+    package require yaqa::spec
+    set d [lvst::split_reldiff lvs-dl-split-inside.patch]
+    if {!($d <= [yaqa::spec::num lvs.netgen.mos_rel_tol])} { error "the patch plants $d, not inside the tolerance" }
+    set r [lvst::run lvs-dl-split-inside.patch]
+    yt::pass $r
+    lvst::gate $r device-list PASS
+}
+
+case lvs-dl-garbled "the device lists read strictly: an unparsed, garbled or missing device line in either netlist fails device-list" {
+    package require yaqa::lvs
+    package require yaqa::build
+    set b [yaqa::build::run yq_inv_1 [file join [yt::rundir] build]]
+    set spice [dict get $b spice]
+    set cdl [file join $yt::top cells yq_inv_1 yq_inv_1.cdl]
+    proc ::lvst::dl {spice cdl ok what} {
+        set v [yaqa::lvs::device_list yq_inv_1 $spice $cdl]
+        if {[dict get $v ok] != $ok} { error "$what: expected ok=$ok, got '[dict get $v detail]'" }
+        return [dict get $v detail]
+    }
+    # edited -- a copy of FILE with a regsub applied ((?n): line-wise).
+    proc ::lvst::dl_edit {file re sub name} {
+        set t [yaqa::util::slurp $file]
+        if {![regsub -- $re $t $sub t]} { error "$re not found in [file tail $file]" }
+        return [yaqa::util::spit [file join [yt::rundir] $name] $t]
+    }
+    lvst::dl $spice $cdl 1 "the files as built and committed"
+    # the extraction
+    foreach {re sub name why} {
+        {(?n)^(X0 .*) l=\S+$}          {\1}                          x1.spice "a device line without l="
+        {(?n)^(X0 .*) w=\S+ (l=\S+)$}  {\1 w=0.74um \2}             x2.spice "a W that is not a SPICE number"
+        {(?n)^(X0 .*)$}                 "\\1 nf=2"                    x3.spice "a parameter not understood"
+        {(?n)^X0 (\S+ \S+ \S+ \S+) sg13_lv_nmos} {X0 \1 sg13_lv_nmosx} x4.spice "a model not in lvs.device_list.models"
+        {(?n)^(X0 .*)$}                 "\\1\nC0 Y VSS 1f"            x5.spice "a capacitor line"
+        {(?n)^X0 .*\n}                  ""                            x6.spice "a device line removed"
+        {(?n)^\.ends.*$}                ""                            x7.spice "no .ends"
+        {(?n)^\.subckt yq_inv_1 }      ".subckt yq_other "           x8.spice "no .subckt yq_inv_1"
+        {(?n)^(\.subckt .*)$}           "R1 A Y 1k\n\\1"              x9.spice "a line outside the subcircuit"
+    } {
+        lvst::dl [lvst::dl_edit $spice $re $sub $name] $cdl 0 "extraction with $why"
+    }
+    lvst::dl [yaqa::util::spit [file join [yt::rundir] empty.spice] ""] $cdl 0 "an empty extraction"
+    # the CDL
+    foreach {re sub name why} {
+        {(?n)^(MN1 .*) ng=1$}           {\1 ng=2}                     c1.cdl "ng=2 (multi-finger, not read)"
+        {(?n)^(MN1 .*) m=1 }            {\1 m=1.5 }                   c2.cdl "m not a whole number"
+        {(?n)^(MN1 .*)$}                {\1 foo}                      c3.cdl "a word that is not KEY=VALUE"
+        {(?n)^(MN1 \S+ \S+ \S+) \S+ }  {\1 }                         c4.cdl "a device line with a terminal missing"
+        {(?n)^MP3 .*\n}                 ""                            c5.cdl "a device line removed"
+        {(?n)^(MN1 .*) w=0.74u }        {\1 w=0.74u w=0.74u }         c6.cdl "a parameter given twice"
+    } {
+        lvst::dl $spice [lvst::dl_edit $cdl $re $sub $name] 0 "CDL with $why"
+    }
+    # m=2 stands for two parallel devices: MN2+MN3 as one line with m=2 still matches
+    set m2 [lvst::dl_edit $cdl {(?n)^MN2 (.*) m=1 (.*)\nMN3 .*\n} "MN2 \\1 m=2 \\2\n" m2.cdl]
+    lvst::dl $spice $m2 1 "MN2, MN3 written as MN2 with m=2"
+    # a '+' continuation line is joined to the line before it
+    set cont [lvst::dl_edit $cdl {(?n)^(MN1 \S+ \S+ \S+ \S+ \S+) (.*)$} "\\1\n+ \\2" cont.cdl]
+    lvst::dl $spice $cont 1 "MN1's parameters on a '+' continuation line"
+}
+
+case lvs-dl-models-setup "each model of spec lvs.device_list.models is a MOS of the kit netgen set-up with drain and source permutable" {
+    package require yaqa::spec
+    set t [yaqa::util::slurp [file join [yaqa::spec::kit] [yaqa::spec::get kit.netgen_setup]]]
+    if {![regexp {\(MOS\) transistors.*?set devices \{\}\n(.*?)\nforeach dev \$devices \{(.*?)\n\}} $t -> list block]} {
+        error "MOS section not found in the kit netgen set-up"
+    }
+    foreach m [yaqa::spec::get lvs.device_list.models] {
+        if {![regexp -line "^lappend devices $m\$" $list]} { error "$m is not in the set-up's MOS list" }
+    }
+    if {[regexp -all {permute "-circuit[12] \$dev" 1 3} $block] != 2} { error "drain and source (1 3) are not permuted in the MOS block" }
 }

@@ -200,55 +200,57 @@ case qa-cells-dir "yaqa qa --template row378 cells (a folder of cell folders) ru
     }}
 }
 
-# yt::qa::mag_bbox -- a copy of the repository whose yq_inv_1.mag has the
-# abutment box (FIXED_BBOX, Magic internal units of 0.005 um, magscale 1 2)
-# BOX instead of the committed one; returns the copy's path.
-proc yt::qa::mag_bbox {box} {
+# yt::qa::mag_case -- the real cell's path (Magic build, then the deck) on a
+# copy of the repository with tests/patches/PATCH applied (a planted change
+# of yq_inv_1.mag's abutment box): each rule's verdict as EXPECT says.
+proc yt::qa::mag_case {patch expect} {
     set repo [yt::copy]
-    set f [file join $repo cells yq_inv_1 yq_inv_1.mag]
-    set fh [open $f]; set t [read $fh]; close $fh
-    if {![regsub -line {^string FIXED_BBOX .*$} $t "string FIXED_BBOX $box" t]} {
-        error "yq_inv_1.mag has no FIXED_BBOX line"
-    }
-    set fh [open $f w]; puts -nonewline $fh $t; close $fh
-    return $repo
-}
-
-# yt::qa::mag_case -- the real cell's path (Magic build, then the deck) with
-# the abutment box BOX: each rule's verdict as EXPECT says.
-proc yt::qa::mag_case {box expect} {
-    set r [yt::yaqa -repo [yt::qa::mag_bbox $box] qa --template row378 yq_inv_1]
+    yt::patch $repo $patch
+    set r [yt::yaqa -repo $repo qa --template row378 yq_inv_1]
     dict for {rule word} $expect {
         if {![regexp -line "^\\s*$word yq_inv_1 $rule: " [dict get $r out]]} {
-            error "FIXED_BBOX $box: expected $word for $rule:\n[yt::tail [dict get $r out]]"
+            error "$patch: expected $word for $rule:\n[yt::tail [dict get $r out]]"
         }
     }
     yt::fails $r {FAIL} 1
 }
 
-case row378-mag-height-plus "yq_inv_1.mag with its abutment box one grid step taller (3.785 um), built by Magic: row378.1 fails" {
-    yt::qa::mag_case {0 0 672 757} {row378.1 FAIL row378.2 PASS}
+case row378-mag-height-plus "yq_inv_1.mag with its abutment box one grid step taller (3.785 um, qa-mag-height-plus.patch), built by Magic: row378.1 fails" {
+    yt::qa::mag_case qa-mag-height-plus.patch {row378.1 FAIL row378.2 PASS}
 }
 
-case row378-mag-height-minus "yq_inv_1.mag with its abutment box one grid step lower (3.775 um), built by Magic: row378.1 fails" {
-    yt::qa::mag_case {0 0 672 755} {row378.1 FAIL row378.2 PASS}
+case row378-mag-height-minus "yq_inv_1.mag with its abutment box one grid step lower (3.775 um, qa-mag-height-minus.patch), built by Magic: row378.1 fails" {
+    yt::qa::mag_case qa-mag-height-minus.patch {row378.1 FAIL row378.2 PASS}
 }
 
-case row378-mag-width-plus "yq_inv_1.mag with its abutment box one grid step wider (3.365 um), built by Magic: row378.2 fails" {
-    yt::qa::mag_case {0 0 673 756} {row378.1 PASS row378.2 FAIL}
+case row378-mag-width-plus "yq_inv_1.mag with its abutment box one grid step wider (3.365 um, qa-mag-width-plus.patch), built by Magic: row378.2 fails" {
+    yt::qa::mag_case qa-mag-width-plus.patch {row378.1 PASS row378.2 FAIL}
 }
 
-case row378-mag-width-minus "yq_inv_1.mag with its abutment box one grid step narrower (3.355 um), built by Magic: row378.2 fails" {
-    yt::qa::mag_case {0 0 671 756} {row378.1 PASS row378.2 FAIL}
+case row378-mag-width-minus "yq_inv_1.mag with its abutment box one grid step narrower (3.355 um, qa-mag-width-minus.patch), built by Magic: row378.2 fails" {
+    yt::qa::mag_case qa-mag-width-minus.patch {row378.1 PASS row378.2 FAIL}
 }
 
-case row378-mag-no-bbox "yq_inv_1.mag without its abutment box (no prBoundary): yaqa qa fails, never passes" {
+case row378-mag-no-bbox "yq_inv_1.mag without its abutment box (qa-mag-no-bbox.patch, no prBoundary): yaqa qa fails, never passes" {
     apply {{} {
         set repo [yt::copy]
-        set f [file join $repo cells yq_inv_1 yq_inv_1.mag]
-        set fh [open $f]; set t [read $fh]; close $fh
-        regsub -line {^string FIXED_BBOX .*\n} $t {} t
-        set fh [open $f w]; puts -nonewline $fh $t; close $fh
+        yt::patch $repo qa-mag-no-bbox.patch
         yt::fails [yt::yaqa -repo $repo qa --template row378 yq_inv_1] {FAIL yq_inv_1 (row378|build)} {1 2}
     }}
+}
+
+case qa-no-cell "no cell or folder given is bad input (exit 2)" {
+    yt::fails [yt::yaqa qa --template row378] {no cell or folder given \(yaqa qa --help\)} 2
+}
+
+case qa-folder-elsewhere "a folder of cells that is not the repository's own (a copy's cells/) is bad input (exit 2)" {
+    apply {{} {
+        set repo [yt::copy]
+        yt::fails [yt::yaqa qa --template row378 [file join $repo cells]] {folder .* is not the source folder of yq_inv_1} 2
+        yt::fails [yt::yaqa qa --template row378 [file join $repo cells yq_inv_1]] {folder .* is not the source folder of yq_inv_1} 2
+    }}
+}
+
+case qa-folder-empty "a folder holding no yq cell is bad input (exit 2)" {
+    yt::fails [yt::yaqa qa --template row378 [yt::rundir]] {no yq cell \(yq_\*/yq_\*\.mag\) in folder} 2
 }

@@ -25,7 +25,10 @@ proc yq_build {} {
     set cell $yq(cell)
     set out  $yq(out)
     cd $out
-    # read the layout source from where it lies, without writing to it
+    # read the layout source from where it lies, without writing to it;
+    # no file lock: with locking on, a second Magic reading the same .mag
+    # at the same time (two yaqa runs) opened it read-only and loaded no cell
+    locking disable
     addpath [file dirname $yq(mag)]
     load $yq(mag) -dereference
     if {[cellname list self] ne $cell} {
