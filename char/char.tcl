@@ -7,7 +7,8 @@
 # Every run characterizes the extracted netlist with parasitics that
 # yaqa::build makes from the cell's layout (key pex), with the cell's area
 # from the LEF that the same build writes. The benches are templates in
-# char/ (table.sp, table_load.sp, leakage.sp, resim.sp, func.sp, func_tb.v);
+# char/ (wave.sp, table.sp, table_load.sp, leakage.sp, resim.sp, func.sp,
+# func_tb.v);
 # the helpers are char/bench.tcl (the characterizer's benches),
 # char/wave.tcl (waveforms and the input edge), char/liberty.tcl (Liberty
 # text), char/verilog.tcl (the Verilog models) and char/post.tcl
@@ -270,7 +271,7 @@ proc yaqa::char::cell_data {cell corner views jobs logs} {
                               fall_capacitance $fall \
                               fall_capacitance_range [yaqa::char::liberty::range $fall_all]]
     }
-    return [dict create area [area [dict get $views lef] $cell] leakage $leak \
+    return [dict create area [area [dict get $views lef] $cell] footprint [yaqa::spec::get char.$cell.footprint] leakage $leak \
                 cell_leakage [yaqa::char::liberty::pick [yaqa::spec::get char.lib.leakage_rule] [dict values $leak]] \
                 pins $pins arcs $arcs]
 }

@@ -67,7 +67,7 @@ proc yaqa::char::liberty::write {lib} {
     set L {}
     lappend L "/* [dict get $lib comment] */" ""
     lappend L "library ($name) \{"
-    lappend L "  comment : \"yaqa char: ngspice on each cell's extracted netlist with parasitics\";"
+    lappend L "  comment : \"yaqa char: ngspice on each cell's extracted netlist with parasitics; input edges shaped like a kit inverter chain's\";"
     lappend L "  delay_model : table_lookup;"
     lappend L "  capacitive_load_unit ([join [yaqa::spec::get char.lib.cap_unit] ,]);"
     lappend L "  current_unit : \"[yaqa::spec::get char.lib.current_unit]\";"
@@ -76,6 +76,7 @@ proc yaqa::char::liberty::write {lib} {
     lappend L "  time_unit : \"[yaqa::spec::get char.lib.time_unit]\";"
     lappend L "  voltage_unit : \"[yaqa::spec::get char.lib.voltage_unit]\";"
     lappend L "  default_cell_leakage_power : 0;"
+    lappend L "  default_fanout_load : [yaqa::spec::get char.lib.fanout_load];"
     lappend L "  default_max_capacitance : [yaqa::spec::get char.lib.max_capacitance];"
     lappend L "  default_max_transition : [yaqa::spec::get char.lib.max_transition];"
     set th [expr {round(100 * [yaqa::spec::num char.delay_th])}]
@@ -111,6 +112,7 @@ proc yaqa::char::liberty::cell_text {cell d tpl i1 i2} {
     set L {}
     lappend L "  cell ($cell) \{"
     lappend L "    area : [num [dict get $d area]];"
+    lappend L "    cell_footprint : \"[dict get $d footprint]\";"
     lappend L "    cell_leakage_power : [num [dict get $d cell_leakage]];"
     dict for {w p} [dict get $d leakage] {
         lappend L "    leakage_power () \{" "      value : [num $p];" "      when : \"$w\";" "    \}"
@@ -491,19 +493,22 @@ proc yaqa::char::liberty::compare {committed regen rel abs} {
             lappend rows [list $n $ok $cv $rv [expr {$ok ? "equal" : "differs"}]]
             continue
         }
-        lassign [within $cv $rv $rel [expr {$ck eq "time" ? $abs : 0}]] ok err
+        lassign [within $cv $rv $rel [expr {$ck eq "time" ? $abs : 0}] $ck] ok err
         lappend rows [list $n $ok $cv $rv $err]
     }
     return $rows
 }
 
 # within -- {ok text}: is committed C within REL (relative to the
-# regenerated R) or ABS of R?
-proc yaqa::char::liberty::within {c r rel abs} {
+# regenerated R) or ABS (ns) of R? KIND time reports the difference in ps.
+proc yaqa::char::liberty::within {c r rel abs {kind time}} {
     set d [expr {abs($c - $r)}]
     set relerr [expr {$r == 0 ? ($d == 0 ? 0.0 : Inf) : $d / abs($r)}]
     set ok [expr {$d <= $abs || $relerr <= $rel}]
-    return [list $ok [format "%.3g %%, %.3g ps" [expr {100 * $relerr}] [expr {1000 * $d}]]]
+    if {$kind eq "time"} {
+        return [list $ok [format "%.3g %%, %.3g ps" [expr {100 * $relerr}] [expr {1000 * $d}]]]
+    }
+    return [list $ok [format "%.3g %%" [expr {100 * $relerr}]]]
 }
 
 # worst -- of compare's rows, the one with the greatest relative error

@@ -1,7 +1,7 @@
 /* yq_stdcell_typ_1p20V_25C: yq cells at mos_tt, 1.20 V, 25 C; written by 'yaqa char liberty' */
 
 library (yq_stdcell_typ_1p20V_25C) {
-  comment : "yaqa char: ngspice on each cell's extracted netlist with parasitics";
+  comment : "yaqa char: ngspice on each cell's extracted netlist with parasitics; input edges shaped like a kit inverter chain's";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -10,6 +10,7 @@ library (yq_stdcell_typ_1p20V_25C) {
   time_unit : "1ns";
   voltage_unit : "1V";
   default_cell_leakage_power : 0;
+  default_fanout_load : 1;
   default_max_capacitance : 0.3;
   default_max_transition : 2.5074;
   input_threshold_pct_fall : 50;
@@ -38,6 +39,7 @@ library (yq_stdcell_typ_1p20V_25C) {
   }
   cell (yq_inv_1) {
     area : 12.7008;
+    cell_footprint : "yq_inv";
     cell_leakage_power : 122.156;
     leakage_power () {
       value : 151.165;

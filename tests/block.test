@@ -14,17 +14,22 @@ namespace eval ytb {
     variable flowrun ""
 }
 
-# ytb::flowrun -- the run folder of a passing `yaqa block` (runs it if no
-# earlier case did).
+# ytb::flowrun -- the run folder of a `yaqa block` whose flow passed (runs
+# it if no earlier case did); the gate cases test their gate on its results,
+# whatever the other gates said (case block-flow asks for every PASS).
 proc ytb::flowrun {} {
     variable flowrun
     set design [yaqa::spec::get block.design]
-    if {$flowrun ne "" && [file exists [file join $flowrun report.txt]]} {
-        return $flowrun
+    if {$flowrun eq "" || ![file exists [file join $flowrun report.txt]]} {
+        set r [yt::yaqa block]
+        set flowrun [file join [yt::rundir] block $design]
+        if {![file exists [file join $flowrun report.txt]]} {
+            error "yaqa block wrote no report (exit [dict get $r rc]):\n[yt::tail [dict get $r out]]"
+        }
     }
-    set r [yt::yaqa block]
-    yt::pass $r " of yaqa block"
-    set flowrun [file join [yt::rundir] block $design]
+    if {![regexp -line {^PASS flow: } [yaqa::util::slurp [file join $flowrun report.txt]]]} {
+        error "the flow of yaqa block did not pass ([file join $flowrun report.txt])"
+    }
     return $flowrun
 }
 
@@ -191,6 +196,9 @@ case block-flow-fails "planted: block-flow-fails.patch (the CTS hook removed) st
 case block-flow "yaqa block: the flow, then masters, DRC, LVS and STA at every corner pass" {
     set run [ytb::flowrun]
     set rep [yaqa::util::slurp [file join $run report.txt]]
+    if {![regexp -line {^verdict: PASS } $rep]} {
+        error "yaqa block did not pass:\n[join [lsearch -all -inline -regexp [split $rep \n] {^FAIL}] \n]"
+    }
     set gates {constraints flow masters drc lvs}
     foreach c [yaqa::spec::get corner.names] { lappend gates sta.$c }
     foreach g $gates {

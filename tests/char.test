@@ -18,7 +18,7 @@ package require yaqa::char
 
 namespace eval yt::char {}
 
-# yt::char::unit -- run BODY with the yaqa::char procs of this checkout.
+# yt::char::raises -- run SCRIPT; error unless it raises an error matching PATTERN.
 proc yt::char::raises {script pattern} {
     if {![catch {uplevel 1 $script} msg opts]} {
         error "expected an error matching '$pattern', got none"
@@ -83,7 +83,7 @@ proc yt::char::attr {text name factor} {
 proc yt::char::figure {kind i j} {
     set s [lindex [yaqa::spec::get char.slews] $i]
     set c [lindex [yaqa::spec::get char.loads] $j]
-    return "$kind\\(TIMING_DELAY_7x7ds1\\)/values\\\[slew=$s,load=$c\\\]"
+    return "$kind\\([yaqa::spec::get char.template]\\)/values\\\[slew=$s,load=$c\\\]"
 }
 
 # ---- unit cases ----------------------------------------------------------------
@@ -285,7 +285,7 @@ case char-check-inside "every kind of figure moved just inside its tolerance: ch
         set t [lindex [yt::char::bump $t cell_rise 0 0 1 -0.0004] 0]
         set t [lindex [yt::char::bump $t fall_transition 4 5 1.009 0] 0]
         set t [yt::char::attr $t fall_capacitance 1.009]
-        set t [yt::char::attr $t cell_leakage_power 0.991]
+        set t [yt::char::attr $t "    cell_leakage_power" 0.991]
         return $t
     }}}
     set r [yt::yaqa -repo $repo char check]
@@ -306,7 +306,7 @@ case char-check-past "figures moved just past their tolerance on each side: chec
         set t [lindex [yt::char::bump $t cell_rise 6 6 1.011 0] 0]
         set t [lindex [yt::char::bump $t cell_rise 5 6 0.989 0] 0]
         set t [lindex [yt::char::bump $t cell_fall 0 0 1 0.0006] 0]
-        set t [lindex [yt::char::bump $t cell_fall 0 1 1 -0.0006] 0]
+        set t [lindex [yt::char::bump $t cell_rise 0 0 1 -0.0006] 0]
         set t [yt::char::attr $t rise_capacitance 1.011]
         set t [yt::char::attr $t "      value" 0.989]
         return $t
@@ -314,7 +314,7 @@ case char-check-past "figures moved just past their tolerance on each side: chec
     yt::char::edit [yt::char::lib $repo slow] {apply {t {
         set t [lindex [yt::char::bump $t fall_transition 6 6 1.011 0] 0]
         set t [lindex [yt::char::bump $t rise_transition 6 6 0.989 0] 0]
-        set t [yt::char::attr $t cell_leakage_power 1.011]
+        set t [yt::char::attr $t "    cell_leakage_power" 1.011]
         return $t
     }}}
     set r [yt::yaqa -repo $repo char check]
@@ -322,7 +322,7 @@ case char-check-past "figures moved just past their tolerance on each side: chec
     set out [dict get $r out]
     foreach {corner pat} [list \
         typ [yt::char::figure cell_rise 6 6] typ [yt::char::figure cell_rise 5 6] \
-        typ [yt::char::figure cell_fall 0 0] typ [yt::char::figure cell_fall 0 1] \
+        typ [yt::char::figure cell_fall 0 0] typ [yt::char::figure cell_rise 0 0] \
         typ {pin\(A\)/rise_capacitance:} typ {leakage_power\(when=!A&Y\)/value:} \
         slow [yt::char::figure fall_transition 6 6] slow [yt::char::figure rise_transition 6 6] \
         slow {cell_leakage_power:}] {
@@ -346,12 +346,26 @@ case char-delay-halved "planted: one committed Liberty delay halved (tests/patch
 case char-verilog-changed "a Verilog specify delay changed: check fails naming the Verilog delays" {
     set repo [yt::copy]
     yt::char::edit [file join $repo cells yq_inv_1 yq_inv_1.v] {apply {t {
-        regsub {\(negedge A => \(Y : A\)\) = \(([0-9.]+), } $t {(negedge A => (Y : A)) = (0.2, } t
+        if {![regsub {\(negedge A => \(Y : A\)\) = \(([0-9.]+), } $t {(negedge A => (Y : A)) = (0.2, } t]} { error "no negedge path" }
         return $t
     }}}
     set r [yt::yaqa -repo $repo char check]
     yt::fails $r {FAIL yq_inv_1 Verilog \(negedge A => Y\) delays} 1
-    if {![regexp {PASS yq_inv_1 Verilog \(posedge A => Y\) delays} [dict get $r out]]} { error "the untouched path did not pass" }
+    foreach pat {{PASS yq_inv_1 Verilog \(posedge A => Y\) delays} {PASS typ yq_inv_1 extracted netlist vs Verilog}} {
+        if {![regexp -- $pat [dict get $r out]]} { error "no line '$pat'" }
+    }
+}
+
+case char-verilog-function "the Verilog model's function changed (buf for not): the function check fails at typ and slow" {
+    set repo [yt::copy]
+    yt::char::edit [file join $repo cells yq_inv_1 yq_inv_1.v] {apply {t {
+        if {![regsub {not \(Y, A\);} $t {buf (Y, A);} t]} { error "no 'not' gate" }
+        return $t
+    }}}
+    set r [yt::yaqa -repo $repo char check]
+    yt::fails $r {FAIL typ yq_inv_1 extracted netlist vs Verilog model: .*differ} 1
+    yt::fails $r {FAIL slow yq_inv_1 extracted netlist vs Verilog model: .*differ} 1
+    if {![regexp {PASS yq_inv_1 Verilog \(posedge A => Y\) delays} [dict get $r out]]} { error "the delays should still agree" }
 }
 
 case char-sta-fails "a Liberty file OpenSTA warns on (a table template that is not defined): check fails" {
