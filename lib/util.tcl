@@ -92,7 +92,8 @@ proc yaqa::util::python {} {
 }
 
 # run -- run a command with stdout and stderr to a log file, in folder dir.
-# Returns the exit code (0 for success); never raises on a non-zero exit.
+# Returns the exit code (0 for success; 137 when killed by a signal); never
+# raises on a non-zero exit.
 # A command that cannot start (missing program) raises a bad-input error.
 proc yaqa::util::run {dir log args} {
     set here [pwd]
@@ -102,6 +103,12 @@ proc yaqa::util::run {dir log args} {
         set rc 0
     } trap CHILDSTATUS {- opts} {
         set rc [lindex [dict get $opts -errorcode] 2]
+    } trap CHILDKILLED {- opts} {
+        # killed by a signal: a failure with its own code (128 + signal number
+        # is the shell's convention; the signal name goes to the log)
+        set sig [lindex [dict get $opts -errorcode] 2]
+        set fh [open $log a]; puts $fh "yaqa: killed by signal $sig"; close $fh
+        set rc 137
     } trap POSIX {msg} {
         fail "cannot run '[lindex $args 0]': $msg"
     } trap NONE {} {

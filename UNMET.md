@@ -14,7 +14,10 @@ the test runner prints their failure and does not count it as failed.
 ## Template deck and device policy (yaqa brief, section 3)
 - Rules 1 (height) and 2 (width on the site grid) are built. Not built: rule 3 (rails), 4 (pins on the 0.42 µm
   Metal1 track grid with two on-grid access points), 5 (NWell and pSD edges), 6 (taps), 7 (L from the declared
-  set), 8 (paired latch devices equal). `yaqa qa` says so in its report.
+  set), 8 (paired latch devices equal). `yaqa qa` says so in its report and exits on rules 1 and 2 alone.
+- Rule 4 risk seen while drawing yq_inv_1: counting 0.42 µm grid lines that cross a pin, A and Y have three each;
+  if rule 4 asks for a full Via1 enclosure at each point, Y would have one (its Metal1 block sits between the
+  VSS and VDD lines of the compensation devices). To be settled when rule 4 is built.
 
 ## Commands (yaqa brief, section 2)
 - `yaqa mc` (Monte Carlo, section 6): not built; the command exits 2 saying so.
@@ -22,6 +25,20 @@ the test runner prints their failure and does not count it as failed.
 ## Block (yaqa brief, section 5)
 - The scan shift register and counter block: not built (needs the flip-flops). The spine's block is the
   thesis's 31-stage inverter line opened into a chain.
+
+## Characterization (yaqa brief, sections 4 and 8)
+- The independent-simulation test (`char-indep-entries`) cannot tell a swap of rise_capacitance and
+  fall_capacitance: on yq_inv_1 they differ by about 1 %, inside the test's tolerance. Halving or doubling either
+  is caught. cell_rise and cell_fall swaps are caught at the larger loads only (at the stated point they differ
+  by 6 %).
+
+## Block sign-off (yaqa brief, section 8.5)
+- The slow corner is timed with the kit's nominal RC rules (`IHP_rcx_patterns.rules`, as the kit's LibreLane
+  set-up pairs with every corner). The kit also ships `ihp-sg13g2.max.magic.rules`, left commented out in that
+  set-up ("if you feel lucky"); a slow-corner pair with it has not been tried.
+- `repair_design` and clock-tree synthesis are off in the block's flow (every kit cell but the fill cells is
+  `dont_use`, and the flow's repair steps stop when no buffer is allowed); slew, capacitance and fanout limits
+  are checked at sign-off by OpenSTA instead.
 
 ## Faults (yaqa brief, section 7)
 - Not planted (no cell to hold them yet): 1 (latch pair device wider), 2 (device L off the declared set: the
@@ -37,6 +54,15 @@ the test runner prints their failure and does not count it as failed.
 - The platform's `make_tracks.tcl` lays Metal1 tracks at 0.48 µm while the technology LEF gives Metal1 PITCH 0.42 µm
   (the pitch the brief's rule 4 names).
 - The flow's `make lvs` does no LVS as installed (KIT-NOTES); yaqa runs the kit's `run_lvs.py` itself.
+- The kit's `run_drc.py` log: the summary "Number of DRC errors for maximum rule set" read 0 with a real M1.a
+  marker in the report database (it counts the extra rule set only), and the normal "DRC Check Failed" verdict is
+  logged at ERROR level. yaqa counts the marker database by category instead.
+- SG13G2 Layout Rules, Rev. 0.4, section 2 lists prBoundary as layer 189/0; all 84 kit cells and Magic's
+  cifout use 189/4. yaqa's row378 deck reads 189/4.
+- The ORFS ihp-sg13g2 platform carries an older technology LEF than the kit's (a TopMetal pitch and a TopVia
+  rule differ) and a stdcell CDL that differs from the kit's; the block's LVS uses the kit's CDL.
+- netgen 1.5.321 writes no report when the report path contains the text "nolog" (its `netgen::lvs` treats it
+  as a switch); yaqa passes netgen relative file names.
 
 ## Test cases that fail
 (none listed yet)
