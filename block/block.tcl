@@ -8,11 +8,14 @@
 #                (block.rc.CORNER) that the kit's rules file holds
 #   masters      the routed netlist (6_final.def) holds only the block's cell
 #                and the kit fill cells, block.stages of the cell
-#   drc          the kit's run_drc.py --no_density on the merged GDS: zero
-#                markers in every category (klayout.rdb), no exception logged
-#   lvs          write_cdl -include_fillers from the final ODB, the kit's
-#                run_lvs.py --run_mode=deep; "Congratulations! Netlists
-#                match." and Status PASS in its logs
+#   drc          the kit's run_drc.py --no_density on the merged GDS, in mode
+#                block.drc_mode, through yaqa::drc::kit_drc (checks/drc.tcl,
+#                as 'yaqa drc' runs it): zero markers counted in the report
+#                database (klayout.rdb), the log ended and free of exceptions
+#   lvs          write_cdl -include_fillers from the final ODB, then the
+#                kit's run_lvs.py in mode block.lvs_mode through
+#                yaqa::lvs::kit_lvs (checks/lvs.tcl, as 'yaqa lvs' runs it):
+#                "Congratulations! Netlists match." and Status PASS in its logs
 #   sta.CORNER   OpenRCX with the corner's RC set, then OpenSTA with the
 #                corner's Liberty and that SPEF: setup and hold slack >= 0,
 #                no max transition, capacitance or fanout violation, every
@@ -20,10 +23,14 @@
 #
 # Everything runs in the run folder runs/block/<design> (report.txt there).
 # `yaqa block --constraints` runs the constraints gate alone (no flow).
+# No step has a time limit: each is judged by its exit, its closing line and
+# its report text; a step that crashes or ends without them fails.
 
 package require Tcl 8.6
 package require yaqa::util
 package require yaqa::spec
+package require yaqa::drc
+package require yaqa::lvs
 package provide yaqa::block 0.1
 
 namespace eval yaqa::block {
@@ -78,7 +85,7 @@ proc yaqa::block::rc_pair {corner} {
 # missing one is bad input). Returns a dict.
 proc yaqa::block::inputs {} {
     set in [dict create]
-    foreach t {openroad sta yosys make klayout timeout} {
+    foreach t {openroad sta yosys make klayout} {
         dict set in tool.$t [yaqa::util::need_tool $t]
     }
     dict set in python [yaqa::util::python]
@@ -95,14 +102,19 @@ proc yaqa::block::inputs {} {
             sdc       [yaqa::util::path block constraint.sdc]    "block constraints" \
             makefile  [yaqa::util::path block Makefile]          "block Makefile" \
             config    [yaqa::util::path block config.mk]         "block flow configuration" \
-            rdb_count [yaqa::util::path block rdb_count.py]      "marker counter" \
             lef       [yaqa::util::path cells $cell $cell.lef]   "LEF of $cell" \
             cdl       [yaqa::util::path cells $cell $cell.cdl]   "CDL of $cell" \
             kit_lef   [file join $kit [yaqa::spec::get kit.stdcell_lef]] "kit LEF" \
-            kit_cdl   [file join $kit [yaqa::spec::get kit.stdcell_cdl]] "kit CDL" \
-            run_drc   [file join $kit [yaqa::spec::get kit.run_drc]]     "kit DRC runner" \
-            run_lvs   [file join $kit [yaqa::spec::get kit.run_lvs]]     "kit LVS runner"] {
+            kit_cdl   [file join $kit [yaqa::spec::get kit.stdcell_cdl]] "kit CDL"] {
         dict set in $k [yaqa::util::need_file $f $what]
+    }
+    dict set in run_drc [yaqa::drc::runner]
+    dict set in run_lvs [yaqa::lvs::runner]
+    foreach {k v} {drc_mode block.drc_mode lvs_mode block.lvs_mode} {
+        dict set in $k [yaqa::spec::get $v]
+        if {[dict get $in $k] ni {deep flat}} {
+            yaqa::util::fail "specification value $v is neither deep nor flat: '[dict get $in $k]'"
+        }
     }
     foreach corner [yaqa::spec::get corner.names] {
         dict set in lib.$corner [yaqa::util::need_file [corner_lib $corner] "Liberty of corner $corner"]
@@ -415,78 +427,6 @@ proc yaqa::block::masters_gate {deftext cell fills stages} {
     return [dict create ok 1 detail $summary counts $counts]
 }
 
-# ---- gate: DRC -----------------------------------------------------------------
-
-# drc_log_problems -- lines of the kit DRC's logs that tell of an exception
-# or an error other than the per-rule counts.
-proc yaqa::block::drc_log_problems {text} {
-    set out {}
-    foreach l [split $text \n] {
-        if {![regexp -nocase {traceback|exception|error|abort|fatal} $l]} continue
-        if {[regexp {^Rule \S+: \d+ error\(s\)$} [string trim $l]]} continue
-        if {[regexp {Number of DRC errors for [^:]*: \d+$} $l]} continue
-        # the verdict lines of a run that found markers (the markers are counted apart)
-        if {[regexp {\|\s*ERROR\s*\|\s*(=+|.*Violations were detected in the layout.*|Violated rules are.*)$} $l]} continue
-        lappend out [string trim $l]
-    }
-    return $out
-}
-
-# drc_gate -- the kit's run_drc.py --no_density on GDS (top cell TOP) in
-# folder DIR; markers counted by category. Returns {ok detail}.
-proc yaqa::block::drc_gate {in gds top dir} {
-    file delete -force $dir
-    file mkdir $dir
-    set log [file join $dir drc.log]
-    set rc [yaqa::util::run $dir $log [dict get $in tool.timeout] [yaqa::spec::num block.timeout.drc] \
-                [dict get $in python] [dict get $in run_drc] --path=$gds --no_density \
-                --run_dir=[file join $dir run] --topcell=$top]
-    if {$rc == 124} {
-        return [dict create ok 0 detail "run_drc.py did not finish within [yaqa::spec::get block.timeout.drc] s (log $log)"]
-    }
-    set text [yaqa::util::slurp $log]
-    foreach f [glob -nocomplain -directory [file join $dir run] *.log] {
-        append text \n [yaqa::util::slurp $f]
-    }
-    set problems [drc_log_problems $text]
-    set totals [regexp -all -inline {Number of DRC errors for ([^:\n]*): (\d+)} $text]
-    set dbs [glob -nocomplain -directory [file join $dir run] *.lyrdb]
-    if {![llength $dbs]} {
-        return [dict create ok 0 detail "no marker database (.lyrdb) written (exit $rc, log $log)"]
-    }
-    set total 0
-    set rules 0
-    set cats {}
-    foreach db $dbs {
-        set clog [file join $dir [file rootname [file tail $db]].count]
-        set crc [yaqa::util::run $dir $clog [dict get $in python] [dict get $in rdb_count] $db]
-        set ctext [yaqa::util::slurp $clog]
-        if {$crc != 0 || ![regexp -line {^total (\d+)$} $ctext - n] || ![regexp -line {^categories (\d+)$} $ctext - ncat] || $ncat == 0} {
-            return [dict create ok 0 detail "markers of [file tail $db] not counted: [string trim $ctext]"]
-        }
-        incr total $n
-        incr rules $ncat
-        foreach {- c k} [regexp -all -inline -line {^category (\S+) (\d+)$} $ctext] {
-            lappend cats "$c $k"
-        }
-    }
-    set detail "$total markers in [llength $dbs] database(s) of $rules rule categories"
-    if {[llength $cats]} { append detail ": [join $cats {, }]" }
-    if {[llength $problems]} {
-        return [dict create ok 0 detail "$detail; the log reports: [join [lrange $problems 0 4] { | }]"]
-    }
-    if {![llength $totals]} {
-        return [dict create ok 0 detail "$detail; the log has no 'Number of DRC errors' line (exit $rc)"]
-    }
-    foreach {- set n} $totals {
-        if {$n != 0} { return [dict create ok 0 detail "$detail; log: $n errors for $set"] }
-    }
-    if {$total != 0 || $rc != 0} {
-        return [dict create ok 0 detail "$detail (run_drc.py exit $rc)"]
-    }
-    return [dict create ok 1 detail $detail]
-}
-
 # ---- gate: LVS -----------------------------------------------------------------
 
 # write_cdl -- the block's CDL from the final ODB (write_cdl -include_fillers,
@@ -498,12 +438,13 @@ proc yaqa::block::write_cdl {in odb dir} {
     set masters [list [dict get $in kit_cdl] [dict get $in cdl]]
     yaqa::util::spit [file join $dir write_cdl.tcl] [join [list \
         [list read_db $odb] \
-        [list write_cdl -include_fillers -masters $masters $top]] \n]\n
+        [list write_cdl -include_fillers -masters $masters $top] \
+        {puts "yaqa: write_cdl end"}] \n]\n
     set log [file join $dir write_cdl.log]
-    set rc [yaqa::util::run $dir $log [dict get $in tool.timeout] [yaqa::spec::num block.timeout.lvs] \
-                [dict get $in tool.openroad] -no_init -exit write_cdl.tcl]
+    set rc [yaqa::util::run $dir $log [dict get $in tool.openroad] -no_init -exit write_cdl.tcl]
     set text [yaqa::util::slurp $log]
-    if {$rc != 0 || [regexp -line {^\[?ERROR|^Error} $text] || ![file exists $top]} {
+    if {$rc != 0 || [regexp -line {^\[?ERROR|^Error} $text] || ![file exists $top]
+        || ![regexp -line {^yaqa: write_cdl end$} $text]} {
         error "write_cdl failed (exit $rc, log $log)"
     }
     set net [file join $dir [dict get $in design].cdl]
@@ -512,10 +453,11 @@ proc yaqa::block::write_cdl {in odb dir} {
     return $net
 }
 
-# lvs_gate -- the kit's run_lvs.py --run_mode=deep on GDS against the CDL
-# written from ODB; the verdict from its logs. Returns {ok detail}. (Deep
-# mode needs VDD and VSS labels on the top cell: the flow's GDS has them,
-# on the power grid's TopMetal pins.)
+# lvs_gate -- the block's CDL written from ODB (write_cdl), then the kit's
+# run_lvs.py on GDS against it in mode block.lvs_mode through
+# yaqa::lvs::kit_lvs. Returns {ok detail}. (Deep mode needs VDD and VSS
+# labels on the top cell: the flow's GDS has them, on the power grid's
+# TopMetal pins.)
 proc yaqa::block::lvs_gate {in odb gds top dir} {
     file delete -force $dir
     file mkdir $dir
@@ -524,35 +466,9 @@ proc yaqa::block::lvs_gate {in odb gds top dir} {
     } on error {msg} {
         return [dict create ok 0 detail $msg]
     }
-    return [lvs_run $in $net $gds $top $dir]
-}
-
-# lvs_run -- run_lvs.py on GDS against NET in DIR; verdict from the logs.
-proc yaqa::block::lvs_run {in net gds top dir} {
-    file mkdir $dir
-    set run [file join $dir run]
-    file delete -force $run
-    set log [file join $dir lvs.log]
-    set rc [yaqa::util::run $dir $log [dict get $in tool.timeout] [yaqa::spec::num block.timeout.lvs] \
-                [dict get $in python] [dict get $in run_lvs] --layout=$gds --netlist=$net \
-                --run_dir=$run --topcell=$top --run_mode=deep]
-    if {$rc == 124} {
-        return [dict create ok 0 detail "run_lvs.py did not finish within [yaqa::spec::get block.timeout.lvs] s (log $log)"]
-    }
-    set text [yaqa::util::slurp $log]
-    foreach f [glob -nocomplain -directory $run *.log] {
-        append text \n [yaqa::util::slurp $f]
-    }
-    set match [regexp {Congratulations! Netlists match\.} $text]
-    set mismatch [regexp -nocase {Netlists don't match} $text]
-    set status ""
-    regexp {\|\s*Status\s*\|\s*(\S+)\s*\|} $text - status
-    set detail "Status [expr {$status eq "" ? "(none)" : $status}],\
-                [expr {$match ? "'Netlists match'" : "no 'Netlists match'"}][expr {$mismatch ? ", 'Netlists don't match'" : ""}]"
-    if {[regexp -nocase -line {^.*(traceback|exception).*$} $text line]} {
-        return [dict create ok 0 detail "$detail; the log reports: [string trim $line]"]
-    }
-    return [dict create ok [expr {$match && !$mismatch && $status eq "PASS"}] detail $detail]
+    set v [yaqa::lvs::kit_lvs $gds $net $top [file join $dir run] [dict get $in lvs_mode]]
+    dict set v detail "[dict get $in lvs_mode] mode, [file tail $net] from [file tail $odb]: [dict get $v detail]"
+    return $v
 }
 
 # ---- gate: STA -----------------------------------------------------------------
@@ -595,7 +511,6 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
     set res [dict create ok 0 setup "" hold "" detail ""]
     set problems [liberty_header $lib $corner]
     lassign [dict get $in rc.$corner] rules idx
-    set tmo [list [dict get $in tool.timeout] [yaqa::spec::num block.timeout.sta]]
 
     # extraction with the corner's RC set
     set spef [file join $dir $corner.spef]
@@ -604,11 +519,13 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
         [list read_db $odb] \
         [list define_process_corner -ext_model_index $idx $corner] \
         [list extract_parasitics -ext_model_file $rules] \
-        [list write_spef $spef]] \n]\n
+        [list write_spef $spef] \
+        {puts "yaqa: extraction end"}] \n]\n
     set xlog [file join $dir extract_$corner.log]
-    set rc [yaqa::util::run $dir $xlog {*}$tmo [dict get $in tool.openroad] -no_init -exit extract_$corner.tcl]
+    set rc [yaqa::util::run $dir $xlog [dict get $in tool.openroad] -no_init -exit extract_$corner.tcl]
     set xtext [yaqa::util::slurp $xlog]
-    if {$rc != 0 || ![file exists $spef] || [regexp -line {^\[ERROR|^Error} $xtext]} {
+    if {$rc != 0 || ![file exists $spef] || [regexp -line {^\[ERROR|^Error} $xtext]
+        || ![regexp -line {^yaqa: extraction end$} $xtext]} {
         dict set res detail "extraction failed (exit $rc, log $xlog)"
         return $res
     }
@@ -641,7 +558,7 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
         {report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4} \
         {puts "yaqa: violators end"}] \n]\n
     set slog [file join $dir sta_$corner.log]
-    set rc [yaqa::util::run $dir $slog {*}$tmo [dict get $in tool.sta] -no_init -exit $script]
+    set rc [yaqa::util::run $dir $slog [dict get $in tool.sta] -no_init -exit $script]
     set t [yaqa::util::slurp $slog]
     if {$rc != 0} { lappend problems "sta exited $rc" }
     foreach l [split $t \n] {
@@ -711,30 +628,32 @@ proc yaqa::block::flow_figures {deftext reportlog} {
     return $out
 }
 
-# flow -- block/Makefile with the cell's GDS into WORK; returns {ok detail results}.
+# flow -- block/Makefile with the cell's GDS into WORK; returns {ok detail
+# results}. The flow has finished when it exits 0, wrote the 6_final files
+# and closed with the flow's elapsed-time table reaching its last step
+# (the '6_report' row); anything short of that fails.
 proc yaqa::block::flow {in gds work} {
     set log [file join [file dirname $work] flow.log]
     file delete -force $work
     file mkdir $work
     set t0 [clock seconds]
-    set rc [yaqa::util::run [file dirname $work] $log [dict get $in tool.timeout] [yaqa::spec::num block.timeout.flow] \
+    set rc [yaqa::util::run [file dirname $work] $log \
                 [dict get $in tool.make] -f [dict get $in makefile] YQ_GDS=$gds WORK_HOME=$work NUM_CORES=2 \
                 OPENROAD_EXE=[dict get $in tool.openroad] OPENSTA_EXE=[dict get $in tool.sta] \
                 YOSYS_EXE=[dict get $in tool.yosys]]
     set dt [expr {[clock seconds] - $t0}]
     set res [file join $work results ihp-sg13g2 [dict get $in design] base]
     set text [yaqa::util::slurp $log]
-    if {$rc == 124} {
-        return [dict create ok 0 detail "the flow did not finish within [yaqa::spec::get block.timeout.flow] s (log $log)" results $res time $dt]
-    }
     set errs [regexp -all -inline -line {^.*(\[ERROR [A-Z]+-\d+\]|^Error:).*$} $text]
     set missing {}
     foreach f {6_final.odb 6_final.gds 6_final.def 6_final.v} {
         if {![file exists [file join $res $f]] || [file size [file join $res $f]] == 0} { lappend missing $f }
     }
-    if {$rc != 0 || [llength $missing] || [llength $errs]} {
+    set closed [regexp -line {^6_report\s+\d+\s+\d+} $text]
+    if {$rc != 0 || [llength $missing] || [llength $errs] || !$closed} {
         set why "exit $rc"
         if {[llength $missing]} { append why ", no [join $missing {, }]" }
+        if {!$closed} { append why ", no closing '6_report' step in the log" }
         if {[llength $errs]} { append why ": [string trim [lindex $errs 0]]" }
         return [dict create ok 0 detail "the flow failed ($why; log $log)" results $res time $dt]
     }
@@ -810,11 +729,11 @@ proc yaqa::block::signoff {} {
     set g [masters_gate $deftext $cell $fills [yaqa::spec::num block.stages]]
     set rep [yaqa::util::report_check $rep masters [dict get $g ok] [dict get $g detail]]
 
-    yaqa::util::progress "block $design: kit DRC (run_drc.py --no_density)"
-    set g [drc_gate $in $gds $design [file join $dir drc]]
+    yaqa::util::progress "block $design: kit DRC (yaqa::drc::kit_drc, run_drc.py [join [yaqa::spec::get drc.options]])"
+    set g [yaqa::drc::kit_drc $gds $design [file join $dir drc] [dict get $in drc_mode]]
     set rep [yaqa::util::report_check $rep drc [dict get $g ok] [dict get $g detail]]
 
-    yaqa::util::progress "block $design: kit LVS (run_lvs.py --run_mode=deep)"
+    yaqa::util::progress "block $design: kit LVS (yaqa::lvs::kit_lvs, run_lvs.py --run_mode=[dict get $in lvs_mode])"
     set g [lvs_gate $in $odb $gds $design [file join $dir lvs]]
     set rep [yaqa::util::report_check $rep lvs [dict get $g ok] [dict get $g detail]]
 

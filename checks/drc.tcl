@@ -194,13 +194,24 @@ proc yaqa::drc::count_markers {lyrdb dir} {
     return [dict create ok 1 counts $counts total $total]
 }
 
+# runner -- the kit's run_drc.py (kit.run_drc), or bad input if it is missing.
+proc yaqa::drc::runner {} {
+    return [yaqa::util::need_file [file join [yaqa::spec::kit] [yaqa::spec::get kit.run_drc]] "kit DRC runner"]
+}
+
 # kit_drc -- the kit's run_drc.py on GDS (top cell TOP) into DIR, in MODE
-# (deep: run_drc.py's default; flat: --run_mode=flat). Returns a dict: ok
-# (1 only when the run ended cleanly and its report has zero markers),
-# detail (the rule names with their marker counts, the run time), counts.
+# (deep: run_drc.py's default; flat: --run_mode=flat; any other is bad
+# input). Used by 'yaqa drc' and by the block's DRC gate (yaqa::block).
+# Returns a dict: ok (1 only when the run ended cleanly and its report has
+# zero markers), detail (the rule names with their marker counts, the run
+# time), counts.
 proc yaqa::drc::kit_drc {gds top dir mode} {
-    set kit [yaqa::spec::kit]
-    set runner [yaqa::util::need_file [file join $kit [yaqa::spec::get kit.run_drc]] "kit DRC runner"]
+    if {$mode ni {deep flat}} {
+        yaqa::util::fail "DRC run mode '$mode' is neither deep nor flat"
+    }
+    set runner [runner]
+    set gds [file normalize $gds]
+    set dir [file normalize $dir]
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *.lyrdb] { file delete $f }
     set args [list --path=$gds --run_dir=$dir --topcell=$top {*}[yaqa::spec::get drc.options] \

@@ -62,11 +62,12 @@ proc yaqa::lvs::main {argv} {
     }
     set cells [yaqa::util::targets $words lvs]
     # Tools and kit first: a missing one is bad input, before any work.
-    set tools [dict create python [yaqa::util::python] \
-                   netgen [yaqa::util::need_tool netgen] \
+    # (kit_lvs finds the Python and the kit's run_lvs.py itself: checked here.)
+    yaqa::util::python
+    runner
+    set tools [dict create netgen [yaqa::util::need_tool netgen] \
                    klayout [yaqa::util::need_tool klayout]]
     set kit [yaqa::spec::kit]
-    dict set tools run_lvs [yaqa::util::need_file [file join $kit [yaqa::spec::get kit.run_lvs]] "kit LVS runner"]
     dict set tools setup [yaqa::util::need_file [file join $kit [yaqa::spec::get kit.netgen_setup]] "kit netgen set-up"]
     # The device-list gate's values too (a missing one is bad input).
     yaqa::spec::num lvs.netgen.mos_rel_tol
@@ -133,7 +134,7 @@ proc yaqa::lvs::check {cell gds spice cdl lef ports dir tools} {
 
     yaqa::util::progress "lvs $cell: kit KLayout LVS"
     set t0 [clock milliseconds]
-    set kl [klayout $cell $gds $cdl [file join $dir klayout] $tools]
+    set kl [kit_lvs $gds $cdl $cell [file join $dir klayout]]
     set rep [yaqa::util::report_check $rep klayout-lvs [dict get $kl ok] \
                  "[dict get $kl detail] ([elapsed $t0])"]
 
@@ -163,12 +164,29 @@ proc yaqa::lvs::verdict {ok detail} {
 
 # ---- (a) the kit's KLayout LVS ---------------------------------------------
 
-# klayout -- run the kit's run_lvs.py on GDS against the CDL in folder dir;
-# returns the verdict read from its logs.
-proc yaqa::lvs::klayout {cell gds cdl dir tools} {
+# runner -- the kit's run_lvs.py (kit.run_lvs), or bad input if it is missing.
+proc yaqa::lvs::runner {} {
+    return [yaqa::util::need_file [file join [yaqa::spec::kit] [yaqa::spec::get kit.run_lvs]] "kit LVS runner"]
+}
+
+# kit_lvs -- the kit's run_lvs.py on GDS (top cell CELL) against the netlist
+# CDL (subcircuit CELL), run in folder DIR, in MODE (deep or flat:
+# --run_mode=MODE; "": run_lvs.py's own default, flat). Used by the
+# klayout-lvs gate of 'yaqa lvs' and by the block's LVS gate (yaqa::block).
+# Returns the verdict {ok detail} read from its logs (kl_verdict); a
+# non-zero exit or a crash logged (a traceback, an exception) fails it.
+proc yaqa::lvs::kit_lvs {gds cdl cell dir {mode ""}} {
+    if {$mode ni {"" deep flat}} {
+        yaqa::util::fail "LVS run mode '$mode' is neither deep nor flat"
+    }
+    set opts [expr {$mode eq "" ? {} : [list --run_mode=$mode]}]
     file mkdir $dir
+    # the logs of an earlier run in DIR must give no verdict
+    foreach f [glob -nocomplain -directory $dir lvs_run_*.log *.lvsdb [lindex [split [file tail $gds] .] 0].log] {
+        file delete $f
+    }
     set out [file join $dir run_lvs.out]
-    set rc [yaqa::util::run $dir $out [dict get $tools python] [dict get $tools run_lvs] \
+    set rc [yaqa::util::run $dir $out [yaqa::util::python] [runner] {*}$opts \
                 --layout=[file normalize $gds] --netlist=[file normalize $cdl] \
                 --run_dir=[file normalize $dir] --topcell=$cell]
     # run_lvs.py names the deck's log after the layout file up to its first dot.
@@ -177,7 +195,27 @@ proc yaqa::lvs::klayout {cell gds cdl dir tools} {
     if {$rc != 0} {
         return [verdict 0 "run_lvs.py exited $rc; [dict get $v detail]; see $out"]
     }
+    set crash [crash_lines [list $out [file join $dir $base.log] {*}[glob -nocomplain -directory $dir lvs_run_*.log]]]
+    if {[llength $crash]} {
+        return [verdict 0 "[dict get $v detail], but the logs show a crash: [join [lrange $crash 0 2] { | }] (see $out)"]
+    }
     return $v
+}
+
+# crash_lines -- the lines of the given log files (those that exist) that
+# tell of a crash: a Python traceback or exception, a KLayout internal
+# error, a segmentation fault.
+proc yaqa::lvs::crash_lines {logs} {
+    set bad {}
+    foreach f $logs {
+        if {![file isfile $f]} continue
+        foreach line [split [yaqa::util::slurp $f] \n] {
+            if {[regexp -nocase {traceback|exception|internal error|segmentation fault} $line]} {
+                lappend bad [string trim $line]
+            }
+        }
+    }
+    return $bad
 }
 
 # kl_verdict -- the KLayout verdict from the deck's log (the "Congratulations!

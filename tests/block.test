@@ -205,7 +205,9 @@ case block-flow "yaqa block: the flow, then masters, DRC, LVS and STA at every c
         if {![regexp -line "^PASS $g: " $rep]} { error "report.txt lacks 'PASS $g'" }
     }
     foreach l {{^die: 90.00 x 94.00 um$} {^cell area: .* utilisation} {^flow time: \d+ s$}
-               {^PASS masters: .*\m31 yq_inv_1$} {^PASS lvs: Status PASS, 'Netlists match'$}} {
+               {^PASS masters: .*\m31 yq_inv_1$}
+               {^PASS drc: 0 markers \(\d+ rule categories in 6_final_inv31_full\.lyrdb\), deep mode, }
+               {^PASS lvs: deep mode, inv31\.cdl from 6_final\.odb: deck: Netlists match; Status: PASS$}} {
         if {![regexp -line $l $rep]} { error "report.txt lacks a line '$l'" }
     }
 }
@@ -239,43 +241,49 @@ case block-masters-sides "masters gate: 30 or 32 inverters, a kit cell in place 
     ytb::expect [yaqa::block::masters_gate "VERSION 5.8 ;\n" $cell $fills $n] 0 {no COMPONENTS} "no section"
 }
 
-# ytb::sliver_py -- adds a Metal1 (8/0) sliver 0.15 um wide (rule M1.a:
-# 0.16 um), 5 um long, in the empty die margin: python IN OUT TOPCELL.
+# ytb::sliver_py -- adds a Metal1 (8/0) sliver WIDTH um wide, 5 um long, in
+# the empty die margin: python IN OUT TOPCELL WIDTH (rule M1.a, Metal1 min.
+# width 0.16 um: SG13G2 Layout Rules, Rev. 0.4, section 5.16).
 set ytb::sliver_py {
 import sys, klayout.db as db
 ly = db.Layout(); ly.read(sys.argv[1])
 top = ly.cell(sys.argv[3])
-top.shapes(ly.layer(8, 0)).insert(db.DBox(5.0, 5.0, 5.15, 10.0))
+top.shapes(ly.layer(8, 0)).insert(db.DBox(5.0, 5.0, 5.0 + float(sys.argv[4]), 10.0))
 ly.write(sys.argv[2])
 print("sliver added")
 }
 
-case block-drc-planted "DRC gate: a Metal1 sliver below its width rule in the routed GDS fails; a missing GDS and a logged exception fail" {
+case block-drc-planted "DRC gate (yaqa::drc::kit_drc in block.drc_mode): a Metal1 sliver 0.15 um wide (below M1.a) in the routed GDS fails, 0.16 um passes; a missing or truncated GDS fails" {
     set in [yaqa::block::inputs]
     set gds [file join [ytb::results [ytb::flowrun]] 6_final.gds]
     set design [yaqa::spec::get block.design]
-    set bad [file join [yt::rundir] sliver.gds]
-    set py $ytb::sliver_py
-    exec [dict get $in python] -c $py $gds $bad $design
-    set r [yaqa::block::drc_gate $in $bad $design [file join [yt::rundir] drc]]
-    ytb::expect $r 0 {M1\.a} "Metal1 sliver"
-    set r [yaqa::block::drc_gate $in [file join [yt::rundir] none.gds] $design [file join [yt::rundir] drc-none]]
-    ytb::expect $r 0 {no marker database|log reports} "missing GDS"
-    set p [yaqa::block::drc_log_problems "Rule M1.a: 0 error(s)\nNumber of DRC errors for maximum rule set: 0\nTraceback (most recent call last):\nRuntimeError: boom"]
-    if {[llength $p] != 2} { error "drc_log_problems read [llength $p] problem lines, want 2: $p" }
+    set mode [yaqa::spec::get block.drc_mode]
+    foreach {w ok pattern} {0.15 0 {^[0-9]+ markers: (\S+ [0-9]+, )*M1\.a [1-9]} 0.16 1 {^0 markers }} {
+        set g [file join [yt::rundir] sliver$w.gds]
+        exec [dict get $in python] -c $ytb::sliver_py $gds $g $design $w
+        set r [yaqa::drc::kit_drc $g $design [file join [yt::rundir] drc$w] $mode]
+        ytb::expect $r $ok $pattern "Metal1 sliver $w um"
+    }
+    set r [yaqa::drc::kit_drc [file join [yt::rundir] none.gds] $design [file join [yt::rundir] drc-none] $mode]
+    ytb::expect $r 0 {.} "missing GDS"
+    set cut [file join [yt::rundir] cut.gds]
+    set f [open $gds rb]; set bytes [read $f [expr {[file size $gds] / 2}]]; close $f
+    set f [open $cut wb]; puts -nonewline $f $bytes; close $f
+    set r [yaqa::drc::kit_drc $cut $design [file join [yt::rundir] drc-cut] $mode]
+    ytb::expect $r 0 {.} "truncated GDS"
 }
 
-case block-lvs-planted "LVS gate: two nets swapped on one instance of the block's CDL fails; a truncated CDL fails" {
-    set in [yaqa::block::inputs]
+case block-lvs-planted "LVS gate (yaqa::lvs::kit_lvs in block.lvs_mode): two nets swapped on one instance of the block's CDL fails; a truncated CDL fails" {
     set run [ytb::flowrun]
     set design [yaqa::spec::get block.design]
+    set mode [yaqa::spec::get block.lvs_mode]
     set gds [file join [ytb::results $run] 6_final.gds]
     set net [file join $run lvs $design.cdl]
     set swap [ytb::variant $net swap.cdl {^Xu5 (\S+) (\S+) } {Xu5 \2 \1 }]
-    ytb::expect [yaqa::block::lvs_run $in $swap $gds $design [file join [yt::rundir] lvs-swap]] 0 {Status FAIL} "swapped nets"
+    ytb::expect [yaqa::lvs::kit_lvs $gds $swap $design [file join [yt::rundir] lvs-swap] $mode] 0 {Status: FAIL} "swapped nets"
     set t [yaqa::util::slurp $net]
     set cut [yaqa::util::spit [file join [yt::rundir] cut.cdl] [string range $t 0 [expr {[string first "Xu20 " $t] - 1}]]]
-    ytb::expect [yaqa::block::lvs_run $in $cut $gds $design [file join [yt::rundir] lvs-cut]] 0 {.} "truncated CDL"
+    ytb::expect [yaqa::lvs::kit_lvs $gds $cut $design [file join [yt::rundir] lvs-cut] $mode] 0 {.} "truncated CDL"
 }
 
 case block-sta-sides "STA gate: setup slack, max transition, capacitance and fanout just past their limits fail, just inside pass; a Liberty in other units fails" {

@@ -29,11 +29,11 @@ the chip machine image and are not Debian packages of the needed versions.
 |---|---|
 | `yaqa build CELL` | Magic in batch: `CELL.mag` → GDS (with the kit's pSD bands), extraction, LEF, extracted SPICE |
 | `yaqa drc CELL\|DIR` | the kit's `run_drc.py --no_density` on the cell and on an abutment array with kit cells, then the `row378` deck |
-| `yaqa lvs CELL` | the kit's KLayout LVS and netgen against the hand-written CDL, and the CDL header against the specification |
+| `yaqa lvs CELL\|DIR` | the kit's KLayout LVS and netgen against the hand-written CDL, the CDL header against the specification and the LEF, and the unmerged device list (both LVS tools merge parallel devices) |
 | `yaqa qa --template row378 CELL\|DIR` | the template deck (rules built so far: see UNMET.md) |
 | `yaqa lef CELL` | the committed LEF against the regenerated one |
 | `yaqa xor CELL` | KLayout XOR of Activ, GatPoly and Metal1 against every kit cell |
-| `yaqa char liberty\|check\|verilog` | ngspice characterization: Liberty at typ and slow, and its CI check |
+| `yaqa char liberty\|verilog\|check` | ngspice on the extracted netlist with parasitics: writes the Liberty files at typ and slow, writes the Verilog model's `specify` delays from the typ Liberty, and (CI) regenerates and compares both, re-simulates one arc on an independent bench, and compares the extracted netlist's outputs with the Verilog model |
 | `yaqa block` | the block through OpenROAD, then DRC, LVS and OpenSTA at typ and slow |
 | `yaqa spec [NAME]` | the specification's values and where each comes from |
 | `yaqa all` | all of the above, in CI's order |
@@ -59,3 +59,35 @@ One folder a stage; every value once, in the specification.
 A planted fault is a patch in `tests/patches/` that a test applies to a copy
 of the repository; its first lines say it is a deliberate test bug.
 `UNMET.md` lists everything not yet built or met, and the test cases that fail.
+
+## Characterization notes
+
+The Liberty tables use the kit's 7×7 index values (sg13g2_stdcell's
+`TIMING_DELAY_7x7ds1`). Input edges are shaped like those of a chain of kit
+inverters at the same corner, scaled to each table slew, not linear ramps: the
+kit's own tables follow gate-shaped edges (sg13g2_inv_1 at 0.0966 ns,
+0.0234 pF: cell_fall 0.1179 ns in the kit's Liberty, 0.1170 ns in ngspice
+with a gate-shaped edge, 0.1036 ns with a ramp; runs of `yaqa char` during its
+development, 2026-12-17). The pin capacitance written is the greater of
+rise and fall capacitance; the kit writes their mean.
+
+## yq_inv_1 beside sg13g2_inv_1
+
+Typical corner (1.20 V, 25 °C), table point input slew 0.0966 ns, load
+0.0234 pF. yq_inv_1's figures are from `liberty/yq_stdcell_typ_1p20V_25C.lib`
+as written by `yaqa char liberty` on 2026-12-17 (commit 982da80; see
+`git log liberty/`); sg13g2_inv_1's from the kit's
+`sg13g2_stdcell_typ_1p20V_25C.lib`.
+
+| figure | yq_inv_1 | sg13g2_inv_1 |
+|---|---|---|
+| area (µm²) | 12.7008 (3.36 × 3.78) | 5.4432 (1.44 × 3.78) |
+| cell_rise (ns) | 0.13933 | 0.127379 |
+| cell_fall (ns) | 0.130979 | 0.11785 |
+| cell_leakage_power (pW) | 122.156 | 63.0032 |
+| pin A capacitance (pF) | 0.0048742 (greater of rise, fall) | 0.00286745 (mean) |
+
+The compensation network (n = p = 2) costs area and leakage, as the thesis
+says it will (*Development of an Ultra-Low Voltage Digital Cell Library…*,
+section 2.2.5: area and power grow with 1 + n); at 1.2 V it adds about 10 %
+to the delay at this point.
