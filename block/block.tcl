@@ -629,9 +629,7 @@ proc yaqa::block::flow_figures {deftext reportlog} {
 }
 
 # flow -- block/Makefile with the cell's GDS into WORK; returns {ok detail
-# results}. The flow has finished when it exits 0, wrote the 6_final files
-# and closed with the flow's elapsed-time table reaching its last step
-# (the '6_report' row); anything short of that fails.
+# results time}, the verdict from flow_verdict.
 proc yaqa::block::flow {in gds work} {
     set log [file join [file dirname $work] flow.log]
     file delete -force $work
@@ -643,21 +641,32 @@ proc yaqa::block::flow {in gds work} {
                 YOSYS_EXE=[dict get $in tool.yosys]]
     set dt [expr {[clock seconds] - $t0}]
     set res [file join $work results ihp-sg13g2 [dict get $in design] base]
-    set text [yaqa::util::slurp $log]
+    set why [flow_verdict $rc [yaqa::util::slurp $log] $res]
+    if {$why ne ""} {
+        return [dict create ok 0 detail "the flow failed ($why; log $log)" results $res time $dt]
+    }
+    return [dict create ok 1 detail "6_final.gds in $dt s (log $log)" results $res time $dt]
+}
+
+# flow_verdict -- why a flow run (exit code RC, log TEXT, results folder
+# RES) did not finish, or "" when it did: it exited 0, logged no error,
+# wrote non-empty 6_final.odb, .gds, .def and .v, and closed with the flow's
+# elapsed-time table reaching its last step (the '6_report' row).
+proc yaqa::block::flow_verdict {rc text res} {
     set errs [regexp -all -inline -line {^.*(\[ERROR [A-Z]+-\d+\]|^Error:).*$} $text]
     set missing {}
     foreach f {6_final.odb 6_final.gds 6_final.def 6_final.v} {
         if {![file exists [file join $res $f]] || [file size [file join $res $f]] == 0} { lappend missing $f }
     }
     set closed [regexp -line {^6_report\s+\d+\s+\d+} $text]
-    if {$rc != 0 || [llength $missing] || [llength $errs] || !$closed} {
-        set why "exit $rc"
-        if {[llength $missing]} { append why ", no [join $missing {, }]" }
-        if {!$closed} { append why ", no closing '6_report' step in the log" }
-        if {[llength $errs]} { append why ": [string trim [lindex $errs 0]]" }
-        return [dict create ok 0 detail "the flow failed ($why; log $log)" results $res time $dt]
+    if {$rc == 0 && ![llength $missing] && ![llength $errs] && $closed} {
+        return ""
     }
-    return [dict create ok 1 detail "6_final.gds in $dt s (log $log)" results $res time $dt]
+    set why "exit $rc"
+    if {[llength $missing]} { append why ", no [join $missing {, }]" }
+    if {!$closed} { append why ", no closing '6_report' step in the log" }
+    if {[llength $errs]} { append why ": [string trim [lindex $errs 0]]" }
+    return $why
 }
 
 # cell_gds -- the block cell's GDS from `yaqa build` (yaqa::build::run) into

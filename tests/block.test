@@ -47,6 +47,15 @@ proc ytb::variant {file name from to} {
     return [yaqa::util::spit [file join [yt::rundir] $name] $t]
 }
 
+# ytb::half -- the first half of a binary FILE (a truncated GDS), written as
+# NAME in the case's run folder; returns its path.
+proc ytb::half {file name} {
+    set f [open $file rb]; set bytes [read $f [expr {[file size $file] / 2}]]; close $f
+    set out [file join [yt::rundir] $name]
+    set f [open $out wb]; puts -nonewline $f $bytes; close $f
+    return $out
+}
+
 # ytb::expect -- a gate result dict has ok = OK and its detail matches PATTERN.
 proc ytb::expect {res ok pattern what} {
     set d [dict get $res detail]
@@ -212,6 +221,24 @@ case block-flow "yaqa block: the flow, then masters, DRC, LVS and STA at every c
     }
 }
 
+case block-flow-log "flow verdict: the flow's log and results as written pass; a log without its closing '6_report' step, a logged error, a non-zero exit or a missing 6_final file fail" {
+    set run [ytb::flowrun]
+    set res [ytb::results $run]
+    set log [yaqa::util::slurp [file join $run flow.log]]
+    set why [yaqa::block::flow_verdict 0 $log $res]
+    if {$why ne ""} { error "the flow as run reads as failed: $why" }
+    set cut [regsub -all -line {^6_report\s.*$} $log ""]
+    if {$cut eq $log} { error "the flow log has no '6_report' line" }
+    foreach {what rc text dir pattern} [list \
+            "no closing line"   0 $cut $res {no closing '6_report'} \
+            "an error logged"   0 "$log\n\[ERROR GRT-0001\] planted" $res {GRT-0001} \
+            "exit 2"            2 $log $res {^exit 2$} \
+            "no 6_final files"  0 $log [file join [yt::rundir] none] {no 6_final.odb, 6_final.gds}] {
+        set why [yaqa::block::flow_verdict $rc $text $dir]
+        if {![regexp -- $pattern $why]} { error "$what: verdict '$why' lacks '$pattern'" }
+    }
+}
+
 case block-masters-sides "masters gate: 30 or 32 inverters, a kit cell in place of one, a decap among the fill, a garbled DEF fail" {
     set def [yaqa::util::slurp [file join [ytb::results [ytb::flowrun]] 6_final.def]]
     set cell [yaqa::spec::get block.cell]
@@ -266,14 +293,11 @@ case block-drc-planted "DRC gate (yaqa::drc::kit_drc in block.drc_mode): a Metal
     }
     set r [yaqa::drc::kit_drc [file join [yt::rundir] none.gds] $design [file join [yt::rundir] drc-none] $mode]
     ytb::expect $r 0 {.} "missing GDS"
-    set cut [file join [yt::rundir] cut.gds]
-    set f [open $gds rb]; set bytes [read $f [expr {[file size $gds] / 2}]]; close $f
-    set f [open $cut wb]; puts -nonewline $f $bytes; close $f
-    set r [yaqa::drc::kit_drc $cut $design [file join [yt::rundir] drc-cut] $mode]
+    set r [yaqa::drc::kit_drc [ytb::half $gds cut.gds] $design [file join [yt::rundir] drc-cut] $mode]
     ytb::expect $r 0 {.} "truncated GDS"
 }
 
-case block-lvs-planted "LVS gate (yaqa::lvs::kit_lvs in block.lvs_mode): two nets swapped on one instance of the block's CDL fails; a truncated CDL fails" {
+case block-lvs-planted "LVS gate (yaqa::lvs::kit_lvs in block.lvs_mode): two nets swapped on one instance of the block's CDL fails; a truncated CDL or GDS fails" {
     set run [ytb::flowrun]
     set design [yaqa::spec::get block.design]
     set mode [yaqa::spec::get block.lvs_mode]
@@ -284,6 +308,7 @@ case block-lvs-planted "LVS gate (yaqa::lvs::kit_lvs in block.lvs_mode): two net
     set t [yaqa::util::slurp $net]
     set cut [yaqa::util::spit [file join [yt::rundir] cut.cdl] [string range $t 0 [expr {[string first "Xu20 " $t] - 1}]]]
     ytb::expect [yaqa::lvs::kit_lvs $gds $cut $design [file join [yt::rundir] lvs-cut] $mode] 0 {.} "truncated CDL"
+    ytb::expect [yaqa::lvs::kit_lvs [ytb::half $gds cut.gds] $net $design [file join [yt::rundir] lvs-gds] $mode] 0 {.} "truncated GDS"
 }
 
 case block-sta-sides "STA gate: setup slack, max transition, capacitance and fanout just past their limits fail, just inside pass; a Liberty in other units fails" {

@@ -307,6 +307,11 @@ case lvs-verdict-lines "real tool logs with a verdict line removed, contradicted
     lvst::expect [yaqa::lvs::kl_verdict $deck [lvst::edited $main {(?n)(\|\s*Status\s*\|\s*)PASS} {\1FAIL} m2.log]] 0 \
         "Status FAIL against a deck match"
     lvst::expect [yaqa::lvs::kl_verdict $deck {}] 0 "no run_lvs.py log"
+    # kit_lvs's crash reading: the logs as written show none; a traceback does
+    set logs [list [file join $kd run_lvs.out] $deck {*}$main]
+    if {[llength [yaqa::lvs::crash_lines $logs]]} { error "crash read in clean logs: [yaqa::lvs::crash_lines $logs]" }
+    set tb [lvst::edited $deck {(?n)^.*Congratulations! Netlists match\..*$} "&\nTraceback (most recent call last):" d3.log]
+    if {![llength [yaqa::lvs::crash_lines [list $tb]]]} { error "a traceback in the deck log read as no crash" }
     # netgen: the report as written passes; each edit fails.
     lvst::expect [yaqa::lvs::ng_verdict yq_inv_1 $out $json] 1 "netgen report as written"
     lvst::expect [yaqa::lvs::ng_verdict yq_inv_1 [lvst::edited $out {(?n)^Final result:.*$} "" o1.txt] $json] 0 \
