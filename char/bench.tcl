@@ -187,7 +187,6 @@ proc yaqa::char::bench::run {dir decks} {
     set ngspice [yaqa::util::need_tool ngspice]
     set kit [yaqa::spec::get kit.name]
     set max [yaqa::spec::num char.nprocs]
-    set limit [yaqa::spec::num char.timeout]
     set pool [dict create wait $decks busy 0 done {} err {} total [llength $decks] t0 [clock milliseconds]]
     set here [pwd]
     cd $dir
@@ -200,8 +199,6 @@ proc yaqa::char::bench::run {dir decks} {
                 set ch [open |[list env PDK=$kit $ngspice -b $deck 2>@1] r]
                 fconfigure $ch -blocking 0
                 dict set pool out $deck ""
-                dict set pool timer $deck [after [expr {int(1000 * $limit)}] \
-                                               [list yaqa::char::bench::Timeout $ch $deck $limit]]
                 fileevent $ch readable [list yaqa::char::bench::Ended $ch $deck $log]
                 dict incr pool busy
             }
@@ -218,14 +215,6 @@ proc yaqa::char::bench::run {dir decks} {
     return [dict get $pool done]
 }
 
-# Timeout -- (timer) an ngspice process ran past char.timeout: end it (its
-# own process id only); Ended then records the failure.
-proc yaqa::char::bench::Timeout {ch deck limit} {
-    variable pool
-    dict set pool out $deck "[dict get $pool out $deck]\nerror: yaqa ended ngspice after $limit s (spec char.timeout)\n"
-    foreach p [pid $ch] { catch {exec kill $p} }
-}
-
 # Ended -- (event handler) one ngspice process has ended.
 proc yaqa::char::bench::Ended {ch deck log} {
     variable pool
@@ -235,7 +224,6 @@ proc yaqa::char::bench::Ended {ch deck log} {
         dict set pool out $deck "[dict get $pool out $deck]\nyaqa: reading ngspice output: $e"
     }
     if {![eof $ch]} return
-    after cancel [dict get $pool timer $deck]
     try {
         fconfigure $ch -blocking 1
         set msg ""

@@ -162,38 +162,6 @@ proc yaqa::drc::log_problems {text} {
     return $bad
 }
 
-# count_markers -- marker counts by category of a .lyrdb through the
-# klayout.rdb API (checks/rdb_count.py). Returns {ok 1 counts DICT total N}
-# or {ok 0 detail TEXT} when the report is missing, empty or unreadable.
-proc yaqa::drc::count_markers {lyrdb dir} {
-    if {![file isfile $lyrdb] || [file size $lyrdb] == 0} {
-        return [dict create ok 0 detail "DRC report missing or empty: $lyrdb"]
-    }
-    set log [file join $dir [file rootname [file tail $lyrdb]].count]
-    set rc [yaqa::util::run $dir $log [yaqa::util::python] [yaqa::util::path checks rdb_count.py] $lyrdb]
-    set text [expr {[file exists $log] ? [yaqa::util::slurp $log] : ""}]
-    if {$rc != 0} {
-        return [dict create ok 0 detail "DRC report unreadable ($lyrdb): [string trim $text]"]
-    }
-    set counts {}
-    set total ""
-    set done 0
-    foreach line [split [string trim $text] \n] {
-        if {[regexp {^category (\S+) ([0-9]+)$} $line -> cat n]} {
-            dict set counts $cat $n
-        } elseif {[regexp {^total ([0-9]+)$} $line -> total]} {
-        } elseif {$line eq "done"} {
-            set done 1
-        } else {
-            return [dict create ok 0 detail "unparsed line from rdb_count.py: '$line'"]
-        }
-    }
-    if {!$done || $total eq ""} {
-        return [dict create ok 0 detail "marker count of $lyrdb did not finish"]
-    }
-    return [dict create ok 1 counts $counts total $total]
-}
-
 # runner -- the kit's run_drc.py (kit.run_drc), or bad input if it is missing.
 proc yaqa::drc::runner {} {
     return [yaqa::util::need_file [file join [yaqa::spec::kit] [yaqa::spec::get kit.run_drc]] "kit DRC runner"]
@@ -231,7 +199,7 @@ proc yaqa::drc::kit_drc {gds top dir mode} {
         return [dict create ok 0 counts {} detail "run_drc.py did not finish (exit $rc, no closing line; log $log)"]
     }
     set lyrdb [report_name $gds $top $dir]
-    set m [count_markers $lyrdb $dir]
+    set m [yaqa::util::count_markers $lyrdb $dir]
     if {![dict get $m ok]} {
         return [dict create ok 0 counts {} detail "[dict get $m detail] (run_drc.py exit $rc)"]
     }

@@ -72,32 +72,6 @@ proc yaqa::qa::deck_args {} {
     return $out
 }
 
-# count_markers -- marker counts by category of a .lyrdb, read with the
-# klayout.rdb API; returns {ok 1 counts DICT} or {ok 0 detail TEXT}.
-proc yaqa::qa::count_markers {lyrdb dir} {
-    set log [file join $dir [file rootname [file tail $lyrdb]].count]
-    set rc [yaqa::util::run $dir $log [yaqa::util::python] \
-                [yaqa::util::path checks rdb_count.py] $lyrdb]
-    set text [expr {[file exists $log] ? [yaqa::util::slurp $log] : ""}]
-    if {$rc != 0} {
-        return [dict create ok 0 detail "report unreadable ($lyrdb): [string trim $text]"]
-    }
-    set counts {}
-    set done 0
-    foreach line [split [string trim $text] \n] {
-        if {[regexp {^category (\S+) (\d+)$} $line -> cat n]} {
-            dict set counts $cat $n
-        } elseif {[regexp {^total \d+$} $line]} {
-        } elseif {$line eq "done"} {
-            set done 1
-        } else {
-            return [dict create ok 0 detail "unparsed line from rdb_count.py: '$line'"]
-        }
-    }
-    if {!$done} { return [dict create ok 0 detail "marker count of $lyrdb did not finish"] }
-    return [dict create ok 1 counts $counts]
-}
-
 # row378 -- run the row378 deck on GDS (top cell TOPCELL) in folder DIR.
 # Returns a dict: ok (1 when every built rule ran with zero markers, else 0),
 # detail (one line), rules (rule -> marker count, for the rules that ran),
@@ -130,7 +104,7 @@ proc yaqa::qa::row378 {gds topcell dir} {
         dict set res detail "row378 deck did not run to its end (klayout exit $rc): [expr {$err ne "" ? $err : "no 'done' line in $log"}]"
         return $res
     }
-    set c [count_markers $lyrdb $dir]
+    set c [yaqa::util::count_markers $lyrdb $dir]
     if {![dict get $c ok]} {
         dict set res detail [dict get $c detail]
         return $res

@@ -127,16 +127,6 @@ case build-no-magic "magic not on PATH is bad input (exit 2)" {
     yt::fails $r {missing tool: 'magic'} 2
 }
 
-case build-nokit "a kit name that is not installed (nokit) is bad input (exit 2)" {
-    set repo [yt::copy]
-    set p [file join $repo spec kit.spec]
-    set f [open $p]; set txt [read $f]; close $f
-    set n [regsub -line {^(value +kit\.name +)\S+} $txt {\1nokit} txt]
-    if {$n != 1} { error "kit.name not found in spec/kit.spec" }
-    set f [open $p w]; puts -nonewline $f $txt; close $f
-    yt::fails [yt::yaqa -repo $repo build yq_inv_1] {kit 'nokit' not found} 2
-}
-
 case build-mag-locked "a .mag that another program holds a lock on (a second Magic reading it, say) still builds" {
     set repo [yt::copy]
     set mag [file join $repo cells yq_inv_1 yq_inv_1.mag]

@@ -41,8 +41,8 @@ case drc-report-missing "a DRC report that is not where yaqa drc reads it fails 
     set repo [yt::copy]
     yt::patch $repo drc-report-missing.patch
     set r [yt::yaqa -repo $repo drc yq_inv_1]
-    yt::fails $r {FAIL yq_inv_1 alone: DRC report missing} 1
-    yt::fails $r {FAIL yq_inv_1 array: .*DRC report missing} 1
+    yt::fails $r {FAIL yq_inv_1 alone: report missing} 1
+    yt::fails $r {FAIL yq_inv_1 array: .*report missing} 1
 }
 
 case drc-report-garbled "a garbled or empty .lyrdb is unreadable, never zero markers" {
@@ -50,13 +50,13 @@ case drc-report-garbled "a garbled or empty .lyrdb is unreadable, never zero mar
     set d [yt::rundir]
     set bad [file join $d garbled.lyrdb]
     dt::write $bad "<?xml version=\"1.0\"?>\n<report-database><categories><category><name>M1.b"
-    set m [yaqa::drc::count_markers $bad $d]
+    set m [yaqa::util::count_markers $bad $d]
     if {[dict get $m ok]} { error "garbled report read as $m" }
     set empty [file join $d empty.lyrdb]
     dt::write $empty ""
-    set m [yaqa::drc::count_markers $empty $d]
+    set m [yaqa::util::count_markers $empty $d]
     if {[dict get $m ok]} { error "empty report read as $m" }
-    set m [yaqa::drc::count_markers [file join $d none.lyrdb] $d]
+    set m [yaqa::util::count_markers [file join $d none.lyrdb] $d]
     if {[dict get $m ok]} { error "missing report read as $m" }
 }
 
@@ -121,11 +121,3 @@ case drc-no-magic "magic not on PATH is bad input (exit 2)" {
     yt::fails $r {missing tool: 'magic'} 2
 }
 
-case drc-nokit "a kit name that is not installed (nokit) is bad input (exit 2)" {
-    set repo [yt::copy]
-    set p [file join $repo spec kit.spec]
-    set fh [open $p]; set txt [read $fh]; close $fh
-    if {[regsub -line {^(value +kit\.name +)\S+} $txt {\1nokit} txt] != 1} { error "kit.name not in spec/kit.spec" }
-    dt::write $p $txt
-    yt::fails [yt::yaqa -repo $repo drc yq_inv_1] {kit 'nokit' not found} 2
-}

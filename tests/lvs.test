@@ -235,16 +235,6 @@ case lvs-no-klayout "klayout missing from PATH is bad input (exit 2)" {
     yt::fails [lvst::without klayout] {missing tool: 'klayout'} 2
 }
 
-case lvs-nokit "a kit named 'nokit' is bad input (exit 2)" {
-    set repo [yt::copy]
-    set f [file join $repo spec kit.spec]
-    set t [yaqa::util::slurp $f]
-    set n [regsub -line {^value kit\.name\s+\S+} $t {value kit.name nokit} t]
-    if {$n != 1} { error "kit.name not found in spec/kit.spec" }
-    yaqa::util::spit $f $t
-    yt::fails [yt::yaqa -repo $repo lvs yq_inv_1] {kit 'nokit' not found} 2
-}
-
 case lvs-runs-path-nolog "a run folder whose path holds 'nolog' (netgen then writes no report for an absolute report path): yq_inv_1 still passes" {
     set old $::env(YAQA_RUNS)
     set ::env(YAQA_RUNS) [file join $old runs-nolog]

@@ -150,9 +150,9 @@ case row378-report-garbled "an unreadable or empty row378 report counts as a fai
         package require yaqa::qa
         set bad [file join [yt::rundir] garbled.lyrdb]
         set f [open $bad w]; puts $f "<report-database><categories>"; close $f
-        set c [yaqa::qa::count_markers $bad [yt::rundir]]
+        set c [yaqa::util::count_markers $bad [yt::rundir]]
         if {[dict get $c ok]} { error "a garbled report was read as [dict get $c counts]" }
-        set c [yaqa::qa::count_markers [file join [yt::rundir] none.lyrdb] [yt::rundir]]
+        set c [yaqa::util::count_markers [file join [yt::rundir] none.lyrdb] [yt::rundir]]
         if {[dict get $c ok]} { error "a missing report was read" }
     }}
 }
