@@ -47,20 +47,13 @@ proc yaqa::drc::main {argv} {
         return 0
     }
     set cells [yaqa::util::targets $words drc]
+    # The Python, the kit's runner and its GDS first: a missing one is bad
+    # input before any cell is built.
+    yaqa::util::python
+    runner
+    kit_gds
     package require yaqa::build
-    set name [expr {[llength $cells] == 1 ? [lindex $cells 0] : "cells"}]
-    set dir [yaqa::util::rundir drc $name]
-    set rep [yaqa::util::report_open $dir "yaqa drc [join $cells { }]"]
-    foreach cell $cells {
-        try {
-            set rep [check_cell $rep $cell [file join $dir $cell]]
-        } trap {YAQA INPUT} {msg opts} {
-            # bad input: the report says so, then the dispatcher exits 2
-            yaqa::util::report_close [yaqa::util::report_check $rep "$cell input" 0 $msg]
-            return -options $opts $msg
-        }
-    }
-    return [yaqa::util::report_close $rep]
+    return [yaqa::util::per_cell drc "yaqa drc [join $cells { }]" $cells yaqa::drc::check_cell]
 }
 
 # check_cell -- build one cell and run its four checks; returns the report.
@@ -125,8 +118,7 @@ proc yaqa::drc::row378 {gds top dir} {
 # array_gds -- the abutment array of a built cell (checks/abut.py) in DIR.
 # Returns {ok 1 gds PATH top NAME placements N} or {ok 0 detail TEXT}.
 proc yaqa::drc::array_gds {gds cell dir} {
-    set kitgds [file join [yaqa::spec::kit] [yaqa::spec::get kit.stdcell_gds]]
-    yaqa::util::need_file $kitgds "kit standard-cell GDS"
+    set kitgds [kit_gds]
     set top [yaqa::spec::get drc.array_top]
     set out [file join $dir ${cell}_abut.gds]
     set log [file join $dir abut.log]
@@ -138,6 +130,12 @@ proc yaqa::drc::array_gds {gds cell dir} {
         return [dict create ok 0 detail "abutment array not made (abut.py exit $rc): [string trim [string range $text 0 400]]"]
     }
     return [dict create ok 1 gds $out top $top placements $n]
+}
+
+# kit_gds -- sg13g2_stdcell's GDS where the kit installs it (the array's
+# neighbours are read from it), or bad input.
+proc yaqa::drc::kit_gds {} {
+    return [yaqa::util::need_file [file join [yaqa::spec::kit] [yaqa::spec::get kit.stdcell_gds]] "kit standard-cell GDS"]
 }
 
 # report_name -- the merged report run_drc.py writes for GDS and TOP in DIR:

@@ -340,26 +340,5 @@ proc yaqa::lef::main {argv} {
         yaqa::util::need_file [yaqa::util::path cells $cell $cell.lef] "committed LEF"
     }
     package require yaqa::build
-    set dir [yaqa::util::rundir lef [expr {[llength $cells] == 1 ? [lindex $cells 0] : "cells"}]]
-    set rep [yaqa::util::report_open $dir "yaqa lef [join $cells { }]"]
-    set input_error ""
-    foreach cell $cells {
-        set cdir [file join $dir $cell]
-        file mkdir $cdir
-        try {
-            set rep [check_cell $rep $cell $cdir]
-        } trap {YAQA INPUT} {msg opts} {
-            if {[dict exists $opts -yaqarep]} {
-                set rep [dict get $opts -yaqarep]
-            } else {
-                set rep [yaqa::util::report_check $rep "$cell lef" 0 $msg]
-            }
-            if {$input_error eq ""} { set input_error "$cell: $msg" }
-        } on error {msg} {
-            set rep [yaqa::util::report_check $rep "$cell lef" 0 "build failed: $msg"]
-        }
-    }
-    set rc [yaqa::util::report_close $rep]
-    if {$input_error ne ""} { yaqa::util::fail "bad input: $input_error (report [file join $dir report.txt])" }
-    return $rc
+    return [yaqa::util::per_cell lef "yaqa lef [join $cells { }]" $cells yaqa::lef::check_cell]
 }

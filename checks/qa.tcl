@@ -145,6 +145,14 @@ proc yaqa::qa::check_one {rep name gds top dir} {
     return [yaqa::util::report_note $rep "  report: [dict get $r report]"]
 }
 
+# check_cell -- build one cell into DIR (yaqa::build::run) and run the deck
+# on its GDS; returns the report (yaqa::util::per_cell calls it).
+proc yaqa::qa::check_cell {rep cell dir} {
+    yaqa::util::progress "building $cell (yaqa::build::run)"
+    set b [yaqa::build::run $cell $dir]
+    return [check_one $rep $cell [dict get $b gds] $cell $dir]
+}
+
 # unbuilt_notes -- say plainly which rules of the template were not run.
 proc yaqa::qa::unbuilt_notes {rep} {
     dict for {rule what} [dict get [template row378] unbuilt] {
@@ -168,13 +176,7 @@ proc yaqa::qa::main {argv} {
     template [dict get $o template]
     set gds [dict get $o gds]
     set top [dict get $o top]
-    if {$gds ne "" || $top ne ""} {
-        if {$gds eq "" || $top eq ""} { yaqa::util::fail "--gds and --top go together" }
-        if {[llength $words]} { yaqa::util::fail "give either --gds FILE --top NAME or cells, not both" }
-        yaqa::util::need_file $gds "layout (GDS)"
-        if {![regexp {^[A-Za-z0-9_.$-]+$} $top] || $top in {. ..}} {
-            yaqa::util::fail "bad top cell name: '$top'"
-        }
+    if {[yaqa::util::given_layout $gds $top $words]} {
         set dir [yaqa::util::rundir qa $top]
         set rep [yaqa::util::report_open $dir "yaqa qa --template row378 --gds [file tail $gds] --top $top"]
         set rep [check_one $rep $top $gds $top $dir]
@@ -182,24 +184,6 @@ proc yaqa::qa::main {argv} {
     }
     set cells [yaqa::util::targets $words qa]
     package require yaqa::build
-    set dir [yaqa::util::rundir qa [expr {[llength $cells] == 1 ? [lindex $cells 0] : "cells"}]]
-    set rep [yaqa::util::report_open $dir "yaqa qa --template row378 [join $cells { }]"]
-    set input_error ""
-    foreach cell $cells {
-        set cdir [file join $dir $cell]
-        file mkdir $cdir
-        yaqa::util::progress "building $cell (yaqa::build::run)"
-        try {
-            set b [yaqa::build::run $cell $cdir]
-            set rep [check_one $rep $cell [dict get $b gds] $cell $cdir]
-        } trap {YAQA INPUT} {msg} {
-            set rep [yaqa::util::report_check $rep "$cell row378" 0 $msg]
-            if {$input_error eq ""} { set input_error "$cell: $msg" }
-        } on error {msg} {
-            set rep [yaqa::util::report_check $rep "$cell build" 0 "build failed: $msg"]
-        }
-    }
-    set rc [yaqa::util::report_close [unbuilt_notes $rep]]
-    if {$input_error ne ""} { yaqa::util::fail "bad input: $input_error (report [file join $dir report.txt])" }
-    return $rc
+    return [yaqa::util::per_cell qa "yaqa qa --template row378 [join $cells { }]" $cells \
+                yaqa::qa::check_cell yaqa::qa::unbuilt_notes]
 }

@@ -113,6 +113,14 @@ proc yaqa::xor::check_one {rep name gds top dir} {
     return [yaqa::util::report_check $rep "$name xor" [dict get $r ok] [dict get $r detail]]
 }
 
+# check_cell -- build one cell into DIR (yaqa::build::run) and compare its
+# GDS; returns the report (yaqa::util::per_cell calls it).
+proc yaqa::xor::check_cell {rep cell dir} {
+    yaqa::util::progress "building $cell (yaqa::build::run)"
+    set b [yaqa::build::run $cell $dir]
+    return [check_one $rep $cell [dict get $b gds] $cell $dir]
+}
+
 # main -- 'yaqa xor CELL|DIR ... | --gds FILE --top NAME'.
 proc yaqa::xor::main {argv} {
     lassign [yaqa::util::parse_opts $argv {gds "" top "" help flag}] o words
@@ -122,13 +130,7 @@ proc yaqa::xor::main {argv} {
     }
     set gds [dict get $o gds]
     set top [dict get $o top]
-    if {$gds ne "" || $top ne ""} {
-        if {$gds eq "" || $top eq ""} { yaqa::util::fail "--gds and --top go together" }
-        if {[llength $words]} { yaqa::util::fail "give either --gds FILE --top NAME or cells, not both" }
-        if {![regexp {^[A-Za-z0-9_.$-]+$} $top] || $top in {. ..}} {
-            yaqa::util::fail "bad top cell name: '$top'"
-        }
-        yaqa::util::need_file $gds "layout (GDS)"
+    if {[yaqa::util::given_layout $gds $top $words]} {
         kit_gds
         set dir [yaqa::util::rundir xor $top]
         set rep [yaqa::util::report_open $dir "yaqa xor --gds [file tail $gds] --top $top"]
@@ -138,24 +140,5 @@ proc yaqa::xor::main {argv} {
     set cells [yaqa::util::targets $words xor]
     kit_gds
     package require yaqa::build
-    set dir [yaqa::util::rundir xor [expr {[llength $cells] == 1 ? [lindex $cells 0] : "cells"}]]
-    set rep [yaqa::util::report_open $dir "yaqa xor [join $cells { }]"]
-    set input_error ""
-    foreach cell $cells {
-        set cdir [file join $dir $cell]
-        file mkdir $cdir
-        yaqa::util::progress "building $cell (yaqa::build::run)"
-        try {
-            set b [yaqa::build::run $cell $cdir]
-            set rep [check_one $rep $cell [dict get $b gds] $cell $cdir]
-        } trap {YAQA INPUT} {msg} {
-            set rep [yaqa::util::report_check $rep "$cell xor" 0 $msg]
-            if {$input_error eq ""} { set input_error "$cell: $msg" }
-        } on error {msg} {
-            set rep [yaqa::util::report_check $rep "$cell build" 0 "build failed: $msg"]
-        }
-    }
-    set rc [yaqa::util::report_close $rep]
-    if {$input_error ne ""} { yaqa::util::fail "bad input: $input_error (report [file join $dir report.txt])" }
-    return $rc
+    return [yaqa::util::per_cell xor "yaqa xor [join $cells { }]" $cells yaqa::xor::check_cell]
 }

@@ -267,6 +267,91 @@ proc yaqa::util::report_close {rep} {
     return [expr {$ok ? 0 : 1}]
 }
 
+# ---- one check on several cells ---------------------------------------------
+
+# per_cell -- the loop of 'yaqa qa', 'xor', 'lef' and 'drc': CHECK on each
+# of CELLS, into one run folder (runs/KIND/CELL for one cell, runs/KIND/cells
+# for several) and one report.txt titled TITLE. Each cell gets a sub-folder
+# named after it; CHECK is a command prefix called as
+# `{*}$check $rep $cell $cdir` that builds and checks the cell and returns
+# the updated report. An error in one cell leaves a FAIL line, and the loop
+# goes on with the next cell:
+#   * bad input ({YAQA INPUT}): 'CELL input: MSG'; once the report is
+#     written, the first such message is raised again as bad input (the
+#     dispatcher exits 2);
+#   * a build that ran and left a view out ({YAQA BUILD}, from
+#     yaqa::build::run): 'CELL build: build failed: MSG';
+#   * any other error: 'CELL KIND: stopped by an error: MSG', and the
+#     error's trace in report.txt.
+# An error raised with the option -yaqarep REPORT hands back the report as far
+# as the check got, its own FAIL line in it; the loop adds its line only when
+# that report holds no failure of this cell (an error is never a pass).
+# FINISH, a command prefix called as `{*}$finish $rep` that returns the
+# report, adds lines before the report is written. Returns 0 when every check
+# of every cell passed, 1 otherwise.
+proc yaqa::util::per_cell {kind title cells check {finish {}}} {
+    set dir [rundir $kind [expr {[llength $cells] == 1 ? [lindex $cells 0] : "cells"}]]
+    set rep [report_open $dir $title]
+    set input_error ""
+    foreach cell $cells {
+        set cdir [file join $dir $cell]
+        file mkdir $cdir
+        set before [dict get $rep fails]
+        try {
+            set rep [{*}$check $rep $cell $cdir]
+        } on error {msg opts} {
+            if {[dict exists $opts -yaqarep]} {
+                set rep [dict get $opts -yaqarep]
+            }
+            set code [lrange [dict get $opts -errorcode] 0 1]
+            if {$code eq {YAQA INPUT} && $input_error eq ""} {
+                set input_error "$cell: $msg"
+            }
+            if {[dict get $rep fails] == $before} {
+                set rep [report_check $rep {*}[error_line $cell $kind $code $msg]]
+            }
+            if {$code ni {{YAQA INPUT} {YAQA BUILD}}} {
+                set rep [report_note $rep "  trace: [string map [list \n "\n    "] [dict get $opts -errorinfo]]"]
+            }
+        }
+    }
+    if {[llength $finish]} {
+        set rep [{*}$finish $rep]
+    }
+    set rc [report_close $rep]
+    if {$input_error ne ""} {
+        fail "bad input: $input_error (report [dict get $rep path])"
+    }
+    return $rc
+}
+
+# error_line -- the name and detail of per_cell's FAIL line for an error of
+# CELL with error code CODE (its first two words) and message MSG.
+proc yaqa::util::error_line {cell kind code msg} {
+    switch -- $code {
+        {YAQA INPUT} { return [list "$cell input" 0 $msg] }
+        {YAQA BUILD} { return [list "$cell build" 0 "build failed: $msg"] }
+        default      { return [list "$cell $kind" 0 "stopped by an error: $msg"] }
+    }
+}
+
+# given_layout -- the '--gds FILE --top NAME' form of a command (yaqa qa,
+# yaqa xor) instead of cell words: 1 when it is given (both options, no cell
+# word, FILE a non-empty file, NAME a plain cell name), 0 when neither option
+# is; anything else is bad input.
+proc yaqa::util::given_layout {gds top words} {
+    if {$gds eq "" && $top eq ""} {
+        return 0
+    }
+    if {$gds eq "" || $top eq ""} { fail "--gds and --top go together" }
+    if {[llength $words]} { fail "give either --gds FILE --top NAME or cells, not both" }
+    need_file $gds "layout (GDS)"
+    if {![regexp {^[A-Za-z0-9_.$-]+$} $top] || $top in {. ..}} {
+        fail "bad top cell name: '$top'"
+    }
+    return 1
+}
+
 # parse_opts -- split args into options (from a dict of defaults) and words.
 # Options are '--name value' or boolean '--name' when the default is a bool
 # flag written as {flag}. Unknown options are bad input.

@@ -29,3 +29,50 @@ foreach {cmd cargs} $::cli_runs {
 case cli-mc-unbuilt "yaqa mc, not built yet, exits 2 and says so" {
     yt::fails [yt::yaqa mc yq_inv_1 --corner typ --runs 2] {not built yet} 2
 }
+
+case cli-per-cell "yaqa::util::per_cell (the cell loop of qa, xor, lef, drc): each error leaves a FAIL line and the loop goes on; the first bad input is raised after the report is written" {
+    apply {{} {
+        # a check per cell: passes, bad input, a build that left a view out,
+        # another error, bad input handing back its own FAIL line (-yaqarep),
+        # bad input handing back a report without one
+        set check {apply {{rep cell dir} {
+            if {![file isdirectory $dir] || [file tail $dir] ne $cell} { error "no sub-folder for $cell: $dir" }
+            switch -- $cell {
+                c_pass { return [yaqa::util::report_check $rep "$cell x" 1 "ran"] }
+                c_input { yaqa::util::fail "no such corner" }
+                c_build { return -code error -errorcode {YAQA BUILD} "magic wrote no GDS" }
+                c_crash { error "can't read \"x\": no such variable" }
+                c_own {
+                    set rep [yaqa::util::report_check $rep "$cell own" 0 "garbled file"]
+                    return -code error -errorcode {YAQA INPUT} -yaqarep $rep "garbled file"
+                }
+                c_bare { return -code error -errorcode {YAQA INPUT} -yaqarep $rep "empty file" }
+            }
+        }}}
+        set finish {apply {{rep} { yaqa::util::report_note $rep "closing note" }}}
+        if {[yaqa::util::per_cell kind "one cell" c_pass $check] != 0} { error "a passing cell did not give 0" }
+        if {![file exists [file join [yt::rundir] kind c_pass report.txt]]} { error "no runs/kind/c_pass/report.txt" }
+        set cells {c_pass c_input c_build c_crash c_own c_bare}
+        if {![catch {yaqa::util::per_cell kind "six cells" $cells $check $finish} msg opts]} {
+            error "bad input was not raised (returned $msg)"
+        }
+        if {[dict get $opts -errorcode] ne {YAQA INPUT}} { error "not raised as bad input: [dict get $opts -errorcode]" }
+        set rep [file join [yt::rundir] kind cells report.txt]
+        if {$msg ne "bad input: c_input: no such corner (report $rep)"} { error "raised '$msg'" }
+        set t [yaqa::util::slurp $rep]
+        foreach line {
+            "PASS c_pass x: ran"
+            "FAIL c_input input: no such corner"
+            "FAIL c_build build: build failed: magic wrote no GDS"
+            "FAIL c_crash kind: stopped by an error: can't read \"x\": no such variable"
+            "  trace: can't read \"x\": no such variable"
+            "FAIL c_own own: garbled file"
+            "FAIL c_bare input: empty file"
+            "closing note"
+            "verdict: FAIL (6 checks, 5 failed)"
+        } {
+            if {[lsearch -exact [split $t \n] $line] < 0} { error "report lacks '$line':\n$t" }
+        }
+        if {[regexp {c_own input} $t]} { error "a FAIL line added beside the check's own:\n$t" }
+    }}
+}

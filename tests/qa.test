@@ -235,7 +235,7 @@ case row378-mag-no-bbox "yq_inv_1.mag without its abutment box (qa-mag-no-bbox.p
     apply {{} {
         set repo [yt::copy]
         yt::patch $repo qa-mag-no-bbox.patch
-        yt::fails [yt::yaqa -repo $repo qa --template row378 yq_inv_1] {FAIL yq_inv_1 (row378|build)} {1 2}
+        yt::fails [yt::yaqa -repo $repo qa --template row378 yq_inv_1] {FAIL yq_inv_1 (row378|build|input)} {1 2}
     }}
 }
 
