@@ -5,7 +5,9 @@
 #
 #   constraints  block/constraint.sdc holds exactly the specification's SDC
 #                values, derates and limits; each corner has an RC set
-#                (block.rc.CORNER) that the kit's rules file holds
+#                (block.rc.CORNER) that the kit's rules file holds; the
+#                worst-case corner (block.rc.worst) shares its RC set with
+#                no other corner
 #   masters      the routed netlist (6_final.def) holds only the block's cell
 #                and the kit fill cells, block.stages of the cell
 #   drc          the kit's run_drc.py --no_density on the merged GDS, in mode
@@ -20,6 +22,10 @@
 #                corner's Liberty and that SPEF: setup and hold slack >= 0,
 #                no max transition, capacitance or fanout violation, every
 #                net annotated
+#   rc.order     the SPEFs of every corner read back: the worst-case corner's
+#                (block.rc.worst) total net capacitance above every other
+#                corner's, its total resistance not below (a swapped or a
+#                shared corner-RC pair fails)
 #
 # Everything runs in the run folder runs/block/<design> (report.txt there).
 # `yaqa block --constraints` runs the constraints gate alone (no flow).
@@ -35,12 +41,16 @@ package provide yaqa::block 0.1
 
 namespace eval yaqa::block {
     variable rel 1e-9   ;# relative tolerance of "equal" between two numbers written out
+    # relative tolerance between a SPEF net's total capacitance and the sum of
+    # its *CAP lines: OpenROAD's write_spef prints 6 significant digits
+    variable spef_rel 1e-4
 }
 
 # usage -- the help text.
 proc yaqa::block::usage {} {
     puts "usage: yaqa block                 the block through OpenROAD, then its gates:"
-    puts "                                  constraints, masters, DRC, LVS, STA at every corner"
+    puts "                                  constraints, masters, DRC, LVS, STA at every corner,"
+    puts "                                  RC order of the corners' extractions"
     puts "       yaqa block --constraints   only compare block/constraint.sdc and the"
     puts "                                  corner-RC pairs with the specification"
     puts "The block: [yaqa::spec::get block.stages] x [yaqa::spec::get block.cell] in series\
@@ -79,6 +89,14 @@ proc yaqa::block::rc_pair {corner} {
         yaqa::util::fail "specification value block.rc.$corner is not {RULES-FILE MODEL-INDEX}: '$v'"
     }
     return [list [file join [yaqa::spec::kit] [lindex $v 0]] [lindex $v 1]]
+}
+
+# rc_worst -- the corner that block.rc.worst names (bad input if it is not
+# one of corner.names).
+proc yaqa::block::rc_worst {} {
+    set w [yaqa::spec::get block.rc.worst]
+    yaqa::spec::corner $w
+    return $w
 }
 
 # inputs -- every file and tool the sign-off reads, checked up front (a
@@ -121,6 +139,7 @@ proc yaqa::block::inputs {} {
         lassign [rc_pair $corner] rules idx
         dict set in rc.$corner [list [yaqa::util::need_file $rules "RC rules of corner $corner"] $idx]
     }
+    dict set in rc_worst [rc_worst]
     return $in
 }
 
@@ -340,16 +359,37 @@ proc yaqa::block::derate_check {} {
     return $out
 }
 
-# rc_check -- each corner has an RC set whose rules file holds its model index.
+# rc_check -- each corner has an RC set whose rules file holds its model
+# index; the worst-case corner (block.rc.worst) shares its RC set (the same
+# rules text and model index) with no other corner.
 proc yaqa::block::rc_check {} {
     set out {}
+    set sets {}
     foreach corner [yaqa::spec::get corner.names] {
         lassign [rc_pair $corner] rules idx
         yaqa::util::need_file $rules "RC rules of corner $corner (block.rc.$corner)"
-        set n [regexp -all -line {^\s*DensityModel\s+\d+} [yaqa::util::slurp $rules]]
+        set text [yaqa::util::slurp $rules]
+        set n [regexp -all -line {^\s*DensityModel\s+\d+} $text]
         lappend out [list [expr {$idx >= 0 && $idx < $n}] rc.$corner \
                          "[file tail $rules] model $idx ($n model[expr {$n == 1 ? "" : "s"}] in the file)"]
+        dict set sets $corner [list $text $idx [file tail $rules]]
     }
+    set worst [rc_worst]
+    lassign [dict get $sets $worst] wtext widx wname
+    set shared {}
+    set others {}
+    dict for {corner s} $sets {
+        if {$corner eq $worst} continue
+        lassign $s text idx name
+        lappend others "$corner: $name model $idx"
+        if {$text eq $wtext && $idx == $widx} { lappend shared $corner }
+    }
+    if {[llength $shared]} {
+        set d "$worst shares $wname model $widx with [join $shared {, }]: no worst-case RC set"
+    } else {
+        set d "$worst: $wname model $widx, an RC set no other corner uses ([join $others {; }])"
+    }
+    lappend out [list [expr {![llength $shared]}] rc.worst $d]
     return $out
 }
 
@@ -504,11 +544,12 @@ proc yaqa::block::liberty_header {path corner} {
 
 # sta_gate -- one corner: OpenRCX on the final ODB with the corner's RC set,
 # then OpenSTA with the corner's Liberty, the final netlist, SDC and that
-# SPEF. Returns {ok detail setup hold}.
+# SPEF. Returns {ok detail setup hold spef} (spef "" when the extraction
+# failed).
 proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
     file mkdir $dir
     set lib [dict get $in lib.$corner]
-    set res [dict create ok 0 setup "" hold "" detail ""]
+    set res [dict create ok 0 setup "" hold "" detail "" spef ""]
     set problems [liberty_header $lib $corner]
     lassign [dict get $in rc.$corner] rules idx
 
@@ -535,6 +576,7 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
         dict set res detail "the extraction log does not show model $idx of [file tail $rules] ($xlog)"
         return $res
     }
+    dict set res spef $spef
 
     # timing
     set script [file join $dir sta_$corner.tcl]
@@ -610,6 +652,137 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
     dict set res ok [expr {[llength $problems] == 0}]
     dict set res detail $d
     return $res
+}
+
+# ---- gate: RC order of the corners ---------------------------------------------
+
+# spef_totals -- the totals of a SPEF file as OpenRCX writes it: {ok detail
+# nets c r}, c the sum of the *D_NET total capacitances in fF, r the sum of
+# the *RES resistances in ohm. Each net's total must equal the sum of its
+# *CAP lines; a missing or empty file, a line inside a net that is not read,
+# a net without *END, a unit other than F/PF/FF and OHM/KOHM fail.
+proc yaqa::block::spef_totals {path} {
+    variable spef_rel
+    set res [dict create ok 0 detail "" nets 0 c 0.0 r 0.0]
+    if {![file isfile $path] || [file size $path] == 0} {
+        dict set res detail "SPEF missing or empty: $path"
+        return $res
+    }
+    set cu ""; set ru ""
+    set net ""; set sec ""
+    set nets 0; set c 0.0; set r 0.0
+    set num {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$}
+    set n 0
+    foreach line [split [yaqa::util::slurp $path] \n] {
+        incr n
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        set k [lindex $w 0]
+        if {$net eq ""} {
+            if {$k eq "*C_UNIT" || $k eq "*R_UNIT"} {
+                set scale [dict create *C_UNIT {F 1e15 PF 1e3 FF 1.0} *R_UNIT {OHM 1.0 KOHM 1e3}]
+                set u [string toupper [lindex $w 2]]
+                if {[llength $w] != 3 || ![regexp $num [lindex $w 1]] || ![dict exists $scale $k $u]} {
+                    dict set res detail "[file tail $path] line $n: unit not read: '$line'"
+                    return $res
+                }
+                set f [expr {[lindex $w 1] * [dict get $scale $k $u]}]
+                if {$k eq "*C_UNIT"} { set cu $f } else { set ru $f }
+            } elseif {$k eq "*D_NET"} {
+                if {$cu eq "" || $ru eq ""} {
+                    dict set res detail "[file tail $path] line $n: a net before *C_UNIT and *R_UNIT"
+                    return $res
+                }
+                if {[llength $w] != 3 || ![regexp $num [lindex $w 2]]} {
+                    dict set res detail "[file tail $path] line $n: unread net line '$line'"
+                    return $res
+                }
+                set net [lindex $w 1]; set sec ""
+                set ntot [expr {[lindex $w 2] * $cu}]
+                set ncap 0.0
+            }
+            continue
+        }
+        if {$k in {*CONN *CAP *RES}} {
+            set sec $k
+        } elseif {$k eq "*END"} {
+            if {abs($ntot - $ncap) > $spef_rel * max(abs($ntot), abs($ncap))} {
+                dict set res detail "[file tail $path]: net $net total [format %.6g $ntot] fF, its *CAP lines [format %.6g $ncap] fF"
+                return $res
+            }
+            incr nets
+            set c [expr {$c + $ntot}]
+            set net ""
+        } elseif {$sec eq "*CONN" && $k in {*I *P} && [llength $w] >= 3} {
+        } elseif {$sec eq "*CAP" && [llength $w] in {3 4} && [regexp $num [lindex $w end]]} {
+            set ncap [expr {$ncap + [lindex $w end] * $cu}]
+        } elseif {$sec eq "*RES" && [llength $w] == 4 && [regexp $num [lindex $w end]]} {
+            set r [expr {$r + [lindex $w end] * $ru}]
+        } else {
+            dict set res detail "[file tail $path] line $n: unread line in net $net: '$line'"
+            return $res
+        }
+    }
+    if {$net ne ""} {
+        dict set res detail "[file tail $path]: net $net has no *END"
+        return $res
+    }
+    if {$nets == 0} {
+        dict set res detail "[file tail $path]: no net (*D_NET)"
+        return $res
+    }
+    return [dict create ok 1 detail "$nets nets, [format %.3f $c] fF, [format %.1f $r] ohm" nets $nets c $c r $r]
+}
+
+# rc_order_check -- the worst-case corner WORST against every other corner,
+# from TOTALS (corner -> {nets N c FF r OHM name RULES}): the same nets,
+# more total capacitance, no less total resistance. Returns {ok detail}.
+proc yaqa::block::rc_order_check {worst totals} {
+    if {![dict exists $totals $worst]} {
+        return [dict create ok 0 detail "no extraction of the worst-case corner $worst"]
+    }
+    set w [dict get $totals $worst]
+    set problems {}
+    set parts [list [format "%s (%s) %.3f fF %.1f ohm" $worst [dict get $w name] [dict get $w c] [dict get $w r]]]
+    dict for {corner t} $totals {
+        if {$corner eq $worst} continue
+        lappend parts [format "%s (%s) %.3f fF %.1f ohm" $corner [dict get $t name] [dict get $t c] [dict get $t r]]
+        if {[dict get $t nets] != [dict get $w nets]} {
+            lappend problems "$corner has [dict get $t nets] nets, $worst [dict get $w nets]"
+        }
+        if {!([dict get $w c] > [dict get $t c])} {
+            lappend problems [format "%s capacitance %.6g fF is not above %s's %.6g fF" $worst [dict get $w c] $corner [dict get $t c]]
+        }
+        if {[dict get $w r] < [dict get $t r]} {
+            lappend problems [format "%s resistance %.6g ohm is below %s's %.6g ohm" $worst [dict get $w r] $corner [dict get $t r]]
+        }
+    }
+    if {[dict size $totals] < 2} {
+        lappend problems "one corner extracted: nothing to order"
+    }
+    set d "[join $parts {; }] ([dict get $w nets] nets, block.rc.worst $worst)"
+    if {[llength $problems]} {
+        return [dict create ok 0 detail "$d; [join $problems {; }]"]
+    }
+    return [dict create ok 1 detail $d]
+}
+
+# rc_order_gate -- the SPEFs of every corner (SPEFS: corner -> path, from
+# sta_gate) read back and ordered by rc_order_check. Returns {ok detail}.
+proc yaqa::block::rc_order_gate {in spefs} {
+    set totals {}
+    foreach corner [yaqa::spec::get corner.names] {
+        if {![dict exists $spefs $corner] || [dict get $spefs $corner] eq ""} {
+            return [dict create ok 0 detail "no SPEF of corner $corner"]
+        }
+        set t [spef_totals [dict get $spefs $corner]]
+        if {![dict get $t ok]} {
+            return [dict create ok 0 detail "corner $corner: [dict get $t detail]"]
+        }
+        dict set t name [file tail [lindex [dict get $in rc.$corner] 0]]
+        dict set totals $corner $t
+    }
+    return [rc_order_check [dict get $in rc_worst] $totals]
 }
 
 # ---- the flow ------------------------------------------------------------------
@@ -713,6 +886,7 @@ proc yaqa::block::signoff {} {
     set b [cell_gds $cell [file join $dir build]]
     set gates {masters drc lvs}
     foreach c [yaqa::spec::get corner.names] { lappend gates sta.$c }
+    lappend gates rc.order
     if {![dict get $b ok]} {
         set rep [yaqa::util::report_check $rep build 0 [dict get $b detail]]
         foreach gname $gates { set rep [yaqa::util::report_check $rep $gname 0 "not run: no GDS of $cell"] }
@@ -746,11 +920,15 @@ proc yaqa::block::signoff {} {
     set g [lvs_gate $in $odb $gds $design [file join $dir lvs]]
     set rep [yaqa::util::report_check $rep lvs [dict get $g ok] [dict get $g detail]]
 
+    set spefs {}
     foreach c [yaqa::spec::get corner.names] {
         yaqa::util::progress "block $design: OpenRCX and OpenSTA at corner $c"
         set g [sta_gate $in $c $odb [file join $res 6_final.v] [dict get $in sdc] [file join $dir sta]]
         set rep [yaqa::util::report_check $rep sta.$c [dict get $g ok] [dict get $g detail]]
+        dict set spefs $c [dict get $g spef]
     }
+    set g [rc_order_gate $in $spefs]
+    set rep [yaqa::util::report_check $rep rc.order [dict get $g ok] [dict get $g detail]]
     set rep [yaqa::util::report_note $rep "total time: [expr {[clock seconds] - $t0}] s"]
     return [yaqa::util::report_close $rep]
 }

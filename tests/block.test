@@ -1,6 +1,7 @@
 # block.test -- the block (block/, spec/block.spec, yaqa block): the SDC,
 # derates, limits and corner-RC pairs against the specification; the flow
-# and its gates (masters, DRC, LVS, STA) on the routed block; each gate with
+# and its gates (masters, DRC, LVS, STA, RC order of the corners) on the
+# routed block; each gate with
 # cases just past its limit on each side, just inside, and a removed or
 # garbled input; bad input (a netlist naming a missing cell, openroad not
 # on PATH).
@@ -79,7 +80,7 @@ case block-constraints "block/constraint.sdc, the derates, limits and corner-RC 
     set r [yt::yaqa block --constraints]
     yt::pass $r
     foreach k {clock.period input_delay output_delay input_transition load derate-late derate-early
-               max_transition max_capacitance max_fanout rc.typ rc.slow} {
+               max_transition max_capacitance max_fanout rc.typ rc.slow rc.worst} {
         set rep [yaqa::util::slurp [file join [yt::rundir] block constraints report.txt]]
         if {![regexp -line "^  same $k: " $rep]} { error "report lacks 'same $k'" }
     }
@@ -138,7 +139,7 @@ case block-sdc-garbled "an SDC with a value removed, an unknown command or broke
     yt::fails [yt::yaqa -repo $repo block --constraints] {missing block constraints} 2
 }
 
-case block-rc-pairs "a corner paired with an RC model its rules file lacks fails; a missing rules file is bad input" {
+case block-rc-pairs "a corner paired with an RC model its rules file lacks fails; planted: the slow corner with the nominal RC set, or the typical corner with the max set, fails (rc.worst); a missing rules file or an unknown worst-case corner is bad input" {
     set spec [file join [yt::rundir] spec]
     file mkdir $spec
     foreach f [glob -directory [file join $yt::top spec] *.spec] { file copy $f $spec }
@@ -148,15 +149,28 @@ case block-rc-pairs "a corner paired with an RC model its rules file lacks fails
         set ::env(YAQA_SPEC) $spec
         ytb::variant $bs block.spec.1 {^value block.rc.slow  \{(\S+) 0\}} {value block.rc.slow  {\1 1}}
         file copy -force [file join [yt::rundir] block.spec.1] $bs
-        yt::fails [yt::yaqa block --constraints] {DIFFERS rc.slow: IHP_rcx_patterns.rules model 1 \(1 model in the file\)} 1
+        yt::fails [yt::yaqa block --constraints] {DIFFERS rc.slow: ihp-sg13g2.max.magic.rules model 1 \(1 model in the file\)} 1
         yaqa::util::spit $bs $orig
         ytb::variant $bs block.spec.2 {^value block.rc.slow  \{(\S+) 0\}} {value block.rc.slow  {\1.missing 0}}
         file copy -force [file join [yt::rundir] block.spec.2] $bs
         yt::fails [yt::yaqa block --constraints] {missing RC rules of corner slow} 2
         yaqa::util::spit $bs $orig
+        ytb::variant $bs block.spec.3 {^value block.rc.worst slow } {value block.rc.worst fast }
+        file copy -force [file join [yt::rundir] block.spec.3] $bs
+        yt::fails [yt::yaqa block --constraints] {unknown corner: 'fast'} 2
+        yaqa::util::spit $bs $orig
         yt::pass [yt::yaqa block --constraints] " with the unchanged copy"
     } finally {
         unset -nocomplain ::env(YAQA_SPEC)
+    }
+    # planted: a swapped corner-RC pair that leaves the slow corner no RC set of its own
+    foreach {patch pattern} {
+        block-rc-slow-nominal.patch {DIFFERS rc.worst: slow shares IHP_rcx_patterns.rules model 0 with typ: no worst-case RC set}
+        block-rc-typ-max.patch      {DIFFERS rc.worst: slow shares ihp-sg13g2.max.magic.rules model 0 with typ: no worst-case RC set}
+    } {
+        set repo [yt::copy]
+        yt::patch $repo $patch
+        yt::fails [yt::yaqa -repo $repo block --constraints] $pattern 1
     }
 }
 
@@ -202,7 +216,7 @@ case block-flow-fails "planted: block-flow-fails.patch (the CTS hook removed) st
     }
 }
 
-case block-flow "yaqa block: the flow, then masters, DRC, LVS and STA at every corner pass" {
+case block-flow "yaqa block: the flow, then masters, DRC, LVS, STA at every corner and the RC order of the corners pass" {
     set run [ytb::flowrun]
     set rep [yaqa::util::slurp [file join $run report.txt]]
     if {![regexp -line {^verdict: PASS } $rep]} {
@@ -210,6 +224,7 @@ case block-flow "yaqa block: the flow, then masters, DRC, LVS and STA at every c
     }
     set gates {constraints flow masters drc lvs}
     foreach c [yaqa::spec::get corner.names] { lappend gates sta.$c }
+    lappend gates rc.order
     foreach g $gates {
         if {![regexp -line "^PASS $g: " $rep]} { error "report.txt lacks 'PASS $g'" }
     }
@@ -361,4 +376,87 @@ case block-sta-sides "STA gate: setup slack, max transition, capacitance and fan
     set p [yaqa::block::liberty_header $nofo $corner]
     if {![string match "*fanout_load*" $p]} { error "liberty_header missed the missing fanout_load: $p" }
     if {[llength [yaqa::block::liberty_header $lib $corner]]} { error "liberty_header: [yaqa::block::liberty_header $lib $corner]" }
+}
+
+# ---- RC order of the corners (gate rc.order) ---------------------------------
+
+# ytb::corner_spefs -- OpenRCX and OpenSTA at every corner (sta_gate, as the
+# sign-off runs them) on the routed block of RUN, with the inputs IN, into
+# DIR; returns the dict corner -> SPEF path.
+proc ytb::corner_spefs {in run dir} {
+    set res [ytb::results $run]
+    set spefs {}
+    foreach c [yaqa::spec::get corner.names] {
+        set g [yaqa::block::sta_gate $in $c [file join $res 6_final.odb] [file join $res 6_final.v] \
+                   [file join $yt::top block constraint.sdc] $dir]
+        if {[dict get $g spef] eq ""} { error "corner $c: no SPEF: [dict get $g detail]" }
+        dict set spefs $c [dict get $g spef]
+    }
+    return $spefs
+}
+
+case block-rc-order-sides "rc.order gate: the slow corner's total C equal to or 0.001 fF below the typical corner's, or its R 0.1 ohm below, fails; C 0.001 fF above with R equal passes; other net counts or one corner alone fail" {
+    set in [yaqa::block::inputs]
+    set spefs [ytb::corner_spefs $in [ytb::flowrun] [file join [yt::rundir] sta]]
+    set g [yaqa::block::rc_order_gate $in $spefs]
+    ytb::expect $g 1 {^slow \(ihp-sg13g2.max.magic.rules\) .* fF .* ohm; typ \(IHP_rcx_patterns.rules\) } "the routed block"
+    set worst [yaqa::spec::get block.rc.worst]
+    set other [lsearch -inline -not -exact [yaqa::spec::get corner.names] $worst]
+    set t [yaqa::block::spef_totals [dict get $spefs $other]]
+    if {![dict get $t ok]} { error "typ SPEF not read: [dict get $t detail]" }
+    dict set t name [file tail [lindex [dict get $in rc.$other] 0]]
+    set c [dict get $t c]; set r [dict get $t r]; set n [dict get $t nets]
+    foreach {dc dr dn ok pattern} [list \
+            0.001  0    0  1 {block.rc.worst slow\)$} \
+            0      0    0  0 {capacitance .* is not above} \
+            -0.001 0    0  0 {capacitance .* is not above} \
+            0.001  -0.1 0  0 {resistance .* is below} \
+            0.001  0    1  0 {typ has \d+ nets, slow \d+}] {
+        set w [dict create nets [expr {$n + $dn}] c [expr {$c + $dc}] r [expr {$r + $dr}] name worst.rules]
+        set g [yaqa::block::rc_order_check $worst [dict create $worst $w $other $t]]
+        ytb::expect $g $ok $pattern "worst C $dc fF, R $dr ohm, nets $dn off"
+    }
+    ytb::expect [yaqa::block::rc_order_check $worst [dict create $worst $t]] 0 {one corner extracted} "one corner"
+    ytb::expect [yaqa::block::rc_order_check $worst [dict create $other $t]] 0 {no extraction of the worst-case corner} "no worst corner"
+}
+
+case block-rc-order-garbled "rc.order gate: a missing, truncated or empty SPEF, a garbled net line, a net total unlike its *CAP lines, an unread unit fail" {
+    set in [yaqa::block::inputs]
+    set spefs [ytb::corner_spefs $in [ytb::flowrun] [file join [yt::rundir] sta]]
+    set worst [yaqa::spec::get block.rc.worst]
+    set spef [dict get $spefs $worst]
+    set text [yaqa::util::slurp $spef]
+    set cut [string range $text 0 [expr {[string first "*RES" $text [string first "*D_NET" $text]] - 1}]]
+    set variants [list \
+        none    "" {SPEF missing or empty} \
+        empty   " " {no net} \
+        cut     $cut {has no \*END} \
+        garbled [regsub {\n\*RES\n} $text "\n*RES\nbroken line\n"] {unread line in net} \
+        total   [regsub {(\n\*D_NET \S+) (\S+)} $text {\1 1.0}] {total .* fF, its \*CAP lines} \
+        unit    [regsub {\*C_UNIT 1 PF} $text {*C_UNIT 1 XF}] {unit not read}]
+    foreach {name body pattern} $variants {
+        set f [file join [yt::rundir] $name.spef]
+        if {$name ne "none"} { yaqa::util::spit $f $body }
+        ytb::expect [yaqa::block::spef_totals $f] 0 $pattern "$name SPEF"
+        set g [yaqa::block::rc_order_gate $in [dict replace $spefs $worst $f]]
+        ytb::expect $g 0 "corner $worst: .*$pattern" "$name SPEF through the gate"
+    }
+    ytb::expect [yaqa::block::rc_order_gate $in [dict remove $spefs $worst]] 0 {no SPEF of corner} "no SPEF"
+    ytb::expect [yaqa::block::spef_totals $spef] 1 {^\d+ nets, } "the SPEF as written"
+}
+
+case block-rc-swapped "planted: block-rc-swapped.patch (typ with the max RC rules, slow with the nominal ones) passes the constraints gate and fails rc.order" {
+    set run [ytb::flowrun]
+    set repo [yt::copy]
+    yt::patch $repo block-rc-swapped.patch
+    yt::pass [yt::yaqa -repo $repo block --constraints] " (constraints with the swapped pair)"
+    try {
+        set ::env(YAQA_SPEC) [file join $repo spec]
+        set in [yaqa::block::inputs]
+        set spefs [ytb::corner_spefs $in $run [file join [yt::rundir] sta]]
+        set g [yaqa::block::rc_order_gate $in $spefs]
+    } finally {
+        unset -nocomplain ::env(YAQA_SPEC)
+    }
+    ytb::expect $g 0 {^slow \(IHP_rcx_patterns.rules\) .*; typ \(ihp-sg13g2.max.magic.rules\) .*slow capacitance .* is not above typ's} "swapped pair"
 }

@@ -34,7 +34,7 @@ the chip machine image and are not Debian packages of the needed versions.
 | `yaqa lef CELL` | the committed LEF against the regenerated one |
 | `yaqa xor CELL` | KLayout XOR of Activ, GatPoly and Metal1 against every kit cell |
 | `yaqa char liberty\|verilog\|check` | ngspice on the extracted netlist with parasitics: writes the Liberty files at typ and slow, writes the Verilog model's `specify` delays from the typ Liberty, and (CI) regenerates and compares both, re-simulates one arc on an independent bench, and compares the extracted netlist's outputs with the Verilog model |
-| `yaqa block` | the block through OpenROAD, then DRC, LVS and OpenSTA at typ and slow |
+| `yaqa block` | the block (the thesis's 31-stage inverter line opened into a chain, yq_inv_1 only) through OpenROAD, then: masters only yq_inv_1 and kit fill, the kit's DRC and LVS (deep) on the merged GDS, OpenSTA at typ and slow with OpenRCX parasitics (slow with the kit's max rules, checked to be the larger RC) |
 | `yaqa spec [NAME]` | the specification's values and where each comes from |
 | `yaqa all` | all of the above, in CI's order |
 

@@ -33,9 +33,12 @@ the test runner prints their failure and does not count it as failed.
   by 6 %).
 
 ## Block sign-off (yaqa brief, section 8.5)
-- The slow corner is timed with the kit's nominal RC rules (`IHP_rcx_patterns.rules`, as the kit's LibreLane
-  set-up pairs with every corner). The kit also ships `ihp-sg13g2.max.magic.rules`, left commented out in that
-  set-up ("if you feel lucky"); a slow-corner pair with it has not been tried.
+- Corner-RC pairs: typ with the kit's `IHP_rcx_patterns.rules` (the flow's own RCX rules), slow with the kit's
+  `ihp-sg13g2.max.magic.rules` (left commented out in the kit's LibreLane set-up). The two families disagree: on
+  the routed block even `ihp-sg13g2.min.magic.rules` gives 34 % more net capacitance than `IHP_rcx_patterns.rules`
+  (nom 53 %, max 71 %; coupling 6.5 times), while max over nom is 12 %. So the slow corner's RC is pessimistic
+  but not a calibrated worst case; no calibrated worst-case set for OpenRCX is in the kit (figures: OpenRCX on
+  the block's 6_final.odb, `yaqa block` run of 2026-12-17).
 - `repair_design` and clock-tree synthesis are off in the block's flow (every kit cell but the fill cells is
   `dont_use`, and the flow's repair steps stop when no buffer is allowed); slew, capacitance and fanout limits
   are checked at sign-off by OpenSTA instead.
