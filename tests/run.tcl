@@ -126,6 +126,8 @@ dict for {id rec} $yt::cases {
     set ::env(YAQA_RUNS) [file join $top runs tests $id]
     file delete -force $::env(YAQA_RUNS)
     file mkdir $::env(YAQA_RUNS)
+    # forget where earlier cases found programs: a case may change PATH
+    array unset ::auto_execs
     set t [clock seconds]
     set ok [expr {[catch {apply [list {} $body]} msg] == 0}]
     set dt [expr {[clock seconds] - $t}]
