@@ -73,7 +73,7 @@ proc yaqa::drc::check_cell {rep cell dir} {
     set rep [yaqa::util::report_check $rep "$cell build" 1 "GDS $gds ([dict get $b width] x [dict get $b height] um)"]
 
     yaqa::util::progress "drc $cell: kit run_drc.py on the cell alone"
-    set r [kit_drc $gds $cell [file join $dir alone] deep]
+    set r [kit_drc $gds $cell [file join $dir alone] [yaqa::spec::get drc.alone_mode]]
     set rep [yaqa::util::report_check $rep "$cell alone" [dict get $r ok] [dict get $r detail]]
 
     yaqa::util::progress "drc $cell: abutment array with [join [yaqa::spec::get drc.neighbours] {, }]"

@@ -230,7 +230,7 @@ case block-flow "yaqa block: the flow, then masters, DRC, LVS, STA at every corn
     }
     foreach l {{^die: 90.00 x 94.00 um$} {^cell area: .* utilisation} {^flow time: \d+ s$}
                {^PASS masters: .*\m31 yq_inv_1$}
-               {^PASS drc: 0 markers \(\d+ rule categories in 6_final_inv31_full\.lyrdb\), deep mode, }
+               {^PASS drc: 0 markers \(\d+ rule categories in 6_final_inv31_full\.lyrdb\), flat mode, }
                {^PASS lvs: deep mode, inv31\.cdl from 6_final\.odb: deck: Netlists match; Status: PASS$}} {
         if {![regexp -line $l $rep]} { error "report.txt lacks a line '$l'" }
     }

@@ -64,6 +64,10 @@ the test runner prints their failure and does not count it as failed.
   cifout use 189/4. yaqa's row378 deck reads 189/4.
 - The ORFS ihp-sg13g2 platform carries an older technology LEF than the kit's (a TopMetal pitch and a TopVia
   rule differ) and a stdcell CDL that differs from the kit's; the block's LVS uses the kit's CDL.
+- KLayout 0.30.8 segfaulted (signal 11) once in deep mode, in the destructor of its deep shape store after the
+  kit's sg13g2_maximal deck had run on the block's GDS (clean-clone CI run, 2026-12-17; run_drc.py then raises
+  CalledProcessError). yaqa's gate failed it, as it must. Every run_drc.py call of yaqa now uses flat mode
+  (spec values drc.alone_mode, drc.array_mode, block.drc_mode), which builds no deep shape store.
 - netgen 1.5.321 writes no report when the report path contains the text "nolog" (its `netgen::lvs` treats it
   as a switch); yaqa passes netgen relative file names.
 
