@@ -24,70 +24,21 @@
 # sources Y' tie to their bar. A leaves gate g3 in a GatPoly bar under the Y
 # block to a Metal1 pad in the free lower-left corner. Metal1 only.
 
-set here [file dirname [file normalize [info script]]]
-set top  [file normalize [file join $here .. ..]]
-set auto_path [linsert $auto_path 0 [file join $top lib]]
-package require yaqa::spec
-
-namespace eval gen {
-    variable cell yq_inv_1
-}
-
-# v -- a number of the specification.
-proc gen::v {name} { return [yaqa::spec::num $name] }
-
-# r -- round a length in um to the 5 nm drawing grid.
-proc gen::r {x} { return [format %.3f [expr {round($x * 200.0) / 200.0}]] }
-
-# paint -- paint LAYER on the rectangle x0 y0 x1 y1 (um).
-proc gen::paint {layer x0 y0 x1 y1} {
-    box [r $x0]um [r $y0]um [r $x1]um [r $y1]um
-    ::magic::paint $layer
-}
-
-# pin -- a port label on Metal1 over the rectangle, with index, use, class.
-proc gen::pin {name idx use class x0 y0 x1 y1} {
-    box [r $x0]um [r $y0]um [r $x1]um [r $y1]um
-    label $name c m1
-    port make $idx
-    port use $use
-    port class $class
-}
-
-# cut_column -- the y extent of the largest column of cuts (size CT, space
-# SP) that fits in a diffusion strip y0 .. y1 with enclosure ENC, centred.
-proc gen::cut_column {y0 y1 ct sp enc} {
-    set avail [expr {$y1 - $y0 - 2 * $enc}]
-    set n [expr {int(floor(($avail + $sp) / ($ct + $sp) + 1e-9))}]
-    set h [expr {$n * $ct + ($n - 1) * $sp}]
-    set mid [expr {($y0 + $y1) / 2.0}]
-    return [list [expr {$mid - $h / 2.0}] [expr {$mid + $h / 2.0}]]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 proc gen::build {} {
-    variable cell
     # --- values of the specification ---
-    set H     [v row.height]
     set site  [v row.site]
     set rw    [v row.rail_width]
     set vss_y [v row.vss_y]
     set vdd_y [v row.vdd_y]
-    set nw_y  [v row.nwell_y]
-    set nw_t  [v row.nwell_top]
-    set nw_x  [v row.nwell_ext]
     lassign [yaqa::spec::get row.psd_low]  psl0 psl1
     lassign [yaqa::spec::get row.psd_high] psh0 psh1
-    lassign [yaqa::spec::get row.tap_activ_low]  tl0 tl1
-    lassign [yaqa::spec::get row.tap_activ_high] th0 th1
-    set tx0   [v row.tap_x0]
-    set tpit  [v row.tap_pitch]
     set ct    [v row.cont_size]
     set L     [lindex [yaqa::spec::get device.l_set] 0]
     set wn    [v layout.yq_inv_1.wn]
     set wp    [v layout.yq_inv_1.wp]
-    foreach k {Act.b Gat.b Gat.c Gat.d pSD.i pSD.j Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f M1.b M1.c1 M1.e} {
-        set R($k) [v rule.$k]
-    }
+    rules R {Act.b Gat.b Gat.c Gat.d pSD.i pSD.j Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f M1.b M1.c1 M1.e}
 
     # --- y: strips as far apart as pSD.i / pSD.j allow (room between them) ---
     set yn0 [expr {$psl1 + $R(pSD.j)}]      ;# NMOS Activ bottom
@@ -108,16 +59,8 @@ proc gen::build {} {
     set hc [expr {$ct / 2.0}]
     set hl [expr {$L / 2.0}]
 
-    # --- wells and taps (row values) ---
-    paint nwell [expr {-$nw_x}] $nw_y [expr {$W + $nw_x}] $nw_t
-    paint psd 0 $tl0 $W $tl1
-    paint nsd 0 $th0 $W $th1
-    for {set x $tx0} {$x + $ct <= $W} {set x [expr {$x + $tpit}]} {
-        paint psc $x [expr {$vss_y - $hc}] [expr {$x + $ct}] [expr {$vss_y + $hc}]
-        paint nsc $x [expr {$vdd_y - $hc}] [expr {$x + $ct}] [expr {$vdd_y + $hc}]
-    }
-    paint m1 0 [expr {$vss_y - $rw / 2.0}] $W $rt
-    paint m1 0 $rb $W [expr {$vdd_y + $rw / 2.0}]
+    # --- wells, taps and rails (row values) ---
+    row $W
 
     # --- diffusion strips and their contact columns ---
     paint pdiff [expr {$c(0) - $half}] $yp0 [expr {$c(3) + $half}] $yp1
@@ -203,23 +146,9 @@ proc gen::build {} {
     # --- ports (order of the .SUBCKT line: Y A VDD VSS) ---
     pin Y   1 signal output $yx0 $ym0 $yx1 $ym1
     pin A   2 signal input  $ax0 $ay0 $ax1 $ay1
-    pin VDD 3 power  inout  0 $rb $W [expr {$vdd_y + $rw / 2.0}]
-    pin VSS 4 ground inout  0 [expr {$vss_y - $rw / 2.0}] $W $rt
-
-    # --- abutment box (internal units) ---
-    box 0um 0um [r $W]um [r $H]um
-    property FIXED_BBOX [box values]
-    # LEF macro header like the kit's cells (lef write reads these)
-    property LEFclass    [yaqa::spec::get row.lef_class]
-    property LEFsite     [yaqa::spec::get row.site_name]
-    property LEFsymmetry [yaqa::spec::get row.lef_symmetry]
+    rail_pins $W 3 4
+    frame $W
     return $W
 }
 
-cellname rename (UNNAMED) $gen::cell
-snap internal
-set W [gen::build]
-puts "yq_inv_1: width $W um"
-select clear
-save [file join $top cells $gen::cell $gen::cell.mag]
-quit -noprompt
+gen::main yq_inv_1
