@@ -143,9 +143,10 @@ proc yaqa::block::inputs {} {
     return $in
 }
 
-# lef_macros -- the MACRO names a LEF file defines.
+# lef_macros -- the MACRO names a LEF file defines (yaqa::lef::readfile).
 proc yaqa::block::lef_macros {path} {
-    return [lmap {- m} [regexp -all -inline -line {^\s*MACRO\s+(\S+)} [yaqa::util::slurp $path]] {set m}]
+    package require yaqa::lef
+    return [dict keys [dict get [yaqa::lef::readfile $path] macros]]
 }
 
 # netlist_masters -- the masters of a hand-written gate-level netlist
@@ -864,8 +865,8 @@ proc yaqa::block::signoff {} {
     set design [yaqa::spec::get block.design]
     set cell [yaqa::spec::get block.cell]
     set known {}
-    foreach lef [list [yaqa::util::path cells $cell $cell.lef] [file join [yaqa::spec::kit] [yaqa::spec::get kit.stdcell_lef]]] {
-        lappend known {*}[lef_macros [yaqa::util::need_file $lef LEF]]
+    foreach lef [list [yaqa::util::need_file [yaqa::util::path cells $cell $cell.lef] LEF] [yaqa::spec::kit_file kit.stdcell_lef LEF]] {
+        lappend known {*}[lef_macros $lef]
     }
     set netlist [yaqa::util::need_file [yaqa::util::path block $design.v] "block netlist"]
     set masters [netlist_masters $netlist $design [yaqa::spec::get block.ports] $known]

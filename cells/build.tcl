@@ -27,7 +27,9 @@ package require yaqa::util
 package require yaqa::spec
 package provide yaqa::build 0.1
 
-namespace eval yaqa::build {}
+namespace eval yaqa::build {
+    variable built {}
+}
 
 # usage -- the help text.
 proc yaqa::build::usage {} {
@@ -61,20 +63,22 @@ proc yaqa::build::main {argv} {
 # one -- build one cell into runs/build/CELL with its report; 0 if all built.
 proc yaqa::build::one {cell update_lef} {
     yaqa::util::cell_dir $cell
-    set dir [yaqa::util::rundir build $cell]
-    set rep [yaqa::util::report_open $dir "yaqa build $cell"]
-    yaqa::util::progress "build $cell: Magic in batch"
+    set dir [file join [yaqa::util::runs_root] build $cell]
     set t0 [clock milliseconds]
     try {
-        set b [run $cell $dir]
+        set b [views $cell]
     } trap {YAQA BUILD} {msg} {
+        set rep [yaqa::util::report_open $dir "yaqa build $cell"]
         set rep [yaqa::util::report_check $rep magic 0 $msg]
         return [yaqa::util::report_close $rep]
     } trap {YAQA INPUT} {msg opts} {
         # bad input: the report says so, then the dispatcher exits 2
+        file mkdir $dir
+        set rep [yaqa::util::report_open $dir "yaqa build $cell"]
         yaqa::util::report_close [yaqa::util::report_check $rep input 0 $msg]
         return -options $opts $msg
     }
+    set rep [yaqa::util::report_open $dir "yaqa build $cell"]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     set rep [yaqa::util::report_check $rep magic 1 "build ran in $dt s, log [dict get $b log]"]
     foreach {k what} {gds "GDS with prBoundary and pSD bands" spice "ext2spice lvs netlist"
@@ -89,6 +93,26 @@ proc yaqa::build::one {cell update_lef} {
         set rep [yaqa::util::report_note $rep "copied the regenerated LEF to $dst"]
     }
     return [yaqa::util::report_close $rep]
+}
+
+# views -- CELL's views, built at most once in a run (one process) into
+# runs/build/CELL: the first call builds them with run, later calls return
+# the same dict, or raise the same error again. 'yaqa all' builds each cell
+# once this way, and every check of that run reads these views.
+proc yaqa::build::views {cell} {
+    variable built
+    set key [list [yaqa::util::runs_root] $cell]
+    if {![dict exists $built $key]} {
+        yaqa::util::progress "build $cell: Magic in batch"
+        yaqa::util::cell_dir $cell
+        set code [catch {run $cell [yaqa::util::rundir build $cell]} res opts]
+        dict set built $key [list $code $res $opts]
+    }
+    lassign [dict get $built $key] code res opts
+    if {$code} {
+        return -options $opts $res
+    }
+    return $res
 }
 
 # mag_check -- bad input unless PATH is a well-formed Magic layout of the
@@ -172,7 +196,12 @@ proc yaqa::build::run {cell dir} {
         [list set yq(out) $dir] \
         [list source $script]] \n]\n
     set log [file join $dir magic.log]
-    set code [yaqa::util::run $dir $log $magic -dnull -noconsole -rcfile $rc start.tcl]
+    try {
+        set code [yaqa::util::run_watched $dir $log [yaqa::spec::num build.watchdog] \
+                      $magic -dnull -noconsole -rcfile $rc start.tcl]
+    } trap {YAQA TIMEOUT} {msg} {
+        return -code error -errorcode {YAQA BUILD} "$msg (spec build.watchdog)"
+    }
     set status [file join $dir build.status]
     if {![file exists $status]} {
         return -code error -errorcode {YAQA BUILD} "magic exited $code without a build status (log $log)"
@@ -182,8 +211,8 @@ proc yaqa::build::run {cell dir} {
     if {[llength $why]} {
         yaqa::util::fail "magic could not build $cell from $mag: [join [lrange $why 0 4] {; }] (log $log)"
     }
-    # no time limit: a Magic that crashes or stops early has not written
-    # the closing 'ok', and one that fails on its way out exits non-zero
+    # a Magic that crashes or stops early has not written the closing
+    # 'ok', and one that fails on its way out exits non-zero
     if {[lindex $st end] ne "ok"} {
         return -code error -errorcode {YAQA BUILD} "magic exited $code without the closing 'ok' build status (last: '[lindex $st end]'; log $log)"
     }
@@ -240,10 +269,10 @@ proc yaqa::build::run {cell dir} {
             return -code error -errorcode {YAQA BUILD} "$k view has $ndev devices and $ncap capacitors"
         }
     }
-    set ltext [yaqa::util::slurp [dict get $out lef]]
-    if {![regexp -line "^MACRO $cell\$" $ltext] || ![regexp {SIZE +([0-9.]+) +BY +([0-9.]+)} $ltext -> lw lh]} {
-        return -code error -errorcode {YAQA BUILD} "LEF view has no MACRO $cell with a SIZE"
+    package require yaqa::lef
+    if {[catch {yaqa::lef::macro [yaqa::lef::readfile [dict get $out lef]] $cell [dict get $out lef]} m]} {
+        return -code error -errorcode {YAQA BUILD} "LEF view unreadable: $m"
     }
-    dict set out lef.detail "SIZE $lw BY $lh, pins [lmap {- p} [regexp -all -inline -line {^  PIN (\S+)} $ltext] {set p}]"
+    dict set out lef.detail "SIZE [join [dict get $m size] { BY }], pins [dict keys [dict get $m pins]]"
     return $out
 }

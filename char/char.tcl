@@ -109,13 +109,10 @@ proc yaqa::char::views {cell dir} {
     return $d
 }
 
-# area -- W*H (um2) of MACRO CELL's SIZE in a LEF file.
+# area -- W*H (um2) of MACRO CELL's SIZE in a LEF file (yaqa::lef::readfile).
 proc yaqa::char::area {lef cell} {
-    set text [yaqa::util::slurp $lef]
-    if {![regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> w h]
-        || ![string is double -strict $w] || ![string is double -strict $h]} {
-        yaqa::util::fail "LEF $lef: no SIZE for MACRO $cell"
-    }
+    package require yaqa::lef
+    lassign [dict get [yaqa::lef::macro [yaqa::lef::readfile $lef] $cell $lef] size] w h
     return [expr {$w * $h}]
 }
 

@@ -2,7 +2,7 @@
 # in an abutment array, then yaqa's template deck row378.
 #
 # For each cell:
-#   build   yaqa::build::run (Magic: .mag -> GDS with prBoundary, pSD bands)
+#   build   yaqa::build::views (built once in the run: Magic, .mag -> GDS with prBoundary, pSD bands)
 #   alone   the kit's run_drc.py (drc.options, i.e. --no_density) on the cell
 #   array   checks/abut.py places the cell beside itself (as drawn and
 #           mirrored) and beside the kit cells of drc.neighbours, read from
@@ -51,7 +51,7 @@ proc yaqa::drc::main {argv} {
     # input before any cell is built.
     yaqa::util::python
     runner
-    kit_gds
+    yaqa::spec::kit_file kit.stdcell_gds "kit GDS"
     package require yaqa::build
     return [yaqa::util::per_cell drc "yaqa drc [join $cells { }]" $cells yaqa::drc::check_cell]
 }
@@ -59,9 +59,8 @@ proc yaqa::drc::main {argv} {
 # check_cell -- build one cell and run its four checks; returns the report.
 proc yaqa::drc::check_cell {rep cell dir} {
     file mkdir $dir
-    yaqa::util::progress "drc $cell: building (yaqa build)"
     try {
-        set b [yaqa::build::run $cell [file join $dir build]]
+        set b [yaqa::build::views $cell]
     } trap {YAQA BUILD} {msg} {
         set rep [yaqa::util::report_check $rep "$cell build" 0 $msg]
         foreach k {alone array row378} {
@@ -118,7 +117,7 @@ proc yaqa::drc::row378 {gds top dir} {
 # array_gds -- the abutment array of a built cell (checks/abut.py) in DIR.
 # Returns {ok 1 gds PATH top NAME placements N} or {ok 0 detail TEXT}.
 proc yaqa::drc::array_gds {gds cell dir} {
-    set kitgds [kit_gds]
+    set kitgds [yaqa::spec::kit_file kit.stdcell_gds "kit GDS"]
     set top [yaqa::spec::get drc.array_top]
     set out [file join $dir ${cell}_abut.gds]
     set log [file join $dir abut.log]
@@ -132,11 +131,6 @@ proc yaqa::drc::array_gds {gds cell dir} {
     return [dict create ok 1 gds $out top $top placements $n]
 }
 
-# kit_gds -- sg13g2_stdcell's GDS where the kit installs it (the array's
-# neighbours are read from it), or bad input.
-proc yaqa::drc::kit_gds {} {
-    return [yaqa::util::need_file [file join [yaqa::spec::kit] [yaqa::spec::get kit.stdcell_gds]] "kit standard-cell GDS"]
-}
 
 # report_name -- the merged report run_drc.py writes for GDS and TOP in DIR:
 # <gds file name without .gds>_<top>_full.lyrdb.

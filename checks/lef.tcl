@@ -4,7 +4,7 @@
 #
 #   yaqa lef CELL|DIR ...
 #
-# For each cell, yaqa::build::run regenerates the LEF (Magic, lef write) and
+# For each cell, yaqa::build::views regenerates the LEF (Magic, lef write) and
 #   1. 'lef equal': the committed cells/CELL/CELL.lef equals the regenerated
 #      one line for line. Nothing is normalised: two builds of the same .mag,
 #      in different folders, wrote byte-identical LEF (Magic's LEF carries no
@@ -127,10 +127,18 @@ proc yaqa::lef::pin {toks i name} {
     }
 }
 
-# parse -- a LEF text read into a dict: macro origin size pins (name ->
-# shapes, in the order of the file). A LEF that cannot be read, or that holds
-# anything but one MACRO, is bad input (garbled LEF).
-proc yaqa::lef::parse {text path} {
+# readfile -- the LEF file PATH read into a dict {macros {NAME {origin size
+# pins} ...}}, macros and pins in the order of the file; pins maps a pin name
+# to its shapes. The one LEF reader of yaqa: the committed cell LEFs, the
+# built ones and the kit's sg13g2_stdcell.lef (blocks SITE and
+# PROPERTYDEFINITIONS are read over). A LEF that cannot be read is bad input
+# (garbled LEF).
+proc yaqa::lef::readfile {path} {
+    return [read_text [yaqa::util::slurp $path] $path]
+}
+
+# read_text -- readfile, on LEF text (PATH names it in messages).
+proc yaqa::lef::read_text {text path} {
     try {
         return [Parse [tokens $text]]
     } trap {YAQA LEFPARSE} {msg} {
@@ -138,9 +146,28 @@ proc yaqa::lef::parse {text path} {
     }
 }
 
-# Parse -- the parser behind parse.
+# macro -- the record {origin size pins} of MACRO NAME in a LEF read by
+# readfile, or bad input if the LEF has no such macro.
+proc yaqa::lef::macro {lef name path} {
+    if {![dict exists $lef macros $name]} {
+        yaqa::util::fail "LEF $path has no MACRO $name"
+    }
+    return [dict get $lef macros $name]
+}
+
+# parse -- the LEF text of one cell read into a dict {macro origin size
+# pins}. A LEF that cannot be read, or that holds anything but one MACRO,
+# is bad input (garbled LEF).
+proc yaqa::lef::parse {text path} {
+    set lef [read_text $text $path]
+    set names [dict keys [dict get $lef macros]]
+    if {[llength $names] > 1} { yaqa::util::fail "garbled LEF $path: more than one MACRO" }
+    return [dict merge [dict create macro [lindex $names 0]] [dict get $lef macros [lindex $names 0]]]
+}
+
+# Parse -- the parser behind readfile.
 proc yaqa::lef::Parse {toks} {
-    set lef [dict create macro "" origin {0 0} size {} pins {} end 0]
+    set lef [dict create macros {} end 0]
     set i 0
     while {$i < [llength $toks]} {
         set t [lindex $toks $i]
@@ -149,40 +176,58 @@ proc yaqa::lef::Parse {toks} {
             dict set lef end 1
             incr i 2
         } elseif {$t eq "MACRO"} {
-            if {[dict get $lef macro] ne ""} { Garbled "more than one MACRO" }
             set i [Macro $toks [expr {$i + 1}] lef]
+        } elseif {$t eq "PROPERTYDEFINITIONS" || $t eq "SITE"} {
+            set i [Skip $toks $i]
         } else {
             lassign [statement $toks $i] st i
             if {![regexp {^[A-Z][A-Z0-9_]*$} [lindex $st 0]]} { Garbled "cannot read '[join $st]'" }
         }
     }
-    if {[dict get $lef macro] eq ""} { Garbled "no MACRO" }
+    if {![dict size [dict get $lef macros]]} { Garbled "no MACRO" }
     if {![dict get $lef end]} { Garbled "no END LIBRARY (truncated?)" }
-    if {![llength [dict get $lef size]]} { Garbled "MACRO [dict get $lef macro] has no SIZE" }
+    dict unset lef end
     return $lef
 }
 
-# Macro -- a MACRO block from index i (at its name) into the dict named by
-# lefvar; returns the index after 'END NAME'.
+# Skip -- a block that yaqa does not read (PROPERTYDEFINITIONS ... END
+# PROPERTYDEFINITIONS, SITE NAME ... END NAME) from index i at its keyword;
+# returns the index after its END.
+proc yaqa::lef::Skip {toks i} {
+    set kw [lindex $toks $i]
+    set name [expr {$kw eq "SITE" ? [lindex $toks $i+1] : $kw}]
+    for {incr i} {$i < [llength $toks] - 1} {incr i} {
+        if {[lindex $toks $i] eq "END" && [lindex $toks $i+1] eq $name} {
+            return [expr {$i + 2}]
+        }
+    }
+    Garbled "$kw $name not closed by END $name"
+}
+
+# Macro -- a MACRO block from index i (at its name) into the macros of the
+# dict named by lefvar; returns the index after 'END NAME'.
 proc yaqa::lef::Macro {toks i lefvar} {
     upvar 1 $lefvar lef
     set name [lindex $toks $i]
     if {$name eq "" || $name eq ";"} { Garbled "MACRO without a name" }
-    dict set lef macro $name
+    if {[dict exists $lef macros $name]} { Garbled "MACRO $name twice" }
+    set m [dict create origin {0 0} size {} pins {}]
     incr i
     while {1} {
         if {$i >= [llength $toks]} { Garbled "MACRO $name not closed by END $name" }
         set t [lindex $toks $i]
         if {$t eq "END"} {
             if {[lindex $toks $i+1] ne $name} { Garbled "MACRO $name closed by 'END [lindex $toks $i+1]'" }
+            if {![llength [dict get $m size]]} { Garbled "MACRO $name has no SIZE" }
+            dict set lef macros $name $m
             return [expr {$i + 2}]
         }
         if {$t eq "PIN"} {
             set p [lindex $toks $i+1]
             if {$p eq "" || $p eq ";"} { Garbled "PIN without a name" }
-            if {[dict exists $lef pins $p]} { Garbled "PIN $p twice" }
+            if {[dict exists $m pins $p]} { Garbled "PIN $p twice" }
             lassign [pin $toks [expr {$i + 2}] $p] shapes i
-            dict set lef pins $p $shapes
+            dict set m pins $p $shapes
             continue
         }
         if {$t eq "OBS"} {
@@ -193,11 +238,11 @@ proc yaqa::lef::Macro {toks i lefvar} {
         switch -- [lindex $st 0] {
             ORIGIN {
                 if {[llength $st] != 3} { Garbled "bad ORIGIN '[join $st]'" }
-                dict set lef origin [numbers [lrange $st 1 2] ORIGIN]
+                dict set m origin [numbers [lrange $st 1 2] ORIGIN]
             }
             SIZE {
                 if {[llength $st] != 4 || [lindex $st 2] ne "BY"} { Garbled "bad SIZE '[join $st]'" }
-                dict set lef size [numbers [list [lindex $st 1] [lindex $st 3]] SIZE]
+                dict set m size [numbers [list [lindex $st 1] [lindex $st 3]] SIZE]
             }
             default {
                 if {![regexp {^[A-Z][A-Z0-9_]*$} [lindex $st 0]]} { Garbled "MACRO $name: cannot read '[join $st]'" }
@@ -313,8 +358,7 @@ proc yaqa::lef::pins {lef gds top dir} {
 proc yaqa::lef::check_cell {rep cell dir} {
     set committed_path [yaqa::util::need_file [yaqa::util::path cells $cell $cell.lef] "committed LEF"]
     set committed [yaqa::util::slurp $committed_path]
-    yaqa::util::progress "regenerating the LEF of $cell (yaqa::build::run)"
-    set b [yaqa::build::run $cell $dir]
+    set b [yaqa::build::views $cell]
     set regenerated [yaqa::util::slurp [dict get $b lef]]
     lassign [compare $committed $regenerated] ok detail
     set rep [yaqa::util::report_check $rep "$cell lef equal" $ok $detail]

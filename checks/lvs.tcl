@@ -37,6 +37,7 @@ package require Tcl 8.6
 package require yaqa::util
 package require yaqa::spec
 package require json
+package require yaqa::lef
 package provide yaqa::lvs 0.1
 
 namespace eval yaqa::lvs {}
@@ -101,7 +102,7 @@ proc yaqa::lvs::cell {cell in tools} {
     yaqa::util::progress "lvs $cell: building the layout (yaqa build)"
     set missing {}
     try {
-        set built [yaqa::build::run $cell [file join $dir build]]
+        set built [yaqa::build::views $cell]
         foreach k {gds spice} {
             if {![dict exists $built $k] || ![file isfile [dict get $built $k]]
                 || [file size [dict get $built $k]] == 0} {
@@ -402,10 +403,10 @@ proc yaqa::lvs::header {cell cdl lef ports} {
     if {$got ne $ports} {
         lappend bad "CDL .SUBCKT ports '$got' differ from spec cell.$cell.ports '$ports'"
     }
-    set pins [lef_pins [yaqa::util::slurp $lef] $cell]
-    if {$pins eq "-"} {
+    set macros [dict get [yaqa::lef::readfile $lef] macros]
+    if {![dict exists $macros $cell]} {
         lappend bad "LEF has no MACRO $cell"
-    } elseif {[lsort $pins] ne [lsort $got]} {
+    } elseif {[lsort [set pins [dict keys [dict get $macros $cell pins]]]] ne [lsort $got]} {
         lappend bad "LEF pins '[lsort $pins]' differ from CDL ports '[lsort $got]'"
     }
     set info [dict get $c pininfo]
@@ -455,23 +456,6 @@ proc yaqa::lvs::cdl_subckt {text cell} {
     if {$found > 1} { return [dict create error ".SUBCKT $cell defined $found times"] }
     if {$inside || !$ended} { return [dict create error ".SUBCKT $cell has no .ENDS (truncated?)"] }
     return [dict create ports $ports pininfo $info]
-}
-
-# lef_pins -- the PIN names of MACRO cell in LEF text, in file order, or '-'
-# if the LEF has no such macro.
-proc yaqa::lvs::lef_pins {text cell} {
-    set inside 0; set pins {}; set seen 0
-    foreach l [split $text \n] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[lindex $w 0] eq "MACRO" && [lindex $w 1] eq $cell} {
-            set inside 1; set seen 1
-        } elseif {$inside && [lindex $w 0] eq "END" && [lindex $w 1] eq $cell} {
-            set inside 0
-        } elseif {$inside && [lindex $w 0] eq "PIN"} {
-            lappend pins [lindex $w 1]
-        }
-    }
-    return [expr {$seen ? $pins : "-"}]
 }
 
 # ---- (d) the unmerged device lists ------------------------------------------

@@ -4,7 +4,7 @@
 #   yaqa qa --template row378 CELL|DIR ...
 #   yaqa qa --template row378 --gds FILE --top NAME
 #
-# Each cell is built with yaqa::build::run (Magic: .mag -> GDS) and its GDS is
+# Each cell is built once in the run (yaqa::build::views) (Magic: .mag -> GDS) and its GDS is
 # run through checks/row378.drc in KLayout; the markers of the .lyrdb are
 # counted by category with the klayout.rdb API (checks/rdb_count.py). The
 # second form runs the deck on a given GDS and top cell (the test cases of
@@ -145,11 +145,10 @@ proc yaqa::qa::check_one {rep name gds top dir} {
     return [yaqa::util::report_note $rep "  report: [dict get $r report]"]
 }
 
-# check_cell -- build one cell into DIR (yaqa::build::run) and run the deck
-# on its GDS; returns the report (yaqa::util::per_cell calls it).
+# check_cell -- run the deck in DIR on the GDS of one cell (built once in
+# the run, yaqa::build::views); returns the report (yaqa::util::per_cell calls it).
 proc yaqa::qa::check_cell {rep cell dir} {
-    yaqa::util::progress "building $cell (yaqa::build::run)"
-    set b [yaqa::build::run $cell $dir]
+    set b [yaqa::build::views $cell]
     return [check_one $rep $cell [dict get $b gds] $cell $dir]
 }
 

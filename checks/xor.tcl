@@ -3,7 +3,7 @@
 #   yaqa xor CELL|DIR ...
 #   yaqa xor --gds FILE --top NAME
 #
-# Each yq cell is built (yaqa::build::run) and its GDS is compared by
+# Each yq cell is built once in the run (yaqa::build::views) and its GDS is compared by
 # checks/xor.py (klayout.db) with every cell of sg13g2_stdcell's GDS, read
 # where the kit installs it (spec kit.stdcell_gds): an XOR of the layers
 # xor.layers (Activ, GatPoly, Metal1) after aligning the prBoundary corners,
@@ -31,10 +31,6 @@ proc yaqa::xor::usage {} {
     } \n]
 }
 
-# kit_gds -- sg13g2_stdcell's GDS where the kit installs it, or bad input.
-proc yaqa::xor::kit_gds {} {
-    return [yaqa::util::need_file [file join [yaqa::spec::kit] [yaqa::spec::get kit.stdcell_gds]] "kit GDS"]
-}
 
 # compare -- run xor.py on GDS (top cell TOP) in folder DIR. Returns a dict:
 # ok (1: no kit cell equal), equal (list of {kitcell orient}), closest
@@ -42,7 +38,7 @@ proc yaqa::xor::kit_gds {} {
 # cell, per layer). A missing or unreadable kit GDS or cell GDS is bad input;
 # a comparison that does not finish fails (ok 0, detail).
 proc yaqa::xor::compare {gds top dir} {
-    set kit [kit_gds]
+    set kit [yaqa::spec::kit_file kit.stdcell_gds "kit GDS"]
     yaqa::util::need_file $gds "layout (GDS)"
     set layers [yaqa::spec::get xor.layers]
     set orients [yaqa::spec::get xor.orients]
@@ -113,11 +109,10 @@ proc yaqa::xor::check_one {rep name gds top dir} {
     return [yaqa::util::report_check $rep "$name xor" [dict get $r ok] [dict get $r detail]]
 }
 
-# check_cell -- build one cell into DIR (yaqa::build::run) and compare its
-# GDS; returns the report (yaqa::util::per_cell calls it).
+# check_cell -- compare the GDS of one cell (built once in the run,
+# yaqa::build::views) in DIR; returns the report (yaqa::util::per_cell calls it).
 proc yaqa::xor::check_cell {rep cell dir} {
-    yaqa::util::progress "building $cell (yaqa::build::run)"
-    set b [yaqa::build::run $cell $dir]
+    set b [yaqa::build::views $cell]
     return [check_one $rep $cell [dict get $b gds] $cell $dir]
 }
 
@@ -131,14 +126,14 @@ proc yaqa::xor::main {argv} {
     set gds [dict get $o gds]
     set top [dict get $o top]
     if {[yaqa::util::given_layout $gds $top $words]} {
-        kit_gds
+        yaqa::spec::kit_file kit.stdcell_gds "kit GDS"
         set dir [yaqa::util::rundir xor $top]
         set rep [yaqa::util::report_open $dir "yaqa xor --gds [file tail $gds] --top $top"]
         set rep [check_one $rep $top $gds $top $dir]
         return [yaqa::util::report_close $rep]
     }
     set cells [yaqa::util::targets $words xor]
-    kit_gds
+    yaqa::spec::kit_file kit.stdcell_gds "kit GDS"
     package require yaqa::build
     return [yaqa::util::per_cell xor "yaqa xor [join $cells { }]" $cells yaqa::xor::check_cell]
 }

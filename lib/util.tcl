@@ -119,6 +119,29 @@ proc yaqa::util::run {dir log args} {
     return $rc
 }
 
+# run_watched -- yaqa::util::run under a watchdog: the command is stopped
+# (SIGTERM to its process group, SIGKILL 10 s later) when it has not ended
+# after SECS seconds, the spec value named by the caller. Returns the exit
+# code as run does; a command stopped by the watchdog raises an error with
+# -errorcode {YAQA TIMEOUT} instead, which every caller turns into a failed
+# check: a time-out is never a pass. The watchdog decides nothing else.
+proc yaqa::util::run_watched {dir log secs args} {
+    set to [need_tool timeout]
+    if {![string is double -strict $secs] || $secs <= 0} {
+        fail "watchdog time '$secs' is not a positive number of seconds"
+    }
+    set rc [run $dir $log $to --kill-after=10 $secs {*}$args]
+    # timeout(1): 124 when the command timed out, 137 when it had to be killed
+    if {$rc == 124 || $rc == 137} {
+        set fh [open $log a]
+        puts $fh "yaqa: [file tail [lindex $args 0]] stopped by the watchdog after $secs s (exit $rc)"
+        close $fh
+        return -code error -errorcode {YAQA TIMEOUT} \
+            "[file tail [lindex $args 0]] did not end within the watchdog's $secs s and was stopped (a time-out is a failure; log $log)"
+    }
+    return $rc
+}
+
 # slurp -- the contents of a file (error if missing).
 proc yaqa::util::slurp {path} {
     need_file $path

@@ -138,6 +138,25 @@ proc yaqa::spec::kit {} {
     return $d
 }
 
+# kit_file -- the kit's file named by the kit.* value KEY (a path relative
+# to the kit folder), which must exist and not be empty; else bad input.
+proc yaqa::spec::kit_file {key {what ""}} {
+    if {$what eq ""} { set what "kit file ($key)" }
+    return [yaqa::util::need_file [file join [kit] [get $key]] $what]
+}
+
+# liberty_name -- the yq library of a corner (typ, slow ...):
+# <liberty.prefix>_<corner.NAME.lib>, like the kit's corner names.
+proc yaqa::spec::liberty_name {corner} {
+    return [get liberty.prefix]_[dict get [corner $corner] lib]
+}
+
+# liberty_file -- the committed Liberty file of a corner:
+# liberty/<liberty_name>.lib in the repository.
+proc yaqa::spec::liberty_file {corner} {
+    return [yaqa::util::path liberty [liberty_name $corner].lib]
+}
+
 # main -- 'yaqa spec [NAME|--list]': print a value, or every value with its source.
 proc yaqa::spec::main {argv} {
     lassign [yaqa::util::parse_opts $argv {list flag help flag}] o w

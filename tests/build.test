@@ -147,3 +147,29 @@ sys.stdin.read()
     }
     yt::pass $r " with the .mag locked"
 }
+
+case build-watchdog "planted: build-gatpoly-short.patch (a GatPoly rectangle of yq_inv_1 cut 0.02 um short of its strap, on which Magic's ext2spice never ends): yaqa build ends, stopped by its watchdog, and fails (exit 1) saying so" {
+    set repo [yt::copy]
+    yt::patch $repo build-gatpoly-short.patch
+    set t0 [clock seconds]
+    set r [yt::yaqa -repo $repo build yq_inv_1]
+    yt::fails $r {magic did not end within the watchdog's [0-9.]+ s and was stopped} 1
+    if {![regexp {FAIL magic:} [dict get $r out]]} { error "no FAIL line for magic:\n[yt::tail [dict get $r out]]" }
+    # nothing of the stopped Magic is left running in the run folder
+    set left {}
+    foreach c [glob -nocomplain /proc/\[0-9\]*/cwd] {
+        if {![catch {file readlink $c} d] && [string first [yt::rundir] $d] == 0} { lappend left $c }
+    }
+    if {[llength $left]} { error "processes still running in [yt::rundir]: $left" }
+}
+
+case build-watchdog-garbled "a watchdog time that is not a positive number is bad input (exit 2), never an unlimited run" {
+    foreach bad {0 -5 soon} {
+        set repo [yt::copy]
+        set p [file join $repo spec drc.spec]
+        set f [open $p]; set txt [read $f]; close $f
+        if {[regsub -line {^value build.watchdog +\S+} $txt "value build.watchdog  $bad" txt] != 1} { error "no build.watchdog line" }
+        set f [open $p w]; puts -nonewline $f $txt; close $f
+        yt::fails [yt::yaqa -repo $repo build yq_inv_1] {not a (positive )?number|not a positive number} 2
+    }
+}
