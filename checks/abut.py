@@ -2,9 +2,11 @@
 
     $PYTHON_EXE checks/abut.py CELL.gds CELL KIT.gds OUT.gds TOP NEIGHBOUR [NEIGHBOUR ...]
 
-Reads the yq cell (its GDS from 'yaqa build') and the named neighbour cells
-from the kit's sg13g2_stdcell GDS (read where the kit installs it; nothing is
-copied into the repository), and writes OUT.gds whose top cell TOP holds
+Reads the yq cell (its GDS from 'yaqa build') and the neighbour cells: a
+NEIGHBOUR written NAME is read from the kit's sg13g2_stdcell GDS (read where
+the kit installs it; nothing is copied into the repository), one written
+NAME=FILE.gds from that file (another yq cell's GDS from 'yaqa build'). It
+writes OUT.gds whose top cell TOP holds
 three rows: row 0 placed as drawn (R0, and MY mirror images), row 1 above it
 and row -1 below it mirrored about x (MX, and R180), so that row 1 shares
 row 0's VDD rail and row -1 its VSS rail. In each row the yq cell abuts
@@ -56,10 +58,26 @@ def main(argv):
     if ly.cell(yq_name) is not None:
         print(f"abut: the kit GDS already has a cell named {yq_name}", file=sys.stderr)
         return 3
+    names = []
     for n in neighbours:
-        if ly.cell(n) is None:
-            print(f"abut: no cell {n} in the kit GDS {kit_gds}", file=sys.stderr)
+        name, _, path = n.partition("=")
+        if path:
+            if ly.cell(name) is not None:
+                print(f"abut: a cell named {name} is read twice", file=sys.stderr)
+                return 3
+            try:
+                ly.read(path)
+            except Exception as exc:
+                print(f"abut: cannot read {path}: {exc}", file=sys.stderr)
+                return 3
+        if ly.cell(name) is None:
+            print(f"abut: no cell {name} in {path or 'the kit GDS ' + kit_gds}", file=sys.stderr)
             return 3
+        names.append(name)
+    neighbours = names
+    if ly.cell(yq_name) is not None:
+        print(f"abut: a neighbour's GDS already has a cell named {yq_name}", file=sys.stderr)
+        return 3
     try:
         ly.read(yq_gds)
     except Exception as exc:

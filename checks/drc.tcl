@@ -5,7 +5,8 @@
 #   build   yaqa::build::views (built once in the run: Magic, .mag -> GDS with prBoundary, pSD bands)
 #   alone   the kit's run_drc.py (drc.options, i.e. --no_density) on the cell
 #   array   checks/abut.py places the cell beside itself (as drawn and
-#           mirrored) and beside the kit cells of drc.neighbours, read from
+#           mirrored), beside every other yq cell (their views built once in
+#           the run) and beside the kit cells of drc.neighbours, read from
 #           the kit's GDS at run time, in three rows (the outer two
 #           mirrored about x, sharing the middle row's VDD and VSS rails);
 #           run_drc.py on it in flat mode
@@ -31,7 +32,7 @@ namespace eval yaqa::drc {}
 proc yaqa::drc::usage {} {
     puts "usage: yaqa drc CELL|DIR ...   (DIR: cells/ or cells/CELL)"
     puts "  for each yq cell: yaqa build, then the kit's run_drc.py [join [yaqa::spec::get drc.options]] on the"
-    puts "  cell alone and on an abutment array (itself and [join [yaqa::spec::get drc.neighbours] {, }];"
+    puts "  cell alone and on an abutment array (itself, the other yq cells and [join [yaqa::spec::get drc.neighbours] {, }];"
     puts "  three rows, the outer two mirrored and sharing the VDD and VSS rails; flat mode),"
     puts "  then the template deck row378 (yaqa::qa::row378)."
     puts "  Markers are counted by category (kit rule name) from the .lyrdb with the klayout.rdb API."
@@ -75,7 +76,7 @@ proc yaqa::drc::check_cell {rep cell dir} {
     set r [kit_drc $gds $cell [file join $dir alone] [yaqa::spec::get drc.alone_mode]]
     set rep [yaqa::util::report_check $rep "$cell alone" [dict get $r ok] [dict get $r detail]]
 
-    yaqa::util::progress "drc $cell: abutment array with [join [yaqa::spec::get drc.neighbours] {, }]"
+    yaqa::util::progress "drc $cell: abutment array with the other yq cells and [join [yaqa::spec::get drc.neighbours] {, }]"
     set adir [file join $dir array]
     file mkdir $adir
     set a [array_gds $gds $cell $adir]
@@ -114,6 +115,21 @@ proc yaqa::drc::row378 {gds top dir} {
     return [dict create ok [dict get $res ok] detail [dict get $res detail]]
 }
 
+# neighbours -- the abut.py neighbour arguments of CELL's array: every
+# other yq cell (NAME=GDS, its views built once in the run) and the kit cells
+# of drc.neighbours. A neighbour that does not build fails the array.
+proc yaqa::drc::neighbours {cell} {
+    set out {}
+    foreach c [yaqa::util::cells] {
+        if {$c eq $cell} continue
+        if {[catch {yaqa::build::views $c} b]} {
+            error "neighbour $c did not build: $b"
+        }
+        lappend out $c=[dict get $b gds]
+    }
+    return [concat $out [yaqa::spec::get drc.neighbours]]
+}
+
 # array_gds -- the abutment array of a built cell (checks/abut.py) in DIR.
 # Returns {ok 1 gds PATH top NAME placements N} or {ok 0 detail TEXT}.
 proc yaqa::drc::array_gds {gds cell dir} {
@@ -121,8 +137,11 @@ proc yaqa::drc::array_gds {gds cell dir} {
     set top [yaqa::spec::get drc.array_top]
     set out [file join $dir ${cell}_abut.gds]
     set log [file join $dir abut.log]
+    if {[catch {neighbours $cell} nb]} {
+        return [dict create ok 0 detail "abutment array not made: $nb"]
+    }
     set rc [yaqa::util::run $dir $log [yaqa::util::python] [yaqa::util::path checks abut.py] \
-                $gds $cell $kitgds $out $top {*}[yaqa::spec::get drc.neighbours]]
+                $gds $cell $kitgds $out $top {*}$nb]
     set text [yaqa::util::slurp $log]
     set n [llength [regexp -all -line -inline {^place \S+ \S+ \S+ \S+$} $text]]
     if {$rc != 0 || ![regexp -line {^done$} $text] || $n == 0 || ![file exists $out]} {

@@ -135,13 +135,13 @@ proc yaqa::lvs::check {cell gds spice cdl lef ports dir tools} {
 
     yaqa::util::progress "lvs $cell: kit KLayout LVS"
     set t0 [clock milliseconds]
-    set kl [kit_lvs $gds $cdl $cell [file join $dir klayout]]
+    set kl [watched {kit_lvs $gds $cdl $cell [file join $dir klayout]}]
     set rep [yaqa::util::report_check $rep klayout-lvs [dict get $kl ok] \
                  "[dict get $kl detail] ([elapsed $t0])"]
 
     yaqa::util::progress "lvs $cell: netgen on Magic's extraction"
     set t0 [clock milliseconds]
-    set ng [netgen $cell $spice $cdl [file join $dir netgen] $tools]
+    set ng [watched {netgen $cell $spice $cdl [file join $dir netgen] $tools}]
     set rep [yaqa::util::report_check $rep netgen-lvs [dict get $ng ok] \
                  "[dict get $ng detail] ([elapsed $t0])"]
 
@@ -151,6 +151,16 @@ proc yaqa::lvs::check {cell gds spice cdl lef ports dir tools} {
     set dl [device_list $cell $spice $cdl]
     set rep [yaqa::util::report_check $rep device-list [dict get $dl ok] [dict get $dl detail]]
     return [yaqa::util::report_close $rep]
+}
+
+# watched -- the verdict of a gate SCRIPT (run in the caller), or a failed
+# verdict when a tool of it was stopped by its watchdog.
+proc yaqa::lvs::watched {script} {
+    try {
+        return [uplevel 1 $script]
+    } trap {YAQA TIMEOUT} {msg} {
+        return [verdict 0 $msg]
+    }
 }
 
 # elapsed -- seconds since a [clock milliseconds] stamp, as text.

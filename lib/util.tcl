@@ -1,4 +1,4 @@
-# util.tcl -- shared helpers of the yaqa command: repo paths, run folders,
+# util.tcl -- shared procedures of the yaqa command: repo paths, run folders,
 # tool look-up, logged execution, progress and short reports.
 #
 # Conventions used by every yaqa package:
@@ -91,11 +91,45 @@ proc yaqa::util::python {} {
     return $py
 }
 
-# run -- run a command with stdout and stderr to a log file, in folder dir.
+# run -- run a command with stdout and stderr to a log file, in folder DIR,
+# under the watchdog of every tool run (spec tool.watchdog, run_watched).
 # Returns the exit code (0 for success; 137 when killed by a signal); never
-# raises on a non-zero exit.
-# A command that cannot start (missing program) raises a bad-input error.
+# raises on a non-zero exit. A command that cannot start (missing program)
+# raises a bad-input error; one stopped by the watchdog raises {YAQA TIMEOUT}.
 proc yaqa::util::run {dir log args} {
+    package require yaqa::spec
+    return [run_watched $dir $log [yaqa::spec::num tool.watchdog] {*}$args]
+}
+
+# run_watched -- run under a watchdog of SECS seconds, the spec value named
+# by the caller: the command is stopped (SIGTERM to its process group,
+# SIGKILL 10 s later) when it has not ended by then. Returns the exit code as
+# run does; a command stopped by the watchdog raises an error with
+# -errorcode {YAQA TIMEOUT} instead, which fails the check that ran it: a
+# time-out is never a pass. The watchdog decides nothing else.
+proc yaqa::util::run_watched {dir log secs args} {
+    set to [need_tool timeout]
+    if {![string is double -strict $secs] || $secs <= 0} {
+        fail "watchdog time '$secs' is not a positive number of seconds"
+    }
+    set t0 [clock milliseconds]
+    set rc [Exec $dir $log $to --kill-after=10 $secs {*}$args]
+    # timeout(1): 124 when the command timed out, 137 when it had to be
+    # killed; a command that ended by itself before the watchdog's time with
+    # such a code keeps it as its exit code
+    if {($rc == 124 || $rc == 137) && [clock milliseconds] - $t0 >= 1000 * $secs} {
+        set fh [open $log a]
+        puts $fh "yaqa: [file tail [lindex $args 0]] stopped by the watchdog after $secs s (exit $rc)"
+        close $fh
+        return -code error -errorcode {YAQA TIMEOUT} \
+            "[file tail [lindex $args 0]] did not end within the watchdog's $secs s and was stopped (a time-out is a failure; log $log)"
+    }
+    return $rc
+}
+
+# Exec -- the command with stdout and stderr to LOG, in folder DIR; its exit
+# code (137 when killed by a signal). A program that cannot start is bad input.
+proc yaqa::util::Exec {dir log args} {
     set here [pwd]
     cd $dir
     try {
@@ -119,29 +153,6 @@ proc yaqa::util::run {dir log args} {
     return $rc
 }
 
-# run_watched -- yaqa::util::run under a watchdog: the command is stopped
-# (SIGTERM to its process group, SIGKILL 10 s later) when it has not ended
-# after SECS seconds, the spec value named by the caller. Returns the exit
-# code as run does; a command stopped by the watchdog raises an error with
-# -errorcode {YAQA TIMEOUT} instead, which every caller turns into a failed
-# check: a time-out is never a pass. The watchdog decides nothing else.
-proc yaqa::util::run_watched {dir log secs args} {
-    set to [need_tool timeout]
-    if {![string is double -strict $secs] || $secs <= 0} {
-        fail "watchdog time '$secs' is not a positive number of seconds"
-    }
-    set rc [run $dir $log $to --kill-after=10 $secs {*}$args]
-    # timeout(1): 124 when the command timed out, 137 when it had to be killed
-    if {$rc == 124 || $rc == 137} {
-        set fh [open $log a]
-        puts $fh "yaqa: [file tail [lindex $args 0]] stopped by the watchdog after $secs s (exit $rc)"
-        close $fh
-        return -code error -errorcode {YAQA TIMEOUT} \
-            "[file tail [lindex $args 0]] did not end within the watchdog's $secs s and was stopped (a time-out is a failure; log $log)"
-    }
-    return $rc
-}
-
 # slurp -- the contents of a file (error if missing).
 proc yaqa::util::slurp {path} {
     need_file $path
@@ -160,27 +171,29 @@ proc yaqa::util::spit {path text} {
     return $path
 }
 
-# cells -- the yq cells that have a layout source (cells/<name>/<name>.mag).
+# cells -- the yq cells of the library: the cells the specification gives
+# a port order (cell.CELL.ports), sorted. Each has its sources in
+# cells/CELL; a cell whose .mag is missing is bad input where it is built.
 proc yaqa::util::cells {} {
-    set out {}
-    foreach d [lsort [glob -nocomplain -type d [path cells yq_*]]] {
-        set c [file tail $d]
-        if {[file exists [file join $d $c.mag]]} { lappend out $c }
-    }
-    return $out
+    package require yaqa::spec
+    return [lsort [lmap n [yaqa::spec::names cell.*.ports] {lindex [split $n .] 1}]]
 }
 
 # cell_dir -- the source folder of a yq cell, or an 'unknown cell' error.
 proc yaqa::util::cell_dir {cell} {
-    if {![regexp {^yq_[a-z0-9_]+$} $cell] || ![file isdirectory [path cells $cell]]} {
+    if {![regexp {^yq_[a-z0-9_]+$} $cell] || $cell ni [cells]} {
         fail "unknown cell: '$cell' (known: [join [cells] {, }])"
+    }
+    if {![file isdirectory [path cells $cell]]} {
+        fail "missing source folder of cell $cell: [path cells $cell]"
     }
     return [path cells $cell]
 }
 
 # targets -- the yq cells named by the CELL|DIR arguments of command CMD,
 # sorted, each once. A word is a cell name (cells/CELL/CELL.mag), a cell's
-# source folder (cells/CELL) or a folder of cell folders (cells/); a folder
+# source folder (cells/CELL) or the library's folder cells/ (every cell of
+# the specification, each of which must have its .mag); a folder
 # must be this repository's own, since every check builds the cell from
 # cells/CELL. Bad input: no word, an unknown cell, a cell without its .mag,
 # a folder holding no yq_*/yq_*.mag, or a folder other than the source.
@@ -198,7 +211,10 @@ proc yaqa::util::targets {words cmd} {
         set d [file normalize $w]
         set tail [file tail $d]
         set found {}
-        if {[file exists [file join $d $tail.mag]]} {
+        if {$d eq [file normalize [path cells]]} {
+            # the library's source folder: every cell of the specification
+            foreach c [cells] { dict set found $c [file join $d $c] }
+        } elseif {[file exists [file join $d $tail.mag]]} {
             dict set found $tail $d
         } else {
             foreach sub [lsort [glob -nocomplain -type d -directory $d yq_*]] {
@@ -304,6 +320,7 @@ proc yaqa::util::report_close {rep} {
 #     dispatcher exits 2);
 #   * a build that ran and left a view out ({YAQA BUILD}, from
 #     yaqa::build::run): 'CELL build: build failed: MSG';
+#   * a tool stopped by its watchdog ({YAQA TIMEOUT}): 'CELL KIND: MSG';
 #   * any other error: 'CELL KIND: stopped by an error: MSG', and the
 #     error's trace in report.txt.
 # An error raised with the option -yaqarep REPORT hands back the report as far
@@ -333,7 +350,7 @@ proc yaqa::util::per_cell {kind title cells check {finish {}}} {
             if {[dict get $rep fails] == $before} {
                 set rep [report_check $rep {*}[error_line $cell $kind $code $msg]]
             }
-            if {$code ni {{YAQA INPUT} {YAQA BUILD}}} {
+            if {$code ni {{YAQA INPUT} {YAQA BUILD} {YAQA TIMEOUT}}} {
                 set rep [report_note $rep "  trace: [string map [list \n "\n    "] [dict get $opts -errorinfo]]"]
             }
         }
@@ -354,6 +371,7 @@ proc yaqa::util::error_line {cell kind code msg} {
     switch -- $code {
         {YAQA INPUT} { return [list "$cell input" 0 $msg] }
         {YAQA BUILD} { return [list "$cell build" 0 "build failed: $msg"] }
+        {YAQA TIMEOUT} { return [list "$cell $kind" 0 $msg] }
         default      { return [list "$cell $kind" 0 "stopped by an error: $msg"] }
     }
 }

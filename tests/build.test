@@ -9,31 +9,40 @@ proc ::bt::pyrun {code args} {
     return [exec $::env(PYTHON_EXE) -c $code {*}$args]
 }
 
-case build-ok "yaqa build yq_inv_1 writes every view; GDS has prBoundary and the row's pSD bands" {
-    set r [yt::yaqa build yq_inv_1]
+case build-ok "yaqa build writes every view of every yq cell; each GDS has prBoundary and the row's pSD bands" {
+    set r [yt::yaqa build {*}[yt::cells]]
     yt::pass $r
-    set d [file join [yt::rundir] build yq_inv_1]
-    foreach f {yq_inv_1.gds yq_inv_1.ext yq_inv_1.spice yq_inv_1.pex.spice yq_inv_1.lef report.txt} {
-        if {![file exists [file join $d $f]] || [file size [file join $d $f]] == 0} { error "missing $f" }
-    }
-    # prBoundary and the pSD bands, read back from the GDS with klayout.db
-    set out [bt::pyrun {
+    package require yaqa::spec
+    set ext [expr {round([yaqa::spec::num row.psd_ext] * 1000)}]
+    set H [expr {round([yaqa::spec::num row.height] * 1000)}]
+    foreach c [yt::cells] {
+        set d [file join [yt::rundir] build $c]
+        foreach f [list $c.gds $c.ext $c.spice $c.pex.spice $c.lef report.txt] {
+            if {![file exists [file join $d $f]] || [file size [file join $d $f]] == 0} { error "$c: missing $f" }
+        }
+        # prBoundary and the pSD bands, read back from the GDS with klayout.db
+        set out [bt::pyrun {
 import sys, klayout.db as db
-ly = db.Layout(); ly.read(sys.argv[1]); c = ly.cell("yq_inv_1")
+ly = db.Layout(); ly.read(sys.argv[1]); c = ly.cell(sys.argv[2])
 b = db.Region(c.shapes(ly.find_layer(189, 4))).bbox()
 p = db.Region(c.shapes(ly.find_layer(14, 0))).merged()
 print("bound", b.left, b.bottom, b.right, b.top)
 for q in p.each(): print("psd", q.bbox().left, q.bbox().bottom, q.bbox().right, q.bbox().top)
-} [file join $d yq_inv_1.gds]]
-    package require yaqa::spec
-    set ext [expr {round([yaqa::spec::num row.psd_ext] * 1000)}]
-    set H [expr {round([yaqa::spec::num row.height] * 1000)}]
-    if {![regexp {bound 0 0 (\d+) (\d+)} $out -> W h] || $h != $H} { error "prBoundary wrong: $out" }
-    foreach band {row.psd_low row.psd_high} {
-        lassign [yaqa::spec::get $band] y0 y1
-        set want "psd [expr {-$ext}] [expr {round($y0 * 1000)}] [expr {$W + $ext}] [expr {round($y1 * 1000)}]"
-        if {[string first $want $out] < 0} { error "no pSD band '$want' in:\n$out" }
+} [file join $d $c.gds] $c]
+        if {![regexp {bound 0 0 (\d+) (\d+)} $out -> W h] || $h != $H} { error "$c: prBoundary wrong: $out" }
+        foreach band {row.psd_low row.psd_high} {
+            lassign [yaqa::spec::get $band] y0 y1
+            set want "psd [expr {-$ext}] [expr {round($y0 * 1000)}] [expr {$W + $ext}] [expr {round($y1 * 1000)}]"
+            if {[string first $want $out] < 0} { error "$c: no pSD band '$want' in:\n$out" }
+        }
     }
+}
+
+case build-library-missing-mag "the library folder cells/ with one cell's .mag removed is bad input (exit 2), never a run on the rest" {
+    set repo [yt::copy]
+    set c [lindex [yt::cells] end]
+    file delete [file join $repo cells $c $c.mag]
+    yt::fails [yt::yaqa -repo $repo drc [file join $repo cells]] "missing layout source.*$c" 2
 }
 
 case build-devices "the extracted netlist holds the six devices of the compensated inverter" {
@@ -171,5 +180,33 @@ case build-watchdog-garbled "a watchdog time that is not a positive number is ba
         if {[regsub -line {^value build.watchdog +\S+} $txt "value build.watchdog  $bad" txt] != 1} { error "no build.watchdog line" }
         set f [open $p w]; puts -nonewline $f $txt; close $f
         yt::fails [yt::yaqa -repo $repo build yq_inv_1] {not a (positive )?number|not a positive number} 2
+    }
+}
+
+case build-views-once "yaqa::build::views builds a cell once in a run: a second call returns the same views without running Magic again; a failed build fails again without being tried again" {
+    package require yaqa::build
+    set b1 [yaqa::build::views yq_inv_1]
+    set gds [dict get $b1 gds]
+    set log [dict get $b1 log]
+    set m1 [file mtime $gds]
+    # a second call must not run Magic again: its log and GDS stay as they are
+    file delete $log
+    after 1100
+    set b2 [yaqa::build::views yq_inv_1]
+    if {$b2 ne $b1} { error "second call gave other views" }
+    if {[file exists $log] || [file mtime $gds] != $m1} { error "second call ran Magic again" }
+    # a copy whose .mag is garbled: the error is raised on each call, the build tried once
+    set repo [yt::copy]
+    set p [file join $repo cells yq_inv_1 yq_inv_1.mag]
+    set f [open $p a]; puts $f "junk line"; close $f
+    set code [catch {exec tclsh << [string map [list @LIB@ [file join $repo lib]] {
+        set auto_path [linsert $auto_path 0 @LIB@]
+        package require yaqa::build
+        set n 0
+        foreach i {1 2} { if {[catch {yaqa::build::views yq_inv_1} m]} { incr n; puts "error $i: $m" } }
+        puts "errors $n"
+    }]} out]
+    if {![regexp {errors 2} $out] || [llength [regexp -all -inline {build yq_inv_1: Magic in batch} $out]] != 1} {
+        error "expected two errors from one build attempt, got:\n$out"
     }
 }

@@ -76,3 +76,43 @@ case cli-per-cell "yaqa::util::per_cell (the cell loop of qa, xor, lef, drc): ea
         if {[regexp {c_own input} $t]} { error "a FAIL line added beside the check's own:\n$t" }
     }}
 }
+
+case cli-watchdog "a tool that never returns (a netgen that sleeps on PATH) is stopped by the watchdog of spec tool.watchdog (here 3 s in a copy): netgen-lvs fails saying so, the report is written, the gates without tools still run, and nothing is left running" {
+    set repo [yt::copy]
+    set p [file join $repo spec kit.spec]
+    set f [open $p]; set txt [read $f]; close $f
+    if {[regsub -line {^value tool.watchdog +\S+} $txt "value tool.watchdog  3" txt] != 1} { error "no tool.watchdog line" }
+    set f [open $p w]; puts -nonewline $f $txt; close $f
+    # a netgen that never returns, first on PATH
+    set bin [file join [yt::rundir] bin]
+    file mkdir $bin
+    set f [open [file join $bin netgen] w]; puts $f "#!/bin/sh\nexec sleep 100000"; close $f
+    file attributes [file join $bin netgen] -permissions 0755
+    set old $::env(PATH)
+    set ::env(PATH) $bin:$old
+    try {
+        set r [yt::yaqa -repo $repo lvs yq_inv_1]
+    } finally {
+        set ::env(PATH) $old
+    }
+    yt::fails $r {FAIL netgen-lvs: netgen did not end within the watchdog's 3 s and was stopped} 1
+    yt::lines $r {{PASS cdl-header: } {PASS device-list: }}
+    set rep [yaqa::util::slurp [file join [yt::rundir] lvs yq_inv_1 report.txt]]
+    if {![regexp {verdict: FAIL} $rep]} { error "report.txt lacks the FAIL verdict" }
+    if {![catch {exec pgrep -f "sleep 100000"} pids]} {
+        exec kill {*}$pids
+        error "the stopped netgen is still running: $pids"
+    }
+}
+
+case cli-watchdog-garbled "a tool watchdog (spec tool.watchdog) that is missing, zero or not a number is bad input (exit 2), never a run without one" {
+    foreach bad {0 -1 forever {}} {
+        set repo [yt::copy]
+        set p [file join $repo spec kit.spec]
+        set f [open $p]; set txt [read $f]; close $f
+        set line [expr {$bad eq "" ? "" : "value tool.watchdog  $bad  s  \"a test value\""}]
+        if {[regsub -line {^value tool.watchdog .*$} $txt $line txt] != 1} { error "no tool.watchdog line" }
+        set f [open $p w]; puts -nonewline $f $txt; close $f
+        yt::fails [yt::yaqa -repo $repo lvs yq_inv_1] {tool.watchdog|watchdog time} 2
+    }
+}

@@ -13,13 +13,19 @@ proc ::dt::write {path text} {
     close $fh
 }
 
-case drc-clean "yq_inv_1 (given as the folder cells/) is clean alone, in the abutment array and under row378" {
+case drc-clean "every yq cell (given as the folder cells/) is clean alone, in the abutment array with the other yq cells and the kit's, and under row378" {
     set r [yt::yaqa drc [file join $yt::top cells]]
     yt::pass $r
-    set out [dict get $r out]
-    foreach pat {{PASS yq_inv_1 alone: 0 markers} {PASS yq_inv_1 array: [0-9]+ placements: 0 markers \([0-9]+ rule categories .* flat mode}
-                 {PASS yq_inv_1 row378}} {
-        if {![regexp $pat $out]} { error "output lacks '$pat':\n[yt::tail $out]" }
+    set n [llength [yt::cells]]
+    foreach c [yt::cells] {
+        yt::lines $r [list "PASS $c alone: 0 markers" \
+                          "PASS $c array: \[0-9\]+ placements: 0 markers \\(\[0-9\]+ rule categories .* flat mode" \
+                          "PASS $c row378"]
+        # the array holds every other yq cell beside it
+        set log [file join [yt::rundir] drc cells $c array abut.log]
+        foreach o [yt::cells] {
+            if {![regexp -line "^place $o " [yaqa::util::slurp $log]]} { error "$c's array has no $o" }
+        }
     }
 }
 

@@ -30,13 +30,12 @@ proc yt::lef::edit {script} {
     return $repo
 }
 
-case lef-pass "yq_inv_1: the committed LEF equals the regenerated one and its pins lie on their shapes" {
-    apply {{} {
-        set r [yt::yaqa lef yq_inv_1]
-        yt::pass $r
-        yt::lef::verdict $r "lef equal" PASS
-        yt::lef::verdict $r "lef pins" PASS
-    }}
+case lef-pass "every yq cell (the folder cells/): the committed LEF equals the regenerated one and its pins lie on their shapes" {
+    set r [yt::yaqa lef [file join $yt::top cells]]
+    yt::pass $r
+    foreach c [yt::cells] {
+        yt::lines $r [list "^\\s*PASS $c lef equal: " "^\\s*PASS $c lef pins: "]
+    }
 }
 
 case lef-pin-moved "planted: pin A moved off its shape in the committed LEF (lef-pin-moved.patch): both checks fail" {

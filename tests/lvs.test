@@ -95,16 +95,15 @@ proc lvst::without {tool} {
 
 # ---- the cell as committed ---------------------------------------------------
 
-case lvs-pass "yq_inv_1 matches its CDL in KLayout and netgen, device by device (device-list), and its CDL header passes" {
-    set r [lvst::run]
+case lvs-pass "every yq cell (the folder cells/) matches its CDL in KLayout and netgen, device by device (device-list), and its CDL header passes" {
+    set r [yt::yaqa lvs [file join $yt::top cells]]
     yt::pass $r
-    lvst::gate $r klayout-lvs PASS
-    lvst::gate $r netgen-lvs PASS
-    lvst::gate $r cdl-header PASS
-    lvst::gate $r device-list PASS
-    set rep [file join [yt::rundir] lvs yq_inv_1 report.txt]
-    if {![regexp {verdict: PASS \(4 checks, 0 failed\)} [yaqa::util::slurp $rep]]} {
-        error "report.txt lacks the PASS verdict"
+    foreach c [yt::cells] {
+        set rep [yaqa::util::slurp [file join [yt::rundir] lvs $c report.txt]]
+        foreach g {klayout-lvs netgen-lvs cdl-header device-list} {
+            if {![regexp -line "^PASS $g: " $rep]} { error "$c: no PASS line for $g in report.txt:\n$rep" }
+        }
+        if {![regexp {verdict: PASS \(4 checks, 0 failed\)} $rep]} { error "$c: report.txt lacks the PASS verdict" }
     }
 }
 

@@ -196,7 +196,9 @@ case qa-cells-dir "yaqa qa --template row378 cells (a folder of cell folders) ru
     apply {{} {
         set r [yt::yaqa qa --template row378 [file join $yt::top cells]]
         yt::pass $r
-        if {![regexp -line {^\s*PASS yq_inv_1 row378.1: } [dict get $r out]]} { error "yq_inv_1 was not run" }
+        foreach c [yt::cells] {
+            yt::lines $r [list "^\\s*PASS $c row378.1: " "^\\s*PASS $c row378.2: "]
+        }
     }}
 }
 

@@ -96,6 +96,21 @@ proc yt::fails {res pattern {code {1 2}}} {
     }
 }
 
+# yt::cells -- the yq cells of the checkout (cells/CELL/CELL.mag), each once.
+proc yt::cells {} {
+    return [yaqa::util::cells]
+}
+
+# yt::lines -- assert that the output of a yaqa run holds a line matching
+# each pattern of PATTERNS.
+proc yt::lines {res patterns} {
+    foreach pat $patterns {
+        if {![regexp -line -- $pat [dict get $res out]]} {
+            error "output lacks '$pat':\n[yt::tail [dict get $res out]]"
+        }
+    }
+}
+
 # yt::tail -- the last lines of a text, for messages.
 proc yt::tail {text {n 25}} {
     return [join [lrange [split [string trimright $text] \n] end-[expr {$n-1}] end] \n]

@@ -84,10 +84,12 @@ proc yt::xor::fake_kit {content body} {
     }
 }
 
-case xor-yq-inv-1 "yq_inv_1 (built from its .mag) is equal to no kit cell" {
-    set r [yt::yaqa xor yq_inv_1]
+case xor-cells "every yq cell (the folder cells/, each built from its .mag) is equal to no kit cell" {
+    set r [yt::yaqa xor [file join $yt::top cells]]
     yt::pass $r
-    if {![regexp {closest kit cell \S+ \(\S+\): XOR area} [dict get $r out]]} { error "no closest kit cell reported" }
+    foreach c [yt::cells] {
+        yt::lines $r [list "PASS $c xor: closest kit cell \\S+ \\(\\S+\\): XOR area"]
+    }
 }
 
 case xor-copy-r0 "sg13g2_inv_1 under a new name is flagged (exit 1)" {

@@ -53,8 +53,8 @@ One folder a stage; every value once, in the specification.
 | `checks/` | DRC, LVS, the `row378` KLayout deck, LEF and XOR checks |
 | `char/` | ngspice benches and the Liberty writer; `liberty/` holds the committed Liberty files |
 | `block/` | the block: ORFS Makefile variables, netlist, SDC, sign-off |
-| `tests/` | the runner, test files, `cases/` (inputs we write), `fixtures/` (inputs taken from elsewhere), `patches/` (deliberate test bugs) |
-| `lib/`, `bin/` | the package index and shared helpers; the `yaqa` dispatcher |
+| `tests/` | the runner, test files, `cases/` (inputs we write), `patches/` (deliberate test bugs); no test reads a file taken from elsewhere yet, so there is no `fixtures/` (the kit's files are read where the kit installs them) |
+| `lib/`, `bin/` | the package index and shared procedures; the `yaqa` dispatcher |
 
 A planted fault is a patch in `tests/patches/` that a test applies to a copy
 of the repository; its first lines say it is a deliberate test bug.
