@@ -5,19 +5,19 @@
 
 namespace eval yt::lef {}
 
-# yt::lef::verdict -- assert that a check line of a yaqa run says WORD (PASS/FAIL).
-proc yt::lef::verdict {res check word} {
-    if {![regexp -line "^\\s*$word yq_inv_1 $check: " [dict get $res out]]} {
+# yt::lef::verdict -- assert that a check line of a yaqa run on CELL says WORD (PASS/FAIL).
+proc yt::lef::verdict {res check word {cell yq_inv_1}} {
+    if {![regexp -line "^\\s*$word $cell $check: " [dict get $res out]]} {
         error "expected $word for '$check':\n[yt::tail [dict get $res out]]"
     }
 }
 
 # yt::lef::patched -- a copy of the repository with PATCH applied; runs
-# 'yaqa lef yq_inv_1' there and returns the result.
-proc yt::lef::patched {patch} {
+# 'yaqa lef CELL' there and returns the result.
+proc yt::lef::patched {patch {cell yq_inv_1}} {
     set repo [yt::copy]
     yt::patch $repo $patch
-    return [yt::yaqa -repo $repo lef yq_inv_1]
+    return [yt::yaqa -repo $repo lef $cell]
 }
 
 # yt::lef::edit -- a copy of the repository whose committed LEF of yq_inv_1
@@ -107,4 +107,21 @@ case lef-unknown-cell "an unknown cell is bad input (exit 2)" {
 
 case lef-help "yaqa lef --help prints its usage and exits 0" {
     yt::pass [yt::yaqa lef --help]
+}
+
+case lef-nor-pin-moved "planted on yq_nor2_1: pin B moved off its shape in the committed LEF (lef-nor-pin-moved.patch): both checks fail" {
+    apply {{} {
+        set r [yt::lef::patched lef-nor-pin-moved.patch yq_nor2_1]
+        yt::fails $r {pin B rect .*off its labelled shape} 1
+        yt::lef::verdict $r "lef equal" FAIL yq_nor2_1
+        yt::lef::verdict $r "lef pins" FAIL yq_nor2_1
+    }}
+}
+
+case lef-nor-pin-step-out "yq_nor2_1: pin B's right edge one grid step past its shape (lef-nor-pin-step-out.patch): lef pins fails; the committed LEF as it is passes (lef-pass)" {
+    apply {{} {
+        set r [yt::lef::patched lef-nor-pin-step-out.patch yq_nor2_1]
+        yt::fails $r {pin B rect .*off its labelled shape} 1
+        yt::lef::verdict $r "lef pins" FAIL yq_nor2_1
+    }}
 }

@@ -441,3 +441,27 @@ case lvs-dl-models-setup "each model of spec lvs.device_list.models is a MOS of 
     }
     if {[regexp -all {permute "-circuit[12] \$dev" 1 3} $block] != 2} { error "drain and source (1 3) are not permuted in the MOS block" }
 }
+
+case lvs-nor-core-cut "planted on yq_nor2_1 (lvs-nor-core-cut.patch): the NOR core's output cut from the buffer's input gate in the layout: klayout-lvs, netgen-lvs and device-list fail" {
+    set repo [yt::copy]
+    yt::patch $repo lvs-nor-core-cut.patch
+    set r [yt::yaqa -repo $repo lvs yq_nor2_1]
+    yt::fails $r {yaqa lvs yq_nor2_1: FAIL} 1
+    foreach g {klayout-lvs netgen-lvs device-list} { lvst::gate $r $g FAIL }
+    lvst::gate $r cdl-header PASS
+    # the device-list names the two gates cut from core
+    if {![regexp {unmatched in the CDL: .*g core} [lvst::gate $r device-list FAIL]]} { error "device-list does not name the devices cut from core" }
+}
+
+case lvs-nand-ab-swapped "planted on yq_nand2_1 (nand-ab-swapped.patch, fault 7 of the brief): inputs A and B exchanged in the layout's labels: klayout-lvs, netgen-lvs and device-list fail (the stacked NMOS tells the inputs apart), and so do lef equal and lef pins; cdl-header alone does not see it" {
+    set repo [yt::copy]
+    yt::patch $repo nand-ab-swapped.patch
+    set r [yt::yaqa -repo $repo lvs yq_nand2_1]
+    yt::fails $r {yaqa lvs yq_nand2_1: FAIL} 1
+    foreach g {klayout-lvs netgen-lvs device-list} { lvst::gate $r $g FAIL }
+    lvst::gate $r cdl-header PASS
+    if {![regexp {unmatched in the CDL: .*MN1 .*g A .*MN2 .*g B} [lvst::gate $r device-list FAIL]]} { error "device-list does not name MN1 and MN2" }
+    set r [yt::yaqa -repo $repo lef yq_nand2_1]
+    yt::fails $r {yaqa lef yq_nand2_1: FAIL} 1
+    yt::lines $r {{FAIL yq_nand2_1 lef equal: .*committed 'PIN A', regenerated 'PIN B'} {FAIL yq_nand2_1 lef pins: pin A rect .*off its labelled shape}}
+}
