@@ -1,23 +1,33 @@
-# block.tcl -- 'yaqa block': the yaqa block (the source thesis's 31-stage
-# inverter line, block/inv31.v, built from yq_inv_1 alone) through
-# OpenROAD-flow-scripts (block/Makefile, platform ihp-sg13g2), then its
-# sign-off gates, each read from report text:
+# block.tcl -- 'yaqa block': the yaqa block (block/yq_block.v: the source
+# thesis's 31-stage inverter line opened into a chain, and its full adder of
+# NAND gates, built from every yq cell) through OpenROAD-flow-scripts
+# (block/Makefile, platform ihp-sg13g2), then its sign-off gates, each read
+# from report text:
 #
 #   constraints  block/constraint.sdc holds exactly the specification's SDC
 #                values, derates and limits; each corner has an RC set
 #                (block.rc.CORNER) that the kit's rules file holds; the
 #                worst-case corner (block.rc.worst) shares its RC set with
 #                no other corner
-#   masters      the routed netlist (6_final.def) holds only the block's cell
-#                and the kit fill cells, block.stages of the cell
+#   netlist      the netlist's yq cells and their counts are block.cells, and
+#                every yq cell of the library (yaqa::util::cells: the cells
+#                the specification gives a port order) is among them
+#   synth        Yosys with ABC maps the behavioural full adder
+#                (block/full_adder.v) onto the cells of the typical yq
+#                Liberty, read alone (every kit cell out of reach); the mapped
+#                netlist holds yq cells only, at least one, and simulates
+#                (block/sim.tcl) to the adder's eight rows
+#   masters      the routed netlist (6_final.def) holds exactly the
+#                netlist's yq cells with their counts, and kit fill cells
 #   drc          the kit's run_drc.py --no_density on the merged GDS, in mode
 #                block.drc_mode, through yaqa::drc::kit_drc (checks/drc.tcl,
 #                as 'yaqa drc' runs it): zero markers counted in the report
 #                database (klayout.rdb), the log ended and free of exceptions
-#   lvs          write_cdl -include_fillers from the final ODB, then the
-#                kit's run_lvs.py in mode block.lvs_mode through
-#                yaqa::lvs::kit_lvs (checks/lvs.tcl, as 'yaqa lvs' runs it):
-#                "Congratulations! Netlists match." and Status PASS in its logs
+#   lvs          write_cdl -include_fillers from the final ODB, with every yq
+#                cell's CDL and the kit's, then the kit's run_lvs.py in mode
+#                block.lvs_mode through yaqa::lvs::kit_lvs (checks/lvs.tcl,
+#                as 'yaqa lvs' runs it): "Congratulations! Netlists match."
+#                and Status PASS in its logs
 #   sta.CORNER   OpenRCX with the corner's RC set, then OpenSTA with the
 #                corner's Liberty and that SPEF: setup and hold slack >= 0,
 #                no max transition, capacitance or fanout violation, every
@@ -26,11 +36,18 @@
 #                (block.rc.worst) total net capacitance above every other
 #                corner's, its total resistance not below (a swapped or a
 #                shared corner-RC pair fails)
+#   sim          the routed netlist (6_final.v) in Icarus Verilog with the yq
+#                Verilog models and their specify delays (block/sim.tcl):
+#                the chain's output for both input values and the adder's
+#                eight rows, expected values from the arithmetic
 #
 # Everything runs in the run folder runs/block/<design> (report.txt there).
 # `yaqa block --constraints` runs the constraints gate alone (no flow).
-# No step has a time limit: each is judged by its exit, its closing line and
-# its report text; a step that crashes or ends without them fails.
+# Each step is judged by its exit, its closing line and its report text; a
+# step that crashes or ends without them fails. The flow has a watchdog of
+# its own (block.watchdog.flow), every other tool run the watchdog of every
+# tool run of yaqa (tool.watchdog): a run stopped by one fails its gate;
+# nothing passes or fails on its speed.
 
 package require Tcl 8.6
 package require yaqa::util
@@ -40,21 +57,27 @@ package require yaqa::lvs
 package provide yaqa::block 0.1
 
 namespace eval yaqa::block {
+    variable here [file dirname [file normalize [info script]]]
     variable rel 1e-9   ;# relative tolerance of "equal" between two numbers written out
     # relative tolerance between a SPEF net's total capacitance and the sum of
     # its *CAP lines: OpenROAD's write_spef prints 6 significant digits
     variable spef_rel 1e-4
 }
+source [file join $yaqa::block::here sim.tcl]
 
 # usage -- the help text.
 proc yaqa::block::usage {} {
     puts "usage: yaqa block                 the block through OpenROAD, then its gates:"
-    puts "                                  constraints, masters, DRC, LVS, STA at every corner,"
-    puts "                                  RC order of the corners' extractions"
+    puts "                                  constraints, netlist, synth, masters, DRC, LVS,"
+    puts "                                  STA at every corner, RC order of the corners'"
+    puts "                                  extractions, sim"
     puts "       yaqa block --constraints   only compare block/constraint.sdc and the"
     puts "                                  corner-RC pairs with the specification"
-    puts "The block: [yaqa::spec::get block.stages] x [yaqa::spec::get block.cell] in series\
-          (block/[yaqa::spec::get block.design].v); report: runs/block/[yaqa::spec::get block.design]/report.txt"
+    set cells [lmap {c n} [yaqa::spec::get block.cells] {string cat "$n $c"}]
+    puts "The block: block/[yaqa::spec::get block.design].v, [join $cells {, }]; the chain\
+          ([yaqa::spec::get block.stages] stages) [join [yaqa::spec::get block.chain.ports] { -> }],\
+          the full adder [join [yaqa::spec::get block.adder.ports] {, }]"
+    puts "report: runs/block/[yaqa::spec::get block.design]/report.txt"
 }
 
 # main -- 'yaqa block ?--constraints?'; 0 when every gate passed.
@@ -75,10 +98,25 @@ proc yaqa::block::main {argv} {
 
 # ---- inputs -------------------------------------------------------------------
 
-# corner_lib -- the yq Liberty file of a corner: liberty/<prefix>_<lib>.lib.
-proc yaqa::block::corner_lib {corner} {
-    set c [yaqa::spec::corner $corner]
-    return [yaqa::util::path liberty [yaqa::spec::get liberty.prefix]_[dict get $c lib].lib]
+# cells -- the yq cells of the block with their counts (block.cells), a
+# dict cell -> count; bad input unless every name is a yq cell name and
+# every count a whole number above 0.
+proc yaqa::block::cells {} {
+    set v [yaqa::spec::get block.cells]
+    if {![llength $v] || [llength $v] % 2} {
+        yaqa::util::fail "specification value block.cells is not {CELL COUNT ...}: '$v'"
+    }
+    foreach {c n} $v {
+        if {![regexp {^yq_[a-z0-9_]+$} $c] || ![string is integer -strict $n] || $n < 1} {
+            yaqa::util::fail "specification value block.cells: '$c $n' is not a yq cell and a count above 0"
+        }
+    }
+    return $v
+}
+
+# ports -- the block's module ports: block.chain.ports, then block.adder.ports.
+proc yaqa::block::ports {} {
+    return [concat [yaqa::spec::get block.chain.ports] [yaqa::spec::get block.adder.ports]]
 }
 
 # rc_pair -- the RC set of a corner: {rules-file model-index} (rules file
@@ -100,32 +138,43 @@ proc yaqa::block::rc_worst {} {
 }
 
 # inputs -- every file and tool the sign-off reads, checked up front (a
-# missing one is bad input). Returns a dict.
+# missing one is bad input). Returns a dict; per yq cell of the block,
+# lef.CELL, cdl.CELL and model.CELL (its Verilog model), and 'models', the
+# dict cell -> model of every yq cell of the library.
 proc yaqa::block::inputs {} {
     set in [dict create]
-    foreach t {openroad sta yosys make klayout} {
+    foreach t {openroad sta yosys make klayout iverilog vvp env} {
         dict set in tool.$t [yaqa::util::need_tool $t]
     }
     dict set in python [yaqa::util::python]
     set flow [yaqa::util::need_env FLOW_HOME]
     dict set in flow_home $flow
     yaqa::util::need_file [file join $flow Makefile] "OpenROAD-flow-scripts Makefile (FLOW_HOME)"
-    set kit [yaqa::spec::kit]
     set design [yaqa::spec::get block.design]
-    set cell   [yaqa::spec::get block.cell]
     dict set in design $design
-    dict set in cell $cell
+    dict set in cells [cells]
     foreach {k f what} [list \
             netlist   [yaqa::util::path block $design.v]         "block netlist" \
             sdc       [yaqa::util::path block constraint.sdc]    "block constraints" \
             makefile  [yaqa::util::path block Makefile]          "block Makefile" \
             config    [yaqa::util::path block config.mk]         "block flow configuration" \
-            lef       [yaqa::util::path cells $cell $cell.lef]   "LEF of $cell" \
-            cdl       [yaqa::util::path cells $cell $cell.cdl]   "CDL of $cell" \
-            kit_lef   [file join $kit [yaqa::spec::get kit.stdcell_lef]] "kit LEF" \
-            kit_cdl   [file join $kit [yaqa::spec::get kit.stdcell_cdl]] "kit CDL"] {
+            synth_rtl [yaqa::util::path block [yaqa::spec::get block.synth.design].v] "behavioural full adder"] {
         dict set in $k [yaqa::util::need_file $f $what]
     }
+    dict set in kit_lef [yaqa::spec::kit_file kit.stdcell_lef "kit LEF"]
+    dict set in kit_cdl [yaqa::spec::kit_file kit.stdcell_cdl "kit CDL"]
+    foreach cell [dict keys [dict get $in cells]] {
+        yaqa::util::cell_dir $cell
+        foreach {k ext what} {lef lef LEF cdl cdl CDL model v "Verilog model"} {
+            dict set in $k.$cell [yaqa::util::need_file [yaqa::util::path cells $cell $cell.$ext] "$what of $cell"]
+        }
+    }
+    set models {}
+    foreach cell [yaqa::util::cells] {
+        set m [yaqa::util::path cells $cell $cell.v]
+        if {[file isfile $m]} { dict set models $cell $m }
+    }
+    dict set in models $models
     dict set in run_drc [yaqa::drc::runner]
     dict set in run_lvs [yaqa::lvs::runner]
     foreach {k v} {drc_mode block.drc_mode lvs_mode block.lvs_mode} {
@@ -135,12 +184,42 @@ proc yaqa::block::inputs {} {
         }
     }
     foreach corner [yaqa::spec::get corner.names] {
-        dict set in lib.$corner [yaqa::util::need_file [corner_lib $corner] "Liberty of corner $corner"]
+        dict set in lib.$corner [yaqa::util::need_file [yaqa::spec::liberty_file $corner] "Liberty of corner $corner"]
         lassign [rc_pair $corner] rules idx
         dict set in rc.$corner [list [yaqa::util::need_file $rules "RC rules of corner $corner"] $idx]
     }
     dict set in rc_worst [rc_worst]
+    yaqa::spec::num block.watchdog.flow
+    yaqa::spec::num tool.watchdog
     return $in
+}
+
+# watched -- a tool run under its watchdog: KIND flow is the OpenROAD flow
+# (block.watchdog.flow), KIND tool any other run (tool.watchdog, the
+# watchdog of every tool run of yaqa). Returns the exit code, or -1 when the
+# watchdog stopped the run (its message then in the variable named by
+# MSGVAR). A stopped run is a failure for every caller.
+proc yaqa::block::watched {kind msgVar dir log args} {
+    upvar 1 $msgVar msg
+    set msg ""
+    set name [expr {$kind eq "flow" ? "block.watchdog.flow" : "tool.watchdog"}]
+    try {
+        return [yaqa::util::run_watched $dir $log [yaqa::spec::num $name] {*}$args]
+    } trap {YAQA TIMEOUT} {m} {
+        set msg "$m (spec $name)"
+        return -1
+    }
+}
+
+# guarded -- the gate result of a command prefix CMD (a dict {ok detail
+# ...}), or a failed result when a tool run inside it was stopped by its
+# watchdog ({YAQA TIMEOUT}).
+proc yaqa::block::guarded {cmd} {
+    try {
+        return [{*}$cmd]
+    } trap {YAQA TIMEOUT} {m} {
+        return [dict create ok 0 detail "$m (spec tool.watchdog)"]
+    }
 }
 
 # lef_macros -- the MACRO names a LEF file defines (yaqa::lef::readfile).
@@ -150,28 +229,24 @@ proc yaqa::block::lef_macros {path} {
 }
 
 # netlist_masters -- the masters of a hand-written gate-level netlist
-# (module DESIGN with PORTS). Bad input if it does not parse as such a
-# netlist, or names a master that no LEF in KNOWN defines. Returns a dict
-# master -> count.
+# (module DESIGN with PORTS), read by yaqa::block::sim::instances. Bad
+# input if it does not read as such a netlist, or names a master that no
+# LEF in KNOWN defines. Returns a dict master -> count.
 proc yaqa::block::netlist_masters {path design ports known} {
-    set text [regsub -all -line {//.*$} [yaqa::util::slurp $path] ""]
-    if {![regexp {module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)endmodule} $text - name plist body]} {
-        yaqa::util::fail "garbled netlist [file tail $path]: no 'module ... endmodule'"
+    try {
+        set n [sim::instances [yaqa::util::slurp $path]]
+    } on error {msg} {
+        yaqa::util::fail "garbled netlist [file tail $path]: $msg"
     }
-    if {$name ne $design} {
-        yaqa::util::fail "netlist [file tail $path] defines module '$name', not block.design '$design'"
+    if {[dict get $n module] ne $design} {
+        yaqa::util::fail "netlist [file tail $path] defines module '[dict get $n module]', not block.design '$design'"
     }
-    set plist [lmap p [split $plist ,] {string trim $p}]
-    if {$plist ne $ports} {
-        yaqa::util::fail "netlist [file tail $path] has ports '[join $plist {, }]', not block.ports '[join $ports {, }]'"
+    if {[dict get $n ports] ne $ports} {
+        yaqa::util::fail "netlist [file tail $path] has ports '[join [dict get $n ports] {, }]',\
+            not block.chain.ports and block.adder.ports '[join $ports {, }]'"
     }
     set out [dict create]
-    foreach stmt [split $body ";"] {
-        set stmt [string trim [regsub -all {\s+} $stmt " "]]
-        if {$stmt eq "" || [regexp {^(input|output|inout|wire) } $stmt]} continue
-        if {![regexp {^(\w+) (\w+) ?\((.*)\)$} $stmt - master inst pins]} {
-            yaqa::util::fail "garbled netlist [file tail $path]: cannot read '$stmt'"
-        }
+    foreach {inst master} [dict get $n instances] {
         if {$master ni $known} {
             yaqa::util::fail "netlist [file tail $path]: instance $inst names cell '$master', which no LEF of the flow defines"
         }
@@ -181,6 +256,32 @@ proc yaqa::block::netlist_masters {path design ports known} {
         yaqa::util::fail "netlist [file tail $path] has no instance"
     }
     return $out
+}
+
+# counts_text -- a dict cell -> count as '32 yq_inv_1, 10 yq_nand2_1', by name.
+proc yaqa::block::counts_text {counts} {
+    return [join [lmap {m c} [lsort -stride 2 -index 0 $counts] {string cat "$c $m"}] ", "]
+}
+
+# netlist_gate -- the netlist's masters (MASTERS, from netlist_masters)
+# against block.cells (CELLS): the same yq cells with the same counts, and
+# every yq cell of the library (LIBRARY, cell names) among them. Returns
+# {ok detail}.
+proc yaqa::block::netlist_gate {masters cells library} {
+    set problems {}
+    foreach c [lsort -unique [concat [dict keys $masters] [dict keys $cells]]] {
+        set have [expr {[dict exists $masters $c] ? [dict get $masters $c] : 0}]
+        set want [expr {[dict exists $cells $c] ? [dict get $cells $c] : 0}]
+        if {$have != $want} { lappend problems "$have $c, block.cells says $want" }
+    }
+    foreach c $library {
+        if {![dict exists $cells $c]} { lappend problems "library cell $c is not in the block" }
+    }
+    set d "[counts_text $masters] (block.cells; library: [join $library {, }])"
+    if {[llength $problems]} {
+        return [dict create ok 0 detail "$d; [join $problems {; }]"]
+    }
+    return [dict create ok 1 detail $d]
 }
 
 # ---- gate: constraints ----------------------------------------------------------
@@ -433,10 +534,15 @@ proc yaqa::block::constraints_only {} {
 
 # ---- gate: masters ---------------------------------------------------------------
 
-# masters_gate -- read the COMPONENTS of a DEF text: only CELL and FILLS,
-# exactly STAGES of CELL. Returns a dict {ok detail counts}.
-proc yaqa::block::masters_gate {deftext cell fills stages} {
-    if {![regexp {\nCOMPONENTS\s+(\d+)\s*;(.*?)\nEND COMPONENTS} $deftext - n body]} {
+# masters_gate -- read the COMPONENTS of a DEF text: exactly CELLS (a dict
+# cell -> count, the netlist's yq cells) and otherwise FILLS alone. Returns
+# a dict {ok detail counts}.
+proc yaqa::block::masters_gate {deftext cells fills} {
+    # the section found by string search (a non-greedy regexp over the whole
+    # DEF takes half a second)
+    set i [string first "\nCOMPONENTS " $deftext]
+    set j [string first "\nEND COMPONENTS" $deftext $i]
+    if {$i < 0 || $j < 0 || ![regexp {^\nCOMPONENTS\s+(\d+)\s*;(.*)$} [string range $deftext $i [expr {$j - 1}]] - n body]} {
         return [dict create ok 0 detail "no COMPONENTS section in the routed DEF" counts {}]
     }
     set counts [dict create]
@@ -450,20 +556,24 @@ proc yaqa::block::masters_gate {deftext cell fills stages} {
         dict incr counts $master
         incr seen
     }
-    set summary [join [lmap {m c} [lsort -stride 2 -index 0 $counts] {string cat "$c $m"}] ", "]
+    set summary [counts_text $counts]
     if {$seen != $n} {
         return [dict create ok 0 detail "COMPONENTS declares $n, $seen read ($summary)" counts $counts]
     }
     set alien {}
     foreach m [dict keys $counts] {
-        if {$m ne $cell && $m ni $fills} { lappend alien $m }
+        if {![dict exists $cells $m] && $m ni $fills} { lappend alien $m }
     }
-    set ncell [expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}]
     if {[llength $alien]} {
-        return [dict create ok 0 detail "masters other than $cell and fill: [join $alien {, }] ($summary)" counts $counts]
+        return [dict create ok 0 detail "masters other than the netlist's yq cells and fill: [join $alien {, }] ($summary)" counts $counts]
     }
-    if {$ncell != $stages} {
-        return [dict create ok 0 detail "$ncell $cell, block.stages is $stages ($summary)" counts $counts]
+    set off {}
+    dict for {c want} $cells {
+        set have [expr {[dict exists $counts $c] ? [dict get $counts $c] : 0}]
+        if {$have != $want} { lappend off "$have $c, the netlist has $want" }
+    }
+    if {[llength $off]} {
+        return [dict create ok 0 detail "[join $off {; }] ($summary)" counts $counts]
     }
     return [dict create ok 1 detail $summary counts $counts]
 }
@@ -471,25 +581,29 @@ proc yaqa::block::masters_gate {deftext cell fills stages} {
 # ---- gate: LVS -----------------------------------------------------------------
 
 # write_cdl -- the block's CDL from the final ODB (write_cdl -include_fillers,
-# masters from the kit's and the cell's CDL), with those subcircuits
+# masters from the kit's CDL and every yq cell's), with those subcircuits
 # appended so that the LVS netlist is whole. Returns the netlist path, or
 # raises an error with the log's message.
 proc yaqa::block::write_cdl {in odb dir} {
     set top [file join $dir [dict get $in design].top.cdl]
-    set masters [list [dict get $in kit_cdl] [dict get $in cdl]]
+    set cdls [lmap c [dict keys [dict get $in cells]] {dict get $in cdl.$c}]
+    set masters [list [dict get $in kit_cdl] {*}$cdls]
     yaqa::util::spit [file join $dir write_cdl.tcl] [join [list \
         [list read_db $odb] \
         [list write_cdl -include_fillers -masters $masters $top] \
         {puts "yaqa: write_cdl end"}] \n]\n
     set log [file join $dir write_cdl.log]
-    set rc [yaqa::util::run $dir $log [dict get $in tool.openroad] -no_init -exit write_cdl.tcl]
+    set rc [watched tool why $dir $log [dict get $in tool.openroad] -no_init -exit write_cdl.tcl]
+    if {$rc < 0} { error "write_cdl: $why" }
     set text [yaqa::util::slurp $log]
     if {$rc != 0 || [regexp -line {^\[?ERROR|^Error} $text] || ![file exists $top]
         || ![regexp -line {^yaqa: write_cdl end$} $text]} {
         error "write_cdl failed (exit $rc, log $log)"
     }
     set net [file join $dir [dict get $in design].cdl]
-    set parts [list [yaqa::util::slurp $top] [yaqa::util::slurp [dict get $in cdl]] [yaqa::util::slurp [dict get $in kit_cdl]]]
+    set parts [list [yaqa::util::slurp $top]]
+    foreach f $cdls { lappend parts [yaqa::util::slurp $f] }
+    lappend parts [yaqa::util::slurp [dict get $in kit_cdl]]
     yaqa::util::spit $net [join $parts \n]\n
     return $net
 }
@@ -515,32 +629,60 @@ proc yaqa::block::lvs_gate {in odb gds top dir} {
 # ---- gate: STA -----------------------------------------------------------------
 
 # liberty_header -- problems of a corner's Liberty header against the
-# specification: library name, units, nominal voltage and temperature.
+# specification: library name (yaqa::spec::liberty_name), units, fanout
+# load, nominal voltage and temperature. The file is read by the Liberty
+# reader of yaqa char (yaqa::char::liberty::readfile: a garbled file is bad
+# input).
 proc yaqa::block::liberty_header {path corner} {
+    package require yaqa::char
     set c [yaqa::spec::corner $corner]
-    set text [yaqa::util::slurp $path]
+    set lib [yaqa::char::liberty::readfile $path]
+    set body [dict get $lib body]
     set out {}
-    set want [yaqa::spec::get liberty.prefix]_[dict get $c lib]
-    if {![regexp {library\s*\(\s*"?([^")\s]+)"?\s*\)} $text - name] || $name ne $want} {
-        lappend out "library name '[expr {[info exists name] ? $name : ""}]', want $want"
+    set want [yaqa::spec::liberty_name $corner]
+    set name [join [dict get $lib args]]
+    if {$name ne $want} {
+        lappend out "library name '$name', want $want"
     }
-    if {![regexp {time_unit\s*:\s*"?1ns"?\s*;} $text]} {
+    if {[yaqa::char::liberty::attr $body time_unit] ne "1ns"} {
         lappend out "time_unit is not 1ns (the SDC values are in ns)"
     }
-    if {![regexp -nocase {capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)} $text]} {
+    set cap {}
+    foreach st $body {
+        if {[dict get $st type] eq "complex" && [dict get $st name] eq "capacitive_load_unit"} {
+            set cap [string tolower [dict get $st args]]
+        }
+    }
+    if {[llength $cap] != 2 || ![same [lindex $cap 0] 1] || [lindex $cap 1] ne "pf"} {
         lappend out "capacitive_load_unit is not (1,pf) (the SDC values are in pF)"
     }
     # without fanout_load OpenSTA counts every fanout as 0: no fanout check
-    if {![regexp {(default_)?fanout_load\s*:\s*[0-9.]+\s*;} $text]} {
+    if {![string is double -strict [yaqa::char::liberty::attr $body default_fanout_load]]
+        && ![PinFanoutLoad $body]} {
         lappend out "no default_fanout_load (nor a pin fanout_load): OpenSTA counts every fanout as 0, the max fanout check measures nothing"
     }
     foreach {k spec} {nom_voltage vdd nom_temperature temp} {
-        if {![regexp "$k\\s*:\\s*(\[-0-9.eE+\]+)\\s*;" $text - x] || ![same $x [dict get $c $spec]]} {
-            lappend out "$k [expr {[info exists x] ? $x : "missing"}], corner.$corner.$spec is [dict get $c $spec]"
+        set x [yaqa::char::liberty::attr $body $k]
+        if {![same $x [dict get $c $spec]]} {
+            lappend out "$k [expr {$x eq "" ? "missing" : $x}], corner.$corner.$spec is [dict get $c $spec]"
         }
-        unset -nocomplain x
     }
     return $out
+}
+
+# PinFanoutLoad -- 1 when a pin of a cell in a library BODY has a numeric
+# fanout_load.
+proc yaqa::block::PinFanoutLoad {body} {
+    foreach cell $body {
+        if {[dict get $cell type] ne "group" || [dict get $cell name] ne "cell"} continue
+        foreach pin [dict get $cell body] {
+            if {[dict get $pin type] ne "group" || [dict get $pin name] ne "pin"} continue
+            if {[string is double -strict [yaqa::char::liberty::attr [dict get $pin body] fanout_load]]} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 # sta_gate -- one corner: OpenRCX on the final ODB with the corner's RC set,
@@ -564,7 +706,11 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
         [list write_spef $spef] \
         {puts "yaqa: extraction end"}] \n]\n
     set xlog [file join $dir extract_$corner.log]
-    set rc [yaqa::util::run $dir $xlog [dict get $in tool.openroad] -no_init -exit extract_$corner.tcl]
+    set rc [watched tool why $dir $xlog [dict get $in tool.openroad] -no_init -exit extract_$corner.tcl]
+    if {$rc < 0} {
+        dict set res detail "extraction failed: $why"
+        return $res
+    }
     set xtext [yaqa::util::slurp $xlog]
     if {$rc != 0 || ![file exists $spef] || [regexp -line {^\[ERROR|^Error} $xtext]
         || ![regexp -line {^yaqa: extraction end$} $xtext]} {
@@ -601,13 +747,17 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
         {report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4} \
         {puts "yaqa: violators end"}] \n]\n
     set slog [file join $dir sta_$corner.log]
-    set rc [yaqa::util::run $dir $slog [dict get $in tool.sta] -no_init -exit $script]
-    set t [yaqa::util::slurp $slog]
-    if {$rc != 0} { lappend problems "sta exited $rc" }
+    set rc [watched tool why $dir $slog [dict get $in tool.sta] -no_init -exit $script]
+    set t [expr {[file exists $slog] ? [yaqa::util::slurp $slog] : ""}]
+    if {$rc < 0} {
+        lappend problems $why
+    } elseif {$rc != 0} {
+        lappend problems "sta exited $rc"
+    }
     foreach l [split $t \n] {
         if {[regexp {^(Error|Warning)|^\[(ERROR|WARNING)} $l]} { lappend problems [string trim $l] }
     }
-    set libname [yaqa::spec::get liberty.prefix]_[dict get [yaqa::spec::corner $corner] lib]
+    set libname [yaqa::spec::liberty_name $corner]
     if {![regexp -line {^yaqa: libraries (.*)$} $t - libs] || $libs ne $libname} {
         lappend problems "libraries read: '[expr {[info exists libs] ? $libs : ""}]', want $libname"
     }
@@ -632,7 +782,7 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
         if {![regexp "(?n)^$sec\\n\\n.*\\n-+\\n(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+) \\((MET|VIOLATED)\\)" $t - pin lim val sl v]} {
             lappend problems "no '$sec' check in the report"
         } else {
-            lappend dr "$sec [expr {$sec eq {max fanout} ? $val : [format %.4f $val]}]/$lim"
+            lappend dr "$sec [if {$sec eq {max fanout}} {set val} else {format %.4f $val}]/$lim"
             # the worst pin of each check; -violators below leaves ports out
             if {$v ne "MET"} { lappend problems "$sec violated at $pin: $val, limit $lim" }
             # every net of the block has a load: a fanout of 0 is a count that did not run
@@ -802,19 +952,24 @@ proc yaqa::block::flow_figures {deftext reportlog} {
     return $out
 }
 
-# flow -- block/Makefile with the cell's GDS into WORK; returns {ok detail
-# results time}, the verdict from flow_verdict.
+# flow -- block/Makefile with the yq cells' GDS files (GDS, a list) and the
+# corners' Liberty files into WORK, under the watchdog block.watchdog.flow;
+# returns {ok detail results time}, the verdict from flow_verdict.
 proc yaqa::block::flow {in gds work} {
     set log [file join [file dirname $work] flow.log]
     file delete -force $work
     file mkdir $work
     set t0 [clock seconds]
-    set rc [yaqa::util::run [file dirname $work] $log \
-                [dict get $in tool.make] -f [dict get $in makefile] YQ_GDS=$gds WORK_HOME=$work NUM_CORES=2 \
+    set rc [watched flow why [file dirname $work] $log \
+                [dict get $in tool.make] -f [dict get $in makefile] YQ_GDS=[join $gds] WORK_HOME=$work NUM_CORES=2 \
+                YQ_TYP_LIB=[dict get $in lib.typ] YQ_SLOW_LIB=[dict get $in lib.slow] \
                 OPENROAD_EXE=[dict get $in tool.openroad] OPENSTA_EXE=[dict get $in tool.sta] \
                 YOSYS_EXE=[dict get $in tool.yosys]]
     set dt [expr {[clock seconds] - $t0}]
     set res [file join $work results ihp-sg13g2 [dict get $in design] base]
+    if {$rc < 0} {
+        return [dict create ok 0 detail "the flow failed: $why" results $res time $dt]
+    }
     set why [flow_verdict $rc [yaqa::util::slurp $log] $res]
     if {$why ne ""} {
         return [dict create ok 0 detail "the flow failed ($why; log $log)" results $res time $dt]
@@ -843,54 +998,68 @@ proc yaqa::block::flow_verdict {rc text res} {
     return $why
 }
 
-# cell_gds -- the block cell's GDS from `yaqa build` (yaqa::build::run) into
-# DIR; returns {ok detail gds}. Bad input from the build propagates.
-proc yaqa::block::cell_gds {cell dir} {
+# cell_gds -- the GDS of each yq cell of CELLS from `yaqa build`
+# (yaqa::build::views: built at most once in a run, into runs/build/CELL);
+# returns {ok detail gds}, gds the list of paths. Bad input from the build
+# propagates.
+proc yaqa::block::cell_gds {cells} {
     package require yaqa::build
-    try {
-        set b [yaqa::build::run $cell $dir]
-    } trap {YAQA BUILD} {msg} {
-        return [dict create ok 0 detail "yaqa build $cell: $msg" gds ""]
+    set out {}
+    foreach cell $cells {
+        try {
+            set b [yaqa::build::views $cell]
+        } trap {YAQA BUILD} {msg} {
+            return [dict create ok 0 detail "yaqa build $cell: $msg" gds ""]
+        }
+        set gds [dict get $b gds]
+        if {![file exists $gds] || [file size $gds] == 0} {
+            return [dict create ok 0 detail "yaqa build $cell wrote no GDS" gds ""]
+        }
+        lappend out $gds
     }
-    set gds [dict get $b gds]
-    if {![file exists $gds] || [file size $gds] == 0} {
-        return [dict create ok 0 detail "yaqa build $cell wrote no GDS" gds ""]
-    }
-    return [dict create ok 1 detail $gds gds $gds]
+    return [dict create ok 1 detail [join $out {, }] gds $out]
 }
 
 # signoff -- 'yaqa block': the flow, then every gate; 0 when all passed.
 proc yaqa::block::signoff {} {
     # the netlist first: a cell that no LEF defines is bad input
     set design [yaqa::spec::get block.design]
-    set cell [yaqa::spec::get block.cell]
-    set known {}
-    foreach lef [list [yaqa::util::need_file [yaqa::util::path cells $cell $cell.lef] LEF] [yaqa::spec::kit_file kit.stdcell_lef LEF]] {
-        lappend known {*}[lef_macros $lef]
+    set cells [cells]
+    set known [lef_macros [yaqa::spec::kit_file kit.stdcell_lef "kit LEF"]]
+    foreach cell [dict keys $cells] {
+        yaqa::util::cell_dir $cell
+        lappend known {*}[lef_macros [yaqa::util::need_file [yaqa::util::path cells $cell $cell.lef] "LEF of $cell"]]
     }
     set netlist [yaqa::util::need_file [yaqa::util::path block $design.v] "block netlist"]
-    set masters [netlist_masters $netlist $design [yaqa::spec::get block.ports] $known]
+    set masters [netlist_masters $netlist $design [ports] $known]
     set in [inputs]
     set fills [yaqa::spec::get block.fill_cells]
 
     set dir [yaqa::util::rundir block $design]
     set rep [yaqa::util::report_open $dir "yaqa block $design"]
     set t0 [clock seconds]
-    set rep [yaqa::util::report_note $rep "netlist: block/$design.v, [join [lmap {m c} $masters {string cat "$c $m"}] {, }]"]
+    set rep [yaqa::util::report_note $rep "netlist: block/$design.v, [counts_text $masters]"]
 
     yaqa::util::progress "block $design: constraints"
     set g [constraints_gate [dict get $in sdc]]
     set rep [yaqa::util::report_check $rep constraints [dict get $g ok] [dict get $g detail]]
     foreach l [dict get $g lines] { set rep [yaqa::util::report_note $rep $l] }
 
-    yaqa::util::progress "block $design: yaqa build $cell"
-    set b [cell_gds $cell [file join $dir build]]
+    set g [netlist_gate $masters $cells [yaqa::util::cells]]
+    set rep [yaqa::util::report_check $rep netlist [dict get $g ok] [dict get $g detail]]
+
+    yaqa::util::progress "block $design: Yosys and ABC on block/[yaqa::spec::get block.synth.design].v, then Icarus"
+    set g [sim::synth_gate $in [dict get $in lib.[yaqa::spec::get block.synth.corner]] [dict get $in models] [file join $dir synth]]
+    set rep [yaqa::util::report_check $rep synth [dict get $g ok] [dict get $g detail]]
+
+    yaqa::util::progress "block $design: yaqa build [join [dict keys $cells] {, }]"
+    set b [cell_gds [dict keys $cells]]
     set gates {masters drc lvs}
     foreach c [yaqa::spec::get corner.names] { lappend gates sta.$c }
-    lappend gates rc.order
+    lappend gates rc.order sim
     if {![dict get $b ok]} {
         set rep [yaqa::util::report_check $rep build 0 [dict get $b detail]]
-        foreach gname $gates { set rep [yaqa::util::report_check $rep $gname 0 "not run: no GDS of $cell"] }
+        foreach gname $gates { set rep [yaqa::util::report_check $rep $gname 0 "not run: no GDS of every cell"] }
         return [yaqa::util::report_close $rep]
     }
 
@@ -910,15 +1079,15 @@ proc yaqa::block::signoff {} {
         set rep [yaqa::util::report_note $rep $l]
     }
 
-    set g [masters_gate $deftext $cell $fills [yaqa::spec::num block.stages]]
+    set g [masters_gate $deftext $masters $fills]
     set rep [yaqa::util::report_check $rep masters [dict get $g ok] [dict get $g detail]]
 
     yaqa::util::progress "block $design: kit DRC (yaqa::drc::kit_drc, run_drc.py [join [yaqa::spec::get drc.options]])"
-    set g [yaqa::drc::kit_drc $gds $design [file join $dir drc] [dict get $in drc_mode]]
+    set g [guarded [list yaqa::drc::kit_drc $gds $design [file join $dir drc] [dict get $in drc_mode]]]
     set rep [yaqa::util::report_check $rep drc [dict get $g ok] [dict get $g detail]]
 
     yaqa::util::progress "block $design: kit LVS (yaqa::lvs::kit_lvs, run_lvs.py --run_mode=[dict get $in lvs_mode])"
-    set g [lvs_gate $in $odb $gds $design [file join $dir lvs]]
+    set g [guarded [list lvs_gate $in $odb $gds $design [file join $dir lvs]]]
     set rep [yaqa::util::report_check $rep lvs [dict get $g ok] [dict get $g detail]]
 
     set spefs {}
@@ -930,6 +1099,10 @@ proc yaqa::block::signoff {} {
     }
     set g [rc_order_gate $in $spefs]
     set rep [yaqa::util::report_check $rep rc.order [dict get $g ok] [dict get $g detail]]
+
+    yaqa::util::progress "block $design: Icarus Verilog on 6_final.v with the yq models"
+    set g [sim::sim_gate $in [file join $res 6_final.v] [dict get $in models] [file join $dir sim]]
+    set rep [yaqa::util::report_check $rep sim [dict get $g ok] [dict get $g detail]]
     set rep [yaqa::util::report_note $rep "total time: [expr {[clock seconds] - $t0}] s"]
     return [yaqa::util::report_close $rep]
 }

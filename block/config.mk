@@ -1,10 +1,11 @@
 # config.mk -- OpenROAD-flow-scripts design configuration of the yaqa block:
-# the source thesis's 31-stage inverter line (block/inv31.v), built from
-# yq_inv_1 alone, on the ihp-sg13g2 platform.
+# the source thesis's 31-stage inverter line and its full adder
+# (block/yq_block.v), built from the yq cells, on the ihp-sg13g2 platform.
 #
 # Read by $(FLOW_HOME)/Makefile through block/Makefile, which sets the YQ_*
-# variables from the specification (spec/block.spec and others) and the
-# yq_inv_1 GDS from `yaqa build` (YQ_GDS).
+# variables from the specification (spec/block.spec and others), the yq
+# cells' GDS from `yaqa build` (YQ_GDS) and their Liberty files (YQ_TYP_LIB,
+# YQ_SLOW_LIB).
 
 ifeq ($(YQ_ROOT),)
   $(error block/config.mk is read through block/Makefile, which sets YQ_ROOT)
@@ -17,15 +18,15 @@ export DESIGN_NAME = $(YQ_DESIGN)
 export SYNTH_NETLIST_FILES = $(YQ_ROOT)/block/$(YQ_DESIGN).v
 export SDC_FILE            = $(YQ_ROOT)/block/constraint.sdc
 
-# The yq cell: LEF (committed), GDS (made by `yaqa build`), Liberty per corner.
-export ADDITIONAL_LEFS      = $(YQ_ROOT)/cells/$(YQ_CELL)/$(YQ_CELL).lef
+# The yq cells: LEF (committed), GDS (made by `yaqa build`), Liberty per corner.
+export ADDITIONAL_LEFS      = $(foreach c,$(YQ_CELLS),$(YQ_ROOT)/cells/$(c)/$(c).lef)
 export ADDITIONAL_GDS       = $(YQ_GDS)
-export ADDITIONAL_TYP_LIBS  = $(YQ_ROOT)/liberty/$(YQ_TYP_LIB)
-export ADDITIONAL_SLOW_LIBS = $(YQ_ROOT)/liberty/$(YQ_SLOW_LIB)
+export ADDITIONAL_TYP_LIBS  = $(YQ_TYP_LIB)
+export ADDITIONAL_SLOW_LIBS = $(YQ_SLOW_LIB)
 
 # Kit cells: fill cells only. Every other kit cell is dont_use (the resizer
 # has none to insert); the masters gate of `yaqa block` fails any cell other
-# than yq_inv_1 and fill in the routed block (an antenna diode too).
+# than the netlist's yq cells and fill in the routed block (an antenna diode too).
 export FILL_CELLS     = $(YQ_FILL_CELLS)
 export DONT_USE_CELLS = $(YQ_KIT_DONT_USE)
 # No buffer may be inserted: ports unbuffered, no tie repair, no timing-

@@ -1,8 +1,9 @@
-# constraint.sdc -- timing constraints of the inv31 block (yaqa).
-# The chain is combinational: a virtual clock times input port to output port.
+# constraint.sdc -- timing constraints of the yaqa block (yq_block).
+# The chain and the full adder are combinational: a virtual clock times
+# input port to output port.
 # Every value is the one of spec/block.spec named beside it (sources there);
 # tests/block.test and `yaqa block` compare this file with the specification.
-current_design inv31
+current_design yq_block
 
 # block.sdc.period
 set clk_period 10.0

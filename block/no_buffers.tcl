@@ -1,8 +1,8 @@
 # no_buffers.tcl -- OpenROAD-flow-scripts hook of the yaqa block, read before
 # the resize step (PRE_RESIZE_TCL) and before clock-tree synthesis (PRE_CTS_TCL).
 #
-# The block may hold yq_inv_1 and the kit's fill cells only, and there is no
-# yq buffer: every other kit cell is dont_use, so the steps that insert
+# The block may hold its yq cells and the kit's fill cells only, and there is
+# no yq buffer: every other kit cell is dont_use, so the steps that insert
 # buffers stop with "no buffers found" (RSZ-0022, RSZ-0110). Here:
 #   * repair_design (resize step) is not run; slew, capacitance and fanout
 #     limits are checked at sign-off (`yaqa block`: OpenSTA on the routed block);
@@ -11,7 +11,7 @@
 
 # repair_design_helper -- the flow's resize-step repair, made a logged no-op.
 proc repair_design_helper {} {
-  puts "yaqa: repair_design not run: the block may hold no buffer (yq_inv_1 and fill cells only)"
+  puts "yaqa: repair_design not run: the block may hold no buffer (its yq cells and fill cells only)"
 }
 
 # clock_tree_synthesis -- skipped when the design has virtual clocks only.

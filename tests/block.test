@@ -1,13 +1,15 @@
 # block.test -- the block (block/, spec/block.spec, yaqa block): the SDC,
-# derates, limits and corner-RC pairs against the specification; the flow
-# and its gates (masters, DRC, LVS, STA, RC order of the corners) on the
-# routed block; each gate with
+# derates, limits and corner-RC pairs against the specification; the
+# netlist against block.cells; the synthesis of the behavioural full adder
+# onto the yq cells; the flow and its gates (masters, DRC, LVS, STA, RC
+# order of the corners, simulation) on the routed block; each gate with
 # cases just past its limit on each side, just inside, and a removed or
 # garbled input; bad input (a netlist naming a missing cell, openroad not
-# on PATH).
+# on PATH); the watchdogs.
 #
-# The flow runs once (case block-flow); the gate cases after it reuse its
-# run folder, or run the flow themselves when run alone.
+# The flow runs once in a run of the suite (the first case that needs it,
+# block-flow in a whole run); the gate cases after it only read its run
+# folder, or run the flow themselves when run alone.
 
 package require yaqa::block
 
@@ -65,6 +67,46 @@ proc ytb::expect {res ok pattern what} {
     }
     if {![regexp -nocase -- $pattern $d]} {
         error "$what: detail lacks '$pattern': $d"
+    }
+}
+
+# ytb::in_copy -- SCRIPT evaluated in a fresh interpreter that loads the
+# yaqa packages of the repository copy REPO (a patched copy's own
+# block/sim.tcl, say); returns its result.
+proc ytb::in_copy {repo script} {
+    set i [interp create]
+    try {
+        $i eval [list set auto_path [linsert $::auto_path 0 [file join $repo lib]]]
+        $i eval {package require yaqa::block}
+        return [$i eval $script]
+    } finally {
+        interp delete $i
+    }
+}
+
+# ytb::with_spec -- SCRIPT evaluated (in the caller) with $YAQA_SPEC on a
+# copy of the specification in which value NAME is VALUE; returns its result.
+proc ytb::with_spec {name value script} {
+    set spec [file join [yt::rundir] spec-[string map {. -} $name]]
+    file delete -force $spec
+    file mkdir $spec
+    foreach f [glob -directory [file join $yt::top spec] *.spec] { file copy $f $spec }
+    set hit 0
+    set re "(?n)^value [string map {. \\.} $name] +(\\{\[^\}\]*\\}|\[^\\s\{\]\\S*)"
+    foreach f [glob -directory $spec *.spec] {
+        set text [yaqa::util::slurp $f]
+        if {[regsub $re $text [string map {\\ \\\\ & \\&} "value $name [list $value]"] text]} {
+            yaqa::util::spit $f $text
+            incr hit
+        }
+    }
+    if {$hit != 1} { error "with_spec: value $name found $hit times" }
+    set old [expr {[info exists ::env(YAQA_SPEC)] ? $::env(YAQA_SPEC) : ""}]
+    try {
+        set ::env(YAQA_SPEC) $spec
+        return [uplevel 1 $script]
+    } finally {
+        if {$old eq ""} { unset -nocomplain ::env(YAQA_SPEC) } else { set ::env(YAQA_SPEC) $old }
     }
 }
 
@@ -176,7 +218,7 @@ case block-rc-pairs "a corner paired with an RC model its rules file lacks fails
 
 # ---- bad input ---------------------------------------------------------------
 
-case block-missing-cell "planted: block-missing-cell.patch (a netlist naming a cell no LEF defines) is bad input (exit 2)" {
+case block-missing-cell "planted: block-missing-cell.patch (the block's netlist naming a cell no LEF defines) is bad input (exit 2)" {
     set repo [yt::copy]
     yt::patch $repo block-missing-cell.patch
     yt::fails [yt::yaqa -repo $repo block] {instance u16 names cell 'yq_inv_9', which no LEF of the flow defines} 2
@@ -216,23 +258,32 @@ case block-flow-fails "planted: block-flow-fails.patch (the CTS hook removed) st
     }
 }
 
-case block-flow "yaqa block: the flow, then masters, DRC, LVS, STA at every corner and the RC order of the corners pass" {
+case block-flow "yaqa block: constraints, netlist, synth, the flow, then masters, DRC, LVS, STA at every corner, the RC order of the corners and sim pass" {
     set run [ytb::flowrun]
     set rep [yaqa::util::slurp [file join $run report.txt]]
     if {![regexp -line {^verdict: PASS } $rep]} {
         error "yaqa block did not pass:\n[join [lsearch -all -inline -regexp [split $rep \n] {^FAIL}] \n]"
     }
-    set gates {constraints flow masters drc lvs}
+    set gates {constraints netlist synth flow masters drc lvs}
     foreach c [yaqa::spec::get corner.names] { lappend gates sta.$c }
-    lappend gates rc.order
+    lappend gates rc.order sim
     foreach g $gates {
         if {![regexp -line "^PASS $g: " $rep]} { error "report.txt lacks 'PASS $g'" }
     }
-    foreach l {{^die: 90.00 x 94.00 um$} {^cell area: .* utilisation} {^flow time: \d+ s$}
-               {^PASS masters: .*\m31 yq_inv_1$}
-               {^PASS drc: 0 markers \(\d+ rule categories in 6_final_inv31_full\.lyrdb\), flat mode, }
-               {^PASS lvs: deep mode, inv31\.cdl from 6_final\.odb: deck: Netlists match; Status: PASS$}} {
-        if {![regexp -line $l $rep]} { error "report.txt lacks a line '$l'" }
+    set design [yaqa::spec::get block.design]
+    lassign [yaqa::spec::get block.die_area] x0 y0 x1 y1
+    set cells [lsort -stride 2 -index 0 [yaqa::spec::get block.cells]]
+    set counts [join [lmap {c n} $cells {string cat "\\m$n $c"}] {.*}]
+    foreach l [list \
+            [format {^die: %.2f x %.2f um$} [expr {$x1 - $x0}] [expr {$y1 - $y0}]] \
+            {^cell area: .* utilisation} {^flow time: \d+ s$} \
+            "^PASS netlist: [join [lmap {c n} $cells {string cat "$n $c"}] {, }] \\(block.cells; " \
+            "^PASS masters: .*$counts\$" \
+            {^PASS synth: full_adder mapped onto (\d+ yq_\w+(, )?)+; 8 rows as expected } \
+            "^PASS drc: 0 markers \\(\\d+ rule categories in 6_final_${design}_full\\.lyrdb\\), flat mode, " \
+            "^PASS lvs: deep mode, $design\\.cdl from 6_final\\.odb: deck: Netlists match; Status: PASS\$" \
+            {^PASS sim: 6_final\.v with \d+ yq models: 10 rows as expected .*; chain delay in simulation: A=1 [0-9.]+ ns, A=0 [0-9.]+ ns$}] {
+        if {![regexp -line -- $l $rep]} { error "report.txt lacks a line '$l'" }
     }
 }
 
@@ -254,34 +305,42 @@ case block-flow-log "flow verdict: the flow's log and results as written pass; a
     }
 }
 
-case block-masters-sides "masters gate: 30 or 32 inverters, a kit cell in place of one, a decap among the fill, a garbled DEF fail" {
+case block-masters-sides "masters gate: for each yq cell of the block one instance less or one more, the kit cell of the same function in place of one, a decap among the fill, another netlist count, a garbled DEF fail" {
     set def [yaqa::util::slurp [file join [ytb::results [ytb::flowrun]] 6_final.def]]
-    set cell [yaqa::spec::get block.cell]
+    set cells [yaqa::spec::get block.cells]
     set fills [yaqa::spec::get block.fill_cells]
-    set n [yaqa::spec::num block.stages]
-    ytb::expect [yaqa::block::masters_gate $def $cell $fills $n] 1 "\\m$n $cell" "routed DEF"
-    # one inverter less (component dropped, count line fixed)
+    ytb::expect [yaqa::block::masters_gate $def $cells $fills] 1 {yq_inv_1} "routed DEF"
     regexp {COMPONENTS (\d+) ;} $def - nc
-    set less [regsub -line {^\s*- u7 yq_inv_1 .*;$} $def ""]
-    set less [regsub {COMPONENTS \d+ ;} $less "COMPONENTS [expr {$nc - 1}] ;"]
-    ytb::expect [yaqa::block::masters_gate $less $cell $fills $n] 0 "[expr {$n - 1}] $cell, block.stages" "one inverter less"
-    # one inverter more
-    regexp -line {^\s*- u7 yq_inv_1 .*;$} $def line
-    set more [string map [list $line "$line\n[string map {{- u7 } {- u7b }} $line]"] $def]
-    set more [regsub {COMPONENTS \d+ ;} $more "COMPONENTS [expr {$nc + 1}] ;"]
-    ytb::expect [yaqa::block::masters_gate $more $cell $fills $n] 0 "[expr {$n + 1}] $cell, block.stages" "one inverter more"
-    # a kit inverter in place of one yq inverter; a decap among the fill
-    set kit [regsub -line {^(\s*)- u7 yq_inv_1 } $def {\1- u7 sg13g2_inv_1 }]
-    ytb::expect [yaqa::block::masters_gate $kit $cell $fills $n] 0 {other than .*sg13g2_inv_1} "kit inverter"
+    # an instance of each yq cell of the block, and the kit cell of the same function
+    foreach {cell inst kit} {yq_inv_1 u7 sg13g2_inv_1 yq_nand2_1 h1_n2 sg13g2_nand2_1 yq_nor2_1 o1 sg13g2_nor2_1} {
+        set n [dict get $cells $cell]
+        if {![regexp -line "^\\s*- $inst $cell .*;\$" $def line]} { error "no instance $inst of $cell in the routed DEF" }
+        # one less (component dropped, count line fixed)
+        set less [string map [list "$line\n" ""] $def]
+        set less [regsub {COMPONENTS \d+ ;} $less "COMPONENTS [expr {$nc - 1}] ;"]
+        ytb::expect [yaqa::block::masters_gate $less $cells $fills] 0 "^[expr {$n - 1}] $cell, the netlist has $n " "one $cell less"
+        # one more
+        set more [string map [list $line "$line\n[string map [list "- $inst " "- ${inst}_b "] $line]"] $def]
+        set more [regsub {COMPONENTS \d+ ;} $more "COMPONENTS [expr {$nc + 1}] ;"]
+        ytb::expect [yaqa::block::masters_gate $more $cells $fills] 0 "^[expr {$n + 1}] $cell, the netlist has $n " "one $cell more"
+        # the kit cell of the same function in its place
+        set swap [string map [list $line [string map [list " $cell " " $kit "] $line]] $def]
+        ytb::expect [yaqa::block::masters_gate $swap $cells $fills] 0 "other than the netlist's yq cells and fill: $kit " "$kit for $inst"
+    }
+    # a decap among the fill
     set decap [regsub -line {^(\s*- FILLER\S+) sg13g2_fill_8 } $def {\1 sg13g2_decap_8 }]
-    ytb::expect [yaqa::block::masters_gate $decap $cell $fills $n] 0 {other than .*sg13g2_decap_8} "decap"
+    ytb::expect [yaqa::block::masters_gate $decap $cells $fills] 0 {other than .*sg13g2_decap_8} "decap"
+    # a netlist count other than the DEF's
+    set off [dict replace $cells yq_nor2_1 [expr {[dict get $cells yq_nor2_1] + 1}]]
+    ytb::expect [yaqa::block::masters_gate $def $off $fills] 0 {yq_nor2_1, the netlist has } "netlist count"
     # garbled: a count that disagrees, an unread line, no section
     set miscount [regsub {COMPONENTS \d+ ;} $def "COMPONENTS [expr {$nc + 1}] ;"]
-    ytb::expect [yaqa::block::masters_gate $miscount $cell $fills $n] 0 {declares} "miscount"
+    ytb::expect [yaqa::block::masters_gate $miscount $cells $fills] 0 {declares} "miscount"
     set garbled [regsub -line {^(\s*)- u7 yq_inv_1 } $def {\1+ u7 yq_inv_1 }]
-    ytb::expect [yaqa::block::masters_gate $garbled $cell $fills $n] 0 {unread line} "garbled line"
-    ytb::expect [yaqa::block::masters_gate "VERSION 5.8 ;\n" $cell $fills $n] 0 {no COMPONENTS} "no section"
+    ytb::expect [yaqa::block::masters_gate $garbled $cells $fills] 0 {unread line} "garbled line"
+    ytb::expect [yaqa::block::masters_gate "VERSION 5.8 ;\n" $cells $fills] 0 {no COMPONENTS} "no section"
 }
+
 
 # ytb::sliver_py -- adds a Metal1 (8/0) sliver WIDTH um wide, 5 um long, in
 # the empty die margin: python IN OUT TOPCELL WIDTH (rule M1.a, Metal1 min.
@@ -312,14 +371,16 @@ case block-drc-planted "DRC gate (yaqa::drc::kit_drc in block.drc_mode): a Metal
     ytb::expect $r 0 {.} "truncated GDS"
 }
 
-case block-lvs-planted "LVS gate (yaqa::lvs::kit_lvs in block.lvs_mode): two nets swapped on one instance of the block's CDL fails; a truncated CDL or GDS fails" {
+case block-lvs-planted "LVS gate (yaqa::lvs::kit_lvs in block.lvs_mode): two nets swapped on one inverter, or output and input swapped on one NAND2 of the adder, in the block's CDL fail; a truncated CDL or GDS fails" {
     set run [ytb::flowrun]
     set design [yaqa::spec::get block.design]
     set mode [yaqa::spec::get block.lvs_mode]
     set gds [file join [ytb::results $run] 6_final.gds]
     set net [file join $run lvs $design.cdl]
     set swap [ytb::variant $net swap.cdl {^Xu5 (\S+) (\S+) } {Xu5 \2 \1 }]
-    ytb::expect [yaqa::lvs::kit_lvs $gds $swap $design [file join [yt::rundir] lvs-swap] $mode] 0 {Status: FAIL} "swapped nets"
+    ytb::expect [yaqa::lvs::kit_lvs $gds $swap $design [file join [yt::rundir] lvs-swap] $mode] 0 {Status: FAIL} "swapped nets on u5"
+    set nand [ytb::variant $net nand.cdl {^Xh2_n3 (\S+) (\S+) } {Xh2_n3 \2 \1 }]
+    ytb::expect [yaqa::lvs::kit_lvs $gds $nand $design [file join [yt::rundir] lvs-nand] $mode] 0 {Status: FAIL} "Y and A swapped on h2_n3"
     set t [yaqa::util::slurp $net]
     set cut [yaqa::util::spit [file join [yt::rundir] cut.cdl] [string range $t 0 [expr {[string first "Xu20 " $t] - 1}]]]
     ytb::expect [yaqa::lvs::kit_lvs $gds $cut $design [file join [yt::rundir] lvs-cut] $mode] 0 {.} "truncated CDL"
@@ -459,4 +520,155 @@ case block-rc-swapped "planted: block-rc-swapped.patch (typ with the max RC rule
         unset -nocomplain ::env(YAQA_SPEC)
     }
     ytb::expect $g 0 {^slow \(IHP_rcx_patterns.rules\) .*; typ \(ihp-sg13g2.max.magic.rules\) .*slow capacitance .* is not above typ's} "swapped pair"
+}
+
+# ---- the netlist (gate netlist) ----------------------------------------------
+
+case block-netlist-sides "netlist gate: the committed netlist passes; block.cells one off for each yq cell, a yq cell of the library left out of the block, a cell of block.cells missing from the netlist fail; a netlist with its ports in another order, a garbled statement or an unknown cell is bad input" {
+    set design [yaqa::spec::get block.design]
+    set netlist [file join $yt::top block $design.v]
+    set cells [yaqa::spec::get block.cells]
+    set known [concat [yaqa::block::lef_macros [yaqa::spec::kit_file kit.stdcell_lef]] [dict keys $cells]]
+    set m [yaqa::block::netlist_masters $netlist $design [yaqa::block::ports] $known]
+    set lib [yaqa::util::cells]
+    ytb::expect [yaqa::block::netlist_gate $m $cells $lib] 1 "^[yaqa::block::counts_text $cells] \\(block.cells" "committed netlist"
+    dict for {c n} $cells {
+        foreach d {-1 1} {
+            set off [dict replace $cells $c [expr {$n + $d}]]
+            ytb::expect [yaqa::block::netlist_gate $m $off $lib] 0 "$n $c, block.cells says [expr {$n + $d}]" "block.cells $c [expr {$n + $d}]"
+        }
+    }
+    ytb::expect [yaqa::block::netlist_gate $m $cells [concat $lib yq_dff_1]] 0 {library cell yq_dff_1 is not in the block} "library cell left out"
+    ytb::expect [yaqa::block::netlist_gate [dict remove $m yq_nor2_1] $cells $lib] 0 {0 yq_nor2_1, block.cells says 1} "cell missing from the netlist"
+    foreach {name from to pattern} {
+        ports   {^module yq_block \(A, Y, }  {module yq_block (Y, A, }    {has ports 'Y, A, }
+        garbled {^  yq_nor2_1 o1 \(}         {  yq_nor2_1 o1 o2 (}        {garbled netlist .*cannot read 'yq_nor2_1 o1 o2}
+        unknown {^  yq_nand2_1 h1_n3 }       {  yq_nand2_9 h1_n3 }        {instance h1_n3 names cell 'yq_nand2_9'}
+    } {
+        set f [ytb::variant $netlist $name.v $from $to]
+        if {![catch {yaqa::block::netlist_masters $f $design [yaqa::block::ports] $known} msg opts]} {
+            error "$name: the netlist was read without an error"
+        }
+        if {[lrange [dict get $opts -errorcode] 0 1] ne {YAQA INPUT} || ![regexp -- $pattern $msg]} {
+            error "$name: not the bad input expected ('$pattern'): $msg"
+        }
+    }
+}
+
+# ---- synthesis onto the yq cells (gate synth) --------------------------------
+
+case block-synth-sides "synth gate: the behavioural full adder maps onto yq cells alone and simulates to its eight rows; planted: the yq Liberty without its functions (block-synth-no-function.patch) fails; a missing, truncated or empty Liberty, or a missing RTL, fails; a mapped netlist with a kit cell, with no cell, garbled, or without a cell's model fails" {
+    set in [yaqa::block::inputs]
+    set lib [dict get $in lib.[yaqa::spec::get block.synth.corner]]
+    set models [dict get $in models]
+    set dir [file join [yt::rundir] synth]
+    set g [yaqa::block::sim::synth_gate $in $lib $models $dir]
+    ytb::expect $g 1 {^full_adder mapped onto (\d+ yq_\w+(, )?)+; 8 rows as expected} "the committed Liberty"
+    foreach m [dict keys [dict get $g cells]] {
+        if {![string match yq_* $m]} { error "the mapped netlist holds $m" }
+    }
+    # planted: the Liberty's functions removed
+    set repo [yt::copy]
+    yt::patch $repo block-synth-no-function.patch
+    set nofn [file join $repo liberty [file tail $lib]]
+    ytb::expect [yaqa::block::sim::synth_gate $in $nofn $models [file join [yt::rundir] nofn]] 0 {yosys failed} "Liberty without functions"
+    # the Liberty missing, truncated, empty; the RTL missing
+    ytb::expect [yaqa::block::sim::synth_gate $in [file join [yt::rundir] none.lib] $models [file join [yt::rundir] none]] 0 {Liberty missing or empty} "no Liberty"
+    set t [yaqa::util::slurp $lib]
+    set cut [yaqa::util::spit [file join [yt::rundir] cut.lib] [string range $t 0 [expr {[string length $t] / 2}]]]
+    ytb::expect [yaqa::block::sim::synth_gate $in $cut $models [file join [yt::rundir] cut]] 0 {yosys failed} "truncated Liberty"
+    set empty [yaqa::util::spit [file join [yt::rundir] empty.lib] ""]
+    ytb::expect [yaqa::block::sim::synth_gate $in $empty $models [file join [yt::rundir] empty]] 0 {Liberty missing or empty} "empty Liberty"
+    set rtl [file join $repo block [yaqa::spec::get block.synth.design].v]
+    file delete $rtl
+    ytb::expect [ytb::in_copy $repo [list yaqa::block::sim::synth_gate $in $lib $models [file join [yt::rundir] nortl]]] 0 \
+        {behavioural full adder missing} "no RTL"
+    # the mapped netlist: a kit cell in place of a yq cell, no cell, garbled, a model missing
+    set mapped [file join $dir [yaqa::spec::get block.synth.design].mapped.v]
+    set kit [ytb::variant $mapped kit.v {^(\s*)yq_nand2_1 } {\1sg13g2_nand2_1 }]
+    ytb::expect [yaqa::block::sim::mapped_gate $in $kit $models [file join [yt::rundir] kit]] 0 {sg13g2_nand2_1 is not a yq cell} "kit cell"
+    set none [yaqa::util::spit [file join [yt::rundir] nocell.v] \
+        "module full_adder(a, b, ci, s, co);\n  input a;\n  input b;\n  input ci;\n  output s;\n  output co;\n  assign s = a;\n  assign co = b;\nendmodule\n"]
+    ytb::expect [yaqa::block::sim::mapped_gate $in $none $models [file join [yt::rundir] nocell]] 0 {holds no cell} "no cell"
+    set t [yaqa::util::slurp $mapped]
+    set cut [yaqa::util::spit [file join [yt::rundir] cut.v] [string range $t 0 [expr {[string length $t] / 2}]]]
+    ytb::expect [yaqa::block::sim::mapped_gate $in $cut $models [file join [yt::rundir] cutv]] 0 {not read} "garbled mapped netlist"
+    foreach c [dict keys [dict get $g cells]] {
+        ytb::expect [yaqa::block::sim::mapped_gate $in $mapped [dict remove $models $c] [file join [yt::rundir] nomodel]] 0 \
+            "no Verilog model of $c" "model of $c missing"
+    }
+}
+
+# ---- simulation of the routed block (gate sim) -------------------------------
+
+case block-sim-sides "sim gate: the routed netlist with the yq models gives the chain's two rows and the adder's eight; planted: yq_inv_1's model with a buffer's function (block-sim-model-swapped.patch) or one expected row wrong (block-sim-wrong-row.patch) fails; a model missing, the netlist missing, truncated or garbled, the models without their delays (no -gspecify) fail" {
+    set in [yaqa::block::inputs]
+    set v [file join [ytb::results [ytb::flowrun]] 6_final.v]
+    set models [dict get $in models]
+    set dir [file join [yt::rundir] sim]
+    ytb::expect [yaqa::block::sim::sim_gate $in $v $models $dir] 1 {: 10 rows as expected .*chain delay in simulation: A=1 } "routed netlist"
+    foreach c [dict keys [yaqa::spec::get block.cells]] {
+        ytb::expect [yaqa::block::sim::sim_gate $in $v [dict remove $models $c] $dir] 0 "no Verilog model of $c" "model of $c missing"
+    }
+    ytb::expect [yaqa::block::sim::sim_gate $in [file join [yt::rundir] none.v] $models $dir] 0 {missing or empty} "netlist missing"
+    set t [yaqa::util::slurp $v]
+    set cut [yaqa::util::spit [file join [yt::rundir] cut.v] [string range $t 0 [expr {[string length $t] / 2}]]]
+    ytb::expect [yaqa::block::sim::sim_gate $in $cut $models $dir] 0 {not read} "truncated netlist"
+    set garbled [ytb::variant $v garbled.v {^ yq_inv_1 u7 \(} { yq_inv_1 u7 (.A(n6)),}]
+    ytb::expect [yaqa::block::sim::sim_gate $in $garbled $models $dir] 0 {iverilog did not compile} "garbled netlist"
+    # planted: the inverter's model a buffer
+    set repo [yt::copy]
+    yt::patch $repo block-sim-model-swapped.patch
+    set swapped [dict replace $models yq_inv_1 [file join $repo cells yq_inv_1 yq_inv_1.v]]
+    ytb::expect [yaqa::block::sim::sim_gate $in $v $swapped $dir] 0 {chain 1 \(A=1\): Y=1, expected 0} "yq_inv_1 a buffer"
+    # planted: one expected row of the adder wrong, in the copy's own block/sim.tcl
+    set repo [yt::copy]
+    yt::patch $repo block-sim-wrong-row.patch
+    set g [ytb::in_copy $repo [list yaqa::block::sim::sim_gate $in $v $models [file join [yt::rundir] wrong]]]
+    ytb::expect $g 0 {adder 101 \(FA_A=1 FA_B=0 FA_CI=1\): FA_CO=1, expected 0} "wrong expected row"
+    # the models' delays off: every output changes at once
+    set g [ytb::with_spec block.sim.flags {-g2012} {yaqa::block::sim::sim_gate $in $v $models $dir}]
+    ytb::expect $g 0 {changed after 0 ns \(no specify delay\)} "no -gspecify"
+    # the bench's output read: a value x, a row missing, no closing line
+    set vec [yaqa::block::sim::adder_vectors {a b ci s co}]
+    set rows [join [lmap k {0 1 2 3 4 5 6 7} {
+        set n [expr {$k & 1 ^ ($k >> 1 & 1) ^ ($k >> 2 & 1)}]
+        set c [expr {(($k & 1) + ($k >> 1 & 1) + ($k >> 2 & 1)) >> 1}]
+        string cat "yaqa: row $k s=$n@0.5 co=$c@-1"
+    }] \n]
+    ytb::expect [yaqa::block::sim::compare "$rows\nyaqa: bench end\n" $vec] 1 {8 rows as expected} "eight rows"
+    ytb::expect [yaqa::block::sim::compare "[string map {{row 3 s=0} {row 3 s=x}} $rows]\nyaqa: bench end\n" $vec] 0 {adder 011 .*: s=x, expected 0} "x"
+    ytb::expect [yaqa::block::sim::compare "[regsub -line {^yaqa: row 7 .*$} $rows {}]\nyaqa: bench end\n" $vec] 0 {adder 111 .*: no row printed} "row missing"
+    ytb::expect [yaqa::block::sim::compare $rows $vec] 0 {did not reach its end} "no closing line"
+}
+
+# ---- watchdogs -----------------------------------------------------------------
+
+case block-watchdogs "a run stopped by its watchdog fails its gate: with tool.watchdog 1 s and a tool that would run 30 s, Icarus (sim), Yosys (synth), OpenRCX (sta) and write_cdl (lvs) fail; with block.watchdog.flow 2 s the flow fails and no later gate passes" {
+    set in [yaqa::block::inputs]
+    set res [ytb::results [ytb::flowrun]]
+    set v [file join $res 6_final.v]
+    set models [dict get $in models]
+    # a stand-in for each tool that outlives the watchdog
+    set slow [yaqa::util::spit [file join [yt::rundir] slow-tool] "#!/bin/sh\nexec sleep 30\n"]
+    file attributes $slow -permissions 0755
+    foreach t {iverilog yosys openroad sta} { dict set in tool.$t $slow }
+    ytb::with_spec tool.watchdog 1 {
+        set sim [yaqa::block::sim::sim_gate $in $v $models [file join [yt::rundir] sim]]
+        set synth [yaqa::block::sim::synth_gate $in [dict get $in lib.typ] $models [file join [yt::rundir] synth]]
+        set sta [yaqa::block::sta_gate $in typ [file join $res 6_final.odb] $v [dict get $in sdc] [file join [yt::rundir] sta]]
+        set lvs [yaqa::block::guarded [list yaqa::block::lvs_gate $in [file join $res 6_final.odb] [file join $res 6_final.gds] \
+                                          [yaqa::spec::get block.design] [file join [yt::rundir] lvs]]]
+    }
+    ytb::expect $sim 0 {iverilog did not compile the bench \(slow-tool did not end within the watchdog's 1 s .*\(spec tool.watchdog\)} "sim"
+    ytb::expect $synth 0 {yosys: env did not end within the watchdog's 1 s .*\(spec tool.watchdog\)} "synth"
+    ytb::expect $sta 0 {extraction failed: slow-tool did not end within the watchdog's 1 s .*\(spec tool.watchdog\)} "sta"
+    ytb::expect $lvs 0 {write_cdl: slow-tool did not end within the watchdog's 1 s .*\(spec tool.watchdog\)} "lvs"
+    ytb::with_spec block.watchdog.flow 2 {
+        set r [yt::yaqa block]
+    }
+    yt::fails $r {FAIL flow: the flow failed: make did not end within the watchdog's 2 s .*\(spec block.watchdog.flow\)} 1
+    foreach g {masters drc lvs sim} {
+        if {![regexp -line "^  FAIL $g: not run: the flow failed" [dict get $r out]]} { error "no 'FAIL $g: not run'" }
+    }
 }

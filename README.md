@@ -13,9 +13,9 @@ OpenROAD from the yq cells.
     make test      # the test suite: every gate and every planted fault
 
 Both run the set-up first (`.ci/setup`): it installs the Debian packages yaqa
-uses (tcl, tcllib, patch, make) when they are missing and checks that the
+uses (tcl, tcllib, patch, make, coreutils, procps) when they are missing and checks that the
 machine has the EDA tools and the kit (`magic`, `klayout`, `netgen`,
-`ngspice`, `openroad`, `sta`, `iverilog`, `$PDK_ROOT/ihp-sg13g2`,
+`ngspice`, `openroad`, `sta`, `yosys`, `iverilog`, `$PDK_ROOT/ihp-sg13g2`,
 `$PYTHON_EXE` with the klayout module, `$FLOW_HOME`). Those tools come with
 the chip machine image and are not Debian packages of the needed versions.
 `make test CASES='lvs-*'` runs a subset. CI runs `.ci/run`, which calls
@@ -27,20 +27,25 @@ the chip machine image and are not Debian packages of the needed versions.
 
 | command | what it does |
 |---|---|
-| `yaqa build CELL` | Magic in batch: `CELL.mag` → GDS (with the kit's pSD bands), extraction, LEF, extracted SPICE |
-| `yaqa drc CELL\|DIR` | the kit's `run_drc.py --no_density` on the cell and on an abutment array with kit cells, then the `row378` deck |
+| `yaqa build CELL` | Magic in batch: `CELL.mag` → GDS (with the kit's pSD bands), extraction, LEF, extracted SPICE; Magic is stopped by a watchdog (spec `build.watchdog`) and the build then fails |
+| `yaqa drc CELL\|DIR` | the kit's `run_drc.py --no_density` on the cell and on an abutment array with every other yq cell and kit cells, then the `row378` deck |
 | `yaqa lvs CELL\|DIR` | the kit's KLayout LVS and netgen against the hand-written CDL, the CDL header against the specification and the LEF, and the unmerged device list (both LVS tools merge parallel devices) |
 | `yaqa qa --template row378 CELL\|DIR` | the template deck (rules built so far: see UNMET.md) |
 | `yaqa lef CELL` | the committed LEF against the regenerated one |
 | `yaqa xor CELL` | KLayout XOR of Activ, GatPoly and Metal1 against every kit cell |
 | `yaqa char liberty\|verilog\|check` | ngspice on the extracted netlist with parasitics: writes the Liberty files at typ and slow, writes the Verilog model's `specify` delays from the typ Liberty, and (CI) regenerates and compares both, re-simulates one arc on an independent bench, and compares the extracted netlist's outputs with the Verilog model |
-| `yaqa block` | the block (the thesis's 31-stage inverter line opened into a chain, yq_inv_1 only) through OpenROAD, then: masters only yq_inv_1 and kit fill, the kit's DRC and LVS (deep) on the merged GDS, OpenSTA at typ and slow with OpenRCX parasitics (slow with the kit's max rules, checked to be the larger RC) |
+| `yaqa block` | the block (`block/yq_block.v`: the thesis's 31-stage inverter line opened into a chain, and its full adder, two half adders of NAND2 with the carries joined by NOR2 and an inverter: every yq cell) through OpenROAD, then: the netlist's cells and counts against the specification; the routed block holds exactly those and kit fill; the kit's DRC and LVS (deep) on the merged GDS; OpenSTA at typ and slow with OpenRCX parasitics (slow with the kit's max rules, checked to be the larger RC); the routed netlist in Icarus Verilog with the yq models (the chain's two rows, the adder's eight); and Yosys with ABC mapping a behavioural full adder onto the typical yq Liberty alone, simulated likewise |
 | `yaqa spec [NAME]` | the specification's values and where each comes from |
-| `yaqa all` | all of the above, in CI's order |
+| `yaqa all` | all of the above, in CI's order, building each cell once |
 
 Exit status: 0 every check passed, 1 a check ran and missed, 2 bad input
 (unknown cell or corner, missing tool or file, garbled input). Every run
 writes `report.txt` in its own run folder under `runs/` (or `$YAQA_RUNS`).
+`CELL|DIR` takes a cell's name, its folder `cells/CELL`, or `cells/` for
+every cell of the library (the cells the specification gives a port order,
+`cell.CELL.ports`). Every tool run has a watchdog (spec `tool.watchdog`,
+`build.watchdog` for Magic): a tool that has not ended by then is stopped
+and its check fails; nothing passes or fails on speed.
 
 ## The house
 
