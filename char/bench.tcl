@@ -26,8 +26,8 @@ proc yaqa::char::bench::template {name map} {
     return $text
 }
 
-# setup -- prepare a run folder for ngspice: the kit's .spiceinit with one
-# thread, as KIT-NOTES and the helper rules ask.
+# setup -- prepare a run folder for ngspice: the kit's .spiceinit (it loads
+# the PSP model), with one thread a process (spec char.nprocs).
 proc yaqa::char::bench::setup {dir} {
     set init [file join [yaqa::spec::kit] [yaqa::spec::get kit.spiceinit]]
     yaqa::util::need_file $init "ngspice start-up file"
@@ -101,15 +101,25 @@ proc yaqa::char::bench::window {slew load shape vdd} {
                 STOP [expr {$t3 + $w}] STEP $step RISE $rise FALL $fall]
 }
 
-# table_deck -- write the table bench of one corner and one slew (SHAPE:
-# the corner's normalized input edges); returns the deck's file name.
+# table_deck -- write the table bench of one arc IN->OUT of CELL at one
+# corner and one slew (SHAPE: the corner's normalized input edges); the other
+# inputs are held at the values under which IN steers OUT (from the cell's
+# function: yaqa::char::logic::side), every other output is left unloaded.
+# Returns the deck's file name (table_CELL_CORNER_IN_OUT_SLEW.sp).
 proc yaqa::char::bench::table_deck {dir cell corner netlist in out slew shape} {
     set vdd [dict get $corner vdd]
     set map [corner_map $cell $corner $netlist]
+    set ins [yaqa::spec::get char.$cell.inputs]
+    set outs [yaqa::spec::get char.$cell.outputs]
+    set fn [dict get [yaqa::spec::get char.$cell.function] $out]
     set nodes [dict create $in in $out out VDD vdd VSS vss]
     set side {}
-    foreach p [yaqa::spec::get char.$cell.inputs] {
-        if {$p ne $in} { error "side inputs are not supported yet ($cell $p)" }
+    dict for {p v} [yaqa::char::logic::side $fn $in $ins] {
+        dict set nodes $p side_$p
+        lappend side "VSIDE_$p side_$p 0 [expr {$v ? $vdd : 0}]"
+    }
+    foreach o $outs {
+        if {$o ne $out} { dict set nodes $o open_$o }
     }
     set loads {}
     set i 0
@@ -134,15 +144,17 @@ proc yaqa::char::bench::table_deck {dir cell corner netlist in out slew shape} {
     dict set map OUT $out
     dict set map SLEW $slew
     dict set map PINS [pins $netlist $cell $nodes]
-    dict set map SIDE [join $side \n]
+    dict set map SIDE [expr {[llength $side] ? [join $side \n] : "* no other input"}]
     dict set map LOADS $loads
-    set name table_[dict get $corner name]_${in}_${out}_$slew.sp
+    set name table_${cell}_[dict get $corner name]_${in}_${out}_$slew.sp
     yaqa::util::spit [file join $dir $name] [template table.sp $map]
     return $name
 }
 
-# leakage_deck -- write the leakage bench of one corner: one DC operating
-# point per input state; returns the deck's file name and the states.
+# leakage_deck -- write the leakage bench of CELL at one corner: one DC
+# operating point per input state (every vector of the inputs, counted as
+# yaqa::char::logic::vector counts them); returns the deck's file name
+# (leakage_CELL_CORNER.sp).
 proc yaqa::char::bench::leakage_deck {dir cell corner netlist} {
     set vdd [dict get $corner vdd]
     set map [corner_map $cell $corner $netlist]
@@ -156,15 +168,12 @@ proc yaqa::char::bench::leakage_deck {dir cell corner netlist} {
     set n [llength $ins]
     for {set s 0} {$s < (1 << $n)} {incr s} {
         set line {}
-        set tag {}
-        for {set k 0} {$k < $n} {incr k} {
-            set bit [expr {($s >> ($n - 1 - $k)) & 1}]
-            set p [lindex $ins $k]
+        set v [yaqa::char::logic::vector $ins $s]
+        dict for {p bit} $v {
             lappend line "alter v[string tolower $p] dc = [expr {$bit ? $vdd : 0}]"
-            lappend tag $bit
         }
         lappend line op
-        set e "echo LEAK [join $tag {}] \$&i(vdd) \$&i(vss)"
+        set e "echo LEAK [join [dict values $v] {}] \$&i(vdd) \$&i(vss)"
         foreach p $ins { append e " \$&i(v[string tolower $p])" }
         foreach p $outs { append e " \$&v([string tolower $p])" }
         lappend line $e "destroy all"
@@ -173,7 +182,7 @@ proc yaqa::char::bench::leakage_deck {dir cell corner netlist} {
     dict set map SOURCES [join $src \n]
     dict set map PINS [pins $netlist $cell $nodes]
     dict set map STATES $states
-    set name leakage_[dict get $corner name].sp
+    set name leakage_${cell}_[dict get $corner name].sp
     yaqa::util::spit [file join $dir $name] [template leakage.sp $map]
     return $name
 }
@@ -185,9 +194,12 @@ proc yaqa::char::bench::leakage_deck {dir cell corner netlist} {
 proc yaqa::char::bench::run {dir decks} {
     variable pool
     set ngspice [yaqa::util::need_tool ngspice]
+    set timeout [yaqa::util::need_tool timeout]
+    set wd [yaqa::spec::num tool.watchdog]
+    if {$wd <= 0} { yaqa::util::fail "watchdog time '$wd' is not a positive number of seconds (spec tool.watchdog)" }
     set kit [yaqa::spec::get kit.name]
     set max [yaqa::spec::num char.nprocs]
-    set pool [dict create wait $decks busy 0 done {} err {} total [llength $decks] t0 [clock milliseconds]]
+    set pool [dict create wait $decks busy 0 done {} err {} total [llength $decks] t0 [clock milliseconds] watchdog $wd]
     set here [pwd]
     cd $dir
     try {
@@ -196,7 +208,8 @@ proc yaqa::char::bench::run {dir decks} {
                 set deck [lindex [dict get $pool wait] 0]
                 dict set pool wait [lrange [dict get $pool wait] 1 end]
                 set log [file rootname $deck].log
-                set ch [open |[list env PDK=$kit $ngspice -b $deck 2>@1] r]
+                # under the watchdog of every tool run (spec tool.watchdog)
+                set ch [open |[list $timeout --kill-after=10 $wd env PDK=$kit $ngspice -b $deck 2>@1] r]
                 fconfigure $ch -blocking 0
                 dict set pool out $deck ""
                 fileevent $ch readable [list yaqa::char::bench::Ended $ch $deck $log]
@@ -208,6 +221,12 @@ proc yaqa::char::bench::run {dir decks} {
         cd $here
     }
     if {[dict size [dict get $pool err]]} {
+        dict for {deck msg} [dict get $pool err] {
+            if {[string match "ngspice did not end within the watchdog*" $msg]} {
+                # a tool stopped by its watchdog: the check that ran it fails
+                return -code error -errorcode {YAQA TIMEOUT} "ngspice on $deck: $msg"
+            }
+        }
         dict for {deck msg} [dict get $pool err] {
             error "ngspice failed on $deck: $msg"
         }
@@ -227,7 +246,15 @@ proc yaqa::char::bench::Ended {ch deck log} {
     try {
         fconfigure $ch -blocking 1
         set msg ""
-        if {[catch {close $ch} e]} { set msg "exit: $e" }
+        if {[catch {close $ch} e opts]} {
+            set code [dict get $opts -errorcode]
+            # timeout(1): 124 when ngspice ran past the watchdog, 137 when it had to be killed
+            if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] in {124 137}} {
+                set msg "ngspice did not end within the watchdog's [dict get $pool watchdog] s and was stopped (a time-out is a failure)"
+            } else {
+                set msg "exit: $e"
+            }
+        }
         set text [dict get $pool out $deck]
         yaqa::util::spit $log $text
         foreach line [split $text \n] {
@@ -270,7 +297,7 @@ proc yaqa::char::bench::numbers {deck names fields} {
 # fall_transition rise_cap fall_cap}. Every load must be present; the output
 # must switch rail to rail and settle in each window.
 proc yaqa::char::bench::table_results {deck log vdd} {
-    set names {i load a1 y1 l1 h1 q1 a2 y2 l2 h2 q2 v0 v1 v2}
+    set names {i load a1 dy1 dl1 dh1 q1 a2 dy2 dl2 dh2 q2 v0 v1 v2}
     set rows {}
     set why [regexp -all -inline -line {^.*(?:Timestep too small|aborted).*$} $log]
     foreach line [split $log \n] {
@@ -294,7 +321,10 @@ proc yaqa::char::bench::table_results {deck log vdd} {
 }
 
 # derive -- delays, transitions (ns), sense and input capacitance (pF) from
-# one load's raw crossings (s), charges (C) and output levels (V).
+# one load's raw measurements: the input's 50 % crossing of each edge (a1,
+# a2) and the output's 50 %, low and high crossings after it (dy, dl, dh:
+# each from the input's crossing, so that ngspice's six printed digits
+# hold the difference itself), charges (C) and output levels (V).
 proc yaqa::char::bench::derive {deck r vdd tol} {
     dict with r {}
     set hi0 [expr {abs($v0 - $vdd) <= $tol}]
@@ -305,10 +335,10 @@ proc yaqa::char::bench::derive {deck r vdd tol} {
     set lo2 [expr {abs($v2) <= $tol}]
     if {$hi0 && $lo1 && $hi2} {
         set sense negative_unate
-        lassign [list $y2 $a2 $l2 $h2 $y1 $a1 $l1 $h1] yr ar lr hr yf af lf hf
+        lassign [list $dy2 $dl2 $dh2 $dy1 $dl1 $dh1] yr lr hr yf lf hf
     } elseif {$lo0 && $hi1 && $lo2} {
         set sense positive_unate
-        lassign [list $y1 $a1 $l1 $h1 $y2 $a2 $l2 $h2] yr ar lr hr yf af lf hf
+        lassign [list $dy1 $dl1 $dh1 $dy2 $dl2 $dh2] yr lr hr yf lf hf
     } else {
         error "$deck load $load: the output did not switch rail to rail and settle (levels $v0, $v1, $v2 V; tolerance $tol V)"
     }
@@ -318,7 +348,7 @@ proc yaqa::char::bench::derive {deck r vdd tol} {
         error "$deck load $load: input charge has the wrong sign (q1 $q1, q2 $q2)"
     }
     return [dict create sense $sense \
-                cell_rise [expr {($yr - $ar) * 1e9}] cell_fall [expr {($yf - $af) * 1e9}] \
+                cell_rise [expr {$yr * 1e9}] cell_fall [expr {$yf * 1e9}] \
                 rise_transition [expr {abs($hr - $lr) * 1e9}] \
                 fall_transition [expr {abs($hf - $lf) * 1e9}] \
                 rise_cap $cr fall_cap $cf]

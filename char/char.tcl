@@ -2,17 +2,20 @@
 #
 #   yaqa char liberty [--corner typ|slow|all]   ngspice -> liberty/*.lib
 #   yaqa char verilog                           typ Liberty -> cells/*/*.v
-#   yaqa char check                             the CI gate (see check)
+#   yaqa char check [--reuse DIR]               the CI gate (see cmd_check)
 #
-# Every run characterizes the extracted netlist with parasitics that
-# yaqa::build makes from the cell's layout (key pex), with the cell's area
-# from the LEF that the same build writes. The benches are templates in
-# char/ (wave.sp, table.sp, table_load.sp, leakage.sp, resim.sp, func.sp,
-# func_tb.v);
-# the helpers are char/bench.tcl (the characterizer's benches),
-# char/wave.tcl (waveforms and the input edge), char/liberty.tcl (Liberty
-# text), char/verilog.tcl (the Verilog models) and char/post.tcl
-# (re-simulation and function checks).
+# The cells, their pins, functions and arcs are data (spec/char.spec,
+# char.cells and char.CELL.*): a new cell is a few spec values. Every run
+# characterizes the extracted netlist with parasitics that yaqa::build makes
+# from the cell's layout (key pex), with the cell's area from the LEF that
+# the same build writes. The benches are templates in char/ (wave.sp,
+# table.sp, table_load.sp, leakage.sp, resim.sp, func.sp, func_tb.v), and
+# every file a run writes carries the cell's name. The parts:
+# char/logic.tcl (the cells' functions), char/bench.tcl (the
+# characterizer's benches), char/wave.tcl (waveforms and the input edge),
+# char/liberty.tcl (Liberty text: writing, yaqa's one reader, comparing),
+# char/verilog.tcl (the Verilog models) and char/post.tcl (re-simulation and
+# function checks).
 
 package require Tcl 8.6
 package require yaqa::util
@@ -22,7 +25,7 @@ package provide yaqa::char 0.1
 namespace eval yaqa::char {
     variable here [file dirname [file normalize [info script]]]
 }
-foreach f {bench wave liberty verilog post} {
+foreach f {logic bench wave liberty verilog post} {
     source [file join $yaqa::char::here $f.tcl]
 }
 
@@ -32,11 +35,17 @@ proc yaqa::char::usage {} {
     puts "           ngspice on each cell's extracted netlist -> liberty/<prefix>_<corner>.lib"
     puts "       yaqa char verilog"
     puts "           each cell's Verilog model from the typ Liberty -> cells/<cell>/<cell>.v"
-    puts "       yaqa char check"
+    puts "       yaqa char check \[--reuse DIR\]"
     puts "           regenerate the Liberty files and compare every committed figure"
     puts "           (1 % or 0.5 ps), OpenSTA reads each file, the Verilog delays equal the"
-    puts "           Liberty's, one arc re-simulated on an independent bench (5 % or 2 ps),"
-    puts "           ngspice on the extracted netlist matches the Verilog model (typ, slow)"
+    puts "           Liberty's, one arc a cell re-simulated on an independent bench (5 % or"
+    puts "           2 ps), ngspice on each extracted netlist gives the Verilog model's"
+    puts "           outputs for every input vector (typ, slow)."
+    puts "           --reuse DIR: keep the regenerated Liberty files in DIR under the"
+    puts "           fingerprint of their inputs (every cell's extracted netlist and LEF,"
+    puts "           the specification, char/, the kit, ngspice), and read them from there"
+    puts "           when a later check has the same inputs (the report says so). Without"
+    puts "           it every check regenerates."
     puts "cells: [join [yaqa::spec::get char.cells] {, }]; corners: [join [yaqa::spec::get corner.names] {, }]"
 }
 
@@ -72,36 +81,30 @@ proc yaqa::char::corners {name} {
     return [list [yaqa::spec::corner $name]]
 }
 
-# lib_name -- the library name of a corner: <liberty.prefix>_<corner lib>.
-proc yaqa::char::lib_name {corner} {
-    return [yaqa::spec::get liberty.prefix]_[dict get $corner lib]
-}
-
-# lib_path -- the committed Liberty file of a corner.
-proc yaqa::char::lib_path {corner} {
-    return [yaqa::util::path liberty [lib_name $corner].lib]
-}
-
 # model_path -- the committed Verilog model of a cell.
 proc yaqa::char::model_path {cell} {
     return [file join [yaqa::util::cell_dir $cell] $cell.v]
 }
 
-# cells -- the characterized cells (spec char.cells), each a known cell.
+# cells -- the characterized cells (spec char.cells), each a known cell
+# with its pins, function and arcs in the specification.
 proc yaqa::char::cells {} {
     set out [yaqa::spec::get char.cells]
-    foreach c $out { yaqa::util::cell_dir $c }
+    foreach c $out {
+        yaqa::util::cell_dir $c
+        foreach k {inputs outputs function footprint arcs} { yaqa::spec::get char.$c.$k }
+    }
     return $out
 }
 
-# views -- build a cell from its layout in DIR/build_<cell> with yaqa::build;
-# returns its dict (pex: extracted netlist with parasitics, lef).
-proc yaqa::char::views {cell dir} {
+# views -- a cell's built views (yaqa::build::views: built at most once a
+# run, into runs/build/CELL); returns its dict, with the keys pex (extracted
+# netlist with parasitics) and lef checked.
+proc yaqa::char::views {cell} {
     if {[catch {package require yaqa::build} msg]} {
         yaqa::util::fail "yaqa::build is not available to build $cell: $msg"
     }
-    yaqa::util::progress "building $cell from its layout (yaqa::build)"
-    set d [yaqa::build::run $cell [file join $dir build_$cell]]
+    set d [yaqa::build::views $cell]
     foreach k {pex lef} {
         if {![dict exists $d $k]} { yaqa::util::fail "yaqa::build gave no '$k' view of $cell" }
         yaqa::util::need_file [dict get $d $k] "$k view of $cell"
@@ -116,38 +119,38 @@ proc yaqa::char::area {lef cell} {
     return [expr {$w * $h}]
 }
 
-# characterize -- ngspice on each cell at each corner, in run folder DIR.
-# VIEWS is a dict cell -> build dict. Returns a dict corner name -> library
-# dict for yaqa::char::liberty::write.
+# characterize -- ngspice on each cell at each corner, in run folder DIR:
+# for every arc of every cell one table deck a slew, and one leakage deck a
+# cell. VIEWS is a dict cell -> build dict. Returns a dict corner name ->
+# library dict for yaqa::char::liberty::write.
 proc yaqa::char::characterize {cells corners views dir} {
     bench::setup $dir
     set shapes [shapes $corners $dir]
     set jobs {}
-    set decks {}
     foreach corner $corners {
-        set shape [dict get $shapes [dict get $corner name]]
+        set cn [dict get $corner name]
+        set shape [dict get $shapes $cn]
         foreach cell $cells {
             set net [dict get $views $cell pex]
             foreach arc [yaqa::spec::get char.$cell.arcs] {
                 lassign $arc in out
                 foreach slew [yaqa::spec::get char.slews] {
-                    set d [bench::table_deck $dir $cell $corner $net $in $out $slew $shape]
-                    lappend decks $d
-                    dict set jobs $d [list table [dict get $corner name] $cell $in $out $slew]
+                    dict set jobs [list table $cn $cell $in $out $slew] \
+                        [bench::table_deck $dir $cell $corner $net $in $out $slew $shape]
                 }
             }
-            set d [bench::leakage_deck $dir $cell $corner $net]
-            lappend decks $d
-            dict set jobs $d [list leakage [dict get $corner name] $cell]
+            dict set jobs [list leakage $cn $cell] [bench::leakage_deck $dir $cell $corner $net]
         }
     }
+    set decks [dict values $jobs]
     yaqa::util::progress "characterizing [join $cells {, }] at [join [lmap c $corners {dict get $c name}] {, }]: [llength $decks] ngspice runs, [yaqa::spec::get char.nprocs] at a time"
     set logs [bench::run $dir $decks]
     set out {}
     foreach corner $corners {
         set cn [dict get $corner name]
-        set lib [dict create name [lib_name $corner] corner $corner \
-                     comment "[lib_name $corner]: yq cells at [dict get $corner model], [dict get $corner vdd] V, [dict get $corner temp] C; written by 'yaqa char liberty'" \
+        set name [yaqa::spec::liberty_name $cn]
+        set lib [dict create name $name corner $corner \
+                     comment "$name: yq cells at [dict get $corner model], [dict get $corner vdd] V, [dict get $corner temp] C; written by 'yaqa char liberty'" \
                      cells {}]
         foreach cell $cells {
             dict set lib cells $cell [cell_data $cell $corner [dict get $views $cell] $jobs $logs]
@@ -181,32 +184,57 @@ proc yaqa::char::shapes {corners dir} {
     return $out
 }
 
-# cell_data -- one cell's Liberty data at one corner from the ngspice logs.
+# point -- the indices {i j} of the stated table point (char.point.slew,
+# char.point.load) in the grid.
+proc yaqa::char::point {} {
+    set i [lsearch -real [yaqa::spec::get char.slews] [yaqa::spec::num char.point.slew]]
+    set j [lsearch -real [yaqa::spec::get char.loads] [yaqa::spec::num char.point.load]]
+    if {$i < 0 || $j < 0} { yaqa::util::fail "spec char.point.slew/load is not a point of the grid" }
+    return [list $i $j]
+}
+
+# input_pin -- the Liberty attributes of an input pin from its rise and
+# fall capacitance at the stated point (RISE, FALL) and over the whole grid
+# (RALL, FALL_ALL): capacitance is the one value char.lib.pin_cap_rule makes
+# of RISE and FALL; each range is {least greatest} of its grid.
+proc yaqa::char::input_pin {rise fall rall fall_all} {
+    return [dict create direction input \
+                max_transition [yaqa::spec::get char.lib.max_transition] \
+                capacitance [yaqa::char::liberty::pick [yaqa::spec::get char.lib.pin_cap_rule] [list $rise $fall]] \
+                rise_capacitance $rise \
+                rise_capacitance_range [yaqa::char::liberty::range $rall] \
+                fall_capacitance $fall \
+                fall_capacitance_range [yaqa::char::liberty::range $fall_all]]
+}
+
+# cell_leakage -- cell_leakage_power: the one value char.lib.leakage_rule
+# makes of the per-state leakage values LEAK (dict when -> pW).
+proc yaqa::char::cell_leakage {leak} {
+    return [yaqa::char::liberty::pick [yaqa::spec::get char.lib.leakage_rule] [dict values $leak]]
+}
+
+# cell_data -- one cell's Liberty data at one corner from the ngspice logs:
+# a table set and the measured timing_sense for each arc, each input's
+# capacitance (from the first arc it starts), the leakage of every input
+# state with its 'when', each checked against the function.
 proc yaqa::char::cell_data {cell corner views jobs logs} {
     set cn [dict get $corner name]
     set vdd [dict get $corner vdd]
     set ins [yaqa::spec::get char.$cell.inputs]
     set outs [yaqa::spec::get char.$cell.outputs]
     set fn [yaqa::spec::get char.$cell.function]
-    set slews [yaqa::spec::get char.slews]
-    set loads [yaqa::spec::get char.loads]
-    set pi [lsearch -real $slews [yaqa::spec::num char.point.slew]]
-    set pj [lsearch -real $loads [yaqa::spec::num char.point.load]]
-    if {$pi < 0 || $pj < 0} { yaqa::util::fail "spec char.point.slew/load is not a point of the grid" }
-    # arcs: tables from the table decks
+    lassign [point] pi pj
     set arcs {}
     set caps {}
     foreach arc [yaqa::spec::get char.$cell.arcs] {
         lassign $arc in out
+        if {$in ni $ins || $out ni $outs} { yaqa::util::fail "spec char.$cell.arcs: $in->$out is not an input->output arc of $cell" }
         set tables [dict create cell_rise {} rise_transition {} cell_fall {} fall_transition {}]
         set senses {}
         set rc {}; set fc {}
         set i 0
-        foreach slew $slews {
-            set deck ""
-            dict for {d j} $jobs {
-                if {$j eq [list table $cn $cell $in $out $slew]} { set deck $d }
-            }
+        foreach slew [yaqa::spec::get char.slews] {
+            set deck [dict get $jobs [list table $cn $cell $in $out $slew]]
             set rows [bench::table_results $deck [dict get $logs $deck] $vdd]
             foreach k [dict keys $tables] {
                 dict lappend tables $k [lmap r $rows {dict get $r $k}]
@@ -225,29 +253,26 @@ proc yaqa::char::cell_data {cell corner views jobs logs} {
             error "$cell $in->$out at $cn: the sense differs over the table ([join $senses {, }])"
         }
         lappend arcs [dict create from $in to $out sense [lindex $senses 0] tables $tables]
-        dict lappend caps $in [list [dict get $rc $pi,$pj] [dict get $fc $pi,$pj] [dict values $rc] [dict values $fc]]
+        if {![dict exists $caps $in]} {
+            dict set caps $in [list [dict get $rc $pi,$pj] [dict get $fc $pi,$pj] [dict values $rc] [dict values $fc]]
+        }
     }
-    # leakage: one value a state
-    set deck ""
-    dict for {d j} $jobs {
-        if {$j eq [list leakage $cn $cell]} { set deck $d }
-    }
+    # leakage: one value a state, each state's outputs as the function says
+    set deck [dict get $jobs [list leakage $cn $cell]]
     set states [bench::leakage_results $deck [dict get $logs $deck] $ins $outs $vdd]
     set leak {}
     dict for {bits st} $states {
         set values {}
         foreach p $ins b [split $bits {}] { dict set values $p $b }
-        set obits ""
         foreach o $outs {
-            set want [yaqa::char::liberty::eval_function [dict get $fn $o] $values]
+            set want [yaqa::char::logic::value [yaqa::char::logic::parse [dict get $fn $o]] $values]
             set v [dict get $st levels $o]
             set got [expr {$v > $vdd / 2.0 ? 1 : 0}]
             if {$got != $want} {
                 error "$cell at $cn: with inputs $bits the netlist holds $o at $v V, the function [dict get $fn $o] says $want"
             }
-            append obits $want
         }
-        dict set leak [yaqa::char::liberty::when $ins $bits $outs $obits] [dict get $st power]
+        dict set leak [yaqa::char::liberty::when $ins $bits] [dict get $st power]
     }
     # pins: outputs first, then inputs, attributes in the kit's order
     set pins {}
@@ -258,19 +283,10 @@ proc yaqa::char::cell_data {cell corner views jobs logs} {
     }
     foreach p $ins {
         if {![dict exists $caps $p]} { error "$cell: input $p starts no arc" }
-        set c [lindex [dict get $caps $p] 0]
-        lassign $c rise fall rall fall_all
-        dict set pins $p [dict create direction input \
-                              max_transition [yaqa::spec::get char.lib.max_transition] \
-                              capacitance [yaqa::char::liberty::pick [yaqa::spec::get char.lib.pin_cap_rule] [list $rise $fall]] \
-                              rise_capacitance $rise \
-                              rise_capacitance_range [yaqa::char::liberty::range $rall] \
-                              fall_capacitance $fall \
-                              fall_capacitance_range [yaqa::char::liberty::range $fall_all]]
+        dict set pins $p [input_pin {*}[dict get $caps $p]]
     }
-    return [dict create area [area [dict get $views lef] $cell] footprint [yaqa::spec::get char.$cell.footprint] leakage $leak \
-                cell_leakage [yaqa::char::liberty::pick [yaqa::spec::get char.lib.leakage_rule] [dict values $leak]] \
-                pins $pins arcs $arcs]
+    return [dict create area [area [dict get $views lef] $cell] footprint [yaqa::spec::get char.$cell.footprint] \
+                leakage $leak cell_leakage [cell_leakage $leak] pins $pins arcs $arcs]
 }
 
 # regenerate -- build every cell and characterize it at CORNERS in DIR;
@@ -279,13 +295,13 @@ proc yaqa::char::cell_data {cell corner views jobs logs} {
 proc yaqa::char::regenerate {cells corners dir} {
     set views {}
     foreach cell $cells {
-        dict set views $cell [views $cell $dir]
+        dict set views $cell [views $cell]
     }
     set libs [characterize $cells $corners $views $dir]
     set paths {}
     foreach corner $corners {
         set cn [dict get $corner name]
-        set p [file join $dir liberty [lib_name $corner].lib]
+        set p [file join $dir liberty [yaqa::spec::liberty_name $cn].lib]
         yaqa::util::spit $p [yaqa::char::liberty::write [dict get $libs $cn]]
         dict set paths $cn $p
     }
@@ -305,7 +321,7 @@ proc yaqa::char::cmd_liberty {argv} {
     lassign [regenerate $cells $corners $dir] views libs paths
     foreach corner $corners {
         set cn [dict get $corner name]
-        set dst [lib_path $corner]
+        set dst [yaqa::spec::liberty_file $cn]
         file mkdir [file dirname $dst]
         file copy -force [dict get $paths $cn] $dst
         set rep [yaqa::util::report_check $rep "$cn Liberty" 1 "wrote [file join liberty [file tail $dst]]"]
@@ -315,25 +331,24 @@ proc yaqa::char::cmd_liberty {argv} {
     return [yaqa::util::report_close $rep]
 }
 
-# summary -- a few figures of a library dict, for the report.
+# summary -- each cell's figures at the stated point, for the report.
 proc yaqa::char::summary {lib} {
     set slews [yaqa::spec::get char.slews]
     set loads [yaqa::spec::get char.loads]
-    set i [lsearch -real $slews [yaqa::spec::num char.point.slew]]
-    set j [lsearch -real $loads [yaqa::spec::num char.point.load]]
+    lassign [point] i j
     set L {}
     dict for {cell d} [dict get $lib cells] {
-        lappend L "[dict get $lib name] $cell: area [dict get $d area] um2, cell_leakage_power [format %.4g [dict get $d cell_leakage]] pW"
+        lappend L "[dict get $lib name] $cell: area [format %.6g [dict get $d area]] um2, cell_leakage_power [format %.6g [dict get $d cell_leakage]] pW ([dict get $lib corner vdd] V; [join [lmap {w p} [dict get $d leakage] {format "%s %.6g" $w $p}] {, }])"
         foreach arc [dict get $d arcs] {
             set t [dict get $arc tables]
-            lappend L [format "  %s->%s %s at slew %s ns, load %s pF: cell_rise %.4f ns, cell_fall %.4f ns, rise_transition %.4f ns, fall_transition %.4f ns" \
+            lappend L [format "  %s->%s %s at slew %s ns, load %s pF: cell_rise %.6g ns, cell_fall %.6g ns, rise_transition %.6g ns, fall_transition %.6g ns" \
                            [dict get $arc from] [dict get $arc to] [dict get $arc sense] [lindex $slews $i] [lindex $loads $j] \
                            [lindex [dict get $t cell_rise] $i $j] [lindex [dict get $t cell_fall] $i $j] \
                            [lindex [dict get $t rise_transition] $i $j] [lindex [dict get $t fall_transition] $i $j]]
         }
         dict for {p a} [dict get $d pins] {
             if {[dict get $a direction] eq "input"} {
-                lappend L [format "  pin %s: capacitance %.5f pF (rise %.5f, fall %.5f)" $p \
+                lappend L [format "  pin %s: capacitance %.6g pF (rise %.6g, fall %.6g)" $p \
                                [dict get $a capacitance] [dict get $a rise_capacitance] [dict get $a fall_capacitance]]
             }
         }
@@ -344,12 +359,13 @@ proc yaqa::char::summary {lib} {
 # cmd_verilog -- 'yaqa char verilog': each cell's model from the typ Liberty.
 proc yaqa::char::cmd_verilog {argv} {
     if {[llength $argv]} { yaqa::util::fail "unexpected argument(s): [join $argv]" }
-    set corner [yaqa::spec::corner [yaqa::spec::get char.verilog_corner]]
-    set libfile [lib_path $corner]
+    set cn [yaqa::spec::get char.verilog_corner]
+    set libfile [yaqa::spec::liberty_file $cn]
     set tree [yaqa::char::liberty::readfile $libfile]
+    set cells [cells]
     set dir [yaqa::util::rundir char verilog]
     set rep [yaqa::util::report_open $dir "yaqa char verilog"]
-    foreach cell [cells] {
+    foreach cell $cells {
         set text [yaqa::char::verilog::write $tree $cell [file join liberty [file tail $libfile]]]
         yaqa::util::spit [model_path $cell] $text
         set rep [yaqa::util::report_check $rep "$cell model" 1 "wrote [file join cells $cell $cell.v]"]
@@ -359,18 +375,21 @@ proc yaqa::char::cmd_verilog {argv} {
 
 # ---- the CI gate ------------------------------------------------------------------
 
-# cmd_check -- 'yaqa char check': see usage. Bad inputs (a missing or
-# garbled committed file, a missing tool) are found before any simulation.
+# cmd_check -- 'yaqa char check [--reuse DIR]': see usage. Bad inputs (a
+# missing or garbled committed file, a missing tool) are found before any
+# simulation.
 proc yaqa::char::cmd_check {argv} {
-    if {[llength $argv]} { yaqa::util::fail "unexpected argument(s): [join $argv]" }
+    lassign [yaqa::util::parse_opts $argv {reuse ""}] o w
+    if {[llength $w]} { yaqa::util::fail "unexpected argument(s): [join $w]" }
     set t0 [clock seconds]
     set cells [cells]
     set corners [corners all]
     # committed files first: each must exist and parse
     set committed {}
     foreach corner $corners {
-        set tree [yaqa::char::liberty::readfile [lib_path $corner]]
-        dict set committed [dict get $corner name] [dict create tree $tree figures [yaqa::char::liberty::figures $tree]]
+        set cn [dict get $corner name]
+        set tree [yaqa::char::liberty::readfile [yaqa::spec::liberty_file $cn]]
+        dict set committed $cn [dict create tree $tree figures [yaqa::char::liberty::figures $tree]]
     }
     set models {}
     foreach cell $cells {
@@ -387,19 +406,104 @@ proc yaqa::char::cmd_check {argv} {
     }
     # 2. OpenSTA reads each committed Liberty file without error or warning
     foreach corner $corners {
-        set rep [check_sta $rep $dir $corner [lib_path $corner] $cells]
+        set cn [dict get $corner name]
+        set rep [check_sta $rep $dir $corner [yaqa::spec::liberty_file $cn] $cells]
     }
-    # 3. regenerate and compare every figure
-    lassign [regenerate $cells $corners $dir] views libs paths
+    # 3. regenerate (or read a regeneration of the same inputs) and compare every figure
+    if {[dict get $o reuse] ne ""} {
+        lassign [reused $cells $corners $dir [dict get $o reuse]] views paths note
+        set rep [yaqa::util::report_note $rep $note]
+    } else {
+        lassign [regenerate $cells $corners $dir] views libs paths
+    }
     foreach corner $corners {
         set cn [dict get $corner name]
         set regen [yaqa::char::liberty::figures [yaqa::char::liberty::readfile [dict get $paths $cn]]]
         set rep [check_figures $rep $cn [dict get $committed $cn figures] $regen]
     }
-    # 4. one arc re-simulated on an independent bench; 5. function vs Verilog
+    # 4. one arc a cell re-simulated on an independent bench; 5. function vs Verilog
     set rep [check_post $rep $dir $cells $corners $views $committed]
     set rep [yaqa::util::report_note $rep "time: [expr {[clock seconds] - $t0}] s"]
     return [yaqa::util::report_close $rep]
+}
+
+# fingerprint -- the SHA-256 (hex) of everything a regeneration of the
+# Liberty files reads: the kit's folder, the ngspice program (path, size,
+# time), the specification values it reads (char.*, corner.*, liberty.*
+# and the kit values of its benches: kit.name, kit.spiceinit, kit.mos_lib),
+# every file of char/, and each cell's extracted netlist (its canonical
+# form: see canonical) and LEF (VIEWS: cell -> build dict). A bench that
+# reads another kit value adds it here.
+proc yaqa::char::fingerprint {cells views} {
+    if {[catch {package require sha256} msg]} {
+        yaqa::util::fail "tcllib's sha256 package is needed for --reuse: $msg"
+    }
+    set ng [yaqa::util::need_tool ngspice]
+    set parts [list [yaqa::spec::kit] $ng [file size $ng] [file mtime $ng]]
+    foreach n [concat [yaqa::spec::names char.*] [yaqa::spec::names corner.*] [yaqa::spec::names liberty.*] \
+                   {kit.name kit.spiceinit kit.mos_lib}] {
+        lappend parts $n [yaqa::spec::get $n]
+    }
+    foreach f [lsort [glob -nocomplain -type f -directory [yaqa::util::path char] *]] {
+        lappend parts [file tail $f] [yaqa::util::slurp $f]
+    }
+    foreach cell $cells {
+        lappend parts $cell [canonical [yaqa::util::slurp [dict get $views $cell pex]]] [yaqa::util::slurp [dict get $views $cell lef]]
+    }
+    return [sha2::sha256 -hex [encoding convertto utf-8 [join $parts \x00]]]
+}
+
+# canonical -- a SPICE netlist's text in a form that does not depend on the
+# order or the names of its elements: continuation lines joined, comments
+# dropped, each element's name cut to its first letter (the element kind),
+# the two nodes of each capacitor and resistor sorted, the lines sorted.
+# Magic writes the same extraction with its capacitors in another order, and
+# their nodes the other way round, from one run to the next.
+proc yaqa::char::canonical {text} {
+    regsub -all {\n\+} $text " " text
+    set out {}
+    foreach line [split $text \n] {
+        set w [regexp -inline -all {\S+} $line]
+        if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
+        set kind [string index [lindex $w 0] 0]
+        if {[string is alpha $kind]} {
+            lset w 0 $kind
+            if {[string toupper $kind] in {C R} && [llength $w] >= 4} {
+                set w [list $kind {*}[lsort [lrange $w 1 2]] {*}[lrange $w 3 end]]
+            }
+        }
+        lappend out [join $w " "]
+    }
+    return [join [lsort $out] \n]
+}
+
+# reused -- the regenerated Liberty files for 'check --reuse CACHE': read
+# from CACHE/<fingerprint> when an earlier check with the same inputs left
+# them there complete, else regenerated in DIR and left there. Returns
+# {views paths note}.
+proc yaqa::char::reused {cells corners dir cache} {
+    set views {}
+    foreach cell $cells {
+        dict set views $cell [views $cell]
+    }
+    set fp [fingerprint $cells $views]
+    set keep [file join [file normalize $cache] $fp]
+    set names [lmap c $corners {string cat [yaqa::spec::liberty_name [dict get $c name]] .lib}]
+    if {[file exists [file join $keep complete]]} {
+        set note "regenerated Liberty files read from $keep: an earlier check regenerated them from the same inputs (fingerprint $fp)"
+    } else {
+        lassign [regenerate $cells $corners $dir] views libs paths
+        file delete -force $keep
+        file mkdir $keep
+        dict for {cn p} $paths { file copy $p $keep }
+        yaqa::util::spit [file join $keep complete] "$fp\n"
+        set note "Liberty files regenerated and kept in $keep (fingerprint $fp)"
+    }
+    set paths {}
+    foreach c $corners n $names {
+        dict set paths [dict get $c name] [yaqa::util::need_file [file join $keep $n] "regenerated Liberty file"]
+    }
+    return [list $views $paths $note]
 }
 
 # check_verilog -- each specify path's (rise, fall) equals the Liberty's
@@ -482,18 +586,29 @@ proc yaqa::char::check_figures {rep cn committed regen} {
                 "[llength $rows] figures ($tabs tables), $nok agree; worst [lindex $w 0] ([lindex $w 4])"]
 }
 
-# check_post -- the re-simulated arc and the function check, each corner.
+# check_post -- each cell's re-simulated arc and its function check, at
+# each corner.
 proc yaqa::char::check_post {rep dir cells corners views committed} {
+    bench::setup $dir
+    set drv [yaqa::spec::get char.resim.driver]
+    if {[string match yq_* $drv] && ![dict exists $views $drv]} {
+        dict set views $drv [views $drv]
+    }
     set decks {}
     set info {}
-    set stim [yaqa::char::post::stimulus]
+    set stims {}
+    foreach cell $cells {
+        dict set stims $cell [yaqa::char::post::stimulus [yaqa::spec::get char.$cell.inputs]]
+    }
     foreach corner $corners {
         foreach cell $cells {
             set net [dict get $views $cell pex]
-            lassign [yaqa::char::post::resim_deck $dir $cell $corner $net] deck wave times
+            set drvnet [expr {[dict exists $views $drv] ? [dict get $views $drv pex]
+                              : [file join [yaqa::spec::kit] [yaqa::spec::get char.kit_netlist]]}]
+            lassign [yaqa::char::post::resim_deck $dir $cell $corner $net $drvnet] deck wave times
             lappend decks $deck
             dict set info $deck [list resim $corner $cell $wave $times]
-            set deck [yaqa::char::post::func_deck $dir $cell $corner $net $stim]
+            set deck [yaqa::char::post::func_deck $dir $cell $corner $net [dict get $stims $cell]]
             lappend decks $deck
             dict set info $deck [list func $corner $cell]
         }
@@ -502,7 +617,8 @@ proc yaqa::char::check_post {rep dir cells corners views committed} {
     set logs [yaqa::char::bench::run $dir $decks]
     set vsamples {}
     foreach cell $cells {
-        dict set vsamples $cell [yaqa::char::post::verilog_samples $dir $cell [model_path $cell] $stim]
+        dict set vsamples $cell [yaqa::char::post::verilog_samples $dir $cell [model_path $cell] \
+                                     [dict get $stims $cell] [yaqa::spec::get char.$cell.outputs]]
     }
     foreach deck $decks {
         lassign [dict get $info $deck] kind corner cell wave times
@@ -519,7 +635,9 @@ proc yaqa::char::check_post {rep dir cells corners views committed} {
                 set rep [yaqa::util::report_check $rep "$cn re-simulated $name" $ok $detail]
             }
         } else {
-            set s [yaqa::char::post::spice_samples $deck [dict get $logs $deck] $vdd [llength [dict get $stim samples]]]
+            set stim [dict get $stims $cell]
+            set s [yaqa::char::post::spice_samples $deck [dict get $logs $deck] $vdd \
+                       [llength [dict get $stim samples]] [yaqa::spec::get char.$cell.outputs]]
             lassign [yaqa::char::post::func_compare $s [dict get $vsamples $cell] $stim] ok detail
             set rep [yaqa::util::report_check $rep "$cn $cell extracted netlist vs Verilog model" $ok $detail]
         }

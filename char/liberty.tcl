@@ -1,11 +1,18 @@
 # liberty.tcl -- yaqa::char::liberty: writing, reading and comparing Liberty.
+# This is yaqa's one Liberty reader: every stage that reads a Liberty file
+# (the characterization gate, the Verilog writer, the block's sign-off) calls
+# readfile (or parse), then group, attr, table or figures on the tree.
 #
-# write   a library dict (from the characterizer) -> Liberty text, laid out
-#         like sg13g2_stdcell's Liberty files;
-# parse   Liberty text -> a tree of statements (garbled text is bad input);
-# figures the tree -> every figure as a flat dict NAME -> {value kind}, kind
-#         one of time (ns), number or text; every number of every table;
-# table / interp   one NLDM table of a tree, and bilinear interpolation in it.
+# write     a library dict (from the characterizer) -> Liberty text, laid out
+#           like sg13g2_stdcell's Liberty files;
+# parse     Liberty text -> a tree of statements (garbled text is bad input);
+# readfile  parse a file;
+# group / attr   a group or a simple attribute of a statement body;
+# figures   the tree -> every figure as a flat dict NAME -> {value kind}, kind
+#           one of time (ns), number or text; every number of every table;
+# table / interp / at   one NLDM table of a tree, bilinear interpolation in
+#           it, its value at a grid point;
+# compare / within / worst   committed figures against regenerated ones.
 
 namespace eval yaqa::char::liberty {}
 
@@ -31,26 +38,18 @@ proc yaqa::char::liberty::range {values} {
     return [list [pick min $values] [pick max $values]]
 }
 
-# when -- the Liberty 'when' string of an input state: BITS (one 0/1 per
-# input, in order) and the outputs' values, e.g. "A&!Y".
-proc yaqa::char::liberty::when {ins bits outs obits} {
+# when -- the Liberty 'when' string of an input state, over the inputs
+# only, as the kit writes it for sg13g2_nand2_1 ("!A&!B"): BITS is one 0/1
+# per input of INS, in order.
+proc yaqa::char::liberty::when {ins bits} {
+    if {[llength $ins] != [string length $bits]} {
+        error "when: [string length $bits] bits for inputs [join $ins {, }]"
+    }
     set terms {}
-    foreach p [concat $ins $outs] b [concat [split $bits {}] [split $obits {}]] {
+    foreach p $ins b [split $bits {}] {
         lappend terms [expr {$b ? $p : "!$p"}]
     }
     return [join $terms &]
-}
-
-# eval_function -- the value (0/1) of a Liberty function ("!(A)", "A&B",
-# "A|B", "A^B") for the input values in the dict VALUES.
-proc yaqa::char::liberty::eval_function {function values} {
-    set e $function
-    if {![regexp {^[A-Za-z0-9_!&|^() *+']+$} $e]} {
-        yaqa::util::fail "cannot evaluate Liberty function '$function'"
-    }
-    set e [string map {& " && " | " || " * " && " + " || " ^ " ^ "} $e]
-    set e [regsub -all {([A-Za-z_][A-Za-z0-9_]*)} $e {[dict get $values \1]}]
-    return [expr {[expr $e] ? 1 : 0}]
 }
 
 # ---- writing -----------------------------------------------------------------
@@ -201,11 +200,13 @@ proc yaqa::char::liberty::tokens {text what} {
     return $out
 }
 
-# parse -- Liberty text -> a list of statements, each a dict:
+# parse -- Liberty text -> its library group (the tree), a statement; a
+# statement is a dict, one of
 #   {type attr name N value V line L}              name : value ;
 #   {type complex name N args {..} line L}         name (a, b) ;
 #   {type group name N args {..} body {..} line L} name (args) { ... }
-# The text must hold exactly one library group. Garbled text is bad input.
+# where body is the group's list of statements. The text must hold exactly
+# one library group; garbled text is bad input (WHAT names it in messages).
 proc yaqa::char::liberty::parse {text {what text}} {
     set toks [tokens $text $what]
     set pos 0
@@ -380,8 +381,9 @@ proc yaqa::char::liberty::Walk {body prefix outVar what} {
     }
 }
 
-# group -- the first group NAME(args) in a body whose arguments (joined
-# with commas) match PATTERN, or "" .
+# group -- the first group NAME(args) in BODY (a statement list: a group's
+# body, e.g. [dict get $tree body]) whose arguments, joined with commas,
+# match the glob PATTERN; the group's statement, or "" if there is none.
 proc yaqa::char::liberty::group {body name {pattern *}} {
     foreach st $body {
         if {[dict get $st type] eq "group" && [dict get $st name] eq $name
@@ -392,7 +394,8 @@ proc yaqa::char::liberty::group {body name {pattern *}} {
     return ""
 }
 
-# attr -- the value of simple attribute NAME in a body, or "" .
+# attr -- the value of the first simple attribute NAME in BODY (a statement
+# list), quotes removed; "" if there is none.
 proc yaqa::char::liberty::attr {body name} {
     foreach st $body {
         if {[dict get $st type] eq "attr" && [dict get $st name] eq $name} {

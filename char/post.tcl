@@ -5,7 +5,8 @@
 #            found here from wrdata waveforms) against the Liberty tables
 #            interpolated at the measured slew and that load;
 #   func  -- ngspice (char/func.sp) against the Verilog model under iverilog
-#            (char/func_tb.v): the same stimulus, the same sample times.
+#            (char/func_tb.v): the same stimulus (every input vector, every
+#            one-input change both ways), the same sample times, every output.
 
 namespace eval yaqa::char::post {}
 
@@ -36,29 +37,42 @@ proc yaqa::char::post::edge {rows vdd from to} {
 # ---- re-simulation of one arc -----------------------------------------------------
 
 # resim_deck -- write the re-simulation bench of a cell's first arc at one
-# corner; returns {deck wavefile times}.
-proc yaqa::char::post::resim_deck {dir cell corner netlist} {
+# corner (the other inputs held as in the table bench); DRVNET is the netlist
+# that holds the driving cell (char.resim.driver): the cell's own NETLIST,
+# another yq cell's extracted netlist, or the kit's. Returns {deck wavefile
+# times}; the files are named resim_CELL_CORNER.
+proc yaqa::char::post::resim_deck {dir cell corner netlist drvnet} {
     lassign [lindex [yaqa::spec::get char.$cell.arcs] 0] in out
     set map [yaqa::char::bench::corner_map $cell $corner $netlist]
     set drv [yaqa::spec::get char.resim.driver]
-    if {$drv eq $cell} {
-        set drvnet $netlist
-        set inc "* the driver is a $cell of the netlist above"
+    if {$drvnet eq $netlist} {
+        set inc "* the driver is a $drv of the netlist above"
     } else {
-        set drvnet [file join [yaqa::spec::kit] [yaqa::spec::get char.kit_netlist]]
-        yaqa::util::need_file $drvnet "kit cell netlist"
+        yaqa::util::need_file $drvnet "netlist of the driving cell $drv"
         set inc ".include $drvnet"
+    }
+    set vdd [dict get $corner vdd]
+    set nodes [dict create $in in $out out VDD vdd VSS vss]
+    set side {}
+    set fn [dict get [yaqa::spec::get char.$cell.function] $out]
+    dict for {p v} [yaqa::char::logic::side $fn $in [yaqa::spec::get char.$cell.inputs]] {
+        dict set nodes $p side_$p
+        lappend side "VSIDE_$p side_$p 0 [expr {$v ? $vdd : 0}]"
+    }
+    foreach o [yaqa::spec::get char.$cell.outputs] {
+        if {$o ne $out} { dict set nodes $o open_$o }
     }
     set ramp [yaqa::spec::num char.resim.driver_ramp]
     set win [yaqa::spec::num char.resim.window]
     set t1 [yaqa::spec::num char.lead]
     set t3 [expr {$t1 + $win}]
     set f yaqa::char::bench::fmt
-    set name resim_[dict get $corner name]
+    set name resim_${cell}_[dict get $corner name]
     dict set map IN $in
     dict set map OUT $out
     dict set map DRIVER $drv
     dict set map DRVINCLUDE $inc
+    dict set map SIDE [expr {[llength $side] ? [join $side \n] : "* no other input"}]
     dict set map RAMP $ramp
     dict set map CIN [yaqa::spec::get char.resim.driver_load]
     dict set map LOAD [yaqa::spec::get char.resim.load]
@@ -69,7 +83,7 @@ proc yaqa::char::post::resim_deck {dir cell corner netlist} {
     dict set map STOP [$f [expr {$t3 + $win}]]
     dict set map STEP [yaqa::spec::get char.resim.step]
     dict set map WAVE $name.txt
-    dict set map PINS [yaqa::char::bench::pins $netlist $cell [dict create $in in $out out VDD vdd VSS vss]]
+    dict set map PINS [yaqa::char::bench::pins $netlist $cell $nodes]
     dict set map DRVPINS [yaqa::char::bench::pins $drvnet $drv [dict create A drv Y in VDD vdd VSS vss]]
     yaqa::util::spit [file join $dir $name.sp] [yaqa::char::bench::template resim.sp $map]
     return [list $name.sp $name.txt [list [expr {$t1 * 1e-9}] [expr {$t3 * 1e-9}] [expr {($t3 + $win) * 1e-9}]]]
@@ -120,96 +134,131 @@ proc yaqa::char::post::judge {m tv rel abs} {
 
 # ---- function against the Verilog model ------------------------------------
 
-# stimulus -- the input edges and sample times of the function check:
-# dict {values {v0 v1 ..} edges {{t v} ..} samples {t0 t1 ..} ramp} in ns.
-proc yaqa::char::post::stimulus {} {
-    set pat [yaqa::spec::get char.func.pattern]
+# stimulus -- the input vectors and sample times of the function check for
+# the inputs INS: the vectors of yaqa::char::logic::sequence, each held for
+# char.func.hold periods and sampled once a period. A dict {ins vectors
+# edges samples ramp}: vectors one list of bits a period, edges a dict
+# pin -> list of {t v} (the period's start, the new value), samples the
+# sample times; times in ns.
+proc yaqa::char::post::stimulus {ins} {
     set p [yaqa::spec::num char.func.period]
     set s [yaqa::spec::num char.func.sample]
+    set hold [yaqa::spec::num char.func.hold]
     set ramp [expr {[yaqa::spec::num char.point.slew] / ([yaqa::spec::num char.slew_hi] - [yaqa::spec::num char.slew_lo])}]
-    foreach v $pat {
-        if {$v ni {0 1}} { yaqa::util::fail "spec char.func.pattern: '$v' is not 0 or 1" }
+    set vectors {}
+    foreach k [yaqa::char::logic::sequence [llength $ins]] {
+        for {set h 0} {$h < $hold} {incr h} {
+            lappend vectors [dict values [yaqa::char::logic::vector $ins $k]]
+        }
     }
     set edges {}
+    foreach pin $ins { dict set edges $pin {} }
     set samples {}
-    for {set k 0} {$k < [llength $pat]} {incr k} {
-        if {$k > 0 && [lindex $pat $k] != [lindex $pat $k-1]} {
-            lappend edges [list [expr {$k * $p}] [lindex $pat $k]]
+    for {set k 0} {$k < [llength $vectors]} {incr k} {
+        if {$k > 0} {
+            foreach pin $ins a [lindex $vectors $k-1] b [lindex $vectors $k] {
+                if {$a != $b} { dict lappend edges $pin [list [expr {$k * $p}] $b] }
+            }
         }
         lappend samples [expr {($k + $s) * $p}]
     }
-    return [dict create values $pat edges $edges samples $samples ramp $ramp]
+    return [dict create ins $ins vectors $vectors edges $edges samples $samples ramp $ramp]
 }
 
-# func_deck -- write the ngspice function bench of a cell at one corner;
-# returns the deck's file name.
+# func_deck -- write the ngspice function bench of a cell at one corner
+# (every input driven by the stimulus STIM, every output loaded); returns
+# the deck's file name (func_CELL_CORNER.sp).
 proc yaqa::char::post::func_deck {dir cell corner netlist stim} {
-    lassign [lindex [yaqa::spec::get char.$cell.arcs] 0] in out
+    set outs [yaqa::spec::get char.$cell.outputs]
     set vdd [dict get $corner vdd]
     set f yaqa::char::bench::fmt
     set ramp [dict get $stim ramp]
-    set pwl [list 0 [expr {[lindex [dict get $stim values] 0] * $vdd}]]
-    foreach e [dict get $stim edges] {
-        lassign $e t v
-        lappend pwl [$f $t]n [expr {(1 - $v) * $vdd}] [$f [expr {$t + $ramp}]]n [expr {$v * $vdd}]
+    set load [yaqa::spec::get char.func.load]
+    set nodes [dict create VDD vdd VSS vss]
+    set sources {}
+    foreach pin [dict get $stim ins] v0 [lindex [dict get $stim vectors] 0] {
+        dict set nodes $pin in_$pin
+        set pwl [list 0 [expr {$v0 * $vdd}]]
+        foreach e [dict get $stim edges $pin] {
+            lassign $e t v
+            lappend pwl [$f $t]n [expr {(1 - $v) * $vdd}] [$f [expr {$t + $ramp}]]n [expr {$v * $vdd}]
+        }
+        lappend sources "V$pin in_$pin 0 PWL([join $pwl " "])"
+    }
+    set loads {}
+    foreach o $outs {
+        dict set nodes $o out_$o
+        lappend loads "CL_$o out_$o 0 ${load}p"
     }
     set samples {}
     set k 0
     foreach t [dict get $stim samples] {
-        append samples "meas tran s$k find v(out) at=[$f $t]n\necho SAMPLE $k \$&s$k\n"
+        foreach o $outs {
+            append samples "meas tran s${k}_$o find v(out_$o) at=[$f $t]n\necho SAMPLE $k $o \$&s${k}_$o\n"
+        }
         incr k
     }
     set map [yaqa::char::bench::corner_map $cell $corner $netlist]
-    dict set map IN $in
-    dict set map OUT $out
+    dict set map INS [join [dict get $stim ins] {, }]
+    dict set map OUTS [join $outs {, }]
+    dict set map HOLD [yaqa::spec::get char.func.hold]
     dict set map PERIOD [yaqa::spec::get char.func.period]
     dict set map RAMP [$f $ramp]
-    dict set map LOAD [yaqa::spec::get char.func.load]
-    dict set map PWL [join $pwl " "]
+    dict set map LOAD $load
+    dict set map SOURCES [join $sources \n]
+    dict set map LOADS [join $loads \n]
     dict set map STEP [$f [expr {$ramp / 10.0}]]
-    dict set map STOP [$f [expr {[llength [dict get $stim values]] * [yaqa::spec::num char.func.period]}]]
-    dict set map PINS [yaqa::char::bench::pins $netlist $cell [dict create $in in $out out VDD vdd VSS vss]]
+    dict set map STOP [$f [expr {[llength [dict get $stim vectors]] * [yaqa::spec::num char.func.period]}]]
+    dict set map PINS [yaqa::char::bench::pins $netlist $cell $nodes]
     dict set map SAMPLES $samples
-    set name func_[dict get $corner name].sp
+    set name func_${cell}_[dict get $corner name].sp
     yaqa::util::spit [file join $dir $name] [yaqa::char::bench::template func.sp $map]
     return $name
 }
 
-# spice_samples -- the logic values (0, 1 or X) of the ngspice samples.
-proc yaqa::char::post::spice_samples {deck log vdd n} {
+# spice_samples -- the logic values of the ngspice samples: one string a
+# sample, one character (0, 1 or X) an output of OUTS, in order.
+proc yaqa::char::post::spice_samples {deck log vdd n outs} {
     set lo [expr {[yaqa::spec::num char.func.vlo] * $vdd}]
     set hi [expr {[yaqa::spec::num char.func.vhi] * $vdd}]
     set got {}
     foreach line [split $log \n] {
-        if {[regexp {^SAMPLE\s+(\d+)\s+(\S+)\s*$} $line -> k v]} {
-            if {![string is double -strict $v]} { error "$deck: sample $k failed ('$v')" }
-            dict set got $k [expr {$v < $lo ? 0 : ($v > $hi ? 1 : "X")}]
+        if {[regexp {^SAMPLE\s+(\d+)\s+(\S+)\s+(\S+)\s*$} $line -> k o v]} {
+            if {![string is double -strict $v]} { error "$deck: sample $k of $o failed ('$v')" }
+            dict set got $k $o [expr {$v < $lo ? 0 : ($v > $hi ? 1 : "X")}]
         }
     }
     set out {}
     for {set k 0} {$k < $n} {incr k} {
-        if {![dict exists $got $k]} { error "$deck: no sample $k" }
-        lappend out [dict get $got $k]
+        set bits ""
+        foreach o $outs {
+            if {![dict exists $got $k $o]} { error "$deck: no sample $k of $o" }
+            append bits [dict get $got $k $o]
+        }
+        lappend out $bits
     }
     return $out
 }
 
 # verilog_samples -- run the cell's Verilog model under iverilog -gspecify
-# with the stimulus; returns the sampled output values (0, 1, x, z).
-proc yaqa::char::post::verilog_samples {dir cell model stim} {
-    lassign [lindex [yaqa::spec::get char.$cell.arcs] 0] in out
+# with the stimulus; returns the sampled outputs, one string a sample, one
+# character (0, 1, x, z) an output of OUTS, in order.
+proc yaqa::char::post::verilog_samples {dir cell model stim outs} {
     set iverilog [yaqa::util::need_tool iverilog]
     set vvp [yaqa::util::need_tool vvp]
     set f yaqa::char::bench::fmt
+    set ins [dict get $stim ins]
     set ev {}
-    lappend ev [list 0.0 "$in = 1'b[lindex [dict get $stim values] 0];"]
-    foreach e [dict get $stim edges] {
-        lassign $e t v
-        lappend ev [list [expr {$t + [dict get $stim ramp] / 2.0}] "$in = 1'b$v;"]
+    lappend ev [list 0.0 [join [lmap pin $ins v [lindex [dict get $stim vectors] 0] {string cat "$pin = 1'b$v;"}] " "]]
+    dict for {pin es} [dict get $stim edges] {
+        foreach e $es {
+            lassign $e t v
+            lappend ev [list [expr {$t + [dict get $stim ramp] / 2.0}] "$pin = 1'b$v;"]
+        }
     }
     set k 0
     foreach t [dict get $stim samples] {
-        lappend ev [list $t "\$display(\"SAMPLE $k %b\", $out);"]
+        lappend ev [list $t "\$display(\"SAMPLE $k %b\", {[join $outs {, }]});"]
         incr k
     }
     set now 0.0
@@ -219,7 +268,9 @@ proc yaqa::char::post::verilog_samples {dir cell model stim} {
         lappend stim_lines "\t\t#[$f [expr {$t - $now}]] $s"
         set now $t
     }
-    set map [dict create CELL $cell IN $in OUT $out STIM [join $stim_lines \n]]
+    set conn [lmap p [concat $outs $ins] {string cat ".$p\($p\)"}]
+    set map [dict create CELL $cell INS [join $ins {, }] OUTS [join $outs {, }] \
+                 CONN [join $conn {, }] STIM [join $stim_lines \n]]
     set tb [file join $dir func_tb_$cell.v]
     yaqa::util::spit $tb [yaqa::char::bench::template func_tb.v $map]
     set exe [file join $dir func_tb_$cell.vvp]
@@ -237,7 +288,9 @@ proc yaqa::char::post::verilog_samples {dir cell model stim} {
     set out {}
     for {set k 0} {$k < [llength [dict get $stim samples]]} {incr k} {
         if {![dict exists $got $k]} { error "vvp (exit $rc) printed no sample $k: [string trim $log]" }
-        lappend out [dict get $got $k]
+        set v [dict get $got $k]
+        if {[string length $v] != [llength $outs]} { error "vvp sample $k '$v' is not one value an output ([join $outs {, }])" }
+        lappend out $v
     }
     return $out
 }
@@ -251,18 +304,19 @@ proc yaqa::char::post::Text {path} {
     return $t
 }
 
-# func_compare -- {ok detail}: are the ngspice and Verilog samples the same
-# logic values (an X from ngspice or an x/z from Verilog never matches)?
+# func_compare -- {ok detail}: are the ngspice and Verilog samples (one
+# string a sample, one character an output) the same logic values? An X
+# from ngspice or an x/z from Verilog never matches, nor does a missing sample.
 proc yaqa::char::post::func_compare {spice verilog stim} {
     set bad {}
     set k 0
-    foreach s $spice v $verilog t [dict get $stim samples] {
-        if {$s ni {0 1} || $s ne $v} {
-            lappend bad "sample $k at $t ns: ngspice $s, Verilog $v"
+    foreach s $spice v $verilog t [dict get $stim samples] vec [dict get $stim vectors] {
+        if {$s eq "" || ![regexp {^[01]+$} $s] || $s ne $v} {
+            lappend bad "sample $k at $t ns (inputs [join $vec {}]): ngspice '$s', Verilog '$v'"
         }
         incr k
     }
-    set detail "input [join [dict get $stim values] {}], ngspice [join $spice {}], Verilog [join $verilog {}]"
-    if {[llength $bad]} { append detail "; differ: [join $bad {; }]" }
+    set detail "[llength [dict get $stim samples]] samples, inputs [join [dict get $stim ins] {}]: [join [lmap v [dict get $stim vectors] {join $v {}}] { }]; ngspice [join $spice { }]; Verilog [join $verilog { }]"
+    if {[llength $bad]} { append detail "; differ: [join [lrange $bad 0 5] {; }]" }
     return [list [expr {![llength $bad]}] $detail]
 }

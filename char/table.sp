@@ -1,7 +1,8 @@
 * yaqa char -- NLDM table bench (template; yaqa::char::bench fills in its keys, the words between at-signs).
 * @CELL@ at corner @CORNER@ (@MODEL@, @VDD@ V, @TEMP@ C), input @IN@ -> output @OUT@, input slew @SLEW@ ns
 * (20-80 %): one rising and one falling input edge shaped like a gate's edge
-* (char/wave.sp, stretched to the slew), for each load in turn. The control
+* (char/wave.sp, stretched to the slew), for each load in turn; the other
+* inputs are held where @IN@ steers @OUT@ (from the cell's function). The control
 * block (char/table_load.sp, once per load) sets the load and the input
 * edges, runs the transient and prints the crossing times, the input charge
 * and the output levels as 'RESULT' lines; yaqa::char reads them and derives

@@ -15,5 +15,11 @@ meas tran q2 integ i(vin) from=@T3@n to=@Q2END@n
 meas tran v0 find v(out) at=@T1@n
 meas tran v1 find v(out) at=@T3@n
 meas tran v2 find v(out) at=@TEND@n
-echo RESULT @I@ @LOAD@ $&a1 $&y1 $&l1 $&h1 $&q1 $&a2 $&y2 $&l2 $&h2 $&q2 $&v0 $&v1 $&v2
+let dy1 = y1 - a1
+let dl1 = l1 - a1
+let dh1 = h1 - a1
+let dy2 = y2 - a2
+let dl2 = l2 - a2
+let dh2 = h2 - a2
+echo RESULT @I@ @LOAD@ $&a1 $&dy1 $&dl1 $&dh1 $&q1 $&a2 $&dy2 $&dl2 $&dh2 $&q2 $&v0 $&v1 $&v2
 destroy all

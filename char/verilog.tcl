@@ -1,17 +1,9 @@
 # verilog.tcl -- yaqa::char::verilog: each cell's Verilog model, in the
-# kit's style (sg13g2_stdcell.v: a gate primitive and a specify block with
+# kit's style (sg13g2_stdcell.v: gate primitives and a specify block with
 # edge-sensitive paths), its specify delays taken from one Liberty table
 # point; and the reading of those delays back for the check.
 
 namespace eval yaqa::char::verilog {}
-
-# expr_of -- a Liberty function as a Verilog expression (! -> ~, & | ^ kept).
-proc yaqa::char::verilog::expr_of {function} {
-    if {![regexp {^[A-Za-z0-9_!&|^() ]+$} $function]} {
-        yaqa::util::fail "cannot write Liberty function '$function' as Verilog"
-    }
-    return [string map {! ~} $function]
-}
 
 # delays -- the specify delays of a cell's arc from a parsed Liberty library
 # at the stated table point: dict {rise R fall F slew S load C sense X},
@@ -32,13 +24,23 @@ proc yaqa::char::verilog::delays {tree cell from to} {
 }
 
 # write -- the Verilog model text of CELL from a parsed Liberty library
-# (LIBFILE names it in the header comment).
+# (LIBFILE names it in the header comment): its function as gate primitives
+# (yaqa::char::logic::primitives, from spec char.CELL.function), and one
+# posedge and one negedge specify path for every arc of char.CELL.arcs.
 proc yaqa::char::verilog::write {tree cell libfile} {
     set ins [yaqa::spec::get char.$cell.inputs]
     set outs [yaqa::spec::get char.$cell.outputs]
     set fn [yaqa::spec::get char.$cell.function]
     set slew [yaqa::spec::num char.point.slew]
     set load [yaqa::spec::num char.point.load]
+    set wires {}
+    set gates {}
+    foreach o $outs {
+        # each output's internal wires numbered on from the last output's
+        lassign [yaqa::char::logic::primitives [dict get $fn $o] $o [llength $wires]] w g
+        lappend wires {*}$w
+        lappend gates {*}$g
+    }
     set L {}
     lappend L "// $cell -- Verilog model of a yaqa cell (function and timing)."
     lappend L "// Written by 'yaqa char verilog' from $libfile: each specify"
@@ -49,14 +51,10 @@ proc yaqa::char::verilog::write {tree cell libfile} {
     lappend L "module $cell ([join [concat $outs $ins] {, }]);" ""
     lappend L "\toutput [join $outs {, }];" "\tinput [join $ins {, }];" ""
     lappend L "\t// Function" ""
-    foreach o $outs {
-        set f [dict get $fn $o]
-        if {[regexp {^!\(?([A-Za-z0-9_]+)\)?$} $f -> a]} {
-            lappend L "\tnot ($o, $a);"
-        } else {
-            lappend L "\tassign $o = [expr_of $f];"
-        }
+    if {[llength $wires]} {
+        lappend L "\twire [join $wires {, }];" ""
     }
+    foreach g $gates { lappend L "\t$g" }
     lappend L "" "\t// Timing" "" "\tspecify"
     foreach arc [yaqa::spec::get char.$cell.arcs] {
         lassign $arc from to

@@ -81,3 +81,19 @@ case spec-row-differs "a row value one grid step off the kit's is caught" {
     }
     if {![string match *row.nwell_y* $msg]} { error "wrong miss: $msg" }
 }
+
+case spec-cells-views "every cell of the library (cell.CELL.ports) has its views (.mag, .cdl, .lef, .v), is characterized (char.cells) and is used by the block (block.cells); no other cell is named there" {
+    package require yaqa::spec
+    set cells [yt::cells]
+    if {[llength $cells] < 3} { error "only [llength $cells] cells: $cells" }
+    foreach c $cells {
+        foreach ext {mag cdl lef v} {
+            set f [file join $yt::top cells $c $c.$ext]
+            if {![file isfile $f] || [file size $f] == 0} { error "$c: missing $c.$ext" }
+        }
+    }
+    set char [lsort [yaqa::spec::get char.cells]]
+    if {$char ne $cells} { error "char.cells '$char' differ from the library's cells '$cells'" }
+    set block [lsort [dict keys [yaqa::spec::get block.cells]]]
+    if {$block ne $cells} { error "block.cells names '$block', not the library's cells '$cells'" }
+}

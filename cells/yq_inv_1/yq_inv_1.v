@@ -17,8 +17,8 @@ module yq_inv_1 (Y, A);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.13933, 0.130979);
-		(negedge A => (Y : A)) = (0.13933, 0.130979);
+		(posedge A => (Y : A)) = (0.139331, 0.130979);
+		(negedge A => (Y : A)) = (0.139331, 0.130979);
 	endspecify
 
 endmodule

@@ -74,25 +74,76 @@ kit's own tables follow gate-shaped edges (sg13g2_inv_1 at 0.0966 ns,
 0.0234 pF: cell_fall 0.1179 ns in the kit's Liberty, 0.1170 ns in ngspice
 with a gate-shaped edge, 0.1036 ns with a ramp; runs of `yaqa char` during its
 development, 2026-12-17). The pin capacitance written is the greater of
-rise and fall capacitance; the kit writes their mean.
+rise and fall capacitance; the kit writes their mean. The other inputs of an
+arc are held where the arc's input steers the output, found from the
+function (a NAND's other input at 1, a NOR's at 0); `cell_leakage_power` is
+the mean of the per-state `leakage_power` values, as the kit writes it.
+`yaqa char check --reuse DIR` keeps the regenerated Liberty files in DIR under
+a fingerprint of everything the regeneration reads and reuses them when that
+is unchanged (the test suite regenerates once and reuses it in the cases
+that only alter the committed files); `yaqa char check` without it always
+regenerates.
 
-## yq_inv_1 beside sg13g2_inv_1
+## Adding a cell
+
+A new cell is data: its sources and its values in the specification. The
+checks, the characterization and the block read everything else from them.
+
+1. `cells/gen/CELL.tcl`: its Magic Tcl generator, drawing with the shared
+   procedures of `cells/gen/draw.tcl` (`gen::row` for wells, taps and rails,
+   `gen::buffer` for the two-inverter output buffer, `gen::pin`, `gen::tag`
+   for internal net labels, `gen::frame`, `gen::main`). Run it with Magic
+   (the command is at the head of each generator); it writes
+   `cells/CELL/CELL.mag`, the committed layout source.
+2. `cells/CELL/CELL.cdl`: the hand-written schematic in the form of
+   `yq_inv_1.cdl`: a header that gives the reading of the source device by
+   device, `.SUBCKT` in the specification's port order, `*.PININFO`, one `M`
+   line a device. Every internal net has the name of its label in the layout
+   (the device-list gate of `yaqa lvs` compares nets by name).
+3. The specification: `cell.CELL.ports` in `spec/cells.spec` (this makes it a
+   cell of the library, for every command given `cells/`), its device sizes
+   `layout.CELL.*` in `spec/drc.spec`, and in `spec/char.spec` the cell in
+   `char.cells` with `char.CELL.inputs`, `.outputs`, `.function` (written as
+   the kit's Liberty writes it), `.footprint` and `.arcs`.
+4. `yaqa build CELL --update-lef` writes `cells/CELL/CELL.lef`;
+   `yaqa char liberty --corner all` and `yaqa char verilog` write the Liberty
+   files and `cells/CELL/CELL.v`.
+5. A row cell goes into the block: an instance in `block/yq_block.v` and its
+   count in `block.cells` (`spec/block.spec`); the block's netlist gate fails
+   while a cell of the library is missing from it.
+6. `make check`, then `make test`: every gate runs on every cell of the
+   specification (`tests/spec.test` checks that each has its views, is
+   characterized and is in the block).
+
+## The cells beside the kit's
 
 Typical corner (1.20 V, 25 °C), table point input slew 0.0966 ns, load
-0.0234 pF. yq_inv_1's figures are from `liberty/yq_stdcell_typ_1p20V_25C.lib`
-as written by `yaqa char liberty` on 2026-12-17 (commit 982da80; see
-`git log liberty/`); sg13g2_inv_1's from the kit's
-`sg13g2_stdcell_typ_1p20V_25C.lib`.
+0.0234 pF. The yq figures are from `liberty/yq_stdcell_typ_1p20V_25C.lib` as
+written by `yaqa char liberty --corner all` on 2026-12-17 from the layouts of
+commit 78c2c74 (see `git log liberty/`); the kit's from its
+`sg13g2_stdcell_typ_1p20V_25C.lib` and, for area, its `sg13g2_stdcell.lef`.
+The yq pin capacitance is the greater of rise and fall capacitance; the kit
+writes their mean. Every yq arc's `timing_sense` was measured as
+`negative_unate`.
 
-| figure | yq_inv_1 | sg13g2_inv_1 |
-|---|---|---|
-| area (µm²) | 12.7008 (3.36 × 3.78) | 5.4432 (1.44 × 3.78) |
-| cell_rise (ns) | 0.13933 | 0.127379 |
-| cell_fall (ns) | 0.130979 | 0.11785 |
-| cell_leakage_power (pW) | 122.156 | 63.0032 |
-| pin A capacitance (pF) | 0.0048742 (greater of rise, fall) | 0.00286745 (mean) |
+| figure | yq_inv_1 | sg13g2_inv_1 | yq_nand2_1 | sg13g2_nand2_1 | yq_nor2_1 | sg13g2_nor2_1 |
+|---|---|---|---|---|---|---|
+| area (µm²) | 12.7008 (3.36 × 3.78) | 5.4432 (1.44 × 3.78) | 36.288 (9.60 × 3.78) | 7.2576 (1.92 × 3.78) | 32.6592 (8.64 × 3.78) | 7.2576 (1.92 × 3.78) |
+| devices | 6 | 2 | 20 | 4 | 20 | 4 |
+| A→Y cell_rise (ns) | 0.139331 | 0.127379 | 0.239484 | 0.129513 | 0.293761 | 0.20404 |
+| A→Y cell_fall (ns) | 0.130979 | 0.11785 | 0.262358 | 0.165599 | 0.234674 | 0.123247 |
+| B→Y cell_rise (ns) | – | – | 0.245195 | 0.133473 | 0.291466 | 0.203188 |
+| B→Y cell_fall (ns) | – | – | 0.262756 | 0.16506 | 0.228081 | 0.119781 |
+| pin A capacitance (pF) | 0.0048742 | 0.00286745 | 0.0045133 | 0.00288593 | 0.00468683 | 0.00304068 |
+| pin B capacitance (pF) | – | – | 0.00451135 | 0.00297812 | 0.0049668 | 0.00291906 |
+| cell_leakage_power (pW) | 122.156 | 63.0032 | 412.44 | 81.2456 | 356.801 | 82.9235 |
 
 The compensation network (n = p = 2) costs area and leakage, as the thesis
 says it will (*Development of an Ultra-Low Voltage Digital Cell Library…*,
 section 2.2.5: area and power grow with 1 + n); at 1.2 V it adds about 10 %
-to the delay at this point.
+to the inverter's delay at this point. The NAND and NOR carry the thesis's
+two-inverter output buffer inside the cell (sections 2.3.2 and 2.3.3), so
+their delay is the gate's and the buffer's, and their area and leakage those
+of 20 devices against the kit's 4. Per-state leakage (`leakage_power` with
+`when`, pW): yq_nand2_1 427.434, 420.912, 418.562, 382.85 and yq_nor2_1
+366.275, 384.076, 354.055, 322.8 for !A&!B, !A&B, A&!B, A&B.

@@ -6,7 +6,8 @@ cut while it holds a row. Test cases listed here as `case:ID` are known misses:
 the test runner prints their failure and does not count it as failed.
 
 ## Cells (yaqa brief, section 4)
-- Central six: only `yq_inv_1` is drawn. Not built: `yq_nand2_1`, `yq_nor2_1`, `yq_dff_1`, `yq_dffr_1`, `yq_sdffr_1`.
+- Central six: `yq_inv_1`, `yq_nand2_1` and `yq_nor2_1` are drawn and pass every gate. Not built: `yq_dff_1`,
+  `yq_dffr_1`, `yq_sdffr_1`.
 - Next four, not built: `yq_dffs_1`, `yq_dffrs_1`, `yq_edff_1`, `yq_sedffr_1`.
 - Datasheets (one page per cell beside sg13g2_dfrbp_1): not built.
 - Liberty at corners beyond typical and slow (e.g. fast): not built.
@@ -15,22 +16,37 @@ the test runner prints their failure and does not count it as failed.
 - Rules 1 (height) and 2 (width on the site grid) are built. Not built: rule 3 (rails), 4 (pins on the 0.42 µm
   Metal1 track grid with two on-grid access points), 5 (NWell and pSD edges), 6 (taps), 7 (L from the declared
   set), 8 (paired latch devices equal). `yaqa qa` says so in its report and exits on rules 1 and 2 alone.
-- Rule 4 risk seen while drawing yq_inv_1: counting 0.42 µm grid lines that cross a pin, A and Y have three each;
-  if rule 4 asks for a full Via1 enclosure at each point, Y would have one (its Metal1 block sits between the
-  VSS and VDD lines of the compensation devices). To be settled when rule 4 is built.
+- Rule 4 risk seen while drawing the cells: counting 0.42 µm grid lines that cross a pin, yq_inv_1's A and Y
+  have three each; if rule 4 asks for a full Via1 enclosure at each point, its Y would have one (its Metal1 block
+  sits between the VSS and VDD lines of the compensation devices). yq_nand2_1 and yq_nor2_1 were drawn so that
+  A, B and Y each have two Via1 landings on those lines, but their Y, like yq_inv_1's, is walled in on Metal1 by
+  the last buffer stage's VSS and VDD lines and is reached from Metal2 only. To be settled when rule 4 is built.
 
 ## Commands (yaqa brief, section 2)
 - `yaqa mc` (Monte Carlo, section 6): not built; the command exits 2 saying so.
 
 ## Block (yaqa brief, section 5)
-- The scan shift register and counter block: not built (needs the flip-flops). The spine's block is the
-  thesis's 31-stage inverter line opened into a chain.
+- The scan shift register and counter (the thesis's sections 2.4.3 and 2.4.4): not built (they need the
+  flip-flops). The block holds the thesis's test circuits that the cells built so far can make: the 31-stage
+  ring oscillator of section 2.4.1 opened into a chain (a closed ring has no input to time or simulate), and the
+  full adder of section 2.4.2.
+- The full adder's gates are yaqa's reading of the thesis's text ("two cascaded half adders built of NAND gates",
+  an OR for the carries): its schematic, Figure 2.16a, is not in the text. The half adder's carry is a NAND2
+  used as inverter, the OR is yq_nor2_1 followed by yq_inv_1 (block/yq_block.v). The test chip's unity-gain
+  buffers before its pins are left out: there is no yq buffer cell.
 
 ## Characterization (yaqa brief, sections 4 and 8)
-- The independent-simulation test (`char-indep-entries`) cannot tell a swap of rise_capacitance and
-  fall_capacitance: on yq_inv_1 they differ by about 1 %, inside the test's tolerance. Halving or doubling either
-  is caught. cell_rise and cell_fall swaps are caught at the larger loads only (at the stated point they differ
-  by 6 %).
+- The independent-simulation tests (`char-indep-*`) judge the typ Liberty only; the slow Liberty is checked by
+  `yaqa char check` alone (regeneration, and each cell's first arc, A->Y, re-simulated).
+- They cannot tell a swap of two Liberty entries whose values lie within twice their tolerance (delays and
+  transitions 4 %, capacitance 10 %, leakage 5 %); their output lists each such pair. In their run of 2026-12-17:
+  rise and fall capacitance differ by 0.1 to 2.2 % on every pin (halving one is caught: `char-indep-halved` halves
+  yq_nand2_1's B rise_capacitance); the A and B arcs differ by 2.3 % at most on yq_nand2_1 and 2.9 % on yq_nor2_1
+  at the bench's points (both arcs run through the cell's two-inverter output buffer), so a swap of the two arcs
+  is not seen (known miss below); cell_rise and cell_fall differ by less than 8 % at some of its points on
+  yq_nand2_1 and yq_nor2_1, and at the stated load on yq_inv_1; of the six pairs of leakage states, yq_nand2_1's
+  differ by more than 10 % only for !A&!B against A&B (10.4 %: the planted swap, caught), yq_nor2_1's only for
+  !A&!B and !A&B against A&B (11.9 %, 16.0 %).
 
 ## Block sign-off (yaqa brief, section 8.5)
 - Corner-RC pairs: typ with the kit's `IHP_rcx_patterns.rules` (the flow's own RCX rules), slow with the kit's
@@ -42,11 +58,16 @@ the test runner prints their failure and does not count it as failed.
 - `repair_design` and clock-tree synthesis are off in the block's flow (every kit cell but the fill cells is
   `dont_use`, and the flow's repair steps stop when no buffer is allowed); slew, capacitance and fanout limits
   are checked at sign-off by OpenSTA instead.
+- The sim gate checks the routed block's function (the chain and the adder's eight rows) with the yq Verilog
+  models' specify delays, one Liberty table point per arc; it does not time the block (no SDF from the routed
+  parasitics). Timing is OpenSTA's.
+- Yosys 0.69's default ABC script for Liberty mapping (its mapper `&nf`) stopped with status B (a crash) on the
+  yq Liberty, which has no buffer cell; with a buffer added it mapped. The synth gate runs that script with ABC's
+  classic mapper `map` instead (spec block.synth.abc_script). No yq buffer is planned by the brief.
 
 ## Faults (yaqa brief, section 7)
 - Not planted (no cell to hold them yet): 1 (latch pair device wider), 2 (device L off the declared set: the
-  device-policy deck is not built), 3 (`D` and `SI` swapped in `yq_sdffr_1`), 4 (reset node of `yq_dffr_1` cut),
-  7 (two inputs of an asymmetric cell swapped: no multi-input cell yet; the inner-node-cut half is planted on yq_inv_1).
+  device-policy deck is not built), 3 (`D` and `SI` swapped in `yq_sdffr_1`), 4 (reset node of `yq_dffr_1` cut).
 
 ## Next release (yaqa brief, section 9)
 - Retention flip-flop; device-policy deck for thick-oxide (sg13_hv) cells: not built.
@@ -72,4 +93,6 @@ the test runner prints their failure and does not count it as failed.
   as a switch); yaqa passes netgen relative file names.
 
 ## Test cases that fail
-(none listed yet)
+- case:char-indep-ab-swapped -- the A and B arcs of yq_nand2_1 swapped in the typ Liberty: at the independent
+  bench's points the two arcs differ by 2.3 % at most, inside its 4 % tolerance, so it cannot tell them apart
+  (see Characterization).
