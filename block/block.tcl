@@ -748,7 +748,7 @@ proc yaqa::block::sta_gate {in corner odb netlist sdc dir} {
         {puts "yaqa: violators end"}] \n]\n
     set slog [file join $dir sta_$corner.log]
     set rc [watched tool why $dir $slog [dict get $in tool.sta] -no_init -exit $script]
-    set t [expr {[file exists $slog] ? [yaqa::util::slurp $slog] : ""}]
+    set t [yaqa::util::text $slog]
     if {$rc < 0} {
         lappend problems $why
     } elseif {$rc != 0} {

@@ -22,14 +22,6 @@
 
 namespace eval yaqa::block::sim {}
 
-# Text -- a file's text, or "" when it is missing.
-proc yaqa::block::sim::Text {path} {
-    if {![file isfile $path]} { return "" }
-    set f [open $path r]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 # instances -- a gate-level Verilog module (one module; as written by hand,
 # by OpenROAD's write_verilog or by Yosys's write_verilog -noattr): a dict
@@ -210,7 +202,7 @@ proc yaqa::block::sim::simulate {in dir top netlist models ins outs vectors} {
     set rc [yaqa::block::watched tool why $dir $log [dict get $in tool.iverilog] \
                 {*}[yaqa::spec::get block.sim.flags] -s yaqa_tb -o $exe $tb $netlist {*}$models]
     if {$rc != 0 || ![file isfile $exe]} {
-        set msg [expr {$rc < 0 ? $why : "exit $rc: [string trim [lindex [split [string trim [Text $log]] \n] 0]]"}]
+        set msg [expr {$rc < 0 ? $why : "exit $rc: [string trim [lindex [split [string trim [yaqa::util::text $log]] \n] 0]]"}]
         return [dict create ok 0 detail "iverilog did not compile the bench ($msg; log $log)" delays {}]
     }
     set log [file join $dir vvp.log]
@@ -219,7 +211,7 @@ proc yaqa::block::sim::simulate {in dir top netlist models ins outs vectors} {
         set msg [expr {$rc < 0 ? $why : "exit $rc"}]
         return [dict create ok 0 detail "vvp failed ($msg; log $log)" delays {}]
     }
-    set r [compare [Text $log] $vectors]
+    set r [compare [yaqa::util::text $log] $vectors]
     dict set r detail "[dict get $r detail] (log $log)"
     return $r
 }
@@ -256,7 +248,7 @@ proc yaqa::block::sim::sim_gate {in netlist models dir} {
         return [dict create ok 0 detail "routed netlist missing or empty: $netlist"]
     }
     try {
-        set mod [instances [Text $netlist]]
+        set mod [instances [yaqa::util::text $netlist]]
     } on error {msg} {
         return [dict create ok 0 detail "routed netlist [file tail $netlist] not read: $msg"]
     }
@@ -319,7 +311,7 @@ proc yaqa::block::sim::synth_gate {in lib models dir} {
     set log [file join $dir yosys.log]
     set rc [yaqa::block::watched tool why $dir $log [dict get $in tool.env] {*}[yaqa::spec::get block.synth.env] \
                 [dict get $in tool.yosys] -s synth.ys]
-    set t [Text $log]
+    set t [yaqa::util::text $log]
     if {$rc < 0} {
         dict set res detail "yosys: $why"
         return $res
@@ -347,7 +339,7 @@ proc yaqa::block::sim::mapped_gate {in mapped models dir} {
     set design [yaqa::spec::get block.synth.design]
     set res [dict create ok 0 detail "" cells {}]
     try {
-        set mod [instances [Text $mapped]]
+        set mod [instances [yaqa::util::text $mapped]]
     } on error {msg} {
         dict set res detail "mapped netlist [file tail $mapped] not read: $msg"
         return $res

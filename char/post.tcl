@@ -275,12 +275,12 @@ proc yaqa::char::post::verilog_samples {dir cell model stim outs} {
     yaqa::util::spit $tb [yaqa::char::bench::template func_tb.v $map]
     set exe [file join $dir func_tb_$cell.vvp]
     set rc [yaqa::util::run $dir iverilog_$cell.out $iverilog -gspecify -o $exe $model $tb]
-    set log [Text [file join $dir iverilog_$cell.out]]
+    set log [yaqa::util::text [file join $dir iverilog_$cell.out]]
     if {$rc != 0 || [regexp -nocase {error|syntax} $log]} {
         error "iverilog could not compile $model: [string trim $log]"
     }
     set rc [yaqa::util::run $dir vvp_$cell.out $vvp -n $exe]
-    set log [Text [file join $dir vvp_$cell.out]]
+    set log [yaqa::util::text [file join $dir vvp_$cell.out]]
     set got {}
     foreach line [split $log \n] {
         if {[regexp {^SAMPLE\s+(\d+)\s+(\S+)\s*$} $line -> k v]} { dict set got $k $v }
@@ -295,14 +295,6 @@ proc yaqa::char::post::verilog_samples {dir cell model stim outs} {
     return $out
 }
 
-# Text -- a tool's output file (empty if there is none).
-proc yaqa::char::post::Text {path} {
-    if {![file exists $path]} { return "" }
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 # func_compare -- {ok detail}: are the ngspice and Verilog samples (one
 # string a sample, one character an output) the same logic values? An X

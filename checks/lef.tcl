@@ -322,7 +322,7 @@ proc yaqa::lef::pins {lef gds top dir} {
     set out [file join $dir lefpins_$top.out]
     set rc [yaqa::util::run $dir $out [yaqa::util::python] [yaqa::util::path checks lefpins.py] \
                 [file normalize $gds] $top $pf]
-    set text [expr {[file exists $out] ? [yaqa::util::slurp $out] : ""}]
+    set text [yaqa::util::text $out]
     if {$rc != 0} {
         return [list 0 "lefpins.py exit $rc: [string trim $text]"]
     }

@@ -90,7 +90,7 @@ proc yaqa::qa::row378 {gds topcell dir} {
     file delete -force $lyrdb
     set rc [yaqa::util::run $dir $log $klayout -b -r $deck \
                 -rd input=$gds -rd topcell=$topcell -rd report=$lyrdb {*}[deck_args]]
-    set logtext [expr {[file exists $log] ? [yaqa::util::slurp $log] : ""}]
+    set logtext [yaqa::util::text $log]
     set bnd ""
     set done 0
     foreach line [split $logtext \n] {

@@ -46,7 +46,7 @@ proc yaqa::xor::compare {gds top dir} {
     set rc [yaqa::util::run $dir $out [yaqa::util::python] [yaqa::util::path checks xor.py] \
                 --kit $kit --gds [file normalize $gds] --top $top --layers $layers \
                 --orients $orients --boundary [yaqa::spec::get qa.prboundary]]
-    set text [expr {[file exists $out] ? [yaqa::util::slurp $out] : ""}]
+    set text [yaqa::util::text $out]
     set last [lindex [split [string trim $text] \n] end]
     switch -- $rc {
         0 {}

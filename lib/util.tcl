@@ -9,6 +9,7 @@
 #   * every run writes report.txt in its own run folder.
 
 package require Tcl 8.6
+package require fileutil
 package provide yaqa::util 0.1
 
 namespace eval yaqa::util {
@@ -153,21 +154,23 @@ proc yaqa::util::Exec {dir log args} {
     return $rc
 }
 
-# slurp -- the contents of a file (error if missing).
+# slurp -- the contents of a file (bad input if missing or empty).
 proc yaqa::util::slurp {path} {
     need_file $path
-    set f [open $path r]
-    set data [read $f]
-    close $f
-    return $data
+    return [fileutil::cat -- $path]
 }
 
-# spit -- write text to a file, replacing it.
+# text -- the contents of a tool's output file, or "" when it is missing or
+# empty (the caller judges what a missing output means).
+proc yaqa::util::text {path} {
+    if {![file isfile $path]} { return "" }
+    return [fileutil::cat -- $path]
+}
+
+# spit -- write text to a file, replacing it (its folder made if missing).
 proc yaqa::util::spit {path text} {
     file mkdir [file dirname $path]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
+    fileutil::writeFile -- $path $text
     return $path
 }
 
@@ -246,7 +249,7 @@ proc yaqa::util::count_markers {lyrdb dir} {
     }
     set log [file join $dir [file rootname [file tail $lyrdb]].count]
     set rc [yaqa::util::run $dir $log [yaqa::util::python] [yaqa::util::path checks rdb_count.py] $lyrdb]
-    set text [expr {[file exists $log] ? [yaqa::util::slurp $log] : ""}]
+    set text [yaqa::util::text $log]
     if {$rc != 0} {
         return [dict create ok 0 detail "report unreadable ($lyrdb): [string trim $text]"]
     }
@@ -395,7 +398,9 @@ proc yaqa::util::given_layout {gds top words} {
 
 # parse_opts -- split args into options (from a dict of defaults) and words.
 # Options are '--name value' or boolean '--name' when the default is a bool
-# flag written as {flag}. Unknown options are bad input.
+# flag written as {flag}. Unknown options are bad input. (tcllib's cmdline
+# stops at the first word, and yaqa's commands take options after their
+# words too, as in 'yaqa build CELL --update-lef'.)
 proc yaqa::util::parse_opts {argv defaults} {
     set opts {}
     dict for {k v} $defaults {

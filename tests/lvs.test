@@ -204,7 +204,7 @@ case lvs-ports-swapped "Y and A swapped on the CDL's .SUBCKT line: cdl-header fa
     set r [lvst::run lvs-ports-swapped.patch]
     yt::fails $r "FAIL cdl-header: CDL .SUBCKT ports 'A Y VDD VSS' differ from spec" 1
     # What each tool said alone: both match pins by name, so both pass it
-    # (KIT-NOTES: a reordered .SUBCKT line is invisible to single-cell LVS).
+    # (kit and tool notes, section 'Kit LVS': a reordered .SUBCKT line is invisible to single-cell LVS).
     lvst::gate $r klayout-lvs PASS
     lvst::gate $r netgen-lvs PASS
     lvst::gate $r device-list PASS

@@ -74,10 +74,10 @@ the test runner prints their failure and does not count it as failed.
 
 ## Finds in files we can't change (the kit's)
 - `sg13g2_moslv_stat.lib` (ngspice models): the PMOS `muew` `gauss(…)` line lacks a comma; ngspice reports
-  nothing and that parameter never varies under Monte Carlo (KIT-NOTES, ngspice section). Matters for `yaqa mc`.
+  nothing and that parameter never varies under Monte Carlo (kit and tool notes, section 'ngspice 45 with the kit models'). Matters for `yaqa mc`.
 - The platform's `make_tracks.tcl` lays Metal1 tracks at 0.48 µm while the technology LEF gives Metal1 PITCH 0.42 µm
   (the pitch the brief's rule 4 names).
-- The flow's `make lvs` does no LVS as installed (KIT-NOTES); yaqa runs the kit's `run_lvs.py` itself.
+- The flow's `make lvs` does no LVS as installed (kit and tool notes, section 'OpenROAD flow'); yaqa runs the kit's `run_lvs.py` itself.
 - The kit's `run_drc.py` log: the summary "Number of DRC errors for maximum rule set" read 0 with a real M1.a
   marker in the report database (it counts the extra rule set only), and the normal "DRC Check Failed" verdict is
   logged at ERROR level. yaqa counts the marker database by category instead.
