@@ -120,7 +120,7 @@ checks, the characterization and the block read everything else from them.
 Typical corner (1.20 V, 25 °C), table point input slew 0.0966 ns, load
 0.0234 pF. The yq figures are from `liberty/yq_stdcell_typ_1p20V_25C.lib` as
 written by `yaqa char liberty --corner all` on 2026-12-17 from the layouts of
-commit 78c2c74 (see `git log liberty/`); the kit's from its
+commit 78c2c74 and committed in 61a5674 (see `git log liberty/`); the kit's from its
 `sg13g2_stdcell_typ_1p20V_25C.lib` and, for area, its `sg13g2_stdcell.lef`.
 The yq pin capacitance is the greater of rise and fall capacitance; the kit
 writes their mean. Every yq arc's `timing_sense` was measured as
