@@ -43,6 +43,16 @@ def row_order(yq, neighbours, shift):
     return seq[shift:] + seq[:shift]
 
 
+def read_gds(ly, path, what):
+    """Read PATH into LY; False (with a message) when it cannot be read."""
+    try:
+        ly.read(path)
+    except Exception as exc:
+        print(f"abut: cannot read {what} {path}: {exc}", file=sys.stderr)
+        return False
+    return True
+
+
 def main(argv):
     if len(argv) < 7:
         print(__doc__, file=sys.stderr)
@@ -50,10 +60,7 @@ def main(argv):
     yq_gds, yq_name, kit_gds, out_gds, top_name = argv[1:6]
     neighbours = argv[6:]
     ly = db.Layout()
-    try:
-        ly.read(kit_gds)
-    except Exception as exc:
-        print(f"abut: cannot read the kit GDS {kit_gds}: {exc}", file=sys.stderr)
+    if not read_gds(ly, kit_gds, "the kit GDS"):
         return 3
     if ly.cell(yq_name) is not None:
         print(f"abut: the kit GDS already has a cell named {yq_name}", file=sys.stderr)
@@ -65,10 +72,7 @@ def main(argv):
             if ly.cell(name) is not None:
                 print(f"abut: a cell named {name} is read twice", file=sys.stderr)
                 return 3
-            try:
-                ly.read(path)
-            except Exception as exc:
-                print(f"abut: cannot read {path}: {exc}", file=sys.stderr)
+            if not read_gds(ly, path, "the GDS of"):
                 return 3
         if ly.cell(name) is None:
             print(f"abut: no cell {name} in {path or 'the kit GDS ' + kit_gds}", file=sys.stderr)
@@ -78,10 +82,7 @@ def main(argv):
     if ly.cell(yq_name) is not None:
         print(f"abut: a neighbour's GDS already has a cell named {yq_name}", file=sys.stderr)
         return 3
-    try:
-        ly.read(yq_gds)
-    except Exception as exc:
-        print(f"abut: cannot read {yq_gds}: {exc}", file=sys.stderr)
+    if not read_gds(ly, yq_gds, "the GDS of"):
         return 3
     yq = ly.cell(yq_name)
     if yq is None:

@@ -127,3 +127,12 @@ case drc-no-magic "magic not on PATH is bad input (exit 2)" {
     yt::fails $r {missing tool: 'magic'} 2
 }
 
+
+case drc-neighbour-garbled "the abutment array of yq_inv_1 when another yq cell (yq_nor2_1) has a garbled .mag: the array fails naming that neighbour, never a run without it" {
+    set repo [yt::copy]
+    set p [file join $repo cells yq_nor2_1 yq_nor2_1.mag]
+    set f [open $p a]; puts $f "junk line"; close $f
+    set r [yt::yaqa -repo $repo drc yq_inv_1]
+    yt::fails $r {FAIL yq_inv_1 array: abutment array not made: neighbour yq_nor2_1 did not build} 1
+    yt::lines $r {{PASS yq_inv_1 alone: 0 markers}}
+}
