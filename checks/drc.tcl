@@ -18,8 +18,9 @@
 # the klayout.rdb API (checks/rdb_count.py); the run's log must have ended
 # (run_drc.py's closing 'Total DRC Run time' line), hold no exception or
 # error line, and agree with the count. A missing or unreadable report, a
-# run without its closing line or a crash is a failure, never a pass (no
-# time limit is set: a run is judged by its log and report alone).
+# run without its closing line or a crash is a failure, never a pass. A run
+# that has not ended within the watchdog of every tool run (spec
+# tool.watchdog) is stopped and fails; its speed decides nothing else.
 
 package require Tcl 8.6
 package require yaqa::util
