@@ -82,18 +82,64 @@ case spec-row-differs "a row value one grid step off the kit's is caught" {
     if {![string match *row.nwell_y* $msg]} { error "wrong miss: $msg" }
 }
 
-case spec-cells-views "every cell of the library (cell.CELL.ports) has its views (.mag, .cdl, .lef, .v), is characterized (char.cells) and is used by the block (block.cells); no other cell is named there" {
+# spec_cells_views -- the library of the repository REPO is whole: every
+# cell of its specification (cell.CELL.ports) has its views (.mag, .cdl,
+# .lef, .v), is characterized (char.cells) and is used by the block
+# (block.cells), and no other cell is named there. Raises the first miss.
+proc spec_cells_views {repo} {
     package require yaqa::spec
-    set cells [yt::cells]
-    if {[llength $cells] < 3} { error "only [llength $cells] cells: $cells" }
-    foreach c $cells {
-        foreach ext {mag cdl lef v} {
-            set f [file join $yt::top cells $c $c.$ext]
-            if {![file isfile $f] || [file size $f] == 0} { error "$c: missing $c.$ext" }
+    set ::env(YAQA_SPEC) [file join $repo spec]
+    # the spec reader keeps what it read by folder; a copy is remade in the same folder
+    set ::yaqa::spec::loaded ""
+    try {
+        set cells [lsort [lmap n [yaqa::spec::names cell.*.ports] {lindex [split $n .] 1}]]
+        if {[llength $cells] < 3} { error "only [llength $cells] cells: $cells" }
+        foreach c $cells {
+            foreach ext {mag cdl lef v} {
+                set f [file join $repo cells $c $c.$ext]
+                if {![file isfile $f] || [file size $f] == 0} { error "$c: missing $c.$ext" }
+            }
         }
+        set char [lsort [yaqa::spec::get char.cells]]
+        if {$char ne $cells} { error "char.cells '$char' differ from the library's cells '$cells'" }
+        set block [lsort [dict keys [yaqa::spec::get block.cells]]]
+        if {$block ne $cells} { error "block.cells names '$block', not the library's cells '$cells'" }
+    } finally {
+        unset ::env(YAQA_SPEC)
+        set ::yaqa::spec::loaded ""
     }
-    set char [lsort [yaqa::spec::get char.cells]]
-    if {$char ne $cells} { error "char.cells '$char' differ from the library's cells '$cells'" }
-    set block [lsort [dict keys [yaqa::spec::get block.cells]]]
-    if {$block ne $cells} { error "block.cells names '$block', not the library's cells '$cells'" }
+}
+
+# spec_edit -- in a copy of the repository, replace the first line of
+# spec/FILE matching the regexp RE by LINE; returns the copy.
+proc spec_edit {file re line} {
+    set repo [yt::copy]
+    set p [file join $repo spec $file]
+    set f [open $p]; set txt [read $f]; close $f
+    if {[regsub -line -- $re $txt $line txt] != 1} { error "no line '$re' in $file" }
+    set f [open $p w]; puts -nonewline $f $txt; close $f
+    return $repo
+}
+
+case spec-cells-views "every cell of the library (cell.CELL.ports) has its views (.mag, .cdl, .lef, .v), is characterized (char.cells) and is used by the block (block.cells); no other cell is named there" {
+    spec_cells_views $yt::top
+}
+
+case spec-cells-views-sides "the library check fails for one cell short in char.cells, one cell short or one extra in block.cells, a cell's Verilog model removed, and a cell named in the spec without its sources" {
+    # each planted miss in a fresh copy (yt::copy makes one copy a case), checked at once
+    foreach {file re line want} [list \
+        char.spec  {^value char.cells .*$}  {value char.cells {yq_inv_1 yq_nand2_1} - "test"} char.cells \
+        block.spec {^value block.cells .*$} {value block.cells {yq_inv_1 32 yq_nand2_1 10} - "test"} block.cells \
+        block.spec {^value block.cells .*$} {value block.cells {yq_inv_1 32 yq_nand2_1 10 yq_nor2_1 1 yq_xor2_1 1} - "test"} block.cells \
+        cells.spec {^value cell.yq_nor2_1.ports .*$} "&\nvalue cell.yq_xor2_1.ports {Y A B VDD VSS} - \"test\"" "yq_xor2_1: missing" \
+        - - - "missing yq_nor2_1.v"] {
+        if {$file eq "-"} {
+            set repo [yt::copy]
+            file delete [file join $repo cells yq_nor2_1 yq_nor2_1.v]
+        } else {
+            set repo [spec_edit $file $re $line]
+        }
+        if {![catch {spec_cells_views $repo} msg]} { error "a library with a planted miss ($want) passed" }
+        if {[string first $want $msg] < 0} { error "expected a miss naming '$want', got: $msg" }
+    }
 }
