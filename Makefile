@@ -2,6 +2,7 @@
 #   make check            every check on the library (the main job)
 #   make test             the test suite (gates and planted faults)
 #   make block            the block through OpenROAD and its sign-off
+#   make qa-kit           the template deck row378 on every cell of sg13g2_stdcell
 #   make test CASES='lvs-*'   a subset of the test cases
 # Each target runs the set-up first (installs Debian packages it needs,
 # checks the EDA tools and the kit).
@@ -10,7 +11,7 @@
 # (the set-up fails clearly when one is missing).
 CASES ?=
 
-.PHONY: setup check test block clean
+.PHONY: setup check test block qa-kit clean
 setup:
 	@bash .ci/setup
 
@@ -22,6 +23,9 @@ test: setup
 
 block: setup
 	tclsh bin/yaqa block
+
+qa-kit: setup
+	tclsh bin/yaqa qa --template row378 --kit
 
 clean:
 	rm -rf runs

@@ -129,7 +129,7 @@ proc yaqa::build::mag_check {path cell} {
         "^tech +\\S+\$" "^magscale +$int +$int\$" "^timestamp +$int\$" \
         "^<< +\[a-zA-Z0-9_]+ +>>\$" "^rect +$i4\$" "^tri +$i4 +\[nsew]{1,2}\$" \
         "^rlabel +\\S+( +s)? +$i4 +$int +\\S.*\$" "^flabel +\\S+( +s)? +$i4 +.*\$" \
-        "^port +$int +\[nsew]+ +\\S+ +\\S+\$" "^use +\\S+( +\\S+)*\$" \
+        "^port +$int +\[nsew]+ +\\S+ +\\S+( +(abutment|ring|feedthrough))?\$" "^use +\\S+( +\\S+)*\$" \
         "^array +$int +$int +$int +$int +$int +$int\$" \
         "^transform +$int +$int +$int +$int +$int +$int\$" "^box +$i4\$" \
         "^string +\\S+ .*\$" "^parent +\\S+.*\$"]

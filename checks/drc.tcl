@@ -11,7 +11,8 @@
 #           mirrored about x, sharing the middle row's VDD and VSS rails);
 #           run_drc.py on it in flat mode
 #           (drc.array_mode), where markers are counted per placement
-#   row378  yaqa::qa::row378 GDS TOPCELL DIR (package yaqa::qa)
+#   row378  every built rule of the template deck (yaqa::qa::cell_rules,
+#           package yaqa::qa): one verdict line a rule, row378.1 .. row378.7
 #
 # A DRC verdict is read from the report database (the merged
 # <gds>_<top>_full.lyrdb that run_drc.py writes), counted by category with
@@ -35,7 +36,7 @@ proc yaqa::drc::usage {} {
     puts "  for each yq cell: yaqa build, then the kit's run_drc.py [join [yaqa::spec::get drc.options]] on the"
     puts "  cell alone and on an abutment array (itself, the other yq cells and [join [yaqa::spec::get drc.neighbours] {, }];"
     puts "  three rows, the outer two mirrored and sharing the VDD and VSS rails; flat mode),"
-    puts "  then the template deck row378 (yaqa::qa::row378)."
+    puts "  then every built rule of the template deck row378 (yaqa::qa::cell_rules; yaqa qa --help lists them)."
     puts "  Markers are counted by category (kit rule name) from the .lyrdb with the klayout.rdb API."
     puts "  exit 0 every check of every cell passes; 1 a check failed or could not run; 2 bad input"
     puts "  report.txt in runs/drc/CELL (or runs/drc/cells for several cells)"
@@ -90,30 +91,38 @@ proc yaqa::drc::check_cell {rep cell dir} {
                      "[dict get $a placements] placements: [dict get $r detail]"]
     }
 
-    yaqa::util::progress "drc $cell: template deck row378 (yaqa::qa::row378)"
-    set q [row378 $gds $cell [file join $dir row378]]
-    set rep [yaqa::util::report_check $rep "$cell row378" [dict get $q ok] [dict get $q detail]]
+    yaqa::util::progress "drc $cell: template deck row378 (yaqa::qa::cell_rules)"
+    foreach v [row378 $cell [file join $dir row378]] {
+        lassign $v rule ok detail
+        set rep [yaqa::util::report_check $rep "$cell $rule" $ok $detail]
+    }
     return $rep
 }
 
-# row378 -- the template deck through yaqa::qa::row378; a missing package,
-# an error or a garbled answer is a failure. Returns {ok detail}.
-proc yaqa::drc::row378 {gds top dir} {
+# row378 -- every built rule of the template deck on CELL through
+# yaqa::qa::cell_rules: a list of {rule ok detail}. A missing package, an
+# error or a garbled answer is one failed line 'row378'.
+proc yaqa::drc::row378 {cell dir} {
     file mkdir $dir
     if {[catch {package require yaqa::qa} msg]} {
-        return [dict create ok 0 detail "template deck not available (package yaqa::qa): $msg"]
+        return [list [list row378 0 "template deck not available (package yaqa::qa): $msg"]]
     }
-    if {[info commands ::yaqa::qa::row378] eq ""} {
-        return [dict create ok 0 detail "template deck not available: no proc yaqa::qa::row378"]
+    if {[info commands ::yaqa::qa::cell_rules] eq ""} {
+        return [list [list row378 0 "template deck not available: no proc yaqa::qa::cell_rules"]]
     }
-    if {[catch {yaqa::qa::row378 $gds $top $dir} res]} {
-        return [dict create ok 0 detail "yaqa::qa::row378 failed: $res"]
+    if {[catch {yaqa::qa::cell_rules $cell $dir} res]} {
+        return [list [list row378 0 "yaqa::qa::cell_rules failed: $res"]]
     }
-    if {![string is list $res] || [llength $res] % 2 || ![dict exists $res ok] || ![dict exists $res detail]
-        || [dict get $res ok] ni {0 1}} {
-        return [dict create ok 0 detail "yaqa::qa::row378 gave no {ok detail} answer: '$res'"]
+    set verdicts [lindex $res 0]
+    if {![llength $verdicts]} {
+        return [list [list row378 0 "yaqa::qa::cell_rules gave no verdict"]]
     }
-    return [dict create ok [dict get $res ok] detail [dict get $res detail]]
+    foreach v $verdicts {
+        if {[llength $v] != 3 || [lindex $v 1] ni {0 1}} {
+            return [list [list row378 0 "yaqa::qa::cell_rules gave a garbled verdict: '$v'"]]
+        }
+    }
+    return $verdicts
 }
 
 # neighbours -- the abut.py neighbour arguments of CELL's array: every

@@ -107,15 +107,17 @@ proc yaqa::lef::geometry {toks i what} {
     }
 }
 
-# pin -- a PIN block from index i (after 'PIN NAME'); returns {shapes next}.
+# pin -- a PIN block from index i (after 'PIN NAME'); returns {shapes attrs
+# next}, attrs a dict of its USE and SHAPE (LEF defaults: SIGNAL, none "").
 proc yaqa::lef::pin {toks i name} {
     set shapes {}
+    set attrs [dict create use SIGNAL shape ""]
     while {1} {
         if {$i >= [llength $toks]} { Garbled "PIN $name not closed by END $name" }
         set t [lindex $toks $i]
         if {$t eq "END"} {
             if {[lindex $toks $i+1] ne $name} { Garbled "PIN $name closed by 'END [lindex $toks $i+1]'" }
-            return [list $shapes [expr {$i + 2}]]
+            return [list $shapes $attrs [expr {$i + 2}]]
         }
         if {$t eq "PORT"} {
             lassign [geometry $toks [incr i] "PIN $name PORT"] s i
@@ -124,12 +126,16 @@ proc yaqa::lef::pin {toks i name} {
         }
         lassign [statement $toks $i] st i
         if {![regexp {^[A-Z][A-Z0-9_]*$} [lindex $st 0]]} { Garbled "PIN $name: cannot read '[join $st]'" }
+        if {[lindex $st 0] in {USE SHAPE}} {
+            if {[llength $st] != 2} { Garbled "PIN $name: bad [lindex $st 0] statement '[join $st]'" }
+            dict set attrs [string tolower [lindex $st 0]] [lindex $st 1]
+        }
     }
 }
 
 # readfile -- the LEF file PATH read into a dict {macros {NAME {origin size
-# pins} ...}}, macros and pins in the order of the file; pins maps a pin name
-# to its shapes. The one LEF reader of yaqa: the committed cell LEFs, the
+# pins pinattrs} ...}}, macros and pins in the order of the file; pins maps a
+# pin name to its shapes, pinattrs to its USE and SHAPE (dict use, shape). The one LEF reader of yaqa: the committed cell LEFs, the
 # built ones and the kit's sg13g2_stdcell.lef (blocks SITE and
 # PROPERTYDEFINITIONS are read over). A LEF that cannot be read is bad input
 # (garbled LEF).
@@ -146,7 +152,7 @@ proc yaqa::lef::read_text {text path} {
     }
 }
 
-# macro -- the record {origin size pins} of MACRO NAME in a LEF read by
+# macro -- the record {origin size pins pinattrs} of MACRO NAME in a LEF read by
 # readfile, or bad input if the LEF has no such macro.
 proc yaqa::lef::macro {lef name path} {
     if {![dict exists $lef macros $name]} {
@@ -211,7 +217,7 @@ proc yaqa::lef::Macro {toks i lefvar} {
     set name [lindex $toks $i]
     if {$name eq "" || $name eq ";"} { Garbled "MACRO without a name" }
     if {[dict exists $lef macros $name]} { Garbled "MACRO $name twice" }
-    set m [dict create origin {0 0} size {} pins {}]
+    set m [dict create origin {0 0} size {} pins {} pinattrs {}]
     incr i
     while {1} {
         if {$i >= [llength $toks]} { Garbled "MACRO $name not closed by END $name" }
@@ -226,8 +232,9 @@ proc yaqa::lef::Macro {toks i lefvar} {
             set p [lindex $toks $i+1]
             if {$p eq "" || $p eq ";"} { Garbled "PIN without a name" }
             if {[dict exists $m pins $p]} { Garbled "PIN $p twice" }
-            lassign [pin $toks [expr {$i + 2}] $p] shapes i
+            lassign [pin $toks [expr {$i + 2}] $p] shapes attrs i
             dict set m pins $p $shapes
+            dict set m pinattrs $p $attrs
             continue
         }
         if {$t eq "OBS"} {

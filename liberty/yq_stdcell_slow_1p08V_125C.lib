@@ -125,7 +125,7 @@ library (yq_stdcell_slow_1p08V_125C) {
   cell (yq_nand2_1) {
     area : 36.288;
     cell_footprint : "yq_nand2";
-    cell_leakage_power : 3438.72;
+    cell_leakage_power : 3438.71;
     leakage_power () {
       value : 3279.53;
       when : "!A&!B";
@@ -135,7 +135,7 @@ library (yq_stdcell_slow_1p08V_125C) {
       when : "!A&B";
     }
     leakage_power () {
-      value : 3355.93;
+      value : 3355.92;
       when : "A&!B";
     }
     leakage_power () {
@@ -155,52 +155,52 @@ library (yq_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.220918, 0.320905, 0.38858, 0.500121, 0.686603, 0.997218, 1.51479", \
-            "0.260774, 0.360765, 0.428469, 0.540017, 0.726504, 1.03712, 1.5547", \
-            "0.294686, 0.394684, 0.462396, 0.573988, 0.760488, 1.07111, 1.58869", \
-            "0.350824, 0.450871, 0.518618, 0.630292, 0.816975, 1.12761, 1.64525", \
-            "0.434546, 0.534716, 0.602471, 0.714115, 0.900676, 1.21134, 1.72893", \
-            "0.548909, 0.649476, 0.71724, 0.828892, 1.01544, 1.32613, 1.84376", \
-            "0.69396, 0.79577, 0.86353, 0.97517, 1.16189, 1.4726, 1.99025" \
+            "0.221342, 0.321329, 0.389005, 0.500546, 0.687028, 0.997643, 1.51522", \
+            "0.261183, 0.361175, 0.428878, 0.540426, 0.726913, 1.03753, 1.55511", \
+            "0.295111, 0.395111, 0.462822, 0.574417, 0.760917, 1.07154, 1.58912", \
+            "0.351303, 0.45135, 0.519097, 0.630773, 0.817458, 1.12809, 1.64573", \
+            "0.435118, 0.535291, 0.603047, 0.714691, 0.901253, 1.21192, 1.72951", \
+            "0.549621, 0.650192, 0.717953, 0.829608, 1.01615, 1.32684, 1.84448", \
+            "0.69485, 0.79667, 0.86443, 0.97607, 1.16278, 1.47349, 1.99115" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.053902, 0.18815, 0.284181, 0.443427, 0.710223, 1.15492, 1.8961", \
-            "0.05397, 0.188164, 0.284192, 0.443438, 0.710234, 1.15493, 1.89611", \
-            "0.054084, 0.188179, 0.2842, 0.443449, 0.710254, 1.15494, 1.89612", \
-            "0.054419, 0.188231, 0.284227, 0.443467, 0.710276, 1.15496, 1.89612", \
-            "0.055317, 0.188377, 0.284281, 0.443478, 0.710272, 1.15496, 1.89612", \
-            "0.057523, 0.188777, 0.284458, 0.443551, 0.71029, 1.15496, 1.89613", \
-            "0.06277, 0.18992, 0.285, 0.44378, 0.71034, 1.15497, 1.89612" \
+            "0.053903, 0.188149, 0.284181, 0.443427, 0.710218, 1.15493, 1.89611", \
+            "0.053974, 0.188162, 0.284196, 0.443437, 0.710224, 1.15493, 1.89611", \
+            "0.054083, 0.188181, 0.2842, 0.44345, 0.710245, 1.15494, 1.89612", \
+            "0.054422, 0.188232, 0.284225, 0.443466, 0.710272, 1.15495, 1.89612", \
+            "0.055323, 0.188379, 0.284287, 0.443484, 0.710276, 1.15496, 1.89612", \
+            "0.057551, 0.188774, 0.284457, 0.443556, 0.71029, 1.15496, 1.89613", \
+            "0.06284, 0.18994, 0.28499, 0.44377, 0.71035, 1.15496, 1.89613" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.27422, 0.363699, 0.421536, 0.516466, 0.675012, 0.939002, 1.37882", \
-            "0.31511, 0.404622, 0.462482, 0.557418, 0.715966, 0.979959, 1.41978", \
-            "0.349532, 0.439119, 0.496996, 0.591992, 0.750567, 1.01456, 1.45439", \
-            "0.407132, 0.496858, 0.554759, 0.649756, 0.808392, 1.0724, 1.51222", \
-            "0.496101, 0.586177, 0.644126, 0.739162, 0.897826, 1.16184, 1.60168", \
-            "0.624695, 0.715646, 0.773673, 0.868763, 1.02749, 1.29153, 1.73138", \
-            "0.80206, 0.895232, 0.953453, 1.04856, 1.20722, 1.47124, 1.91109" \
+            "0.274879, 0.36436, 0.422197, 0.517128, 0.675674, 0.939664, 1.37949", \
+            "0.315718, 0.405231, 0.463092, 0.558027, 0.716576, 0.980569, 1.42039", \
+            "0.35014, 0.439729, 0.497606, 0.592601, 0.751175, 1.01517, 1.45499", \
+            "0.407768, 0.497497, 0.555397, 0.650395, 0.809031, 1.07303, 1.51286", \
+            "0.496807, 0.586886, 0.644837, 0.739872, 0.898539, 1.16256, 1.60239", \
+            "0.62552, 0.716473, 0.774502, 0.869591, 1.02832, 1.29236, 1.73221", \
+            "0.803039, 0.896221, 0.954445, 1.04955, 1.20821, 1.47223, 1.91208" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.050993, 0.154739, 0.23008, 0.356273, 0.568661, 0.92306, 1.51381", \
-            "0.051079, 0.15477, 0.230104, 0.356289, 0.568667, 0.923064, 1.51381", \
-            "0.05126, 0.154838, 0.230149, 0.35633, 0.568693, 0.923076, 1.51381", \
-            "0.051631, 0.154957, 0.230201, 0.356352, 0.568725, 0.923098, 1.51383", \
-            "0.052559, 0.155267, 0.230371, 0.356418, 0.568738, 0.923105, 1.51384", \
-            "0.054854, 0.156088, 0.230813, 0.356602, 0.568786, 0.923118, 1.51383", \
-            "0.060175, 0.158315, 0.232145, 0.357199, 0.569007, 0.92315, 1.51384" \
+            "0.050993, 0.15474, 0.23008, 0.356273, 0.568661, 0.923058, 1.5138", \
+            "0.051082, 0.154772, 0.230109, 0.356287, 0.568667, 0.923064, 1.51381", \
+            "0.051262, 0.15484, 0.230147, 0.35633, 0.568705, 0.923077, 1.51382", \
+            "0.051638, 0.15496, 0.230199, 0.356351, 0.568736, 0.923098, 1.51382", \
+            "0.052571, 0.155273, 0.230369, 0.356418, 0.568734, 0.923102, 1.51383", \
+            "0.054856, 0.156087, 0.230813, 0.356595, 0.568788, 0.923109, 1.51382", \
+            "0.060142, 0.158317, 0.232133, 0.357199, 0.569006, 0.92315, 1.51384" \
           );
         }
       }
@@ -212,52 +212,52 @@ library (yq_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.227632, 0.32763, 0.395311, 0.506857, 0.693343, 1.00396, 1.52154", \
-            "0.268458, 0.36846, 0.436166, 0.547718, 0.73421, 1.04483, 1.56241", \
-            "0.303389, 0.4034, 0.471121, 0.582756, 0.769275, 1.0799, 1.59748", \
-            "0.361816, 0.46187, 0.529622, 0.641311, 0.828035, 1.13867, 1.65631", \
-            "0.449995, 0.550159, 0.617923, 0.729613, 0.91628, 1.22694, 1.74454", \
-            "0.571763, 0.672278, 0.740046, 0.851752, 1.03841, 1.34911, 1.86674", \
-            "0.72746, 0.82908, 0.89684, 1.00848, 1.19517, 1.50589, 2.02354" \
+            "0.227844, 0.327843, 0.395524, 0.50707, 0.693556, 1.00417, 1.52175", \
+            "0.268677, 0.368679, 0.436385, 0.547938, 0.734429, 1.04505, 1.56263", \
+            "0.303622, 0.403634, 0.471355, 0.582991, 0.769511, 1.08013, 1.59772", \
+            "0.362089, 0.462143, 0.529896, 0.641586, 0.828308, 1.13895, 1.65658", \
+            "0.450346, 0.550511, 0.618275, 0.729966, 0.916635, 1.2273, 1.74489", \
+            "0.572238, 0.672754, 0.740521, 0.852229, 1.03889, 1.34959, 1.86722", \
+            "0.72811, 0.82973, 0.89749, 1.00913, 1.19582, 1.50653, 2.02419" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.053964, 0.188163, 0.284189, 0.443432, 0.710225, 1.15492, 1.89611", \
-            "0.054025, 0.188175, 0.2842, 0.443443, 0.710231, 1.15493, 1.8961", \
-            "0.054128, 0.188189, 0.284211, 0.443468, 0.71025, 1.15494, 1.89611", \
-            "0.054429, 0.188241, 0.284233, 0.443476, 0.710285, 1.15496, 1.89612", \
-            "0.055244, 0.188369, 0.284281, 0.443497, 0.710284, 1.15495, 1.89613", \
-            "0.057294, 0.188728, 0.284442, 0.44354, 0.71029, 1.15496, 1.89612", \
-            "0.06219, 0.18978, 0.28494, 0.44374, 0.71035, 1.15497, 1.89614" \
+            "0.05397, 0.188164, 0.284189, 0.443432, 0.710222, 1.15492, 1.89611", \
+            "0.05403, 0.188176, 0.284201, 0.443443, 0.710231, 1.15493, 1.8961", \
+            "0.054132, 0.188189, 0.284212, 0.44347, 0.710244, 1.15494, 1.89611", \
+            "0.054433, 0.188239, 0.284233, 0.443476, 0.710281, 1.15495, 1.89613", \
+            "0.05525, 0.188367, 0.284285, 0.443498, 0.710288, 1.15495, 1.89613", \
+            "0.057301, 0.188725, 0.284443, 0.443534, 0.71029, 1.15495, 1.89612", \
+            "0.06217, 0.18979, 0.28493, 0.44374, 0.71036, 1.15497, 1.89614" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.281333, 0.370813, 0.42865, 0.52358, 0.682125, 0.946116, 1.38594", \
-            "0.320017, 0.409523, 0.467382, 0.562315, 0.720863, 0.984854, 1.42468", \
-            "0.35235, 0.441918, 0.499788, 0.594779, 0.75335, 1.01734, 1.45717", \
-            "0.407702, 0.497395, 0.555285, 0.650277, 0.808913, 1.07291, 1.51274", \
-            "0.495809, 0.585805, 0.643739, 0.738761, 0.897412, 1.16142, 1.60125", \
-            "0.626101, 0.716799, 0.774811, 0.869894, 1.02863, 1.29265, 1.7325", \
-            "0.809977, 0.902425, 0.96059, 1.05569, 1.21436, 1.47838, 1.91823" \
+            "0.281644, 0.371126, 0.428963, 0.523894, 0.682439, 0.946429, 1.38625", \
+            "0.320329, 0.409836, 0.467695, 0.562628, 0.721176, 0.985167, 1.42499", \
+            "0.352671, 0.442241, 0.500112, 0.595102, 0.753673, 1.01767, 1.45749", \
+            "0.408049, 0.497745, 0.555635, 0.650626, 0.809262, 1.07326, 1.51309", \
+            "0.496218, 0.586216, 0.644151, 0.739173, 0.897825, 1.16183, 1.60166", \
+            "0.626623, 0.717323, 0.775336, 0.870419, 1.02916, 1.29318, 1.73302", \
+            "0.810664, 0.903116, 0.961286, 1.05638, 1.21505, 1.47907, 1.91892" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.050993, 0.15474, 0.230079, 0.356272, 0.568661, 0.923056, 1.5138", \
-            "0.051051, 0.15476, 0.230104, 0.356285, 0.56867, 0.923059, 1.5138", \
-            "0.051199, 0.154818, 0.230135, 0.356312, 0.568698, 0.923083, 1.51382", \
-            "0.05151, 0.154924, 0.23018, 0.356344, 0.568732, 0.923101, 1.51383", \
-            "0.052279, 0.155193, 0.230335, 0.356406, 0.56874, 0.923107, 1.51384", \
-            "0.054112, 0.155862, 0.230702, 0.356558, 0.568787, 0.923111, 1.51383", \
-            "0.05846, 0.157616, 0.231742, 0.357038, 0.568956, 0.92313, 1.51384" \
+            "0.050996, 0.154741, 0.23008, 0.356273, 0.568661, 0.923053, 1.5138", \
+            "0.051052, 0.154763, 0.230106, 0.356283, 0.568667, 0.923066, 1.51381", \
+            "0.051204, 0.15482, 0.230138, 0.35631, 0.568695, 0.92308, 1.51381", \
+            "0.051515, 0.154925, 0.230183, 0.356343, 0.568732, 0.9231, 1.51383", \
+            "0.052285, 0.155192, 0.230335, 0.356406, 0.568736, 0.923104, 1.51383", \
+            "0.054133, 0.155868, 0.2307, 0.356554, 0.568793, 0.923106, 1.51383", \
+            "0.058475, 0.157635, 0.231739, 0.357045, 0.568963, 0.92314, 1.51383" \
           );
         }
       }
@@ -265,20 +265,20 @@ library (yq_stdcell_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00431172;
-      rise_capacitance : 0.00426924;
-      rise_capacitance_range (0.00327428, 0.0043208);
-      fall_capacitance : 0.00431172;
-      fall_capacitance_range (0.00356431, 0.00432175);
+      capacitance : 0.00445483;
+      rise_capacitance : 0.00441106;
+      rise_capacitance_range (0.00338575, 0.00446432);
+      fall_capacitance : 0.00445483;
+      fall_capacitance_range (0.00368254, 0.00446529);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00428234;
-      rise_capacitance : 0.00428234;
-      rise_capacitance_range (0.00364556, 0.00431688);
-      fall_capacitance : 0.00420024;
-      fall_capacitance_range (0.00351844, 0.00426025);
+      capacitance : 0.00451695;
+      rise_capacitance : 0.00451695;
+      rise_capacitance_range (0.00387545, 0.00455193);
+      fall_capacitance : 0.00443496;
+      fall_capacitance_range (0.00374866, 0.00449523);
     }
   }
   cell (yq_nor2_1) {
@@ -314,52 +314,52 @@ library (yq_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.319853, 0.420658, 0.488525, 0.60026, 0.786936, 1.09774, 1.61551", \
-            "0.351744, 0.452596, 0.520516, 0.632289, 0.819014, 1.12988, 1.64771", \
-            "0.379708, 0.480564, 0.548475, 0.660287, 0.847032, 1.15792, 1.67578", \
-            "0.429623, 0.530495, 0.59842, 0.710289, 0.897236, 1.20814, 1.72606", \
-            "0.51027, 0.611247, 0.679151, 0.790967, 0.977742, 1.28866, 1.80653", \
-            "0.627668, 0.728966, 0.79684, 0.908645, 1.09541, 1.40627, 1.92411", \
-            "0.78763, 0.88998, 0.9578, 1.06949, 1.25615, 1.56687, 2.08456" \
+            "0.320693, 0.421497, 0.489363, 0.601097, 0.787771, 1.09858, 1.61634", \
+            "0.352408, 0.453256, 0.521175, 0.632944, 0.819665, 1.13053, 1.64835", \
+            "0.380312, 0.481163, 0.54907, 0.66088, 0.847621, 1.1585, 1.67635", \
+            "0.430194, 0.531061, 0.598983, 0.710847, 0.897788, 1.20868, 1.7266", \
+            "0.510835, 0.611809, 0.679709, 0.79152, 0.978285, 1.28919, 1.80705", \
+            "0.628329, 0.729625, 0.797493, 0.909295, 1.09605, 1.4069, 1.92473", \
+            "0.78863, 0.89098, 0.9588, 1.07049, 1.25714, 1.56786, 2.08554" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.056171, 0.188649, 0.284432, 0.443532, 0.710247, 1.15492, 1.8961", \
-            "0.056204, 0.188657, 0.284448, 0.443543, 0.710261, 1.15493, 1.8961", \
-            "0.056296, 0.188681, 0.284452, 0.443568, 0.710277, 1.15494, 1.89612", \
-            "0.056571, 0.188731, 0.28448, 0.443568, 0.710304, 1.15496, 1.89613", \
-            "0.057432, 0.188909, 0.284573, 0.443612, 0.710318, 1.15496, 1.89613", \
-            "0.059443, 0.189337, 0.284781, 0.443727, 0.71036, 1.15498, 1.89614", \
-            "0.06392, 0.19043, 0.28535, 0.44399, 0.71049, 1.155, 1.89613" \
+            "0.056181, 0.188652, 0.284433, 0.443533, 0.710253, 1.15493, 1.8961", \
+            "0.056214, 0.188663, 0.284447, 0.443542, 0.71026, 1.15493, 1.8961", \
+            "0.056301, 0.188683, 0.284458, 0.44357, 0.710279, 1.15495, 1.89612", \
+            "0.056581, 0.188734, 0.284485, 0.443573, 0.710311, 1.15496, 1.89612", \
+            "0.057441, 0.188914, 0.284571, 0.44361, 0.710316, 1.15496, 1.89613", \
+            "0.059432, 0.189344, 0.284786, 0.443729, 0.71035, 1.15498, 1.89613", \
+            "0.06396, 0.19044, 0.28535, 0.44399, 0.71049, 1.15499, 1.89613" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.221489, 0.310422, 0.368185, 0.463079, 0.621605, 0.885582, 1.3254", \
-            "0.268463, 0.357431, 0.41522, 0.510123, 0.668655, 0.932635, 1.37245", \
-            "0.304927, 0.393946, 0.451747, 0.546693, 0.705248, 0.969229, 1.40905", \
-            "0.364028, 0.453161, 0.511001, 0.606012, 0.764735, 1.02872, 1.46854", \
-            "0.453704, 0.543089, 0.600965, 0.695985, 0.854659, 1.11867, 1.5585", \
-            "0.581814, 0.671872, 0.7298, 0.824835, 0.983476, 1.24751, 1.68736", \
-            "0.754745, 0.846696, 0.904773, 0.999817, 1.1585, 1.42255, 1.86241" \
+            "0.221811, 0.310746, 0.368508, 0.463403, 0.621928, 0.885906, 1.32572", \
+            "0.268788, 0.357758, 0.415547, 0.510449, 0.668982, 0.932961, 1.37278", \
+            "0.30526, 0.39428, 0.452081, 0.547028, 0.705584, 0.969565, 1.40938", \
+            "0.364381, 0.453517, 0.511357, 0.606368, 0.765092, 1.02908, 1.4689", \
+            "0.454092, 0.543481, 0.601357, 0.696376, 0.855049, 1.11906, 1.55889", \
+            "0.582256, 0.672318, 0.730246, 0.825281, 0.983924, 1.24796, 1.68781", \
+            "0.755259, 0.847219, 0.9053, 1.00034, 1.15903, 1.42307, 1.86294" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.049882, 0.154338, 0.229868, 0.356195, 0.568647, 0.923062, 1.51381", \
-            "0.04996, 0.154366, 0.229887, 0.356207, 0.568656, 0.923069, 1.5138", \
-            "0.050072, 0.154397, 0.229901, 0.356241, 0.568676, 0.923077, 1.51382", \
-            "0.050338, 0.154473, 0.22994, 0.356231, 0.568712, 0.923108, 1.51383", \
-            "0.051032, 0.154667, 0.230032, 0.356267, 0.568726, 0.923106, 1.51383", \
-            "0.052906, 0.155245, 0.230315, 0.356358, 0.568736, 0.92311, 1.51383", \
-            "0.057646, 0.157059, 0.231297, 0.356767, 0.568834, 0.923114, 1.51383" \
+            "0.049883, 0.154339, 0.229869, 0.356195, 0.568647, 0.923058, 1.5138", \
+            "0.04996, 0.154363, 0.22989, 0.356206, 0.568655, 0.923063, 1.5138", \
+            "0.050073, 0.154395, 0.229904, 0.356241, 0.56867, 0.923072, 1.51382", \
+            "0.050344, 0.154473, 0.229941, 0.356232, 0.568705, 0.923101, 1.51384", \
+            "0.051042, 0.154669, 0.230032, 0.356264, 0.568726, 0.923106, 1.51383", \
+            "0.052931, 0.155244, 0.230316, 0.356353, 0.568739, 0.923104, 1.51383", \
+            "0.057631, 0.157078, 0.231307, 0.356774, 0.568839, 0.92312, 1.51383" \
           );
         }
       }
@@ -371,52 +371,52 @@ library (yq_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.31162, 0.412167, 0.479917, 0.591508, 0.778019, 1.08865, 1.60622", \
-            "0.34408, 0.444632, 0.512398, 0.62399, 0.810503, 1.12113, 1.63871", \
-            "0.375649, 0.476221, 0.543983, 0.655598, 0.842118, 1.15275, 1.67032", \
-            "0.432074, 0.532701, 0.600491, 0.712188, 0.898909, 1.20955, 1.72717", \
-            "0.520899, 0.621701, 0.689492, 0.801149, 0.987698, 1.29836, 1.81594", \
-            "0.646688, 0.747991, 0.815791, 0.927473, 1.11404, 1.42472, 1.94234", \
-            "0.81377, 0.91656, 0.98436, 1.09601, 1.28257, 1.59326, 2.11089" \
+            "0.312032, 0.412581, 0.480331, 0.591923, 0.778434, 1.08906, 1.60664", \
+            "0.344483, 0.445038, 0.512804, 0.624397, 0.810909, 1.12154, 1.63912", \
+            "0.376049, 0.476622, 0.544384, 0.655999, 0.842521, 1.15315, 1.67073", \
+            "0.432485, 0.533114, 0.600903, 0.712602, 0.899325, 1.20997, 1.72759", \
+            "0.521363, 0.622168, 0.689959, 0.801614, 0.988165, 1.29883, 1.8164", \
+            "0.647248, 0.748555, 0.816354, 0.928036, 1.1146, 1.42528, 1.9429", \
+            "0.81446, 0.91726, 0.98506, 1.09671, 1.28327, 1.59395, 2.11159" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.056173, 0.188648, 0.284432, 0.443531, 0.710254, 1.15493, 1.8961", \
-            "0.056223, 0.188664, 0.28445, 0.443545, 0.710253, 1.15493, 1.89611", \
-            "0.05634, 0.18869, 0.28446, 0.443573, 0.710276, 1.15494, 1.89611", \
-            "0.056672, 0.188753, 0.284496, 0.443585, 0.710309, 1.15496, 1.89613", \
-            "0.057678, 0.188957, 0.284596, 0.443638, 0.710328, 1.15497, 1.89613", \
-            "0.060088, 0.189445, 0.284829, 0.443739, 0.71038, 1.15498, 1.89614", \
-            "0.06555, 0.19077, 0.28548, 0.44404, 0.71048, 1.15501, 1.89614" \
+            "0.056178, 0.188651, 0.284433, 0.443533, 0.71025, 1.15492, 1.8961", \
+            "0.056234, 0.188664, 0.28445, 0.443544, 0.710256, 1.15492, 1.89611", \
+            "0.056348, 0.188691, 0.284458, 0.443573, 0.710274, 1.15495, 1.89611", \
+            "0.056683, 0.188753, 0.284495, 0.443587, 0.710314, 1.15496, 1.89612", \
+            "0.057693, 0.188958, 0.284598, 0.443642, 0.710322, 1.15496, 1.89613", \
+            "0.060083, 0.189451, 0.284828, 0.443747, 0.71037, 1.15498, 1.89614", \
+            "0.06562, 0.19079, 0.28549, 0.44403, 0.71048, 1.15501, 1.89614" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.213844, 0.302743, 0.360498, 0.455387, 0.613909, 0.877884, 1.3177", \
-            "0.259285, 0.348226, 0.406011, 0.500913, 0.65944, 0.923419, 1.36323", \
-            "0.294021, 0.383016, 0.440809, 0.535738, 0.694277, 0.95826, 1.39808", \
-            "0.349807, 0.43893, 0.496759, 0.591741, 0.75038, 1.01437, 1.45419", \
-            "0.433705, 0.523117, 0.580997, 0.676038, 0.834769, 1.09878, 1.53861", \
-            "0.552294, 0.642484, 0.700422, 0.795468, 0.954135, 1.21817, 1.65803", \
-            "0.710234, 0.802597, 0.860711, 0.955765, 1.11447, 1.37851, 1.81837" \
+            "0.213927, 0.302827, 0.360582, 0.455471, 0.613993, 0.877968, 1.31778", \
+            "0.259377, 0.348319, 0.406104, 0.501006, 0.659533, 0.923512, 1.36333", \
+            "0.294127, 0.383123, 0.440915, 0.535845, 0.694384, 0.958368, 1.39818", \
+            "0.349941, 0.439065, 0.496895, 0.591877, 0.750517, 1.01451, 1.45433", \
+            "0.43389, 0.523302, 0.581183, 0.676223, 0.834954, 1.09896, 1.5388", \
+            "0.552564, 0.642755, 0.700693, 0.795739, 0.954405, 1.21844, 1.6583", \
+            "0.71063, 0.802997, 0.861112, 0.956165, 1.11487, 1.37891, 1.81877" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.049811, 0.154312, 0.229853, 0.356186, 0.568643, 0.923057, 1.5138", \
-            "0.049901, 0.154341, 0.229875, 0.356202, 0.568654, 0.923063, 1.51381", \
-            "0.050025, 0.154378, 0.229894, 0.356226, 0.568683, 0.923075, 1.51382", \
-            "0.05032, 0.154464, 0.229935, 0.356238, 0.568713, 0.923087, 1.51382", \
-            "0.051095, 0.154677, 0.23003, 0.356272, 0.568725, 0.923105, 1.51382", \
-            "0.053206, 0.155347, 0.230358, 0.356389, 0.568744, 0.923113, 1.51383", \
-            "0.05852, 0.157438, 0.231528, 0.356881, 0.568852, 0.92311, 1.51383" \
+            "0.049811, 0.154313, 0.229852, 0.356186, 0.568643, 0.923053, 1.5138", \
+            "0.049903, 0.15434, 0.229876, 0.356202, 0.568654, 0.92306, 1.5138", \
+            "0.050025, 0.154379, 0.229895, 0.356226, 0.568685, 0.923078, 1.51382", \
+            "0.050322, 0.154463, 0.229935, 0.356237, 0.568717, 0.92309, 1.51382", \
+            "0.051094, 0.154678, 0.230031, 0.356271, 0.568719, 0.923099, 1.51383", \
+            "0.053207, 0.155349, 0.23036, 0.35639, 0.568745, 0.923113, 1.51383", \
+            "0.05851, 0.15745, 0.231528, 0.356882, 0.568853, 0.923121, 1.51383" \
           );
         }
       }
@@ -424,20 +424,20 @@ library (yq_stdcell_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00445534;
-      rise_capacitance : 0.00445534;
-      rise_capacitance_range (0.00379984, 0.0045263);
-      fall_capacitance : 0.00437888;
-      fall_capacitance_range (0.0036758, 0.00454338);
+      capacitance : 0.00455842;
+      rise_capacitance : 0.00455842;
+      rise_capacitance_range (0.00388068, 0.0046293);
+      fall_capacitance : 0.0044776;
+      fall_capacitance_range (0.00374563, 0.00464634);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0047727;
-      rise_capacitance : 0.0047727;
-      rise_capacitance_range (0.00409906, 0.00477706);
-      fall_capacitance : 0.00457266;
-      fall_capacitance_range (0.00344721, 0.00477701);
+      capacitance : 0.00477218;
+      rise_capacitance : 0.00477218;
+      rise_capacitance_range (0.00409737, 0.00477655);
+      fall_capacitance : 0.00457125;
+      fall_capacitance_range (0.00344653, 0.00477649);
     }
   }
 }

@@ -139,7 +139,7 @@ library (yq_stdcell_typ_1p20V_25C) {
       when : "A&!B";
     }
     leakage_power () {
-      value : 382.85;
+      value : 382.852;
       when : "A&B";
     }
     pin (Y) {
@@ -155,52 +155,52 @@ library (yq_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.140787, 0.204753, 0.247967, 0.319166, 0.438184, 0.636411, 0.966706", \
-            "0.175497, 0.239484, 0.282749, 0.353956, 0.472981, 0.671212, 1.00151", \
-            "0.202485, 0.266505, 0.3098, 0.381147, 0.500243, 0.698478, 1.02878", \
-            "0.24345, 0.307535, 0.350842, 0.422221, 0.541484, 0.739725, 1.07005", \
-            "0.300112, 0.364364, 0.407674, 0.479048, 0.598304, 0.796568, 1.1269", \
-            "0.372684, 0.437437, 0.480736, 0.552095, 0.67138, 0.86966, 1.2", \
-            "0.45882, 0.52507, 0.56836, 0.63964, 0.75889, 0.95717, 1.28751" \
+            "0.14105, 0.205017, 0.24823, 0.31943, 0.438448, 0.636675, 0.96697", \
+            "0.175762, 0.239751, 0.283016, 0.354221, 0.473248, 0.671479, 1.00178", \
+            "0.202774, 0.266793, 0.310088, 0.381435, 0.50053, 0.698766, 1.02906", \
+            "0.243783, 0.30787, 0.351177, 0.422557, 0.541826, 0.740068, 1.0704", \
+            "0.300511, 0.364764, 0.408077, 0.479454, 0.598714, 0.79698, 1.12731", \
+            "0.37317, 0.437924, 0.481225, 0.552584, 0.67186, 0.87015, 1.20048", \
+            "0.45943, 0.52567, 0.56896, 0.64024, 0.75949, 0.95776, 1.28811" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.034372, 0.121193, 0.183314, 0.286339, 0.458952, 0.746669, 1.22622", \
-            "0.034482, 0.121215, 0.183333, 0.28636, 0.458964, 0.74668, 1.22623", \
-            "0.034655, 0.121244, 0.183342, 0.286372, 0.458985, 0.74669, 1.22623", \
-            "0.035093, 0.121318, 0.183384, 0.286401, 0.459024, 0.74671, 1.22625", \
-            "0.03614, 0.121498, 0.183469, 0.286427, 0.459031, 0.74673, 1.22625", \
-            "0.038558, 0.121999, 0.183697, 0.286529, 0.45906, 0.74674, 1.22625", \
-            "0.04379, 0.12333, 0.18434, 0.28682, 0.45918, 0.74675, 1.22625" \
+            "0.034374, 0.121193, 0.183314, 0.286338, 0.458952, 0.746676, 1.22622", \
+            "0.03448, 0.121218, 0.18333, 0.28636, 0.458964, 0.746674, 1.22622", \
+            "0.034655, 0.121246, 0.183342, 0.286375, 0.458988, 0.746693, 1.22624", \
+            "0.035098, 0.121316, 0.183382, 0.286404, 0.45902, 0.746707, 1.22625", \
+            "0.036139, 0.121504, 0.18347, 0.286424, 0.459027, 0.746729, 1.22626", \
+            "0.038529, 0.121993, 0.1837, 0.28653, 0.45906, 0.74673, 1.22625", \
+            "0.04383, 0.12331, 0.18435, 0.28683, 0.45917, 0.74675, 1.22625" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.171065, 0.225566, 0.260268, 0.317078, 0.411889, 0.569724, 0.832667", \
-            "0.207775, 0.262358, 0.2971, 0.353917, 0.448729, 0.606566, 0.869511", \
-            "0.235731, 0.290394, 0.325158, 0.382072, 0.476929, 0.634763, 0.897707", \
-            "0.279638, 0.334488, 0.36929, 0.42625, 0.52131, 0.679152, 0.942099", \
-            "0.344099, 0.399368, 0.434214, 0.49116, 0.586165, 0.744008, 1.00696", \
-            "0.434483, 0.490785, 0.525722, 0.582658, 0.677506, 0.835356, 1.09831", \
-            "0.558949, 0.617529, 0.652734, 0.709808, 0.80477, 0.962592, 1.22553" \
+            "0.171451, 0.225954, 0.260656, 0.317466, 0.412277, 0.570112, 0.833055", \
+            "0.208144, 0.262728, 0.297472, 0.354287, 0.449099, 0.606937, 0.869882", \
+            "0.23611, 0.290775, 0.32554, 0.382455, 0.477313, 0.635146, 0.898091", \
+            "0.280049, 0.334902, 0.369704, 0.426663, 0.521727, 0.679568, 0.942515", \
+            "0.344566, 0.399836, 0.434683, 0.491631, 0.58663, 0.744475, 1.00743", \
+            "0.43503, 0.491331, 0.526269, 0.583205, 0.678054, 0.835901, 1.09886", \
+            "0.55961, 0.618177, 0.653378, 0.710455, 0.805418, 0.963241, 1.22618" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031387, 0.09373, 0.138938, 0.214829, 0.342773, 0.556407, 0.912558", \
-            "0.031547, 0.093806, 0.139006, 0.214866, 0.342793, 0.556418, 0.912565", \
-            "0.031726, 0.093874, 0.139029, 0.214914, 0.342823, 0.556445, 0.912572", \
-            "0.032153, 0.094038, 0.139129, 0.214956, 0.342889, 0.556476, 0.912607", \
-            "0.03318, 0.09443, 0.13936, 0.215036, 0.342897, 0.55646, 0.912601", \
-            "0.035561, 0.095459, 0.139965, 0.215339, 0.343004, 0.556499, 0.912596", \
-            "0.040472, 0.097966, 0.141563, 0.216208, 0.343366, 0.556601, 0.912622" \
+            "0.03139, 0.093733, 0.138939, 0.214828, 0.342773, 0.556407, 0.91255", \
+            "0.031549, 0.093804, 0.139007, 0.214867, 0.342794, 0.556419, 0.912565", \
+            "0.031733, 0.093874, 0.139027, 0.214912, 0.342818, 0.556443, 0.912568", \
+            "0.032163, 0.094037, 0.13913, 0.214956, 0.342886, 0.556473, 0.912601", \
+            "0.033177, 0.094434, 0.139361, 0.215042, 0.342904, 0.556463, 0.912605", \
+            "0.035592, 0.095462, 0.139964, 0.21534, 0.343001, 0.556492, 0.91259", \
+            "0.040436, 0.09796, 0.141563, 0.21621, 0.343378, 0.556594, 0.912625" \
           );
         }
       }
@@ -212,52 +212,52 @@ library (yq_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.145369, 0.209342, 0.25256, 0.323764, 0.442784, 0.641013, 0.971309", \
-            "0.181191, 0.245195, 0.288481, 0.359694, 0.478718, 0.676951, 1.00725", \
-            "0.209387, 0.273405, 0.316681, 0.387982, 0.507053, 0.70529, 1.03559", \
-            "0.252758, 0.316841, 0.360151, 0.431559, 0.55086, 0.749101, 1.07943", \
-            "0.313512, 0.377744, 0.421065, 0.492472, 0.611839, 0.810111, 1.14044", \
-            "0.392168, 0.456834, 0.500127, 0.571464, 0.69066, 0.88894, 1.21928", \
-            "0.48751, 0.55345, 0.59674, 0.66802, 0.78723, 0.98551, 1.31585" \
+            "0.145503, 0.209477, 0.252695, 0.323898, 0.442919, 0.641148, 0.971444", \
+            "0.181336, 0.24534, 0.288626, 0.35984, 0.478863, 0.677096, 1.00739", \
+            "0.209551, 0.273568, 0.316844, 0.388143, 0.507214, 0.70545, 1.03575", \
+            "0.252959, 0.317043, 0.360352, 0.43176, 0.551061, 0.749302, 1.07963", \
+            "0.313773, 0.378007, 0.421327, 0.492734, 0.612101, 0.810372, 1.14071", \
+            "0.392514, 0.457183, 0.500477, 0.571813, 0.69101, 0.88929, 1.21963", \
+            "0.48796, 0.5539, 0.59719, 0.66848, 0.78768, 0.98596, 1.31631" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03442, 0.121201, 0.183318, 0.286341, 0.458953, 0.746668, 1.22622", \
-            "0.034512, 0.121226, 0.183348, 0.286352, 0.458963, 0.746682, 1.22623", \
-            "0.03467, 0.121246, 0.183352, 0.286393, 0.458983, 0.746689, 1.22624", \
-            "0.035069, 0.121318, 0.183378, 0.286402, 0.459031, 0.746714, 1.22625", \
-            "0.036022, 0.121487, 0.183455, 0.286421, 0.459026, 0.746718, 1.22625", \
-            "0.038212, 0.121932, 0.183669, 0.286515, 0.45906, 0.74674, 1.22626", \
-            "0.04282, 0.1231, 0.18425, 0.28677, 0.45915, 0.74673, 1.22625" \
+            "0.034421, 0.121202, 0.183318, 0.286341, 0.458954, 0.746673, 1.22622", \
+            "0.034515, 0.121227, 0.183348, 0.286353, 0.458963, 0.746677, 1.22622", \
+            "0.03467, 0.121247, 0.18335, 0.286393, 0.458985, 0.746699, 1.22624", \
+            "0.035068, 0.121317, 0.183381, 0.286402, 0.45903, 0.746713, 1.22625", \
+            "0.036023, 0.121486, 0.183453, 0.28642, 0.459029, 0.746717, 1.22625", \
+            "0.038186, 0.121928, 0.18367, 0.286517, 0.45907, 0.74673, 1.22626", \
+            "0.04282, 0.12309, 0.18425, 0.28676, 0.45915, 0.74674, 1.22625" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.175246, 0.229747, 0.264449, 0.321259, 0.41607, 0.573905, 0.836848", \
-            "0.208187, 0.262756, 0.297499, 0.354311, 0.449121, 0.606957, 0.869901", \
-            "0.234003, 0.288644, 0.3234, 0.380311, 0.475164, 0.632998, 0.895938", \
-            "0.275727, 0.330535, 0.365326, 0.422271, 0.517302, 0.675138, 0.93808", \
-            "0.338237, 0.393398, 0.428235, 0.485197, 0.580236, 0.738082, 1.00104", \
-            "0.427216, 0.483215, 0.518131, 0.575072, 0.669946, 0.827785, 1.09074", \
-            "0.552127, 0.610034, 0.645158, 0.702195, 0.797178, 0.955011, 1.21795" \
+            "0.175431, 0.229934, 0.264636, 0.321446, 0.416257, 0.574092, 0.837035", \
+            "0.208378, 0.262949, 0.297693, 0.354504, 0.449313, 0.60715, 0.870094", \
+            "0.234206, 0.288848, 0.323605, 0.380517, 0.47537, 0.633204, 0.896144", \
+            "0.275959, 0.330768, 0.36556, 0.422506, 0.517538, 0.675374, 0.938316", \
+            "0.338522, 0.393685, 0.428522, 0.485485, 0.580523, 0.738368, 1.00132", \
+            "0.427583, 0.483585, 0.5185, 0.575442, 0.670315, 0.828153, 1.09111", \
+            "0.552611, 0.610511, 0.645635, 0.702675, 0.797656, 0.95549, 1.21843" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.031386, 0.09373, 0.138937, 0.214829, 0.342773, 0.556406, 0.912557", \
-            "0.031505, 0.093787, 0.138997, 0.214863, 0.342792, 0.556418, 0.912565", \
-            "0.031661, 0.093849, 0.139022, 0.214911, 0.342834, 0.556449, 0.91258", \
-            "0.03202, 0.093988, 0.139107, 0.21493, 0.342884, 0.556484, 0.912585", \
-            "0.03287, 0.094333, 0.139297, 0.215011, 0.342915, 0.556484, 0.912599", \
-            "0.034865, 0.095162, 0.139812, 0.21528, 0.342972, 0.556478, 0.912606", \
-            "0.039211, 0.097245, 0.141138, 0.215981, 0.343324, 0.55658, 0.912625" \
+            "0.03139, 0.093733, 0.138938, 0.214828, 0.342773, 0.556406, 0.91255", \
+            "0.03151, 0.09379, 0.138996, 0.214863, 0.342793, 0.556418, 0.912562", \
+            "0.031665, 0.093847, 0.139023, 0.214911, 0.342833, 0.556449, 0.912574", \
+            "0.032026, 0.09399, 0.139108, 0.214927, 0.342887, 0.556484, 0.912589", \
+            "0.032871, 0.094333, 0.139301, 0.215015, 0.342915, 0.556489, 0.912594", \
+            "0.034864, 0.09517, 0.139811, 0.215283, 0.342966, 0.556481, 0.912608", \
+            "0.039189, 0.097256, 0.141136, 0.215982, 0.343328, 0.556592, 0.912626" \
           );
         }
       }
@@ -265,20 +265,20 @@ library (yq_stdcell_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0045133;
-      rise_capacitance : 0.00451038;
-      rise_capacitance_range (0.00371316, 0.004513);
-      fall_capacitance : 0.0045133;
-      fall_capacitance_range (0.00408028, 0.00451383);
+      capacitance : 0.00465701;
+      rise_capacitance : 0.00465402;
+      rise_capacitance_range (0.00383279, 0.00465671);
+      fall_capacitance : 0.00465701;
+      fall_capacitance_range (0.00420893, 0.00465748);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00451135;
-      rise_capacitance : 0.00451135;
-      rise_capacitance_range (0.0040079, 0.00451371);
-      fall_capacitance : 0.00441445;
-      fall_capacitance_range (0.0039776, 0.00445195);
+      capacitance : 0.00474635;
+      rise_capacitance : 0.00474635;
+      rise_capacitance_range (0.00423877, 0.00474876);
+      fall_capacitance : 0.00464941;
+      fall_capacitance_range (0.0042091, 0.00468692);
     }
   }
   cell (yq_nor2_1) {
@@ -314,52 +314,52 @@ library (yq_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.202093, 0.266575, 0.309907, 0.381221, 0.500349, 0.698683, 1.02908", \
-            "0.229225, 0.293761, 0.337148, 0.408489, 0.527642, 0.726013, 1.05645", \
-            "0.25216, 0.316714, 0.360118, 0.431598, 0.550801, 0.74918, 1.07963", \
-            "0.290081, 0.354689, 0.398077, 0.469512, 0.588799, 0.787166, 1.11764", \
-            "0.346768, 0.411502, 0.45486, 0.526209, 0.645327, 0.843673, 1.17412", \
-            "0.426411, 0.49155, 0.534883, 0.606207, 0.72531, 0.9236, 1.25396", \
-            "0.53399, 0.60042, 0.64374, 0.71504, 0.83425, 1.03251, 1.36283" \
+            "0.202587, 0.267069, 0.3104, 0.381714, 0.50084, 0.699174, 1.02957", \
+            "0.229594, 0.294129, 0.337515, 0.408852, 0.528003, 0.72637, 1.0568", \
+            "0.252503, 0.317054, 0.360455, 0.431931, 0.551128, 0.749505, 1.07995", \
+            "0.290417, 0.355022, 0.39841, 0.469844, 0.589128, 0.787489, 1.11796", \
+            "0.347151, 0.411883, 0.455241, 0.526587, 0.645704, 0.844045, 1.17448", \
+            "0.426953, 0.492095, 0.535426, 0.606751, 0.72586, 0.92415, 1.2545", \
+            "0.53475, 0.60117, 0.64448, 0.71579, 0.835, 1.03325, 1.36358" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.035912, 0.121545, 0.183498, 0.286421, 0.458977, 0.74668, 1.22622", \
-            "0.035982, 0.12157, 0.183519, 0.286436, 0.458987, 0.746683, 1.22622", \
-            "0.036117, 0.121598, 0.183531, 0.286457, 0.459011, 0.746702, 1.22623", \
-            "0.036531, 0.121677, 0.183586, 0.2865, 0.459069, 0.746727, 1.22624", \
-            "0.037482, 0.121881, 0.183689, 0.28653, 0.459089, 0.746719, 1.22624", \
-            "0.039561, 0.122349, 0.183909, 0.286667, 0.45912, 0.74673, 1.22624", \
-            "0.04419, 0.12357, 0.18449, 0.28696, 0.45929, 0.7468, 1.22626" \
+            "0.035922, 0.121545, 0.183498, 0.286421, 0.458976, 0.746679, 1.22622", \
+            "0.035987, 0.121571, 0.183515, 0.286439, 0.458989, 0.746686, 1.22622", \
+            "0.036118, 0.1216, 0.18353, 0.286458, 0.459014, 0.746697, 1.22623", \
+            "0.036535, 0.121684, 0.183584, 0.2865, 0.45907, 0.746723, 1.22624", \
+            "0.037481, 0.121886, 0.183689, 0.286537, 0.459089, 0.746719, 1.22625", \
+            "0.039555, 0.122345, 0.18391, 0.286663, 0.45912, 0.74672, 1.22624", \
+            "0.04423, 0.12356, 0.1845, 0.28697, 0.45929, 0.74681, 1.22627" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.140581, 0.194704, 0.22935, 0.286134, 0.380933, 0.53876, 0.801698", \
-            "0.180485, 0.234674, 0.269363, 0.326151, 0.420952, 0.578783, 0.841724", \
-            "0.209117, 0.263371, 0.298089, 0.355012, 0.449862, 0.607694, 0.870635", \
-            "0.253171, 0.307548, 0.342272, 0.399134, 0.493988, 0.651825, 0.91477", \
-            "0.31683, 0.371527, 0.406305, 0.463238, 0.558238, 0.716087, 0.979036", \
-            "0.403599, 0.459151, 0.49399, 0.550921, 0.645867, 0.803732, 1.06669", \
-            "0.516832, 0.574404, 0.609455, 0.666428, 0.761371, 0.919222, 1.18218" \
+            "0.14077, 0.194894, 0.22954, 0.286323, 0.381122, 0.53895, 0.801888", \
+            "0.180682, 0.234872, 0.269561, 0.326351, 0.421151, 0.578983, 0.841923", \
+            "0.209323, 0.263577, 0.298296, 0.355219, 0.450068, 0.607901, 0.870842", \
+            "0.253391, 0.30777, 0.342494, 0.399355, 0.494211, 0.652047, 0.914992", \
+            "0.317072, 0.371771, 0.406551, 0.463483, 0.558486, 0.716335, 0.979284", \
+            "0.403873, 0.45943, 0.49427, 0.551201, 0.646147, 0.804011, 1.06697", \
+            "0.517154, 0.574739, 0.609791, 0.666764, 0.761707, 0.919558, 1.18251" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.030677, 0.09344, 0.138772, 0.214759, 0.342758, 0.556406, 0.912558", \
-            "0.030789, 0.093494, 0.138817, 0.21479, 0.342778, 0.556419, 0.912563", \
-            "0.030912, 0.093529, 0.138835, 0.21482, 0.34281, 0.556437, 0.912575", \
-            "0.031228, 0.093624, 0.138885, 0.214832, 0.342829, 0.556457, 0.9126", \
-            "0.032043, 0.093896, 0.139022, 0.214881, 0.342852, 0.55647, 0.912587", \
-            "0.034103, 0.094695, 0.139467, 0.215081, 0.342915, 0.556491, 0.912594", \
-            "0.038428, 0.096824, 0.140776, 0.215719, 0.343139, 0.556528, 0.912598" \
+            "0.03068, 0.09344, 0.138772, 0.214759, 0.342758, 0.556406, 0.912558", \
+            "0.03079, 0.093494, 0.138819, 0.21479, 0.342777, 0.556419, 0.912564", \
+            "0.030915, 0.093531, 0.138837, 0.214819, 0.342811, 0.556439, 0.912578", \
+            "0.031234, 0.093628, 0.138886, 0.214834, 0.342827, 0.556459, 0.912599", \
+            "0.032041, 0.0939, 0.139024, 0.214877, 0.342854, 0.556472, 0.912589", \
+            "0.034103, 0.094702, 0.139472, 0.215082, 0.342915, 0.556492, 0.912595", \
+            "0.038457, 0.096842, 0.140791, 0.21572, 0.343138, 0.556531, 0.912591" \
           );
         }
       }
@@ -371,52 +371,52 @@ library (yq_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.196467, 0.260826, 0.3041, 0.375344, 0.494389, 0.692634, 1.02294", \
-            "0.227081, 0.291466, 0.334778, 0.406022, 0.525069, 0.723315, 1.05362", \
-            "0.254327, 0.31874, 0.362069, 0.433448, 0.552542, 0.750791, 1.08109", \
-            "0.298491, 0.36299, 0.406323, 0.477698, 0.596923, 0.79517, 1.1255", \
-            "0.362547, 0.427259, 0.470599, 0.54197, 0.661221, 0.859496, 1.18983", \
-            "0.449769, 0.515079, 0.55841, 0.629798, 0.74911, 0.94737, 1.27771", \
-            "0.56606, 0.63303, 0.67634, 0.74763, 0.86679, 1.06506, 1.39538" \
+            "0.196723, 0.261083, 0.304357, 0.375602, 0.494647, 0.692892, 1.0232", \
+            "0.22733, 0.291717, 0.335029, 0.406272, 0.525321, 0.723566, 1.05387", \
+            "0.254581, 0.318996, 0.362324, 0.4337, 0.552795, 0.751044, 1.08135", \
+            "0.29877, 0.363272, 0.406605, 0.477979, 0.597205, 0.79545, 1.12578", \
+            "0.362877, 0.427591, 0.470932, 0.542305, 0.66156, 0.859833, 1.19017", \
+            "0.45017, 0.51548, 0.558813, 0.630203, 0.74951, 0.94778, 1.27811", \
+            "0.56655, 0.63353, 0.67684, 0.74813, 0.86728, 1.06555, 1.39587" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.035914, 0.121544, 0.183498, 0.286421, 0.458977, 0.746679, 1.22622", \
-            "0.036012, 0.121577, 0.183528, 0.286444, 0.45899, 0.746681, 1.22623", \
-            "0.036171, 0.121609, 0.183547, 0.286476, 0.459022, 0.746703, 1.22623", \
-            "0.036656, 0.121711, 0.183591, 0.286496, 0.459067, 0.746728, 1.22624", \
-            "0.037788, 0.121931, 0.183704, 0.286565, 0.459071, 0.746746, 1.22625", \
-            "0.040349, 0.122502, 0.183982, 0.286679, 0.45915, 0.74675, 1.22626", \
-            "0.04567, 0.12398, 0.1847, 0.28704, 0.45929, 0.74679, 1.22627" \
+            "0.035922, 0.121544, 0.183498, 0.286421, 0.458976, 0.746671, 1.22622", \
+            "0.036013, 0.121578, 0.183531, 0.286445, 0.458989, 0.74668, 1.22623", \
+            "0.036177, 0.121611, 0.183548, 0.286478, 0.459023, 0.7467, 1.22623", \
+            "0.036665, 0.121711, 0.183589, 0.286493, 0.459069, 0.746737, 1.22624", \
+            "0.037794, 0.121933, 0.183703, 0.286567, 0.459075, 0.746748, 1.22625", \
+            "0.040365, 0.122506, 0.183986, 0.286683, 0.45915, 0.74676, 1.22626", \
+            "0.04569, 0.12398, 0.18471, 0.28704, 0.4593, 0.74678, 1.22626" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.135885, 0.189985, 0.224626, 0.281406, 0.376202, 0.534029, 0.796966", \
-            "0.173913, 0.228081, 0.262759, 0.31954, 0.414342, 0.572171, 0.83511", \
-            "0.200794, 0.255036, 0.289748, 0.34665, 0.441495, 0.599323, 0.862265", \
-            "0.241758, 0.296147, 0.330877, 0.387762, 0.482692, 0.64053, 0.903477", \
-            "0.300286, 0.355032, 0.389795, 0.446675, 0.541554, 0.699405, 0.962354", \
-            "0.378877, 0.434616, 0.469476, 0.526426, 0.62142, 0.779273, 1.04223", \
-            "0.478115, 0.53617, 0.571298, 0.628305, 0.723272, 0.881111, 1.14407" \
+            "0.135934, 0.190035, 0.224676, 0.281456, 0.376252, 0.534078, 0.797016", \
+            "0.173976, 0.228144, 0.262822, 0.319603, 0.414405, 0.572234, 0.835173", \
+            "0.200871, 0.255113, 0.289825, 0.346728, 0.441573, 0.599402, 0.862343", \
+            "0.241861, 0.29625, 0.33098, 0.387865, 0.482793, 0.640632, 0.903579", \
+            "0.300435, 0.355181, 0.389945, 0.446825, 0.541705, 0.699555, 0.962504", \
+            "0.379099, 0.434837, 0.469698, 0.526648, 0.62164, 0.779494, 1.04246", \
+            "0.478433, 0.536492, 0.571619, 0.628626, 0.723595, 0.881432, 1.14439" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.030634, 0.093422, 0.138761, 0.214753, 0.342755, 0.556405, 0.912549", \
-            "0.03075, 0.093477, 0.138813, 0.21478, 0.342773, 0.556413, 0.912556", \
-            "0.030898, 0.093518, 0.138826, 0.214808, 0.342797, 0.556436, 0.912574", \
-            "0.031239, 0.093631, 0.138887, 0.214816, 0.342846, 0.556462, 0.912605", \
-            "0.032165, 0.093934, 0.139036, 0.214893, 0.342877, 0.556482, 0.912599", \
-            "0.03445, 0.094868, 0.139557, 0.21511, 0.342897, 0.556479, 0.912601", \
-            "0.039436, 0.097388, 0.14114, 0.215917, 0.343212, 0.556561, 0.912617" \
+            "0.030634, 0.093423, 0.138761, 0.214753, 0.342755, 0.556405, 0.912549", \
+            "0.030749, 0.093477, 0.138814, 0.21478, 0.342773, 0.556413, 0.912563", \
+            "0.030898, 0.093518, 0.138826, 0.214809, 0.342798, 0.556436, 0.912566", \
+            "0.03124, 0.093632, 0.138888, 0.214815, 0.342845, 0.55646, 0.912603", \
+            "0.032167, 0.093936, 0.139038, 0.214894, 0.342877, 0.556482, 0.912599", \
+            "0.034459, 0.094869, 0.13956, 0.215108, 0.342902, 0.556477, 0.91261", \
+            "0.039406, 0.097384, 0.141134, 0.215912, 0.343208, 0.55656, 0.912616" \
           );
         }
       }
@@ -424,20 +424,20 @@ library (yq_stdcell_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00468683;
-      rise_capacitance : 0.00466564;
-      rise_capacitance_range (0.00434564, 0.00471548);
-      fall_capacitance : 0.00468683;
-      fall_capacitance_range (0.00399434, 0.00472949);
+      capacitance : 0.00478929;
+      rise_capacitance : 0.00476881;
+      rise_capacitance_range (0.00443768, 0.00481833);
+      fall_capacitance : 0.00478929;
+      fall_capacitance_range (0.00407002, 0.00483235);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0049668;
-      rise_capacitance : 0.0049668;
-      rise_capacitance_range (0.0047138, 0.00496906);
-      fall_capacitance : 0.00494643;
-      fall_capacitance_range (0.00381828, 0.00496932);
+      capacitance : 0.00496628;
+      rise_capacitance : 0.00496628;
+      rise_capacitance_range (0.00471196, 0.00496854);
+      fall_capacitance : 0.00494563;
+      fall_capacitance_range (0.00381677, 0.00496878);
     }
   }
 }

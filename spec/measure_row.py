@@ -58,9 +58,9 @@ cuts = sorted({b.left for b in boxes(6, 0) if b.bottom < 0 < b.top})
 out["row.tap_x0"] = cuts[0] * um
 out["row.tap_pitch"] = (cuts[1] - cuts[0]) * um
 out["row.cont_size"] = boxes(6, 0)[0].width() * um
-# LEF: SITE CoreSite SIZE and Metal1 PITCH
+# LEF: SITE CoreSite SIZE, Metal1 and Metal2 PITCH and OFFSET
 site = None
-m1 = None
+tracks = {}
 layer = None
 for line in open(lef).readlines() + open(techlef).readlines():
     w = line.split()
@@ -70,9 +70,12 @@ for line in open(lef).readlines() + open(techlef).readlines():
         layer = w[1]
     if w[0] == "SIZE" and site is None and "BY" in w:
         site = float(w[1])
-    if w[0] == "PITCH" and layer == "Metal1" and m1 is None:
-        m1 = float(w[1])
+    if w[0] in ("PITCH", "OFFSET") and layer in ("Metal1", "Metal2"):
+        tracks.setdefault((layer, w[0]), float(w[1]))
 out["row.site"] = site
-out["row.m1_pitch"] = m1
+out["row.m1_pitch"] = tracks[("Metal1", "PITCH")]
+out["row.m1_offset"] = tracks[("Metal1", "OFFSET")]
+out["row.m2_pitch"] = tracks[("Metal2", "PITCH")]
+out["row.m2_offset"] = tracks[("Metal2", "OFFSET")]
 for k, v in out.items():
     print(k, ("%.4g" % v) if isinstance(v, float) else v)

@@ -6,7 +6,8 @@
 #   proc gen::build {} { ... ; return $W }
 #   gen::main CELL
 #
-# Row values come from spec/row.spec, rule values from spec/drc.spec:
+# Row values come from spec/row.spec, rule values from spec/drc.spec, the
+# values of the pins' Via1 places (gen::access) from spec/qa.spec:
 # nothing here repeats a number of the specification. Lengths in um, put on
 # the 5 nm drawing grid by gen::r.
 
@@ -37,20 +38,33 @@ proc gen::paint {layer x0 y0 x1 y1} {
     ::magic::paint $layer
 }
 
-# pin -- a port label on Metal1 over the rectangle, with index, use, class.
-proc gen::pin {name idx use class x0 y0 x1 y1} {
-    box [r $x0]um [r $y0]um [r $x1]um [r $y1]um
+# pin -- a port label on Metal1 over the rectangle, with index, use, class
+# and, if given, the LEF SHAPE (e.g. abutment). A signal pin must hold at
+# least qa.access_min Via1 that can stand together (gen::access): the
+# generator stops if it does not.
+proc gen::pin {name idx use class x0 y0 x1 y1 {shape ""}} {
+    set rect [list [r $x0] [r $y0] [r $x1] [r $y1]]
+    if {$use eq "signal"} {
+        set n [access $rect]
+        if {$n < [v qa.access_min]} {
+            error "pin $name ($rect): $n access points, qa.access_min [v qa.access_min]"
+        }
+    }
+    box {*}[lmap c $rect {string cat $c um}]
     label $name c m1
     port make $idx
     port use $use
     port class $class
+    if {$shape ne ""} { port shape $shape }
 }
 
 # cut_column -- the y extent of the largest column of cuts (size CT, space
-# SP) that fits in a diffusion strip y0 .. y1 with enclosure ENC, centred.
-proc gen::cut_column {y0 y1 ct sp enc} {
+# SP) that fits in a diffusion strip y0 .. y1 with enclosure ENC, centred;
+# with DROP, that many cuts fewer (still centred).
+proc gen::cut_column {y0 y1 ct sp enc {drop 0}} {
     set avail [expr {$y1 - $y0 - 2 * $enc}]
-    set n [expr {int(floor(($avail + $sp) / ($ct + $sp) + 1e-9))}]
+    set n [expr {int(floor(($avail + $sp) / ($ct + $sp) + 1e-9)) - $drop}]
+    if {$n < 1} { error "no cut left in the column" }
     set h [expr {$n * $ct + ($n - 1) * $sp}]
     set mid [expr {($y0 + $y1) / 2.0}]
     return [list [expr {$mid - $h / 2.0}] [expr {$mid + $h / 2.0}]]
@@ -82,13 +96,16 @@ proc gen::row {W} {
 }
 
 # rail_pins -- the VDD and VSS ports on the rails of a cell W um wide, with
-# the port indices IVDD and IVSS (their places on the .SUBCKT line).
+# the port indices IVDD and IVSS (their places on the .SUBCKT line), of the
+# LEF SHAPE the kit's rail pins have (row.rail_shape: lef write then writes
+# SHAPE ABUTMENT as sg13g2_stdcell.lef does).
 proc gen::rail_pins {W ivdd ivss} {
     set rw    [v row.rail_width]
     set vss_y [v row.vss_y]
     set vdd_y [v row.vdd_y]
-    pin VDD $ivdd power  inout 0 [expr {$vdd_y - $rw / 2.0}] $W [expr {$vdd_y + $rw / 2.0}]
-    pin VSS $ivss ground inout 0 [expr {$vss_y - $rw / 2.0}] $W [expr {$vss_y + $rw / 2.0}]
+    set shape [string tolower [yaqa::spec::get row.rail_shape]]
+    pin VDD $ivdd power  inout 0 [expr {$vdd_y - $rw / 2.0}] $W [expr {$vdd_y + $rw / 2.0}] $shape
+    pin VSS $ivss ground inout 0 [expr {$vss_y - $rw / 2.0}] $W [expr {$vss_y + $rw / 2.0}] $shape
 }
 
 # frame -- the abutment box 0 0 W row.height (Magic's FIXED_BBOX, from
@@ -178,12 +195,23 @@ proc gen::geom {wn wp} {
 }
 
 # dcont -- a diffusion contact column at x in strip S (n or p) of geometry
-# G: the contact area as tall as its column of cuts, Metal1 over it.
-proc gen::dcont {G s x} {
+# G: the contact area as tall as its column of cuts, Metal1 over it (M1.c1
+# longer). With DROP, that many cuts fewer than the strip holds, the column
+# still centred in the strip. Returns the Metal1's y extent {y0 y1}.
+proc gen::dcont {G s x {drop 0}} {
     set hc [dict get $G hc]
     set t  [dict get {n ndc p pdc} $s]
-    paint $t [expr {$x - $hc}] [dict get $G ${s}a0] [expr {$x + $hc}] [dict get $G ${s}a1]
-    paint m1 [expr {$x - $hc}] [dict get $G ${s}c0] [expr {$x + $hc}] [dict get $G ${s}c1]
+    set a0 [dict get $G ${s}a0]
+    set a1 [dict get $G ${s}a1]
+    if {$drop} {
+        lassign [cut_column [dict get $G y${s}0] [dict get $G y${s}1] [dict get $G ct] \
+                     [dict get $G R.Cnt.b] [dict get $G R.Cnt.c] $drop] a0 a1
+    }
+    set y0 [expr {$a0 - [dict get $G R.M1.c1]}]
+    set y1 [expr {$a1 + [dict get $G R.M1.c1]}]
+    paint $t [expr {$x - $hc}] $a0 [expr {$x + $hc}] $a1
+    paint m1 [expr {$x - $hc}] $y0 [expr {$x + $hc}] $y1
+    return [list $y0 $y1]
 }
 
 # pcont -- a poly contact at x in band B (low or high) of geometry G: the
@@ -318,28 +346,56 @@ proc gen::buffer_width {} {
     return [expr {10 * [dict get $G pitch] + 2 * [dict get $G half]}]
 }
 
-# access -- the number of Via1 landings on the vertical track lines (x =
-# row.m1_pitch / 2 + k row.m1_pitch) that fit inside the Metal1 rectangle
-# RECT {x0 y0 x1 y1}: at each track, a Via1 (rule.V1.a) with its Metal1
-# enclosure (rule.V1.c on two sides, rule.V1.c1 on the other two, either
-# way round) inside the rectangle.
+# access -- the number of Via1 that can stand together on the Metal1 pin
+# rectangle RECT {x0 y0 x1 y1} (um), the stricter of the counts that the
+# template deck's rule row378.4 reports (the rule itself gates on access
+# points, each track and x where one such Via1 fits; a rectangle with two
+# Via1 that can stand together has at least two): each a Via1 cut
+# (qa.via1_size square) centred on a Metal1 track (y = row.m1_offset +
+# k row.m1_pitch), its x on the drawing grid qa.grid, its Metal1 enclosure
+# (qa.via1_enclosure: the smaller on two opposite sides, the larger on the
+# other two, either way round) inside the rectangle; on one track
+# qa.via1_size + qa.via1_space apart, on two tracks always apart. The yq
+# cells' pins are drawn to this count. Computed in nm.
 proc gen::access {rect} {
-    lassign $rect x0 y0 x1 y1
-    set pit [v row.m1_pitch]
-    set a   [v rule.V1.a]
-    set ws  [expr {$a + 2 * [v rule.V1.c]}]
-    set we  [expr {$a + 2 * [v rule.V1.c1]}]
-    set h   [expr {$y1 - $y0}]
+    set nm {{x} { return [expr {round($x * 1000.0)}] }}
+    lassign [lmap c $rect {apply $nm $c}] x0 y0 x1 y1
+    set g    [apply $nm [v qa.grid]]
+    set a    [apply $nm [v qa.via1_size]]
+    set step [expr {$a + [apply $nm [v qa.via1_space]]}]
+    set pit  [apply $nm [v row.m1_pitch]]
+    set off  [apply $nm [v row.m1_offset]]
+    lassign [lmap e [yaqa::spec::get qa.via1_enclosure] {apply $nm $e}] e1 e2
+    set h1 [expr {$a / 2.0 + $e1}]
+    set h2 [expr {$a / 2.0 + $e2}]
     set n 0
-    for {set t [expr {$pit / 2.0}]} {$t < $x1} {set t [expr {$t + $pit}]} {
-        foreach {wx wy} [list $ws $we $we $ws] {
-            if {$t - $wx / 2.0 >= $x0 - 1e-9 && $t + $wx / 2.0 <= $x1 + 1e-9 && $h >= $wy - 1e-9} {
-                incr n
-                break
-            }
+    for {set t [expr {$off + int(ceil(($y0 - $off) / double($pit))) * $pit}]} {$t <= $y1} {incr t $pit} {
+        set best 0
+        foreach {hx hy} [list $h1 $h2 $h2 $h1] {
+            if {$t - $hy < $y0 || $t + $hy > $y1} continue
+            set c0 [expr {int(ceil(($x0 + $hx) / $g)) * $g}]
+            set c1 [expr {int(floor(($x1 - $hx) / $g)) * $g}]
+            if {$c1 < $c0} continue
+            set best [expr {max($best, ($c1 - $c0) / $step + 1)}]
         }
+        incr n $best
     }
     return $n
+}
+
+# track_landing -- the lowest Metal1 track (y = row.m1_offset + k
+# row.m1_pitch) whose access-point landings (gen::access) lie at or above Y
+# (um) either way round (the Via1 cut with the larger of qa.via1_enclosure
+# above and below it); returns {t y0 y1}, the track and that landing's y
+# extent. A pin drawn over the landings of N tracks from there holds N
+# access points or more, and may take the cut turned either way, which
+# leaves it more places in x (e.g. on a Metal2 track).
+proc gen::track_landing {y} {
+    set pit [v row.m1_pitch]
+    set off [v row.m1_offset]
+    set h [expr {[v qa.via1_size] / 2.0 + [tcl::mathfunc::max {*}[yaqa::spec::get qa.via1_enclosure]]}]
+    set t [expr {$off + int(ceil(($y + $h - $off) / $pit - 1e-9)) * $pit}]
+    return [list $t [expr {$t - $h}] [expr {$t + $h}]]
 }
 
 # gate2_finish -- the end of a two-input gate with its output buffer

@@ -30,14 +30,20 @@
 # joined in a low-band bar with a poly contact under the core line; that bar
 # runs on as the buffer's input bar. B has its pad in the low band between
 # the VSS line (k1) and the core line (k4), A its pad in the high band
-# between the core line and the VDD line (k7). The buffer (two compensated
+# between the core line and the VDD line (k7). Each pad has a Metal1
+# block, the pin, over the access-point landings of two Metal1 tracks
+# (gen::access, gen::track_landing), no larger: B's block hangs from the
+# pad left of the NMOS strip, between the VSS line k1 and the stack foot k3
+# (tracks 0.84 and 1.26 um); A's block stands at the pad's right end,
+# between the end of the core line and the VDD line k7, where the PMOS
+# strip is absent (tracks 1.68 and 2.10 um). The buffer (two compensated
 # inverters, output Y) follows right of k7. Metal1 only.
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # nand_core -- the NAND gate and its compensation network with its first
-# contact column at K0; returns a dict: k (column x), pins B A (Metal1 pad
-# rectangles), core stack comp (Metal1 rectangles to label), xbar (x of the
+# contact column at K0; returns a dict: k (column x), pins B A (the Metal1
+# pin blocks), core stack comp (Metal1 rectangles to label), xbar (x of the
 # NMOS leakage bar's contact, where the low-band bar that carries core to
 # the buffer's input starts).
 proc gen::nand_core {G k0} {
@@ -99,41 +105,32 @@ proc gen::nand_core {G k0} {
     paint m1 {*}$core
     paint m1 [expr {$k(5) - $hc}] $nc1 [expr {$k(5) + $hc}] $lm0
     # pads: B from the VSS line to the core line (low band), A from the
-    # core line to the VDD line (high band)
-    set pb [list [expr {$k(1) + $hc + ${R.M1.b}}] $lm0 [expr {$k(4) - $hc - ${R.M1.b}}] $lm1]
-    set pa [list [expr {$k(4) + $hc + ${R.M1.b}}] $hm0 [expr {$k(7) - $hc - ${R.M1.b}}] $hm1]
-    paint m1 {*}$pb
-    paint m1 {*}$pa
+    # core line to its block (high band). Pin blocks, each over the
+    # landings of two tracks (the pin cannot carry more without more
+    # capacitance): B from the lowest landing above the VSS rail (M1.b) up
+    # to the pad, between the VSS line k1 and the stack foot k3; A from the
+    # lowest landing above the comp column k6 (M1.b: the low band's foot)
+    # up over the next track's, between the core line's end and the VDD
+    # line k7, right of the PMOS strip's last column k5. Both blocks are
+    # wider than 0.3 um and keep M1.e from the long VSS and VDD lines.
+    set e1 [v rule.M1.e]
+    set pit [v row.m1_pitch]
+    lassign [track_landing [expr {$rt + ${R.M1.b}}]] t lo hi
+    set bb [list [expr {$k(1) + $hc + $e1}] $lo [expr {$k(3) - $hc - ${R.M1.b}}] $lm1]
+    if {$hi + $pit > $lm1 + 1e-9} { error "the B block does not reach two tracks" }
+    lassign [track_landing $lm0] t lo hi
+    set ab [list [expr {$xr + $hc + ${R.M1.b}}] $lo [expr {$k(7) - $hc - $e1}] [expr {$hi + $pit}]]
+    if {[lindex $ab 0] < $k(5) + $hc + ${R.M1.b} - 1e-9 || [lindex $ab 3] > $rb - ${R.M1.b} + 1e-9
+        || [lindex $ab 1] > $hm1 - 1e-9 || [lindex $ab 3] < $hm0 + 1e-9} {
+        error "the A block is too close to the PMOS column k5 or does not meet the A pad"
+    }
+    set pb [list [lindex $bb 0] $lm0 [expr {$k(4) - $hc - ${R.M1.b}}] $lm1]
+    set pa [list [expr {$k(4) + $hc + ${R.M1.b}}] $hm0 [lindex $ab 2] $hm1]
+    foreach rc [list $pb $pa $bb $ab] { paint m1 {*}$rc }
     set stack [list [expr {$k(4) - $hc}] $nc0 [expr {$k(4) + $hc}] $nc1]
     set comp  [list [expr {$k(6) - $hc}] $nc0 [expr {$k(6) + $hc}] $nc1]
-    return [dict create k [lmap i {0 1 2 3 4 5 6 7} {set k($i)}] B $pb A $pa \
+    return [dict create k [lmap i {0 1 2 3 4 5 6 7} {set k($i)}] B $bb A $ab \
                 core $core stack $stack comp $comp xbar $xr]
-}
-
-# place -- the left margin (um) of a cell of width W whose shapes span SPAN
-# from their left edge: between Act.b/2 and the most that keeps Act.b/2 on
-# the right, a margin on the drawing grid at which every pin rectangle
-# (relative to a zero margin) in the list RECTS holds the most Via1 landings
-# (gen::access); of those, the one nearest to equal margins.
-proc gen::place {W span rects} {
-    set lo [expr {[v rule.Act.b] / 2.0}]
-    set hi [expr {$W - $span - $lo}]
-    set step [v qa.grid]
-    set mid [expr {($W - $span) / 2.0}]
-    set best ""
-    set bestn -1
-    for {set m $lo} {$m <= $hi + 1e-9} {set m [expr {$m + $step}]} {
-        set n 1000
-        foreach rc $rects {
-            lassign $rc x0 y0 x1 y1
-            set n [expr {min($n, [access [list [expr {$x0 + $m}] $y0 [expr {$x1 + $m}] $y1]])}]
-        }
-        if {$n > $bestn || ($n == $bestn && abs($m - $mid) < abs($best - $mid) - 1e-9)} {
-            set bestn $n
-            set best $m
-        }
-    }
-    return [r $best]
 }
 
 # draw_all -- the gate with its first contact column at K0 and the buffer
@@ -145,13 +142,6 @@ proc gen::draw_all {G k0 gap} {
     return [list $core $buf]
 }
 
-# clear -- erase all paint and labels of a cell W um wide.
-proc gen::clear {W} {
-    box [r -1]um [r -1]um [r [expr {$W + 1}]]um [r [expr {[v row.height] + 1}]]um
-    ::magic::erase
-    ::magic::erase labels
-}
-
 proc gen::build {} {
     set site [v row.site]
     set G [geom [v layout.yq_nand2_1.wn] [v layout.yq_nand2_1.wp]]
@@ -160,16 +150,13 @@ proc gen::build {} {
     set hc [dict get $G hc]
     # the buffer's first contact column M1.b (Metal1 edge to edge) right of
     # the VDD line k7; the cell spans the gate's first Activ edge to the
-    # buffer's last
+    # buffer's last, in the fewest sites that keep Act.b/2 to each edge,
+    # with equal margins (the access points of the pins, counted on the
+    # horizontal Metal1 tracks, do not depend on the margin)
     set gap [expr {7 * $pitch + 2 * $hc + [dict get $G R.M1.b]}]
     set span [expr {$gap + [buffer_width]}]
     set W [expr {ceil(($span + [v rule.Act.b]) / $site - 1e-9) * $site}]
-
-    # draw the gate and the buffer once at a zero margin to measure the pin
-    # rectangles, clear it, choose the margin, draw again
-    lassign [draw_all $G $half $gap] core buf
-    clear $W
-    set m [place $W $span [list [dict get $core B] [dict get $core A] [dict get $buf out]]]
+    set m [r [expr {($W - $span) / 2.0}]]
     row $W
     lassign [draw_all $G [expr {$m + $half}] $gap] core buf
 

@@ -31,6 +31,12 @@
 # have their bar in the high band, with a poly contact on column c2. B
 # leaves gate g3 in a low-band bar to its pad in the free lower-left corner;
 # A has its pad above the core line, on a high-band poly contact of gate g4.
+# The A pad is walled in by column c2, the core line, the VDD line of c5 and
+# the PMOS contacts above it; so that it covers the access-point landings of
+# a Metal1 track (2.10 um: two points, gen::access, gen::track_landing), it
+# rises over that track's landing, and the PMOS contacts c3 and c4 over it
+# hold one cut fewer than the strip would (two, centred in the strip), their
+# Metal1 M1.b above the pad.
 # The buffer starts over the NMOS compensation devices: its first PMOS
 # strip lies where this PMOS strip is absent, and its first VSS line passes
 # just right of c6. Metal1 only.
@@ -59,14 +65,18 @@ proc gen::nor_columns {G x} {
 # for more than 1 um) and column c2, from the VSS rail up to the Metal1 of
 # the B contact below the low-band bar (which keeps its run beside column c2
 # short of M1.e's); the A pad lies between column c2 and the VDD line of
-# c5, above the low band's core line.
+# c5, from the low band's core line up over the landing of the lowest
+# Metal1 track above it (gen::track_landing), below the Metal1 of the
+# trimmed PMOS contacts c3 and c4 (gen::nor_ptrim).
 proc gen::nor_pads {G x} {
     set P [nor_columns $G $x]
     dict with G {}
     set c [dict get $P c]
     lassign [nor_vss_line $G] lx0 lx1
-    set a [list [expr {$x + $hc + ${R.M1.b}}] [expr {$lm1 + ${R.M1.b}}] \
-               [expr {[lindex $c 5] - $hc - ${R.M1.b}}] $hm1]
+    set ay0 [expr {$lm1 + ${R.M1.b}}]
+    set ay1 [expr {max($hm1, [lindex [track_landing $ay0] 2])}]
+    if {$ay1 > [lindex [nor_ptrim $G] 0] - ${R.M1.b} + 1e-9} { error "the A pad does not fit below the PMOS contacts" }
+    set a [list [expr {$x + $hc + ${R.M1.b}}] $ay0 [expr {[lindex $c 5] - $hc - ${R.M1.b}}] $ay1]
     set b [list [expr {$lx1 + [v rule.M1.e]}] [expr {$rt + ${R.M1.b}}] \
                [expr {$x - $hc - ${R.M1.b}}] [expr {$lp0 + $L - ${R.Cnt.d} + ${R.M1.c1}}]]
     return [dict create A $a B $b]
@@ -80,21 +90,37 @@ proc gen::nor_vss_line {G} {
     return [list $x0 [expr {$x0 + [dict get $G ct]}]]
 }
 
-# nor_place -- the x of the core column c2: the leftmost on the drawing
-# grid (qa.grid), with the PMOS strip at least Act.b/2 inside the cell edge,
-# that gives the A and B pads two Via1 landings each (gen::access). The
-# landings repeat with the track pitch, so the search ends within one pitch.
+# nor_ptrim -- the y extent {y0 y1} of the Metal1 of the PMOS contacts c3
+# and c4 of geometry G: one cut fewer than the strip holds, centred
+# (gen::dcont with DROP 1).
+proc gen::nor_ptrim {G} {
+    dict with G {}
+    lassign [cut_column $yp0 $yp1 $ct ${R.Cnt.b} ${R.Cnt.c} 1] a0 a1
+    return [list [expr {$a0 - ${R.M1.c1}}] [expr {$a1 + ${R.M1.c1}}]]
+}
+
+# nor_width -- the width (um) of a cell whose NOR core of geometry G has
+# column c2 at X: the smallest whole number of sites that holds core and
+# buffer with Act.b/2 to the right edge.
+proc gen::nor_width {G x} {
+    set bx [nor_buffer_x $G [dict get [nor_columns $G $x] c]]
+    set site [v row.site]
+    return [expr {ceil(($bx + [buffer_width] + [dict get $G R.Act.b] / 2.0) / $site - 1e-9) * $site}]
+}
+
+# nor_place -- the x of the core column c2: the rightmost on the drawing
+# grid (qa.grid) at which the cell keeps the width it has with the PMOS
+# strip Act.b/2 inside its left edge. The left VSS line stays at the edge,
+# so the B pad between it and column c2 is then as wide as the cell allows
+# (the most access points, gen::access); the A pad does not depend on X.
 proc gen::nor_place {G} {
     dict with G {}
     set x0 [expr {${R.Act.b} / 2.0 + $half + 2 * $pitch}]
+    set W [nor_width $G $x0]
     set step [v qa.grid]
-    for {set x $x0} {$x <= $x0 + [v row.m1_pitch]} {set x [expr {$x + $step}]} {
-        set pads [nor_pads $G [r $x]]
-        if {[access [dict get $pads A]] >= 2 && [access [dict get $pads B]] >= 2} {
-            return [r $x]
-        }
-    }
-    error "no place of the NOR core gives the A and B pads two Via1 landings"
+    set x [r $x0]
+    while {[nor_width $G [r [expr {$x + $step}]]] <= $W + 1e-9} { set x [r [expr {$x + $step}]] }
+    return $x
 }
 
 # nor_core -- the NOR core and its compensation network of geometry G with
@@ -112,7 +138,9 @@ proc gen::nor_core {G x} {
     # --- diffusion strips and their contact columns ---
     paint pdiff [expr {$c0 - $half}] $yp0 [expr {$c4 + $half}] $yp1
     paint ndiff [expr {$c2 - $half}] $yn0 [expr {$c6 + $half}] $yn1
-    foreach xc [list $c0 $c1 $c2 $c3 $c4] { dcont $G p $xc }
+    foreach xc [list $c0 $c1 $c2] { dcont $G p $xc }
+    lassign [dcont $G p $c3 1] pt0 pt1     ;# c3 and c4 one cut short, for the A pad
+    dcont $G p $c4 1
     foreach xc [list $c2 $c3 $c4 $c5 $c6] { dcont $G n $xc }
 
     # --- gates: A and B through both strips, compensation gates to a bar ---
@@ -145,7 +173,7 @@ proc gen::nor_core {G x} {
     paint m1 $lx0 $rt $lx1 $pc1
     paint m1 [expr {$c3 - $hc}] $rt [expr {$c3 + $hc}] $nc0
     # VDD: PMOS source c4 and NMOS compensation drains c5 up to the rail
-    paint m1 [expr {$c4 - $hc}] $pc1 [expr {$c4 + $hc}] $rb
+    paint m1 [expr {$c4 - $hc}] $pt1 [expr {$c4 + $hc}] $rb
     paint m1 [expr {$c5 - $hc}] $nc1 [expr {$c5 + $hc}] $rb
     # core: column c2 from strip to strip, the core line (low band) to c4
     # and xr; core' (c6) up to its low-band contact
@@ -162,12 +190,12 @@ proc gen::nor_core {G x} {
     if {$bc0 - ${R.M1.c1} < $by0 || $bc1 + ${R.M1.c1} > $by1 || $xb - $hc < $bx0 || $xb + $hc > $bx1} {
         error "the B contact is not under the B pad"
     }
-    if {$g4 - $hc < $ax0 || $g4 + $hc > $ax1 || $hc0 - ${R.M1.c1} < $ay0} {
+    if {$g4 - $hc < $ax0 || $g4 + $hc > $ax1 || $hc0 - ${R.M1.c1} < $ay0 || $hc1 + ${R.M1.c1} > $ay1} {
         error "the A contact is not under the A pad"
     }
     paint m1 $ax0 $ay0 $ax1 $ay1
     paint m1 $bx0 $by0 $bx1 $by1
-    set col3 [list [expr {$c3 - $hc}] $pc0 [expr {$c3 + $hc}] $pc1]
+    set col3 [list [expr {$c3 - $hc}] $pt0 [expr {$c3 + $hc}] $pt1]
     set col1 [list [expr {$c1 - $hc}] $pc0 [expr {$c1 + $hc}] $pc1]
     return [dict create c [list $c0 $c1 $c2 $c3 $c4 $c5 $c6] A [dict get $pads A] B [dict get $pads B] \
                 core $core stack $col3 comp $col1 bar $c6]
@@ -186,17 +214,16 @@ proc gen::nor_buffer_x {G c} {
     return [expr {max($x1, $x2, $x3)}]
 }
 
-# build -- the cell: the row, the NOR core at its leftmost place with two
-# Via1 landings on each input pad, the buffer right of it, the internal net
-# labels, the ports and the abutment box; returns the width (um), the
-# smallest whole number of sites that holds core and buffer with Act.b/2
-# to the right edge.
+# build -- the cell: the row, the NOR core at its place (gen::nor_place),
+# the buffer right of it, the internal net labels, the ports (each signal
+# pin checked for its access points by gen::pin) and the abutment box;
+# returns the width (um), the smallest whole number of sites that holds
+# core and buffer with Act.b/2 to the right edge (gen::nor_width).
 proc gen::build {} {
     set G [geom [v layout.yq_nor2_1.wn] [v layout.yq_nor2_1.wp]]
-    set site [v row.site]
     set x  [nor_place $G]
     set bx [nor_buffer_x $G [dict get [nor_columns $G $x] c]]
-    set W  [expr {ceil(($bx + [buffer_width] + [dict get $G R.Act.b] / 2.0) / $site - 1e-9) * $site}]
+    set W  [nor_width $G $x]
     row $W
     set core [nor_core $G $x]
     set buf  [buffer $bx [dict get $core bar]]

@@ -183,9 +183,9 @@ port 1 nsew signal output
 rlabel metal1 18 80 123 288 0 A
 port 2 nsew signal input
 rlabel metal1 0 712 672 800 0 VDD
-port 3 nsew power bidirectional
+port 3 nsew power bidirectional abutment
 rlabel metal1 0 -44 672 44 0 VSS
-port 4 nsew ground bidirectional
+port 4 nsew ground bidirectional abutment
 << properties >>
 string FIXED_BBOX 0 0 672 756
 string LEFclass CORE

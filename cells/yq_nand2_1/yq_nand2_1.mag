@@ -1,172 +1,173 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797547856
+timestamp 1797557955
 << checkpaint >>
-rect -2200 -2200 4120 2956
+rect -2048 -1650 3968 2834
+rect -2000 -2044 3920 -1650
 << nwell >>
 rect -48 350 1968 834
 << nmos >>
-rect 401 96 427 244
-rect 503 96 529 244
-rect 605 96 631 244
-rect 707 96 733 244
-rect 1081 96 1107 244
-rect 1183 96 1209 244
-rect 1285 96 1311 244
-rect 1591 96 1617 244
-rect 1693 96 1719 244
-rect 1795 96 1821 244
+rect 403 96 429 244
+rect 505 96 531 244
+rect 607 96 633 244
+rect 709 96 735 244
+rect 1083 96 1109 244
+rect 1185 96 1211 244
+rect 1287 96 1313 244
+rect 1593 96 1619 244
+rect 1695 96 1721 244
+rect 1797 96 1823 244
 << pmos >>
-rect 95 436 121 660
-rect 197 436 223 660
-rect 401 436 427 660
-rect 503 436 529 660
-rect 877 436 903 660
-rect 979 436 1005 660
-rect 1081 436 1107 660
-rect 1387 436 1413 660
-rect 1489 436 1515 660
-rect 1591 436 1617 660
+rect 97 436 123 660
+rect 199 436 225 660
+rect 403 436 429 660
+rect 505 436 531 660
+rect 879 436 905 660
+rect 981 436 1007 660
+rect 1083 436 1109 660
+rect 1389 436 1415 660
+rect 1491 436 1517 660
+rect 1593 436 1619 660
 << ndiff >>
-rect 333 220 401 244
-rect 333 120 347 220
-rect 379 120 401 220
-rect 333 96 401 120
-rect 427 220 503 244
-rect 427 120 449 220
-rect 481 120 503 220
-rect 427 96 503 120
-rect 529 220 605 244
-rect 529 120 551 220
-rect 583 120 605 220
-rect 529 96 605 120
-rect 631 220 707 244
-rect 631 120 653 220
-rect 685 120 707 220
-rect 631 96 707 120
-rect 733 220 801 244
-rect 733 120 755 220
-rect 787 120 801 220
-rect 733 96 801 120
-rect 1013 220 1081 244
-rect 1013 120 1027 220
-rect 1059 120 1081 220
-rect 1013 96 1081 120
-rect 1107 220 1183 244
-rect 1107 120 1129 220
-rect 1161 120 1183 220
-rect 1107 96 1183 120
-rect 1209 220 1285 244
-rect 1209 120 1231 220
-rect 1263 120 1285 220
-rect 1209 96 1285 120
-rect 1311 220 1379 244
-rect 1311 120 1333 220
-rect 1365 120 1379 220
-rect 1311 96 1379 120
-rect 1523 220 1591 244
-rect 1523 120 1537 220
-rect 1569 120 1591 220
-rect 1523 96 1591 120
-rect 1617 220 1693 244
-rect 1617 120 1639 220
-rect 1671 120 1693 220
-rect 1617 96 1693 120
-rect 1719 220 1795 244
-rect 1719 120 1741 220
-rect 1773 120 1795 220
-rect 1719 96 1795 120
-rect 1821 220 1889 244
-rect 1821 120 1843 220
-rect 1875 120 1889 220
-rect 1821 96 1889 120
+rect 335 220 403 244
+rect 335 120 349 220
+rect 381 120 403 220
+rect 335 96 403 120
+rect 429 220 505 244
+rect 429 120 451 220
+rect 483 120 505 220
+rect 429 96 505 120
+rect 531 220 607 244
+rect 531 120 553 220
+rect 585 120 607 220
+rect 531 96 607 120
+rect 633 220 709 244
+rect 633 120 655 220
+rect 687 120 709 220
+rect 633 96 709 120
+rect 735 220 803 244
+rect 735 120 757 220
+rect 789 120 803 220
+rect 735 96 803 120
+rect 1015 220 1083 244
+rect 1015 120 1029 220
+rect 1061 120 1083 220
+rect 1015 96 1083 120
+rect 1109 220 1185 244
+rect 1109 120 1131 220
+rect 1163 120 1185 220
+rect 1109 96 1185 120
+rect 1211 220 1287 244
+rect 1211 120 1233 220
+rect 1265 120 1287 220
+rect 1211 96 1287 120
+rect 1313 220 1381 244
+rect 1313 120 1335 220
+rect 1367 120 1381 220
+rect 1313 96 1381 120
+rect 1525 220 1593 244
+rect 1525 120 1539 220
+rect 1571 120 1593 220
+rect 1525 96 1593 120
+rect 1619 220 1695 244
+rect 1619 120 1641 220
+rect 1673 120 1695 220
+rect 1619 96 1695 120
+rect 1721 220 1797 244
+rect 1721 120 1743 220
+rect 1775 120 1797 220
+rect 1721 96 1797 120
+rect 1823 220 1891 244
+rect 1823 120 1845 220
+rect 1877 120 1891 220
+rect 1823 96 1891 120
 << pdiff >>
-rect 27 632 95 660
-rect 27 464 41 632
-rect 73 464 95 632
-rect 27 436 95 464
-rect 121 632 197 660
-rect 121 464 143 632
-rect 175 464 197 632
-rect 121 436 197 464
-rect 223 632 291 660
-rect 223 464 245 632
-rect 277 464 291 632
-rect 223 436 291 464
-rect 333 632 401 660
-rect 333 464 347 632
-rect 379 464 401 632
-rect 333 436 401 464
-rect 427 632 503 660
-rect 427 464 449 632
-rect 481 464 503 632
-rect 427 436 503 464
-rect 529 632 597 660
-rect 529 464 551 632
-rect 583 464 597 632
-rect 529 436 597 464
-rect 809 632 877 660
-rect 809 464 823 632
-rect 855 464 877 632
-rect 809 436 877 464
-rect 903 632 979 660
-rect 903 464 925 632
-rect 957 464 979 632
-rect 903 436 979 464
-rect 1005 632 1081 660
-rect 1005 464 1027 632
-rect 1059 464 1081 632
-rect 1005 436 1081 464
-rect 1107 632 1175 660
-rect 1107 464 1129 632
-rect 1161 464 1175 632
-rect 1107 436 1175 464
-rect 1319 632 1387 660
-rect 1319 464 1333 632
-rect 1365 464 1387 632
-rect 1319 436 1387 464
-rect 1413 632 1489 660
-rect 1413 464 1435 632
-rect 1467 464 1489 632
-rect 1413 436 1489 464
-rect 1515 632 1591 660
-rect 1515 464 1537 632
-rect 1569 464 1591 632
-rect 1515 436 1591 464
-rect 1617 632 1685 660
-rect 1617 464 1639 632
-rect 1671 464 1685 632
-rect 1617 436 1685 464
+rect 29 632 97 660
+rect 29 464 43 632
+rect 75 464 97 632
+rect 29 436 97 464
+rect 123 632 199 660
+rect 123 464 145 632
+rect 177 464 199 632
+rect 123 436 199 464
+rect 225 632 293 660
+rect 225 464 247 632
+rect 279 464 293 632
+rect 225 436 293 464
+rect 335 632 403 660
+rect 335 464 349 632
+rect 381 464 403 632
+rect 335 436 403 464
+rect 429 632 505 660
+rect 429 464 451 632
+rect 483 464 505 632
+rect 429 436 505 464
+rect 531 632 599 660
+rect 531 464 553 632
+rect 585 464 599 632
+rect 531 436 599 464
+rect 811 632 879 660
+rect 811 464 825 632
+rect 857 464 879 632
+rect 811 436 879 464
+rect 905 632 981 660
+rect 905 464 927 632
+rect 959 464 981 632
+rect 905 436 981 464
+rect 1007 632 1083 660
+rect 1007 464 1029 632
+rect 1061 464 1083 632
+rect 1007 436 1083 464
+rect 1109 632 1177 660
+rect 1109 464 1131 632
+rect 1163 464 1177 632
+rect 1109 436 1177 464
+rect 1321 632 1389 660
+rect 1321 464 1335 632
+rect 1367 464 1389 632
+rect 1321 436 1389 464
+rect 1415 632 1491 660
+rect 1415 464 1437 632
+rect 1469 464 1491 632
+rect 1415 436 1491 464
+rect 1517 632 1593 660
+rect 1517 464 1539 632
+rect 1571 464 1593 632
+rect 1517 436 1593 464
+rect 1619 632 1687 660
+rect 1619 464 1641 632
+rect 1673 464 1687 632
+rect 1619 436 1687 464
 << ndiffc >>
-rect 347 120 379 220
-rect 449 120 481 220
-rect 551 120 583 220
-rect 653 120 685 220
-rect 755 120 787 220
-rect 1027 120 1059 220
-rect 1129 120 1161 220
-rect 1231 120 1263 220
-rect 1333 120 1365 220
-rect 1537 120 1569 220
-rect 1639 120 1671 220
-rect 1741 120 1773 220
-rect 1843 120 1875 220
+rect 349 120 381 220
+rect 451 120 483 220
+rect 553 120 585 220
+rect 655 120 687 220
+rect 757 120 789 220
+rect 1029 120 1061 220
+rect 1131 120 1163 220
+rect 1233 120 1265 220
+rect 1335 120 1367 220
+rect 1539 120 1571 220
+rect 1641 120 1673 220
+rect 1743 120 1775 220
+rect 1845 120 1877 220
 << pdiffc >>
-rect 41 464 73 632
-rect 143 464 175 632
-rect 245 464 277 632
-rect 347 464 379 632
-rect 449 464 481 632
-rect 551 464 583 632
-rect 823 464 855 632
-rect 925 464 957 632
-rect 1027 464 1059 632
-rect 1129 464 1161 632
-rect 1333 464 1365 632
-rect 1435 464 1467 632
-rect 1537 464 1569 632
-rect 1639 464 1671 632
+rect 43 464 75 632
+rect 145 464 177 632
+rect 247 464 279 632
+rect 349 464 381 632
+rect 451 464 483 632
+rect 553 464 585 632
+rect 825 464 857 632
+rect 927 464 959 632
+rect 1029 464 1061 632
+rect 1131 464 1163 632
+rect 1335 464 1367 632
+rect 1437 464 1469 632
+rect 1539 464 1571 632
+rect 1641 464 1673 632
 << psubdiff >>
 rect 0 16 1920 30
 rect 0 -16 32 16
@@ -258,99 +259,99 @@ rect 1664 740 1696 772
 rect 1760 740 1792 772
 rect 1856 740 1888 772
 << poly >>
-rect 95 660 121 696
-rect 197 660 223 696
-rect 401 660 427 696
-rect 503 660 529 696
-rect 877 660 903 696
-rect 979 660 1005 696
-rect 1081 660 1107 696
-rect 1387 660 1413 696
-rect 1489 660 1515 696
-rect 1591 660 1617 696
-rect 95 422 121 436
-rect 197 422 223 436
-rect 27 408 291 422
-rect 27 376 41 408
-rect 73 376 245 408
-rect 277 376 291 408
-rect 27 362 291 376
-rect 401 322 427 436
-rect 367 308 427 322
-rect 367 276 381 308
-rect 413 276 427 308
-rect 367 262 427 276
-rect 401 244 427 262
-rect 503 422 529 436
-rect 877 422 903 436
-rect 979 422 1005 436
-rect 503 408 563 422
-rect 503 376 517 408
-rect 549 376 563 408
-rect 503 362 563 376
-rect 809 408 1045 422
-rect 809 376 823 408
-rect 855 376 999 408
-rect 1031 376 1045 408
-rect 809 362 1045 376
-rect 503 244 529 362
-rect 565 308 733 322
-rect 565 276 579 308
-rect 611 288 733 308
-rect 1081 288 1107 436
-rect 1387 422 1413 436
-rect 1489 422 1515 436
-rect 1319 408 1555 422
-rect 1319 376 1333 408
-rect 1365 376 1509 408
-rect 1541 376 1555 408
-rect 1319 362 1555 376
-rect 611 276 1107 288
-rect 565 262 1107 276
-rect 1143 308 1379 322
-rect 1143 276 1157 308
-rect 1189 276 1333 308
-rect 1365 288 1379 308
-rect 1591 288 1617 436
-rect 1365 276 1617 288
-rect 1143 262 1617 276
-rect 1653 308 1889 322
-rect 1653 276 1667 308
-rect 1699 276 1843 308
-rect 1875 276 1889 308
-rect 1653 262 1889 276
-rect 605 244 631 262
-rect 707 244 733 262
-rect 1081 244 1107 262
-rect 1183 244 1209 262
-rect 1285 244 1311 262
-rect 1591 244 1617 262
-rect 1693 244 1719 262
-rect 1795 244 1821 262
-rect 401 60 427 96
-rect 503 60 529 96
-rect 605 60 631 96
-rect 707 60 733 96
-rect 1081 60 1107 96
-rect 1183 60 1209 96
-rect 1285 60 1311 96
-rect 1591 60 1617 96
-rect 1693 60 1719 96
-rect 1795 60 1821 96
+rect 97 660 123 696
+rect 199 660 225 696
+rect 403 660 429 696
+rect 505 660 531 696
+rect 879 660 905 696
+rect 981 660 1007 696
+rect 1083 660 1109 696
+rect 1389 660 1415 696
+rect 1491 660 1517 696
+rect 1593 660 1619 696
+rect 97 422 123 436
+rect 199 422 225 436
+rect 29 408 293 422
+rect 29 376 43 408
+rect 75 376 247 408
+rect 279 376 293 408
+rect 29 362 293 376
+rect 403 322 429 436
+rect 369 308 429 322
+rect 369 276 383 308
+rect 415 276 429 308
+rect 369 262 429 276
+rect 403 244 429 262
+rect 505 422 531 436
+rect 879 422 905 436
+rect 981 422 1007 436
+rect 505 408 565 422
+rect 505 376 519 408
+rect 551 376 565 408
+rect 505 362 565 376
+rect 811 408 1047 422
+rect 811 376 825 408
+rect 857 376 1001 408
+rect 1033 376 1047 408
+rect 811 362 1047 376
+rect 505 244 531 362
+rect 567 308 735 322
+rect 567 276 581 308
+rect 613 288 735 308
+rect 1083 288 1109 436
+rect 1389 422 1415 436
+rect 1491 422 1517 436
+rect 1321 408 1557 422
+rect 1321 376 1335 408
+rect 1367 376 1511 408
+rect 1543 376 1557 408
+rect 1321 362 1557 376
+rect 613 276 1109 288
+rect 567 262 1109 276
+rect 1145 308 1381 322
+rect 1145 276 1159 308
+rect 1191 276 1335 308
+rect 1367 288 1381 308
+rect 1593 288 1619 436
+rect 1367 276 1619 288
+rect 1145 262 1619 276
+rect 1655 308 1891 322
+rect 1655 276 1669 308
+rect 1701 276 1845 308
+rect 1877 276 1891 308
+rect 1655 262 1891 276
+rect 607 244 633 262
+rect 709 244 735 262
+rect 1083 244 1109 262
+rect 1185 244 1211 262
+rect 1287 244 1313 262
+rect 1593 244 1619 262
+rect 1695 244 1721 262
+rect 1797 244 1823 262
+rect 403 60 429 96
+rect 505 60 531 96
+rect 607 60 633 96
+rect 709 60 735 96
+rect 1083 60 1109 96
+rect 1185 60 1211 96
+rect 1287 60 1313 96
+rect 1593 60 1619 96
+rect 1695 60 1721 96
+rect 1797 60 1823 96
 << polycont >>
-rect 41 376 73 408
-rect 245 376 277 408
-rect 381 276 413 308
-rect 517 376 549 408
-rect 823 376 855 408
-rect 999 376 1031 408
-rect 579 276 611 308
-rect 1333 376 1365 408
-rect 1509 376 1541 408
-rect 1157 276 1189 308
-rect 1333 276 1365 308
-rect 1667 276 1699 308
-rect 1843 276 1875 308
+rect 43 376 75 408
+rect 247 376 279 408
+rect 383 276 415 308
+rect 519 376 551 408
+rect 825 376 857 408
+rect 1001 376 1033 408
+rect 581 276 613 308
+rect 1335 376 1367 408
+rect 1511 376 1543 408
+rect 1159 276 1191 308
+rect 1335 276 1367 308
+rect 1669 276 1701 308
+rect 1845 276 1877 308
 << metal1 >>
 rect 0 772 1920 800
 rect 0 740 32 772
@@ -375,88 +376,91 @@ rect 1696 740 1760 772
 rect 1792 740 1856 772
 rect 1888 740 1920 772
 rect 0 712 1920 740
-rect 41 632 73 642
-rect 41 408 73 464
-rect 41 366 73 376
-rect 143 632 175 642
-rect 143 44 175 464
-rect 245 632 277 642
-rect 245 418 277 464
-rect 347 632 379 712
-rect 347 454 379 464
-rect 449 632 481 642
-rect 449 418 481 464
-rect 551 632 583 712
-rect 551 454 583 464
-rect 245 408 481 418
-rect 277 376 481 408
-rect 245 366 481 376
-rect 517 408 719 418
-rect 549 376 719 408
-rect 517 366 719 376
-rect 449 318 481 366
-rect 211 308 413 318
-rect 211 276 381 308
-rect 211 266 413 276
-rect 449 308 611 318
-rect 449 276 579 308
-rect 449 266 611 276
-rect 347 220 379 230
-rect 347 44 379 120
-rect 449 220 481 230
-rect 449 110 481 120
-rect 551 220 583 266
-rect 551 110 583 120
-rect 653 220 685 230
-rect 653 110 685 120
-rect 755 220 787 712
-rect 823 632 855 642
-rect 823 408 855 464
-rect 823 366 855 376
-rect 925 632 957 642
-rect 755 110 787 120
-rect 925 44 957 464
-rect 1027 632 1059 642
-rect 1027 418 1059 464
-rect 1129 632 1161 712
-rect 1129 454 1161 464
-rect 999 408 1189 418
-rect 1031 376 1189 408
-rect 999 308 1189 376
-rect 999 276 1157 308
-rect 999 266 1189 276
-rect 1027 220 1059 230
-rect 1027 44 1059 120
-rect 1129 220 1161 266
-rect 1129 110 1161 120
-rect 1231 220 1263 712
-rect 1333 632 1365 642
-rect 1333 408 1365 464
-rect 1333 366 1365 376
-rect 1435 632 1467 642
-rect 1231 110 1263 120
-rect 1333 308 1365 318
-rect 1333 220 1365 276
-rect 1333 110 1365 120
-rect 1435 44 1467 464
-rect 1537 632 1569 642
-rect 1537 418 1569 464
-rect 1639 632 1671 712
-rect 1639 454 1671 464
-rect 1509 408 1699 418
-rect 1541 376 1699 408
-rect 1509 308 1699 376
-rect 1509 276 1667 308
-rect 1509 266 1699 276
-rect 1537 220 1569 230
-rect 1537 44 1569 120
-rect 1639 220 1671 266
-rect 1639 110 1671 120
-rect 1741 220 1773 712
-rect 1741 110 1773 120
-rect 1843 308 1875 318
-rect 1843 220 1875 276
-rect 1843 110 1875 120
+rect 43 632 75 642
+rect 43 408 75 464
+rect 43 366 75 376
+rect 145 632 177 642
+rect 145 44 177 464
+rect 247 632 279 642
+rect 247 418 279 464
+rect 349 632 381 712
+rect 349 454 381 464
+rect 451 632 483 642
+rect 451 418 483 464
+rect 553 632 585 712
+rect 553 454 585 464
+rect 649 418 713 449
+rect 247 408 483 418
+rect 279 376 483 408
+rect 247 366 483 376
+rect 519 408 713 418
+rect 551 376 713 408
+rect 519 366 713 376
+rect 451 318 483 366
+rect 221 308 415 318
+rect 221 276 383 308
+rect 221 266 415 276
+rect 451 308 613 318
+rect 451 276 581 308
+rect 649 307 713 366
+rect 451 266 613 276
+rect 221 139 313 266
+rect 349 220 381 230
+rect 349 44 381 120
+rect 451 220 483 230
+rect 451 110 483 120
+rect 553 220 585 266
+rect 553 110 585 120
+rect 655 220 687 230
+rect 655 110 687 120
+rect 757 220 789 712
+rect 825 632 857 642
+rect 825 408 857 464
+rect 825 366 857 376
+rect 927 632 959 642
+rect 757 110 789 120
+rect 927 44 959 464
+rect 1029 632 1061 642
+rect 1029 418 1061 464
+rect 1131 632 1163 712
+rect 1131 454 1163 464
+rect 1001 408 1191 418
+rect 1033 376 1191 408
+rect 1001 308 1191 376
+rect 1001 276 1159 308
+rect 1001 266 1191 276
+rect 1029 220 1061 230
+rect 1029 44 1061 120
+rect 1131 220 1163 266
+rect 1131 110 1163 120
+rect 1233 220 1265 712
+rect 1335 632 1367 642
+rect 1335 408 1367 464
+rect 1335 366 1367 376
+rect 1437 632 1469 642
+rect 1233 110 1265 120
+rect 1335 308 1367 318
+rect 1335 220 1367 276
+rect 1335 110 1367 120
+rect 1437 44 1469 464
+rect 1539 632 1571 642
+rect 1539 418 1571 464
+rect 1641 632 1673 712
+rect 1641 454 1673 464
+rect 1511 408 1701 418
+rect 1543 376 1701 408
+rect 1511 308 1701 376
+rect 1511 276 1669 308
+rect 1511 266 1701 276
+rect 1539 220 1571 230
+rect 1539 44 1571 120
+rect 1641 220 1673 266
+rect 1641 110 1673 120
+rect 1743 220 1775 712
+rect 1743 110 1775 120
+rect 1845 308 1877 318
+rect 1845 220 1877 276
+rect 1845 110 1877 120
 rect 0 16 1920 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -481,20 +485,20 @@ rect 1792 -16 1856 16
 rect 1888 -16 1920 16
 rect 0 -44 1920 -16
 << labels >>
-rlabel metal1 449 266 611 318 0 core
-rlabel metal1 449 110 481 230 0 stack
-rlabel metal1 653 110 685 230 0 comp
-rlabel metal1 999 266 1189 418 0 mid
-rlabel metal1 1509 266 1699 418 0 Y
+rlabel metal1 451 266 613 318 0 core
+rlabel metal1 451 110 483 230 0 stack
+rlabel metal1 655 110 687 230 0 comp
+rlabel metal1 1001 266 1191 418 0 mid
+rlabel metal1 1511 266 1701 418 0 Y
 port 1 nsew signal output
-rlabel metal1 517 366 719 418 0 A
+rlabel metal1 649 307 713 449 0 A
 port 2 nsew signal input
-rlabel metal1 211 266 413 318 0 B
+rlabel metal1 221 139 313 318 0 B
 port 3 nsew signal input
 rlabel metal1 0 712 1920 800 0 VDD
-port 4 nsew power bidirectional
+port 4 nsew power bidirectional abutment
 rlabel metal1 0 -44 1920 44 0 VSS
-port 5 nsew ground bidirectional
+port 5 nsew ground bidirectional abutment
 << properties >>
 string FIXED_BBOX 0 0 1920 756
 string LEFclass CORE

@@ -20,10 +20,10 @@ module yq_nand2_1 (Y, A, B);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.239484, 0.262358);
-		(negedge A => (Y : A)) = (0.239484, 0.262358);
-		(posedge B => (Y : B)) = (0.245195, 0.262756);
-		(negedge B => (Y : B)) = (0.245195, 0.262756);
+		(posedge A => (Y : A)) = (0.239751, 0.262728);
+		(negedge A => (Y : A)) = (0.239751, 0.262728);
+		(posedge B => (Y : B)) = (0.24534, 0.262949);
+		(negedge B => (Y : B)) = (0.24534, 0.262949);
 	endspecify
 
 endmodule

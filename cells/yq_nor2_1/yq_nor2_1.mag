@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797547841
+timestamp 1797557956
 << checkpaint >>
 rect -2048 -1650 3776 2834
 rect -2000 -2044 3728 -1650
@@ -95,14 +95,14 @@ rect 245 632 321 660
 rect 245 464 267 632
 rect 299 464 321 632
 rect 245 436 321 464
-rect 347 632 423 660
-rect 347 464 369 632
-rect 401 464 423 632
-rect 347 436 423 464
-rect 449 632 517 660
-rect 449 464 471 632
-rect 503 464 517 632
-rect 449 436 517 464
+rect 347 598 423 660
+rect 347 498 369 598
+rect 401 498 423 598
+rect 347 436 423 498
+rect 449 598 517 660
+rect 449 498 471 598
+rect 503 498 517 598
+rect 449 436 517 498
 rect 627 632 695 660
 rect 627 464 641 632
 rect 673 464 695 632
@@ -153,8 +153,8 @@ rect 1661 120 1693 220
 rect 63 464 95 632
 rect 165 464 197 632
 rect 267 464 299 632
-rect 369 464 401 632
-rect 471 464 503 632
+rect 369 498 401 598
+rect 471 498 503 598
 rect 641 464 673 632
 rect 743 464 775 632
 rect 845 464 877 632
@@ -368,17 +368,17 @@ rect 26 454 95 464
 rect 165 632 197 642
 rect 165 454 197 464
 rect 267 632 299 642
+rect 369 598 401 608
+rect 369 488 401 498
+rect 471 598 503 712
+rect 471 488 503 498
 rect 26 44 58 454
 rect 267 418 299 464
-rect 369 632 401 642
-rect 369 454 401 464
-rect 471 632 503 712
-rect 471 454 503 464
 rect 239 408 299 418
 rect 271 376 299 408
 rect 239 366 299 376
 rect 267 318 299 366
-rect 335 408 537 418
+rect 335 408 537 449
 rect 335 376 420 408
 rect 452 376 537 408
 rect 335 354 537 376
@@ -469,19 +469,19 @@ rect 1696 -16 1728 16
 rect 0 -44 1728 -16
 << labels >>
 rlabel metal1 267 266 531 318 0 core
-rlabel metal1 369 454 401 642 0 stack
+rlabel metal1 369 488 401 608 0 stack
 rlabel metal1 165 454 197 642 0 comp
 rlabel metal1 817 266 1007 418 0 mid
 rlabel metal1 1327 266 1517 418 0 Y
 port 1 nsew signal output
-rlabel metal1 335 354 537 418 0 A
+rlabel metal1 335 354 537 449 0 A
 port 2 nsew signal input
 rlabel metal1 102 80 231 284 0 B
 port 3 nsew signal input
 rlabel metal1 0 712 1728 800 0 VDD
-port 4 nsew power bidirectional
+port 4 nsew power bidirectional abutment
 rlabel metal1 0 -44 1728 44 0 VSS
-port 5 nsew ground bidirectional
+port 5 nsew ground bidirectional abutment
 << properties >>
 string FIXED_BBOX 0 0 1728 756
 string LEFclass CORE

@@ -20,10 +20,10 @@ module yq_nor2_1 (Y, A, B);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.293761, 0.234674);
-		(negedge A => (Y : A)) = (0.293761, 0.234674);
-		(posedge B => (Y : B)) = (0.291466, 0.228081);
-		(negedge B => (Y : B)) = (0.291466, 0.228081);
+		(posedge A => (Y : A)) = (0.294129, 0.234872);
+		(negedge A => (Y : A)) = (0.294129, 0.234872);
+		(posedge B => (Y : B)) = (0.291717, 0.228144);
+		(negedge B => (Y : B)) = (0.291717, 0.228144);
 	endspecify
 
 endmodule

@@ -13,14 +13,8 @@ the test runner prints their failure and does not count it as failed.
 - Liberty at corners beyond typical and slow (e.g. fast): not built.
 
 ## Template deck and device policy (yaqa brief, section 3)
-- Rules 1 (height) and 2 (width on the site grid) are built. Not built: rule 3 (rails), 4 (pins on the 0.42 µm
-  Metal1 track grid with two on-grid access points), 5 (NWell and pSD edges), 6 (taps), 7 (L from the declared
-  set), 8 (paired latch devices equal). `yaqa qa` says so in its report and exits on rules 1 and 2 alone.
-- Rule 4 risk seen while drawing the cells: counting 0.42 µm grid lines that cross a pin, yq_inv_1's A and Y
-  have three each; if rule 4 asks for a full Via1 enclosure at each point, its Y would have one (its Metal1 block
-  sits between the VSS and VDD lines of the compensation devices). yq_nand2_1 and yq_nor2_1 were drawn so that
-  A, B and Y each have two Via1 landings on those lines, but their Y, like yq_inv_1's, is walled in on Metal1 by
-  the last buffer stage's VSS and VDD lines and is reached from Metal2 only. To be settled when rule 4 is built.
+- Rules 1 to 7 are built (`yaqa qa --template row378`, `yaqa drc`). Not built: rule 8 (the paired devices of
+  each latch equal in W, L, finger count and orientation): it comes with the first flip-flop.
 
 ## Commands (yaqa brief, section 2)
 - `yaqa mc` (Monte Carlo, section 6): not built; the command exits 2 saying so.
@@ -39,9 +33,10 @@ the test runner prints their failure and does not count it as failed.
 - The independent-simulation tests (`char-indep-*`) judge the typ Liberty only; the slow Liberty is checked by
   `yaqa char check` alone (regeneration, and each cell's first arc, A->Y, re-simulated).
 - They cannot tell a swap of two Liberty entries whose values lie within twice their tolerance (delays and
-  transitions 4 %, capacitance 10 %, leakage 5 %); their output lists each such pair. In their run of 2026-12-17:
-  rise and fall capacitance differ by 0.1 to 2.2 % on every pin (halving one is caught: `char-indep-halved` halves
-  yq_nand2_1's B rise_capacitance); the A and B arcs differ by 2.3 % at most on yq_nand2_1 and 2.9 % on yq_nor2_1
+  transitions 4 %, capacitance 10 %, leakage 5 %); their output lists each such pair. In their run of 2026-12-18
+  (`tclsh tests/run.tcl 'char-indep-*'` on the Liberty of the redrawn pins): rise and fall capacitance differ by 0.1
+  to 2.1 % on every pin (halving one is caught: `char-indep-halved` halves
+  yq_nand2_1's B rise_capacitance); the A and B arcs differ by 2.3 % at most on yq_nand2_1 and 3.0 % on yq_nor2_1
   at the bench's points (both arcs run through the cell's two-inverter output buffer), so a swap of the two arcs
   is not seen (known miss below); cell_rise and cell_fall differ by less than 8 % at some of its points on
   yq_nand2_1 and yq_nor2_1, and at the stated load on yq_inv_1; of the six pairs of leakage states, yq_nand2_1's
@@ -66,8 +61,8 @@ the test runner prints their failure and does not count it as failed.
   classic mapper `map` instead (spec block.synth.abc_script). No yq buffer is planned by the brief.
 
 ## Faults (yaqa brief, section 7)
-- Not planted (no cell to hold them yet): 1 (latch pair device wider), 2 (device L off the declared set: the
-  device-policy deck is not built), 3 (`D` and `SI` swapped in `yq_sdffr_1`), 4 (reset node of `yq_dffr_1` cut).
+- Not planted (no cell to hold them yet): 1 (latch pair device wider), 3 (`D` and `SI` swapped in `yq_sdffr_1`),
+  4 (reset node of `yq_dffr_1` cut).
 
 ## Next release (yaqa brief, section 9)
 - Retention flip-flop; device-policy deck for thick-oxide (sg13_hv) cells: not built.
@@ -91,6 +86,20 @@ the test runner prints their failure and does not count it as failed.
   (spec values drc.alone_mode, drc.array_mode, block.drc_mode), which builds no deep shape store.
 - netgen 1.5.321 writes no report when the report path contains the text "nolog" (its `netgen::lvs` treats it
   as a switch); yaqa passes netgen relative file names.
+
+## Kit finds of the template deck row378 (`yaqa qa --template row378 --kit`, test case qa-kit)
+The deck reads the kit's GDS and LEF in place; every other kit cell passes rules 1, 2, 3, 5 and 6, and every
+other of the kit's 283 signal pins has at least `qa.access_min` (2) access points. The test holds this list
+to the run: a find that goes or comes fails it.
+- kitfind:sg13g2_nor3_2/row378.3 -- the LEF's VSS rail is `RECT 0 -0.22 4.325 0.22`, 5 nm past the cell's
+  SIZE 4.32 (its VDD rail, its GDS rail and every other kit cell's LEF rails end at the cell edge).
+- kitpin:sg13g2_nand4_1/A -- 0 access points: its Metal1 (`RECT 1.965 1.59 2.24 1.85`, `RECT 1.965 1.27 2.125
+  1.85`, `RECT 1.8 0.72 2.04 0.96`) holds no Via1 landing with the technology LEF's enclosure centred on a
+  Metal1 track.
+- kitpin:sg13g2_or2_1/B -- 0 access points (`RECT 0.84 2.13 1.08 2.65`, `RECT 0.625 2.13 1.08 2.37`).
+- kitpin:sg13g2_nor2b_2/B_N -- 1 access point (`RECT 0.34 0.4 0.63 0.98`: one landing position, on track 0.84).
+- kitpin:sg13g2_sdfbbp_1/D -- 0 access points on Metal1 (`RECT 1.68 1.62 2.05 2.055`); the LEF gives this
+  pin a Metal2 shape and a Via1 as well, and its GDS has no Metal1 text D.
 
 ## Test cases that fail
 - case:char-indep-ab-swapped -- the A and B arcs of yq_nand2_1 swapped in the typ Liberty: at the independent
