@@ -55,7 +55,7 @@ One folder a stage; every value once, in the specification.
 |---|---|
 | `spec/` | the specification: `*.spec` files of `value NAME VALUE UNIT SOURCE`, and its reader |
 | `cells/` | cell sources (`CELL/CELL.mag`, `.cdl`, `.lef`, `.v`) and the Magic build |
-| `checks/` | DRC, LVS, the `row378` KLayout deck, LEF and XOR checks |
+| `checks/` | DRC, LVS, the `row378` deck (`checks/row378/`, KLayout Python, one file a rule family), LEF and XOR checks |
 | `char/` | ngspice benches and the Liberty writer; `liberty/` holds the committed Liberty files |
 | `block/` | the block: ORFS Makefile variables, netlist, SDC, sign-off |
 | `tests/` | the runner, test files, `cases/` (inputs we write), `patches/` (deliberate test bugs); no test reads a file taken from elsewhere yet, so there is no `fixtures/` (the kit's files are read where the kit installs them) |
