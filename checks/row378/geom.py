@@ -1,4 +1,4 @@
-"""geom.py -- interval helpers of the row378 deck (klayout.db, database units).
+"""geom.py -- the interval functions of the row378 deck (klayout.db, database units).
 
 Every rule of the deck asks the same two questions of a layer: along which y
 (or x) does it cover a whole span, and which stretches of a line does it
