@@ -79,37 +79,34 @@ proc yaqa::char::logic::Join {op args} {
     return $out
 }
 
+# Chain -- NEXT { OP NEXT } with OP one of OPS, joined as NODE (the three
+# binary levels of the grammar share it).
+proc yaqa::char::logic::Chain {node ops next toks posVar text} {
+    upvar 1 $posVar pos
+    set args [list [$next $toks pos $text]]
+    while {[lindex $toks $pos] in $ops} {
+        incr pos
+        lappend args [$next $toks pos $text]
+    }
+    return [Join $node {*}$args]
+}
+
 # Or -- or := and { (| or +) and }.
 proc yaqa::char::logic::Or {toks posVar text} {
     upvar 1 $posVar pos
-    set args [list [And $toks pos $text]]
-    while {[lindex $toks $pos] in {| +}} {
-        incr pos
-        lappend args [And $toks pos $text]
-    }
-    return [Join or {*}$args]
+    return [Chain or {| +} And $toks pos $text]
 }
 
 # And -- and := xor { (& or * or space) xor }.
 proc yaqa::char::logic::And {toks posVar text} {
     upvar 1 $posVar pos
-    set args [list [Xor $toks pos $text]]
-    while {[lindex $toks $pos] in {& * " "}} {
-        incr pos
-        lappend args [Xor $toks pos $text]
-    }
-    return [Join and {*}$args]
+    return [Chain and {& * " "} Xor $toks pos $text]
 }
 
 # Xor -- xor := unary { ^ unary }.
 proc yaqa::char::logic::Xor {toks posVar text} {
     upvar 1 $posVar pos
-    set args [list [Unary $toks pos $text]]
-    while {[lindex $toks $pos] eq "^"} {
-        incr pos
-        lappend args [Unary $toks pos $text]
-    }
-    return [Join xor {*}$args]
+    return [Chain xor {^} Unary $toks pos $text]
 }
 
 # Unary -- unary := ! unary | atom { ' }; atom := NAME | 0 | 1 | ( or ).
