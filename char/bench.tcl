@@ -6,6 +6,40 @@
 
 namespace eval yaqa::char::bench {
     variable pool {}
+    # processes at a time when the benchmark sets it (see procs)
+    variable nprocs ""
+    # what the characterizer ran: ngspice processes, transients (a probe,
+    # or a table deck's load) and operating points, and the processes' CPU
+    # seconds (see count, tally)
+    variable tally {runs 0 transients 0 ops 0 cpu 0.0}
+}
+
+# count -- add N to the tally's KEY.
+proc yaqa::char::bench::count {key n} {
+    variable tally
+    dict set tally $key [expr {[dict get $tally $key] + $n}]
+}
+
+# tally -- the tally (dict runs transients ops cpu) since the last reset;
+# with RESET 1 it starts again from zero.
+proc yaqa::char::bench::tally {{reset 0}} {
+    variable tally
+    set out $tally
+    if {$reset} { set tally {runs 0 transients 0 ops 0 cpu 0.0} }
+    return $out
+}
+
+# Cpu -- the CPU seconds (user and system) of this process's children that
+# have ended and been waited for (Linux: /proc/self/stat, fields 16 and 17,
+# in clock ticks of 1/100 s).
+proc yaqa::char::bench::Cpu {} {
+    set f [open /proc/self/stat]
+    set text [read $f]
+    close $f
+    # the fields after the command name, which is in parentheses
+    set rest [string range $text [expr {[string last ")" $text] + 2}] end]
+    set w [regexp -inline -all {\S+} $rest]
+    return [expr {([lindex $w 13] + [lindex $w 14]) / 100.0}]
 }
 
 # fmt -- a number written for a netlist (6 significant digits).
@@ -101,17 +135,20 @@ proc yaqa::char::bench::window {slew load shape vdd} {
                 STOP [expr {$t3 + $w}] STEP $step RISE $rise FALL $fall]
 }
 
-# table_deck -- write the table bench of one arc IN->OUT of CELL at one
-# corner and one slew (SHAPE: the corner's normalized input edges); the other
+# table_deck -- write the table bench of one arc IN->OUT of the cell of
+# record REC (yaqa::char::record: name, netlist, inputs, outputs,
+# functions) at one corner and one slew (SHAPE: the corner's normalized input edges); the other
 # inputs are held at the values under which IN steers OUT (from the cell's
 # function: yaqa::char::logic::side), every other output is left unloaded.
 # Returns the deck's file name (table_CELL_CORNER_IN_OUT_SLEW.sp).
-proc yaqa::char::bench::table_deck {dir cell corner netlist in out slew shape} {
+proc yaqa::char::bench::table_deck {dir rec corner in out slew shape} {
     set vdd [dict get $corner vdd]
+    set cell [dict get $rec name]
+    set netlist [dict get $rec netlist]
     set map [corner_map $cell $corner $netlist]
-    set ins [yaqa::spec::get char.$cell.inputs]
-    set outs [yaqa::spec::get char.$cell.outputs]
-    set fn [dict get [yaqa::spec::get char.$cell.function] $out]
+    set ins [dict get $rec inputs]
+    set outs [dict get $rec outputs]
+    set fn [dict get $rec functions $out]
     set nodes [dict create $in in $out out VDD vdd VSS vss]
     set side {}
     dict for {p v} [yaqa::char::logic::side $fn $in $ins] {
@@ -132,11 +169,8 @@ proc yaqa::char::bench::table_deck {dir cell corner netlist in out slew shape} {
                       RISE [dict get $t RISE] FALL [dict get $t FALL]]
         foreach k {T1 T2 T3 T4 STOP STEP} { dict set lmap $k [fmt [dict get $t $k]] }
         dict set lmap TEND [fmt [expr {[dict get $t STOP] - [dict get $t STEP]}]]
-        switch -- [yaqa::spec::get char.cap_window] {
-            edge    { dict set lmap Q1END [fmt [dict get $t T2]]; dict set lmap Q2END [fmt [dict get $t T4]] }
-            window  { dict set lmap Q1END [fmt [dict get $t T3]]; dict set lmap Q2END [dict get $lmap TEND] }
-            default { yaqa::util::fail "spec char.cap_window: 'edge' or 'window', not '[yaqa::spec::get char.cap_window]'" }
-        }
+        lassign [cap_windows $t $shape $slew] q1s q1e q2s q2e
+        foreach k {Q1START Q1END Q2START Q2END} v [list $q1s $q1e $q2s $q2e] { dict set lmap $k [fmt $v] }
         append loads [template table_load.sp $lmap]
         incr i
     }
@@ -151,15 +185,51 @@ proc yaqa::char::bench::table_deck {dir cell corner netlist in out slew shape} {
     return $name
 }
 
-# leakage_deck -- write the leakage bench of CELL at one corner: one DC
+# cap_windows -- {rise_from rise_to fall_from fall_to} (ns): the windows
+# over which the input's charge is taken for its capacitance, from the
+# times T of 'window' (spec char.cap_window): slew, from the input edge's
+# low to its high threshold (char.slew_lo, char.slew_hi of the swing);
+# edge, the whole edge; window, until the next edge or the end.
+proc yaqa::char::bench::cap_windows {t shape slew} {
+    switch -- [yaqa::spec::get char.cap_window] {
+        slew {
+            set lo [yaqa::spec::num char.slew_lo]
+            set hi [yaqa::spec::num char.slew_hi]
+            set out {}
+            foreach dir {rise fall} t0 [list [dict get $t T1] [dict get $t T3]] {
+                set tn0 [lindex [dict get $shape $dir] 0 0]
+                foreach f [list $lo $hi] {
+                    lappend out [expr {$t0 + ([yaqa::char::wave::at_level $shape $dir $f] - $tn0) * $slew}]
+                }
+            }
+            return $out
+        }
+        edge    { return [list [dict get $t T1] [dict get $t T2] [dict get $t T3] [dict get $t T4]] }
+        window  { return [list [dict get $t T1] [dict get $t T3] [dict get $t T3] [expr {[dict get $t STOP] - [dict get $t STEP]}]] }
+        default { yaqa::util::fail "spec char.cap_window: 'slew', 'edge' or 'window', not '[yaqa::spec::get char.cap_window]'" }
+    }
+}
+
+# cap_swing -- the fraction of the supply the input moves over its
+# capacitance window: char.slew_hi - char.slew_lo for 'slew', else 1.
+proc yaqa::char::bench::cap_swing {} {
+    if {[yaqa::spec::get char.cap_window] eq "slew"} {
+        return [expr {[yaqa::spec::num char.slew_hi] - [yaqa::spec::num char.slew_lo]}]
+    }
+    return 1.0
+}
+
+# leakage_deck -- write the leakage bench of the cell of record REC at one corner: one DC
 # operating point per input state (every vector of the inputs, counted as
 # yaqa::char::logic::vector counts them); returns the deck's file name
 # (leakage_CELL_CORNER.sp).
-proc yaqa::char::bench::leakage_deck {dir cell corner netlist} {
+proc yaqa::char::bench::leakage_deck {dir rec corner} {
     set vdd [dict get $corner vdd]
+    set cell [dict get $rec name]
+    set netlist [dict get $rec netlist]
     set map [corner_map $cell $corner $netlist]
-    set ins [yaqa::spec::get char.$cell.inputs]
-    set outs [yaqa::spec::get char.$cell.outputs]
+    set ins [dict get $rec inputs]
+    set outs [dict get $rec outputs]
     set nodes [dict create VDD vdd VSS vss]
     set src {}
     foreach p [concat $ins $outs] { dict set nodes $p [string tolower $p] }
@@ -198,8 +268,23 @@ proc yaqa::char::bench::run {dir decks} {
     set wd [yaqa::spec::num tool.watchdog]
     if {$wd <= 0} { yaqa::util::fail "watchdog time '$wd' is not a positive number of seconds (spec tool.watchdog)" }
     set kit [yaqa::spec::get kit.name]
-    set max [yaqa::spec::num char.nprocs]
+    set max [procs]
+    # decks whose log a simulation cache holds are not run again
+    set cached {}
+    set keys {}
+    set torun {}
+    foreach deck $decks {
+        set key [CacheKey $dir $deck]
+        if {$key ne "" && [file exists $key]} {
+            dict set cached $deck [yaqa::util::slurp $key]
+        } else {
+            lappend torun $deck
+            if {$key ne ""} { dict set keys $deck $key }
+        }
+    }
+    set decks $torun
     set pool [dict create wait $decks busy 0 done {} err {} total [llength $decks] t0 [clock milliseconds] watchdog $wd]
+    set cpu0 [Cpu]
     set here [pwd]
     cd $dir
     try {
@@ -220,6 +305,8 @@ proc yaqa::char::bench::run {dir decks} {
     } finally {
         cd $here
     }
+    count runs [llength $decks]
+    count cpu [expr {[Cpu] - $cpu0}]
     if {[dict size [dict get $pool err]]} {
         dict for {deck msg} [dict get $pool err] {
             if {[string match "ngspice did not end within the watchdog*" $msg]} {
@@ -231,7 +318,52 @@ proc yaqa::char::bench::run {dir decks} {
             error "ngspice failed on $deck: $msg"
         }
     }
-    return [dict get $pool done]
+    dict for {deck key} $keys {
+        file mkdir [file dirname $key]
+        yaqa::util::spit $key [dict get $pool done $deck]
+    }
+    return [dict merge $cached [dict get $pool done]]
+}
+
+# procs -- ngspice processes at a time: char.nprocs, or the benchmark's
+# setting (variable nprocs) when it has one.
+proc yaqa::char::bench::procs {} {
+    variable nprocs
+    if {[info exists nprocs] && $nprocs ne ""} { return $nprocs }
+    return [yaqa::spec::num char.nprocs]
+}
+
+# CacheKey -- where the simulation cache named by $YAQA_SIMCACHE keeps the
+# log of DECK (in DIR), or "" without a cache: a file named by the SHA-256
+# of the deck's lines with each .include line replaced by the included
+# file's text, the .spiceinit beside it, the model library's size and time
+# besides its path, and the ngspice program's path, size and time; a deck
+# that writes waveforms (wrdata) is not cached, it is always run. The test
+# suite sets it for the cases that change only what is made of the
+# simulations (planted faults in the Liberty writer and in what the
+# sequential engine makes of its searches), so that they do not simulate
+# again what an earlier case simulated.
+proc yaqa::char::bench::CacheKey {dir deck} {
+    if {![info exists ::env(YAQA_SIMCACHE)] || $::env(YAQA_SIMCACHE) eq ""} { return "" }
+    package require sha256
+    set text [yaqa::util::slurp [file join $dir $deck]]
+    # a deck that writes waveforms beside its log is always run
+    if {[regexp -line {^\s*wrdata\s} $text]} { return "" }
+    set parts [list [yaqa::util::slurp [file join $dir .spiceinit]]]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> f]} {
+            # an included file by its text, not by its path (run folders differ)
+            lappend parts [yaqa::util::slurp [file join $dir $f]]
+            continue
+        } elseif {[regexp -nocase {^\.lib\s+(\S+)} $line -> f]} {
+            lappend parts [file size $f] [file mtime $f]
+        }
+        lappend parts $line
+    }
+    set ng [yaqa::util::need_tool ngspice]
+    lappend parts $ng [file size $ng] [file mtime $ng]
+    set h [sha2::sha256 -hex [encoding convertto utf-8 [join $parts \x00]]]
+    return [file join [file normalize $::env(YAQA_SIMCACHE)] [string range $h 0 1] $h.log]
 }
 
 # Ended -- (event handler) one ngspice process has ended.
@@ -258,6 +390,9 @@ proc yaqa::char::bench::Ended {ch deck log} {
         set text [dict get $pool out $deck]
         yaqa::util::spit $log $text
         foreach line [split $text \n] {
+            # a measurement that finds nothing is judged by its reader
+            # (a probe's default, or a table's missing value)
+            if {[regexp {^\s*Error: measure\s} $line]} continue
             if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
                 append msg " [string trim $line]"
             }
@@ -294,10 +429,10 @@ proc yaqa::char::bench::numbers {deck names fields} {
 
 # table_results -- the per-load figures of one table deck's log: a list, in
 # load order, of dicts {sense cell_rise cell_fall rise_transition
-# fall_transition rise_cap fall_cap}. Every load must be present; the output
+# fall_transition rise_cap fall_cap rise_power fall_power}. Every load must be present; the output
 # must switch rail to rail and settle in each window.
 proc yaqa::char::bench::table_results {deck log vdd} {
-    set names {i load a1 dy1 dl1 dh1 q1 a2 dy2 dl2 dh2 q2 v0 v1 v2}
+    set names {i load a1 dy1 dl1 dh1 q1 a2 dy2 dl2 dh2 q2 v0 v1 v2 e1 e2 g1 g2}
     set rows {}
     set why [regexp -all -inline -line {^.*(?:Timestep too small|aborted).*$} $log]
     foreach line [split $log \n] {
@@ -320,11 +455,12 @@ proc yaqa::char::bench::table_results {deck log vdd} {
     return $out
 }
 
-# derive -- delays, transitions (ns), sense and input capacitance (pF) from
-# one load's raw measurements: the input's 50 % crossing of each edge (a1,
-# a2) and the output's 50 %, low and high crossings after it (dy, dl, dh:
-# each from the input's crossing, so that ngspice's six printed digits
-# hold the difference itself), charges (C) and output levels (V).
+# derive -- delays, transitions (ns), sense, input capacitance (pF) and
+# internal energy (pJ) from one load's raw measurements: the input's 50 %
+# crossing of each edge (a1, a2) and the output's 50 %, low and high
+# crossings after it (dy, dl, dh: each from the input's crossing, so that
+# ngspice's six printed digits hold the difference itself), charges (C),
+# output levels (V) and the supply's charge over each edge's window (e1, e2).
 proc yaqa::char::bench::derive {deck r vdd tol} {
     dict with r {}
     set hi0 [expr {abs($v0 - $vdd) <= $tol}]
@@ -342,8 +478,16 @@ proc yaqa::char::bench::derive {deck r vdd tol} {
     } else {
         error "$deck load $load: the output did not switch rail to rail and settle (levels $v0, $v1, $v2 V; tolerance $tol V)"
     }
-    set cr [expr {-$q1 / $vdd * 1e12}]
-    set cf [expr {$q2 / $vdd * 1e12}]
+    # internal energy (pJ) of each edge's window (yaqa::char::internal)
+    set p1 [yaqa::char::internal [yaqa::char::energy [expr {-$e1}] $g1 $vdd] $load $vdd]
+    set p2 [yaqa::char::internal [yaqa::char::energy [expr {-$e2}] $g2 $vdd] $load $vdd]
+    if {$sense eq "negative_unate"} {
+        set rp $p2; set fp $p1
+    } else {
+        set rp $p1; set fp $p2
+    }
+    set cr [expr {-$q1 / ([cap_swing] * $vdd) * 1e12}]
+    set cf [expr {$q2 / ([cap_swing] * $vdd) * 1e12}]
     if {$cr <= 0 || $cf <= 0} {
         error "$deck load $load: input charge has the wrong sign (q1 $q1, q2 $q2)"
     }
@@ -351,7 +495,7 @@ proc yaqa::char::bench::derive {deck r vdd tol} {
                 cell_rise [expr {$yr * 1e9}] cell_fall [expr {$yf * 1e9}] \
                 rise_transition [expr {abs($hr - $lr) * 1e9}] \
                 fall_transition [expr {abs($hf - $lf) * 1e9}] \
-                rise_cap $cr fall_cap $cf]
+                rise_cap $cr fall_cap $cf rise_power $rp fall_power $fp]
 }
 
 # leakage_results -- per input state (a string of bits in input order): a

@@ -1,21 +1,28 @@
-# char.tcl -- yaqa::char: characterization of the yq cells with ngspice.
+# char.tcl -- yaqa::char: characterization with ngspice, of the yq cells
+# and of the kit's own cells.
 #
-#   yaqa char liberty [--corner typ|slow|all]   ngspice -> liberty/*.lib
+#   yaqa char liberty [--corner typ|slow|all] [--kit-cell NAME]
+#                                               ngspice -> liberty/*.lib
 #   yaqa char verilog                           typ Liberty -> cells/*/*.v
 #   yaqa char check [--reuse DIR]               the CI gate (see cmd_check)
+#   yaqa char kit [--corner ..] [--write FILE]  kit cells against the kit's Liberty
+#   yaqa char bench [--corner ..] [--write FILE]  what a cell's Liberty costs
 #
-# The cells, their pins, functions and arcs are data (spec/char.spec,
-# char.cells and char.CELL.*): a new cell is a few spec values. Every run
-# characterizes the extracted netlist with parasitics that yaqa::build makes
-# from the cell's layout (key pex), with the cell's area from the LEF that
-# the same build writes. The benches are templates in char/ (wave.sp,
-# table.sp, table_load.sp, leakage.sp, resim.sp, func.sp, func_tb.v), and
-# every file a run writes carries the cell's name. The parts:
-# char/logic.tcl (the cells' functions), char/bench.tcl (the
-# characterizer's benches), char/wave.tcl (waveforms and the input edge),
-# char/liberty.tcl (Liberty text: writing, yaqa's one reader, comparing),
+# The characterizer reads a cell's logic from a description, never from its
+# figures: a yq cell's from the specification (spec/char.spec, char.cells
+# and char.CELL.*: a new cell is a few spec values), with the extracted
+# netlist with parasitics and the LEF that yaqa::build makes from its
+# layout; a kit cell's from the logic statements of the kit's Liberty with
+# its netlist from the kit's CDL (char/kit.tcl). A combinational cell runs
+# on the table benches (templates table.sp, table_load.sp, leakage.sp); a
+# flip-flop on probes (probe.sp): the parts are char/logic.tcl (functions),
+# char/bench.tcl (the table benches, the ngspice runner and its tally),
+# char/wave.tcl (waveforms and the input edge), char/probe.tcl (the general
+# transient bench), char/search.tcl (constraint searches), char/seq.tcl (the
+# sequential benches), char/liberty.tcl (Liberty text: writing, yaqa's one
+# reader, comparing), char/kit.tcl (the kit's cells and the comparison),
 # char/verilog.tcl (the Verilog models) and char/post.tcl (re-simulation and
-# function checks).
+# function checks). Every file a run writes carries the cell's name.
 
 package require Tcl 8.6
 package require yaqa::util
@@ -25,7 +32,7 @@ package provide yaqa::char 0.1
 namespace eval yaqa::char {
     variable here [file dirname [file normalize [info script]]]
 }
-foreach f {logic bench wave liberty verilog post} {
+foreach f {logic bench wave probe search seq liberty kit verilog post} {
     source [file join $yaqa::char::here $f.tcl]
 }
 
@@ -46,14 +53,24 @@ proc yaqa::char::usage {} {
     puts "           the specification, char/, the kit, ngspice), and read them from there"
     puts "           when a later check has the same inputs (the report says so). Without"
     puts "           it every check regenerates."
-    puts "cells: [join [yaqa::spec::get char.cells] {, }]; corners: [join [yaqa::spec::get corner.names] {, }]"
+    puts "       yaqa char liberty --kit-cell NAME \[--corner typ|slow|all\]"
+    puts "           a kit cell: its logic from the kit's Liberty, its netlist from the kit's"
+    puts "           CDL (the schematic, no parasitics), characterized into a run folder"
+    puts "       yaqa char kit \[--corner typ|slow|all\] \[--write FILE\]"
+    puts "           the kit cells of char.kit.cells characterized and compared with the kit's"
+    puts "           Liberty: per entry type the least, median and greatest ratio (constraints:"
+    puts "           difference in ps); each median must lie in its band (char.kit.band.*)"
+    puts "       yaqa char bench \[--corner typ\] \[--write FILE\]"
+    puts "           the cost of each of those cells with 1 and 2 ngspice processes, and the"
+    puts "           projection for the brief's library on 2 cores (char.bench.*); reports only"
+    puts "cells: [join [yaqa::spec::get char.cells] {, }]; kit cells: [join [yaqa::spec::get char.kit.cells] {, }]; corners: [join [yaqa::spec::get corner.names] {, }]"
 }
 
 # main -- 'yaqa char SUBCOMMAND ...'; returns 0 (all passed) or 1.
 proc yaqa::char::main {argv} {
     if {![llength $argv]} {
         usage
-        yaqa::util::fail "missing subcommand (liberty, verilog, check)"
+        yaqa::util::fail "missing subcommand (liberty, verilog, check, kit, bench)"
     }
     if {[lindex $argv 0] in {-h --help help}} {
         usage
@@ -69,7 +86,9 @@ proc yaqa::char::main {argv} {
         liberty { return [cmd_liberty $rest] }
         verilog { return [cmd_verilog $rest] }
         check   { return [cmd_check $rest] }
-        default { yaqa::util::fail "unknown char subcommand '$sub' (liberty, verilog, check)" }
+        kit     { return [cmd_kit $rest] }
+        bench   { return [cmd_bench $rest] }
+        default { yaqa::util::fail "unknown char subcommand '$sub' (liberty, verilog, check, kit, bench)" }
     }
 }
 
@@ -119,41 +138,103 @@ proc yaqa::char::area {lef cell} {
     return [expr {$w * $h}]
 }
 
-# characterize -- ngspice on each cell at each corner, in run folder DIR:
-# for every arc of every cell one table deck a slew, and one leakage deck a
-# cell. VIEWS is a dict cell -> build dict. Returns a dict corner name ->
-# library dict for yaqa::char::liberty::write.
-proc yaqa::char::characterize {cells corners views dir} {
+# record -- the characterizer's description of yq cell CELL (from the
+# specification) with its built VIEWS: a dict name, netlist (the extracted
+# netlist with parasitics), inputs, outputs, functions {out function},
+# ff ({} for a combinational cell), arcs {{in out} ...}, area (from the
+# LEF), footprint and source (what the netlist is).
+proc yaqa::char::record {cell views} {
+    set ff {}
+    if {"char.$cell.ff" in [yaqa::spec::names char.$cell.*]} { set ff [yaqa::spec::get char.$cell.ff] }
+    return [dict create name $cell netlist [dict get $views pex] \
+                inputs [yaqa::spec::get char.$cell.inputs] outputs [yaqa::spec::get char.$cell.outputs] \
+                functions [yaqa::spec::get char.$cell.function] ff $ff \
+                arcs [yaqa::spec::get char.$cell.arcs] \
+                area [area [dict get $views lef] $cell] footprint [yaqa::spec::get char.$cell.footprint] \
+                source "the extracted netlist with parasitics (yaqa build)"]
+}
+
+# kit_record -- the description of kit cell NAME (yaqa::char::kit::describe:
+# its logic from the kit's Liberty at CORNER) with its netlist from the
+# kit's CDL written into DIR; a combinational cell's arcs are every input
+# its output's function reads, in input order.
+proc yaqa::char::kit_record {name corner dir} {
+    set d [yaqa::char::kit::describe $name $corner]
+    set arcs {}
+    if {![dict size [dict get $d ff]]} {
+        foreach o [dict get $d outputs] {
+            set vars [yaqa::char::logic::vars [yaqa::char::logic::parse [dict get $d functions $o]]]
+            foreach i [dict get $d inputs] {
+                if {$i in $vars} { lappend arcs [list $i $o] }
+            }
+        }
+    }
+    return [dict create name $name netlist [yaqa::char::kit::netlist $name $dir] \
+                inputs [dict get $d inputs] outputs [dict get $d outputs] functions [dict get $d functions] \
+                ff [dict get $d ff] arcs $arcs area [dict get $d area] footprint [dict get $d footprint] \
+                source [dict get $d source]]
+}
+
+# characterize -- ngspice on each cell record of RECS (see record) at each
+# corner, in run folder DIR: a combinational cell's tables from one table
+# deck an arc and slew and its leakage from one deck; a flip-flop's from
+# probes (yaqa::char::seq). Returns a dict corner name -> library dict for
+# yaqa::char::liberty::write (COMMENT heads it), each cell's data with the
+# number of ngspice transients or operating points it took (key runs).
+proc yaqa::char::characterize {recs corners dir {comment ""}} {
     bench::setup $dir
     set shapes [shapes $corners $dir]
     set jobs {}
     foreach corner $corners {
         set cn [dict get $corner name]
         set shape [dict get $shapes $cn]
-        foreach cell $cells {
-            set net [dict get $views $cell pex]
-            foreach arc [yaqa::spec::get char.$cell.arcs] {
+        foreach rec $recs {
+            if {[dict size [dict get $rec ff]]} continue
+            set cell [dict get $rec name]
+            foreach arc [dict get $rec arcs] {
                 lassign $arc in out
                 foreach slew [yaqa::spec::get char.slews] {
                     dict set jobs [list table $cn $cell $in $out $slew] \
-                        [bench::table_deck $dir $cell $corner $net $in $out $slew $shape]
+                        [bench::table_deck $dir $rec $corner $in $out $slew $shape]
                 }
             }
-            dict set jobs [list leakage $cn $cell] [bench::leakage_deck $dir $cell $corner $net]
+            dict set jobs [list leakage $cn $cell] [bench::leakage_deck $dir $rec $corner]
         }
     }
-    set decks [dict values $jobs]
-    yaqa::util::progress "characterizing [join $cells {, }] at [join [lmap c $corners {dict get $c name}] {, }]: [llength $decks] ngspice runs, [yaqa::spec::get char.nprocs] at a time"
-    set logs [bench::run $dir $decks]
+    set logs {}
+    if {[dict size $jobs]} {
+        set decks [dict values $jobs]
+        yaqa::util::progress "characterizing the combinational cells at [join [lmap c $corners {dict get $c name}] {, }]: [llength $decks] ngspice runs, [yaqa::spec::get char.nprocs] at a time"
+        set logs [bench::run $dir $decks]
+        # each table deck runs one transient a load, each leakage deck one
+        # operating point a state
+        dict for {k deck} $jobs {
+            if {[lindex $k 0] eq "table"} {
+                bench::count transients [llength [yaqa::spec::get char.loads]]
+            } else {
+                set rec [lsearch -inline -index 1 $recs [lindex $k 2]]
+                bench::count ops [expr {1 << [llength [dict get $rec inputs]]}]
+            }
+        }
+    }
     set out {}
     foreach corner $corners {
         set cn [dict get $corner name]
         set name [yaqa::spec::liberty_name $cn]
+        if {$comment eq ""} {
+            set comment "yq cells at CORNER; written by 'yaqa char liberty'"
+        }
         set lib [dict create name $name corner $corner \
-                     comment "$name: yq cells at [dict get $corner model], [dict get $corner vdd] V, [dict get $corner temp] C; written by 'yaqa char liberty'" \
+                     comment "$name: [string map [list CORNER "[dict get $corner model], [dict get $corner vdd] V, [dict get $corner temp] C"] $comment]" \
                      cells {}]
-        foreach cell $cells {
-            dict set lib cells $cell [cell_data $cell $corner [dict get $views $cell] $jobs $logs]
+        foreach rec $recs {
+            set cell [dict get $rec name]
+            if {[dict size [dict get $rec ff]]} {
+                set d [seq::cell_data $rec $corner [dict get $shapes $cn] $dir]
+            } else {
+                set d [cell_data $rec $corner $jobs $logs]
+            }
+            dict set lib cells $cell $d
         }
         dict set out $cn $lib
     }
@@ -213,34 +294,39 @@ proc yaqa::char::cell_leakage {leak} {
     return [yaqa::char::liberty::pick [yaqa::spec::get char.lib.leakage_rule] [dict values $leak]]
 }
 
-# cell_data -- one cell's Liberty data at one corner from the ngspice logs:
-# a table set and the measured timing_sense for each arc, each input's
-# capacitance (from the first arc it starts), the leakage of every input
-# state with its 'when', each checked against the function.
-proc yaqa::char::cell_data {cell corner views jobs logs} {
+# cell_data -- one combinational cell's Liberty data at one corner from
+# the ngspice logs: for each arc its tables, its measured timing_sense and
+# its internal energy tables, each input's capacitance (from the first arc
+# it starts), the leakage of every input state with its 'when', each
+# checked against the function. REC is the cell's record (see record).
+proc yaqa::char::cell_data {rec corner jobs logs} {
     set cn [dict get $corner name]
     set vdd [dict get $corner vdd]
-    set ins [yaqa::spec::get char.$cell.inputs]
-    set outs [yaqa::spec::get char.$cell.outputs]
-    set fn [yaqa::spec::get char.$cell.function]
+    set cell [dict get $rec name]
+    set ins [dict get $rec inputs]
+    set outs [dict get $rec outputs]
+    set fn [dict get $rec functions]
+    set slews [yaqa::spec::get char.slews]
+    set loads [yaqa::spec::get char.loads]
     lassign [point] pi pj
     set arcs {}
+    set power {}
     set caps {}
-    foreach arc [yaqa::spec::get char.$cell.arcs] {
+    foreach arc [dict get $rec arcs] {
         lassign $arc in out
-        if {$in ni $ins || $out ni $outs} { yaqa::util::fail "spec char.$cell.arcs: $in->$out is not an input->output arc of $cell" }
-        set tables [dict create cell_rise {} rise_transition {} cell_fall {} fall_transition {}]
+        if {$in ni $ins || $out ni $outs} { yaqa::util::fail "$cell arcs: $in->$out is not an input->output arc of $cell" }
+        set rows [dict create cell_rise {} rise_transition {} cell_fall {} fall_transition {} rise_power {} fall_power {}]
         set senses {}
         set rc {}; set fc {}
         set i 0
-        foreach slew [yaqa::spec::get char.slews] {
+        foreach slew $slews {
             set deck [dict get $jobs [list table $cn $cell $in $out $slew]]
-            set rows [bench::table_results $deck [dict get $logs $deck] $vdd]
-            foreach k [dict keys $tables] {
-                dict lappend tables $k [lmap r $rows {dict get $r $k}]
+            set res [bench::table_results $deck [dict get $logs $deck] $vdd]
+            foreach k [dict keys $rows] {
+                dict lappend rows $k [lmap r $res {dict get $r $k}]
             }
             set j 0
-            foreach r $rows {
+            foreach r $res {
                 lappend senses [dict get $r sense]
                 dict set rc $i,$j [dict get $r rise_cap]
                 dict set fc $i,$j [dict get $r fall_cap]
@@ -252,7 +338,14 @@ proc yaqa::char::cell_data {cell corner views jobs logs} {
         if {[llength $senses] != 1} {
             error "$cell $in->$out at $cn: the sense differs over the table ([join $senses {, }])"
         }
-        lappend arcs [dict create from $in to $out sense [lindex $senses 0] tables $tables]
+        set tables {}
+        foreach k {cell_rise rise_transition cell_fall fall_transition} {
+            dict set tables $k [seq::Table char.template $slews $loads [dict get $rows $k]]
+        }
+        lappend arcs [dict create from $in to $out type combinational sense [lindex $senses 0] tables $tables]
+        lappend power [dict create pin $out related $in when "" tables [dict create \
+            rise_power [seq::Table char.power_template $slews $loads [dict get $rows rise_power]] \
+            fall_power [seq::Table char.power_template $slews $loads [dict get $rows fall_power]]]]
         if {![dict exists $caps $in]} {
             dict set caps $in [list [dict get $rc $pi,$pj] [dict get $fc $pi,$pj] [dict values $rc] [dict values $fc]]
         }
@@ -285,8 +378,8 @@ proc yaqa::char::cell_data {cell corner views jobs logs} {
         if {![dict exists $caps $p]} { error "$cell: input $p starts no arc" }
         dict set pins $p [input_pin {*}[dict get $caps $p]]
     }
-    return [dict create area [area [dict get $views lef] $cell] footprint [yaqa::spec::get char.$cell.footprint] \
-                leakage $leak cell_leakage [cell_leakage $leak] pins $pins arcs $arcs]
+    return [dict create area [dict get $rec area] footprint [dict get $rec footprint] \
+                leakage $leak cell_leakage [cell_leakage $leak] pins $pins arcs $arcs power $power ff {}]
 }
 
 # regenerate -- build every cell and characterize it at CORNERS in DIR;
@@ -294,10 +387,12 @@ proc yaqa::char::cell_data {cell corner views jobs logs} {
 # name -> file).
 proc yaqa::char::regenerate {cells corners dir} {
     set views {}
+    set recs {}
     foreach cell $cells {
         dict set views $cell [views $cell]
+        lappend recs [record $cell [dict get $views $cell]]
     }
-    set libs [characterize $cells $corners $views $dir]
+    set libs [characterize $recs $corners $dir]
     set paths {}
     foreach corner $corners {
         set cn [dict get $corner name]
@@ -310,9 +405,12 @@ proc yaqa::char::regenerate {cells corners dir} {
 
 # cmd_liberty -- 'yaqa char liberty [--corner typ|slow|all]'.
 proc yaqa::char::cmd_liberty {argv} {
-    lassign [yaqa::util::parse_opts $argv {corner all}] o w
+    lassign [yaqa::util::parse_opts $argv {corner all kit-cell ""}] o w
     if {[llength $w]} { yaqa::util::fail "unexpected argument(s): [join $w]" }
     set corners [corners [dict get $o corner]]
+    if {[dict get $o kit-cell] ne ""} {
+        return [kit_liberty [dict get $o kit-cell] $corners]
+    }
     set cells [cells]
     yaqa::util::need_tool ngspice
     set t0 [clock seconds]
@@ -331,7 +429,322 @@ proc yaqa::char::cmd_liberty {argv} {
     return [yaqa::util::report_close $rep]
 }
 
-# summary -- each cell's figures at the stated point, for the report.
+# kit_liberty -- 'yaqa char liberty --kit-cell NAME': the kit cell's logic
+# from the kit's Liberty, its netlist from the kit's CDL (the schematic, no
+# parasitics), characterized at CORNERS into a run folder (never into
+# liberty/); the report names what was read and each corner's file.
+proc yaqa::char::kit_liberty {name corners} {
+    yaqa::util::need_tool ngspice
+    set t0 [clock seconds]
+    set dir [yaqa::util::rundir char kit_$name]
+    set rep [yaqa::util::report_open $dir "yaqa char liberty --kit-cell $name"]
+    lassign [kit_libs [list $name] $corners $dir] libs paths recs
+    set rec [lindex $recs 0]
+    set rep [yaqa::util::report_note $rep "$name: logic and netlist from [dict get $rec source]; the netlist is the schematic, with no parasitics"]
+    foreach corner $corners {
+        set cn [dict get $corner name]
+        set rep [yaqa::util::report_check $rep "$cn Liberty of $name" 1 "wrote [dict get $paths $cn]"]
+        set rep [yaqa::util::report_note $rep [summary [dict get $libs $cn]]]
+    }
+    set rep [yaqa::util::report_note $rep "time: [expr {[clock seconds] - $t0}] s"]
+    return [yaqa::util::report_close $rep]
+}
+
+# kit_libs -- the kit cells NAMES characterized at CORNERS in DIR: returns
+# {libs paths recs}, the library dicts and the Liberty files written
+# (DIR/liberty/kit_<corner lib>.lib, one a corner) by corner name, and the
+# cells' records.
+proc yaqa::char::kit_libs {names corners dir} {
+    file mkdir [file join $dir netlist]
+    set recs [lmap n $names {kit_record $n [lindex $corners 0] [file join $dir netlist]}]
+    set libs [characterize $recs $corners $dir "kit cells from the kit's schematic netlist at CORNER; written by 'yaqa char'"]
+    set paths {}
+    foreach corner $corners {
+        set cn [dict get $corner name]
+        dict set libs $cn name kit_[dict get $corner lib]
+        set p [file join $dir liberty kit_[dict get $corner lib].lib]
+        yaqa::util::spit $p [yaqa::char::liberty::write [dict get $libs $cn]]
+        dict set paths $cn $p
+    }
+    return [list $libs $paths $recs]
+}
+
+# ---- the kit's own cells: comparison and cost -------------------------------------
+
+# kit_compare -- the kit cells NAMES characterized at CORNERS in DIR and
+# compared with the kit's Liberty: returns {rows libs} where rows is a dict
+# corner name -> {pooled ROWS cells {cell ROWS} senses {cell {n differ
+# missing}}} (ROWS from yaqa::char::kit::compare; pooled over the cells
+# with yaqa::char::kit::merge).
+proc yaqa::char::kit_compare {names corners dir} {
+    lassign [kit_libs $names $corners $dir] libs paths recs
+    set out {}
+    foreach corner $corners {
+        set cn [dict get $corner name]
+        set ours [yaqa::char::liberty::readfile [dict get $paths $cn]]
+        set kit [yaqa::char::liberty::readfile [yaqa::char::kit::liberty_path $corner]]
+        set per {}
+        set senses {}
+        foreach n $names {
+            dict set per $n [yaqa::char::kit::compare $ours $kit $n]
+            dict set senses $n [senses $ours $kit $n]
+        }
+        dict set out $cn [dict create pooled [yaqa::char::kit::merge [dict values $per]] cells $per senses $senses]
+    }
+    return [list $out $libs]
+}
+
+# senses -- the timing_sense of every timing group of CELL in tree OURS
+# against the kit's (KIT), the groups matched by pin, related_pin and
+# timing_type: dict {n differ missing}, missing counting the kit's groups
+# with a sense that ours lacks.
+proc yaqa::char::senses {ours kit cell} {
+    set m {}
+    foreach {which tree} [list ours $ours kit $kit] {
+        set c [yaqa::char::liberty::group [dict get $tree body] cell $cell]
+        if {$c eq ""} { yaqa::util::fail "Liberty ($which) has no cell $cell" }
+        foreach p [dict get $c body] {
+            if {[dict get $p type] ne "group" || [dict get $p name] ne "pin"} continue
+            foreach t [dict get $p body] {
+                if {[dict get $t type] ne "group" || [dict get $t name] ne "timing"} continue
+                set b [dict get $t body]
+                set sense [yaqa::char::liberty::attr $b timing_sense]
+                if {$sense eq ""} continue
+                set tt [yaqa::char::liberty::attr $b timing_type]
+                if {$tt eq ""} { set tt combinational }
+                dict set m $which [list [lindex [dict get $p args] 0] [yaqa::char::liberty::attr $b related_pin] $tt] $sense
+            }
+        }
+    }
+    set n 0; set differ 0; set missing 0
+    if {[dict exists $m kit]} {
+        dict for {k sense} [dict get $m kit] {
+            if {![dict exists $m ours] || ![dict exists $m ours $k]} { incr missing; continue }
+            incr n
+            if {[dict get $m ours $k] ne $sense} { incr differ }
+        }
+    }
+    return [dict create n $n differ $differ missing $missing]
+}
+
+# kit_verdicts -- the gate of the comparison: for each corner of RES (from
+# kit_compare) and each entry type, the median pooled over the cells and
+# each cell's own median (for a cell with figures of that type) inside the
+# band of the specification (char.kit.band.TYPE {low high}: a ratio, or a
+# difference in ps), no figure of the kit's missing from ours, none zero on
+# one side only; and every timing_sense as the kit's. Each cell is judged
+# as well as the pool because a swap of two entries that the three cells
+# bear differently (cell_rise and cell_fall: the kit's NAND rises faster
+# than it falls, its flip-flop the other way) can leave the pooled median
+# in its band. Returns a list of {name ok detail}, names "CORNER TYPE" for
+# the pool and "CORNER TYPE CELL" for a cell.
+proc yaqa::char::kit_verdicts {res} {
+    set out {}
+    dict for {cn r} $res {
+        foreach row [dict get $r pooled] {
+            set type [dict get $row type]
+            lappend out [list "$cn $type" {*}[BandVerdict $row 1]]
+            dict for {cell rows} [dict get $r cells] {
+                foreach cr $rows {
+                    if {[dict get $cr type] ne $type} continue
+                    if {[dict get $cr n] == 0 && [dict get $cr missing] == 0 && [dict get $cr zero] == 0} continue
+                    lappend out [list "$cn $type $cell" {*}[BandVerdict $cr 0]]
+                }
+            }
+        }
+        set n 0; set differ 0; set missing 0
+        dict for {cell sv} [dict get $r senses] {
+            incr n [dict get $sv n]; incr differ [dict get $sv differ]; incr missing [dict get $sv missing]
+        }
+        lappend out [list "$cn timing_sense" [expr {$n > 0 && !$differ && !$missing}] \
+                         "$n timing groups with a sense: $differ differ from the kit's, $missing of the kit's missing"]
+    }
+    return $out
+}
+
+# BandVerdict -- {ok detail} of one comparison row against its type's band
+# (see kit_verdicts); NEED 1 fails a row with no figure compared.
+proc yaqa::char::BandVerdict {row need} {
+    set type [dict get $row type]
+    lassign [yaqa::spec::get char.kit.band.$type] lo hi
+    set med [dict get $row median]
+    set unit [expr {[dict get $row measure] eq "ratio" ? "" : " ps"}]
+    if {[dict get $row n] == 0} {
+        set ok [expr {!$need}]
+        set why "no figure compared"
+    } else {
+        set ok [expr {$med >= $lo && $med <= $hi}]
+        set why [format "median %.4g%s (least %.4g, greatest %.4g) %s the band %s .. %s%s" \
+                     $med $unit [dict get $row least] [dict get $row greatest] \
+                     [expr {$ok ? "inside" : "OUTSIDE"}] $lo $hi $unit]
+    }
+    foreach k {missing zero} {
+        if {[dict get $row $k] > 0} {
+            set ok 0
+            append why "; [dict get $row $k] figures [dict get {missing {of the kit's missing from ours} zero {zero on one side only}} $k]"
+        }
+    }
+    return [list $ok "[dict get $row n] figures, $why"]
+}
+
+# kit_table -- the comparison as text: per corner the pooled table, then
+# each cell's.
+proc yaqa::char::kit_table {res} {
+    set L {}
+    dict for {cn r} $res {
+        lappend L "== $cn, the cells pooled ([join [dict keys [dict get $r cells]] {, }])" \
+            [yaqa::char::kit::table [dict get $r pooled]] ""
+        dict for {cell rows} [dict get $r cells] {
+            set sv [dict get $r senses $cell]
+            lappend L "-- $cn $cell (timing_sense: [dict get $sv n] compared, [dict get $sv differ] differ, [dict get $sv missing] missing)" \
+                [yaqa::char::kit::table $rows] ""
+        }
+    }
+    return [join $L \n]
+}
+
+# cmd_kit -- 'yaqa char kit [--corner typ|slow|all] [--write FILE]': the
+# kit cells of char.kit.cells characterized from the kit's CDL and compared
+# with the kit's Liberty, each entry type's median held to its band; with
+# --write, the comparison table is also written to FILE (a short report,
+# headed by the run that made it).
+proc yaqa::char::cmd_kit {argv} {
+    lassign [yaqa::util::parse_opts $argv {corner all write ""}] o w
+    if {[llength $w]} { yaqa::util::fail "unexpected argument(s): [join $w]" }
+    set corners [corners [dict get $o corner]]
+    set names [yaqa::spec::get char.kit.cells]
+    foreach n $names {
+        foreach c $corners { yaqa::char::kit::describe $n $c }
+    }
+    foreach k [yaqa::spec::names char.kit.band.*] {
+        if {[llength [yaqa::spec::get $k]] != 2} { yaqa::util::fail "spec $k: two numbers, a band's low and high" }
+    }
+    yaqa::util::need_tool ngspice
+    set t0 [clock seconds]
+    set dir [yaqa::util::rundir char kit]
+    set rep [yaqa::util::report_open $dir "yaqa char kit --corner [dict get $o corner]"]
+    lassign [kit_compare $names $corners $dir] res libs
+    set text [kit_table $res]
+    set rep [yaqa::util::report_note $rep $text]
+    foreach v [kit_verdicts $res] {
+        lassign $v name ok detail
+        set rep [yaqa::util::report_check $rep $name $ok $detail]
+    }
+    if {[dict get $o write] ne ""} {
+        set head [list "# yaqa char kit: [join $names {, }] characterized by yaqa from the kit's CDL (the schematic," \
+                      "# no parasitics) against the kit's Liberty, the same cell and corner. Ratio: ours / kit; diff_ps: ours - kit." \
+                      "# Run: yaqa char kit --corner [dict get $o corner] --write ..., [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [Tree]" ""]
+        set verd [lmap v [kit_verdicts $res] {
+            lassign $v name ok detail
+            format "%-4s %s: %s" [expr {$ok ? "ok" : "MISS"}] $name $detail
+        }]
+        yaqa::util::spit [dict get $o write] "[join $head \n]\n$text\n[join $verd \n]\n"
+        set rep [yaqa::util::report_note $rep "wrote [dict get $o write]"]
+    }
+    set rep [yaqa::util::report_note $rep "time: [expr {[clock seconds] - $t0}] s"]
+    return [yaqa::util::report_close $rep]
+}
+
+# cmd_bench -- 'yaqa char bench [--corner C] [--write FILE]': the cost of a
+# cell's Liberty. Each kit cell of char.kit.cells is characterized at one
+# corner (typ), once with 1 and once with 2 ngspice processes at a time,
+# each into a run folder of its own and without the simulation cache; per
+# cell and setting: ngspice runs (processes), transients and operating
+# points, CPU seconds (the ngspice processes') and wall seconds, and for a
+# flip-flop the share of its tables and of its constraint searches. Then
+# the projection for the brief's library (char.bench.library) at its
+# corners on 2 cores, against the goal char.bench.goal. A benchmark: it
+# reports, it does not judge; with --write the report is also written to
+# FILE.
+proc yaqa::char::cmd_bench {argv} {
+    lassign [yaqa::util::parse_opts $argv {corner typ write ""}] o w
+    if {[llength $w]} { yaqa::util::fail "unexpected argument(s): [join $w]" }
+    set corner [yaqa::spec::corner [dict get $o corner]]
+    set names [yaqa::spec::get char.kit.cells]
+    foreach n $names { yaqa::char::kit::describe $n $corner }
+    yaqa::util::need_tool ngspice
+    set saved [expr {[info exists ::env(YAQA_SIMCACHE)] ? $::env(YAQA_SIMCACHE) : ""}]
+    set ::env(YAQA_SIMCACHE) ""
+    set dir [yaqa::util::rundir char bench]
+    set rep [yaqa::util::report_open $dir "yaqa char bench --corner [dict get $corner name]"]
+    set L [list "# yaqa char bench: the cost of characterizing each cell of char.kit.cells at [dict get $corner name], ngspice processes one thread each." \
+               "# Run: yaqa char bench --corner [dict get $corner name], [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, [Tree], on [Cores] cores." ""]
+    lappend L [format "%-16s %5s %6s %10s %5s %9s %9s" cell procs runs transients ops "cpu (s)" "wall (s)"]
+    set cost {}
+    foreach np {1 2} {
+        set yaqa::char::bench::nprocs $np
+        foreach n $names {
+            yaqa::char::bench::tally 1
+            array unset yaqa::char::seq::costs
+            set t0 [clock milliseconds]
+            set sub [file join $dir ${n}_$np]
+            file mkdir $sub
+            kit_libs [list $n] [list $corner] $sub
+            set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+            set t [yaqa::char::bench::tally]
+            dict set cost $n $np [dict merge $t [dict create wall $wall]]
+            lappend L [format "%-16s %5d %6d %10d %5d %9.1f %9.1f" $n $np [dict get $t runs] \
+                           [dict get $t transients] [dict get $t ops] [dict get $t cpu] $wall]
+            foreach part {tables searches} {
+                if {[info exists yaqa::char::seq::costs($n,$part)]} {
+                    lassign $yaqa::char::seq::costs($n,$part) tr cpu wl
+                    lappend L [format "%-16s %5s %6s %10d %5s %9.1f %9.1f" "  $part" "" "" $tr "" $cpu $wl]
+                }
+            }
+        }
+    }
+    set yaqa::char::bench::nprocs ""
+    set ::env(YAQA_SIMCACHE) $saved
+    lassign [yaqa::spec::get char.bench.library] ncomb nff
+    set ncorner [llength [yaqa::spec::get corner.names]]
+    set comb [yaqa::spec::get char.bench.comb_cell]
+    set ff [yaqa::spec::get char.bench.ff_cell]
+    set wc [dict get $cost $comb 2 wall]
+    set wf [dict get $cost $ff 2 wall]
+    set proj [expr {$ncorner * ($ncomb * $wc + $nff * $wf)}]
+    set goal [yaqa::spec::num char.bench.goal]
+    lappend L "" "Projection for the brief's library on 2 cores (2 ngspice processes): $ncorner corners x ($ncomb combinational cells x $comb's [format %.1f $wc] s + $nff flip-flops x $ff's [format %.1f $wf] s) = [format %.0f $proj] s." \
+        "Goal (spec char.bench.goal): [format %.0f $goal] s. [expr {$proj <= $goal ? "Met" : [format "Missed by %.0f s (%.1f times the goal)" [expr {$proj - $goal}] [expr {$proj / $goal}]]}]."
+    set text [join $L \n]
+    set rep [yaqa::util::report_note $rep $text]
+    # a benchmark: it ran, it does not judge the figures it reports
+    set rep [yaqa::util::report_check $rep "benchmark ran" 1 "each cell characterized with 1 and 2 processes; projection [format %.0f $proj] s against the goal [format %.0f $goal] s"]
+    if {[dict get $o write] ne ""} {
+        yaqa::util::spit [dict get $o write] "$text\n"
+        set rep [yaqa::util::report_note $rep "wrote [dict get $o write]"]
+    }
+    puts $text
+    return [yaqa::util::report_close $rep]
+}
+
+# Cores -- the number of processors this process may run on (Linux:
+# the Cpus_allowed_list of /proc/self/status), or "?".
+proc yaqa::char::Cores {} {
+    if {[catch {
+        set f [open /proc/self/status]
+        set text [read $f]
+        close $f
+    }]} { return ? }
+    if {![regexp -line {^Cpus_allowed_list:\s*(\S+)} $text -> list]} { return ? }
+    set n 0
+    foreach part [split $list ,] {
+        if {[regexp {^(\d+)-(\d+)$} $part -> a b]} { incr n [expr {$b - $a + 1}] } else { incr n }
+    }
+    return $n
+}
+
+# Tree -- the source tree a report was made from: the git commit and
+# whether the working tree had changes, or "not a git checkout".
+proc yaqa::char::Tree {} {
+    if {[catch {exec git -C [yaqa::util::root] rev-parse --short HEAD} head]} { return "not a git checkout" }
+    if {[catch {exec git -C [yaqa::util::root] status --porcelain --untracked-files=no} st]} { set st "?" }
+    return "commit $head[expr {$st eq "" ? "" : " with uncommitted changes"}]"
+}
+
+# summary -- each cell's figures at the stated point, for the report: each
+# timing and internal power table at the stated slew and load (a
+# constraint or pulse width table at its first point, a passive table at
+# the stated slew), each input's capacitance.
 proc yaqa::char::summary {lib} {
     set slews [yaqa::spec::get char.slews]
     set loads [yaqa::spec::get char.loads]
@@ -340,11 +753,12 @@ proc yaqa::char::summary {lib} {
     dict for {cell d} [dict get $lib cells] {
         lappend L "[dict get $lib name] $cell: area [format %.6g [dict get $d area]] um2, cell_leakage_power [format %.6g [dict get $d cell_leakage]] pW ([dict get $lib corner vdd] V; [join [lmap {w p} [dict get $d leakage] {format "%s %.6g" $w $p}] {, }])"
         foreach arc [dict get $d arcs] {
-            set t [dict get $arc tables]
-            lappend L [format "  %s->%s %s at slew %s ns, load %s pF: cell_rise %.6g ns, cell_fall %.6g ns, rise_transition %.6g ns, fall_transition %.6g ns" \
-                           [dict get $arc from] [dict get $arc to] [dict get $arc sense] [lindex $slews $i] [lindex $loads $j] \
-                           [lindex [dict get $t cell_rise] $i $j] [lindex [dict get $t cell_fall] $i $j] \
-                           [lindex [dict get $t rise_transition] $i $j] [lindex [dict get $t fall_transition] $i $j]]
+            lappend L "  [dict get $arc from]->[dict get $arc to] [dict get $arc type] [dict get $arc sense]: [PointValues [dict get $arc tables] $i $j]"
+        }
+        if {[dict exists $d power]} {
+            foreach pw [dict get $d power] {
+                lappend L "  internal power of [dict get $pw pin] (related [expr {[dict get $pw related] eq "" ? "-" : [dict get $pw related]}], when [expr {[dict get $pw when] eq "" ? "-" : [dict get $pw when]}]): [PointValues [dict get $pw tables] $i $j] pJ"
+            }
         }
         dict for {p a} [dict get $d pins] {
             if {[dict get $a direction] eq "input"} {
@@ -353,7 +767,28 @@ proc yaqa::char::summary {lib} {
             }
         }
     }
+    lappend L "  (tables at slew [lindex $slews $i] ns, load [lindex $loads $j] pF; constraints and pulse widths at their first point)"
     return [join $L \n]
+}
+
+# PointValues -- "kind value, ..." of TABLES (dict kind -> table) at row I
+# and column J (a one-row table at column I, a constraint table at its
+# first point, a scalar its value).
+proc yaqa::char::PointValues {tables i j} {
+    set out {}
+    dict for {k t} $tables {
+        set v [dict get $t values]
+        set tpl [dict get $t template]
+        if {$tpl in [list [yaqa::spec::get char.template] [yaqa::spec::get char.power_template]]} {
+            set x [lindex $v $i $j]
+        } elseif {$tpl eq [yaqa::spec::get char.passive_template]} {
+            set x [lindex $v 0 $i]
+        } else {
+            set x [lindex $v 0 0]
+        }
+        lappend out [format "%s %.6g" $k $x]
+    }
+    return [join $out ", "]
 }
 
 # cmd_verilog -- 'yaqa char verilog': each cell's model from the typ Liberty.
@@ -567,7 +1002,8 @@ proc yaqa::char::check_figures {rep cn committed regen} {
             set rep [yaqa::util::report_check $rep "$cn Liberty figure $name" 0 "committed $c, regenerated $v ($err)"]
         }
         regsub {\[[^\]]*\]$} $name {} g
-        regsub {^cell\(([^)]*)\)/pin\(([^)]*)\)/timing\(related_pin=([^)]*)\)/([a-z_]+)\(.*$} $g {\1 \3->\2 \4 table} g
+        regsub {^cell\(([^)]*)\)/pin\(([^)]*)\)/(timing|internal_power)\(related_pin=([^,)]*)[^)]*\)/([a-z_]+)\(.*$} $g {\1 \4->\2 \5 table} g
+        regsub {^cell\(([^)]*)\)/pin\(([^)]*)\)/(timing|internal_power)\(([^)]*)\)/([a-z_]+)\(.*$} $g {\1 \2 \4 \5 table} g
         dict lappend groups $g $r
     }
     set tabs 0
@@ -643,4 +1079,21 @@ proc yaqa::char::check_post {rep dir cells corners views committed} {
         }
     }
     return $rep
+}
+
+# ---- internal energy ------------------------------------------------------------
+
+# energy -- the energy (pJ) of one event from the charge QDD (C) the supply
+# delivered and the charge QSS that flowed into ground over its window, at
+# supply VDD: the mean of the two rails' energies (spec char.power.rule).
+proc yaqa::char::energy {qdd qss vdd} {
+    return [expr {0.5 * ($qdd + $qss) * $vdd * 1e12}]
+}
+
+# internal -- the internal energy (pJ) of an event of energy E (from
+# 'energy') whose output carries LOAD (pF): less half LOAD*VDD^2, the
+# switching energy a power tool counts for that output's net (spec
+# char.power.rule).
+proc yaqa::char::internal {e load vdd} {
+    return [expr {$e - 0.5 * $load * $vdd * $vdd}]
 }

@@ -56,17 +56,25 @@ proc yaqa::char::liberty::when {ins bits} {
 
 # write -- Liberty text of one library. LIB is a dict:
 #   name, corner (dict name model vdd temp), comment,
-#   cells: dict cell -> {area leakage {when power ...} cell_leakage
-#          pins {pin {attr value ...}} arcs {list of {from to sense tables}}}
-#   where tables is a dict kind -> list of rows (index_1 = slews) and pin
-#   attributes are written in the order given.
+#   cells: dict cell -> {area footprint leakage {when power ...}
+#          cell_leakage pins {pin {attr value ...}} arcs {timing ...}
+#          power {internal power ...} ff {...}}
+#   a timing is {from to type sense tables}: the group of pin TO with
+#   related_pin FROM and timing_type TYPE (sense "" writes none); its
+#   tables a dict kind -> table; a table is {template index_1 index_2
+#   values} (values a list of rows; a 1-D table has no index_2, the
+#   template 'scalar' one value and no index);
+#   an internal power is {pin related when tables} (related or when ""
+#   writes none) with tables rise_power and fall_power;
+#   ff is {} or {state {IQ IQN} clocked_on .. next_state .. clear ..
+#   preset ..}. Pin attributes are written in the order given.
 proc yaqa::char::liberty::write {lib} {
     set name [dict get $lib name]
     set c [dict get $lib corner]
     set L {}
     lappend L "/* [dict get $lib comment] */" ""
     lappend L "library ($name) \{"
-    lappend L "  comment : \"yaqa char: ngspice on each cell's extracted netlist with parasitics; input edges shaped like a kit inverter chain's\";"
+    lappend L "  comment : \"yaqa char: ngspice on each cell's netlist; input edges shaped like a kit inverter chain's\";"
     lappend L "  delay_model : table_lookup;"
     lappend L "  capacitive_load_unit ([join [yaqa::spec::get char.lib.cap_unit] ,]);"
     lappend L "  current_unit : \"[yaqa::spec::get char.lib.current_unit]\";"
@@ -93,21 +101,65 @@ proc yaqa::char::liberty::write {lib} {
     lappend L "    process : [yaqa::spec::get char.lib.nom_process];"
     lappend L "    temperature : [dict get $c temp];" "    voltage : [dict get $c vdd];" "  \}"
     lappend L "  default_operating_conditions : $name;"
-    set tpl [yaqa::spec::get char.template]
-    set i1 [join [yaqa::spec::get char.slews] ", "]
-    set i2 [join [yaqa::spec::get char.loads] ", "]
-    lappend L "  lu_table_template ($tpl) \{"
-    lappend L "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;"
-    lappend L "    index_1 (\"$i1\");" "    index_2 (\"$i2\");" "  \}"
+    lappend L {*}[templates]
     dict for {cell d} [dict get $lib cells] {
-        lappend L {*}[cell_text $cell $d $tpl $i1 $i2]
+        lappend L {*}[cell_text $cell $d]
     }
     lappend L "\}"
     return "[join $L \n]\n"
 }
 
+# templates -- the lu_table_template and power_lut_template groups, the
+# kit's (spec char.template, char.constraint_template, char.mpw_template,
+# char.power_template, char.passive_template).
+proc yaqa::char::liberty::templates {} {
+    set sl [join [yaqa::spec::get char.slews] ", "]
+    set ld [join [yaqa::spec::get char.loads] ", "]
+    set cs [join [yaqa::spec::get char.seq.constraint_slews] ", "]
+    set L {}
+    foreach {group key vars idx} [list \
+        lu_table_template char.constraint_template {constrained_pin_transition related_pin_transition} [list $cs $cs] \
+        power_lut_template char.power_template {input_transition_time total_output_net_capacitance} [list $sl $ld] \
+        lu_table_template char.template {input_net_transition total_output_net_capacitance} [list $sl $ld] \
+        lu_table_template char.mpw_template {constrained_pin_transition} [list $cs] \
+        power_lut_template char.passive_template {input_transition_time} [list $sl]] {
+        lappend L "  $group ([yaqa::spec::get $key]) \{"
+        set k 1
+        foreach v $vars { lappend L "    variable_$k : $v;"; incr k }
+        set k 1
+        foreach i $idx { lappend L "    index_$k (\"$i\");"; incr k }
+        lappend L "  \}"
+    }
+    return $L
+}
+
+# table_text -- the lines of one table group KIND (see write), indented by IND.
+proc yaqa::char::liberty::table_text {kind tab ind} {
+    set L {}
+    set tpl [dict get $tab template]
+    lappend L "$ind$kind ($tpl) \{"
+    foreach k {index_1 index_2} {
+        if {[dict exists $tab $k] && [llength [dict get $tab $k]]} {
+            lappend L "$ind  $k (\"[join [dict get $tab $k] {, }]\");"
+        }
+    }
+    set rows [lmap row [dict get $tab values] {
+        string cat {"} [join [lmap x $row {num $x}] ", "] {"}
+    }]
+    lappend L "$ind  values ( \\"
+    lappend L "$ind    [join $rows ", \\\n$ind    "] \\"
+    lappend L "$ind  );" "$ind\}"
+    return $L
+}
+
+# scalar -- a scalar table of value X (the kit writes 'rise_power (scalar)'
+# with value 0 for an edge whose energy another group holds).
+proc yaqa::char::liberty::scalar {x} {
+    return [dict create template scalar values [list [list $x]]]
+}
+
 # cell_text -- the lines of one cell group.
-proc yaqa::char::liberty::cell_text {cell d tpl i1 i2} {
+proc yaqa::char::liberty::cell_text {cell d} {
     set L {}
     lappend L "  cell ($cell) \{"
     lappend L "    area : [num [dict get $d area]];"
@@ -119,8 +171,10 @@ proc yaqa::char::liberty::cell_text {cell d tpl i1 i2} {
     dict for {pin attrs} [dict get $d pins] {
         lappend L "    pin ($pin) \{"
         dict for {k v} $attrs {
-            if {$k in {direction function}} {
+            if {$k in {direction function nextstate_type}} {
                 lappend L "      $k : \"$v\";"
+            } elseif {$k eq "clock"} {
+                lappend L "      $k : $v;"
             } elseif {[string match *_range $k]} {
                 lappend L "      $k ([num [lindex $v 0]], [num [lindex $v 1]]);"
             } else {
@@ -131,19 +185,34 @@ proc yaqa::char::liberty::cell_text {cell d tpl i1 i2} {
             if {[dict get $arc to] ne $pin} continue
             lappend L "      timing () \{"
             lappend L "        related_pin : \"[dict get $arc from]\";"
-            lappend L "        timing_sense : [dict get $arc sense];"
-            lappend L "        timing_type : combinational;"
-            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                lappend L "        $kind ($tpl) \{"
-                lappend L "          index_1 (\"$i1\");" "          index_2 (\"$i2\");"
-                set rows [lmap row [dict get $arc tables $kind] {
-                    string cat {"} [join [lmap x $row {num $x}] ", "] {"}
-                }]
-                lappend L "          values ( \\"
-                lappend L "            [join $rows ", \\\n            "] \\"
-                lappend L "          );" "        \}"
+            if {[dict get $arc sense] ne ""} { lappend L "        timing_sense : [dict get $arc sense];" }
+            lappend L "        timing_type : [dict get $arc type];"
+            dict for {kind tab} [dict get $arc tables] {
+                lappend L {*}[table_text $kind $tab "        "]
             }
             lappend L "      \}"
+        }
+        if {[dict exists $d power]} {
+            foreach pw [dict get $d power] {
+                if {[dict get $pw pin] ne $pin} continue
+                lappend L "      internal_power () \{"
+                if {[dict get $pw related] ne ""} { lappend L "        related_pin : \"[dict get $pw related]\";" }
+                if {[dict get $pw when] ne ""} { lappend L "        when : \"[dict get $pw when]\";" }
+                dict for {kind tab} [dict get $pw tables] {
+                    lappend L {*}[table_text $kind $tab "        "]
+                }
+                lappend L "      \}"
+            }
+        }
+        lappend L "    \}"
+    }
+    if {[dict exists $d ff] && [dict size [dict get $d ff]]} {
+        set ff [dict get $d ff]
+        lappend L "    ff ([join [dict get $ff state] ,]) \{"
+        foreach k {clear clear_preset_var1 clear_preset_var2 clocked_on next_state preset} {
+            if {[dict exists $ff $k] && [dict get $ff $k] ne ""} {
+                lappend L "      $k : \"[dict get $ff $k]\";"
+            }
         }
         lappend L "    \}"
     }
@@ -293,18 +362,22 @@ proc yaqa::char::liberty::numbers {s what} {
 }
 
 # Key -- the name of a statement within its parent: groups and complex
-# attributes with their arguments, timing() by related_pin,
-# leakage_power() by when.
+# attributes with their arguments; a group without arguments (timing,
+# internal_power, leakage_power) by its related_pin, timing_type and when.
 proc yaqa::char::liberty::Key {st} {
     set name [dict get $st name]
     if {[dict get $st type] eq "attr"} { return $name }
     set args [join [dict get $st args] ,]
     if {[dict get $st type] eq "group" && $args eq ""} {
-        foreach s [dict get $st body] {
-            if {[dict get $s type] eq "attr" && [dict get $s name] in {related_pin when}} {
-                return "$name\([dict get $s name]=[dict get $s value])"
+        set parts {}
+        foreach k {related_pin timing_type when} {
+            foreach s [dict get $st body] {
+                if {[dict get $s type] eq "attr" && [dict get $s name] eq $k} {
+                    lappend parts "$k=[dict get $s value]"
+                }
             }
         }
+        return "$name\([join $parts ,])"
     }
     return "$name\($args)"
 }
@@ -331,7 +404,9 @@ proc yaqa::char::liberty::Walk {body prefix outVar what} {
             set i2 [numbers [join [dict get $st args] ,] $what]
         }
     }
-    set timekind [regexp {/(cell_rise|cell_fall|rise_transition|fall_transition)\([^/]*\)$} $prefix]
+    set timekind [regexp {/(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|fall_constraint)\([^/]*\)$} $prefix]
+    set constraint [regexp {/(rise_constraint|fall_constraint)\([^/]*\)$} $prefix]
+    lassign [expr {$constraint ? {constrained related} : {slew load}}] n1 n2
     foreach st $body {
         set key [Key $st]
         set path [expr {$prefix eq "" ? $key : "$prefix/$key"}]
@@ -353,7 +428,24 @@ proc yaqa::char::liberty::Walk {body prefix outVar what} {
             }
             complex {
                 set name [dict get $st name]
-                if {$name eq "values"} {
+                set vk [expr {$timekind ? "time" : "number"}]
+                if {$name eq "values" && ![llength $i1]} {
+                    # a scalar table: one value
+                    set vals [numbers [join [dict get $st args] ,] $what]
+                    if {[llength $vals] != 1} {
+                        yaqa::util::fail "garbled Liberty $what line [dict get $st line]: [llength $vals] values in a table without index"
+                    }
+                    dict set out "$prefix/values" [list [lindex $vals 0] $vk]
+                } elseif {$name eq "values" && ![llength $i2]} {
+                    # a 1-D table: one row over index_1
+                    set vals [numbers [join [dict get $st args] ,] $what]
+                    if {[llength [dict get $st args]] != 1 || [llength $vals] != [llength $i1]} {
+                        yaqa::util::fail "garbled Liberty $what line [dict get $st line]: [llength $vals] values for [llength $i1] index_1 values"
+                    }
+                    foreach v $vals s $i1 {
+                        dict set out "$prefix/values\[$n1=$s\]" [list $v $vk]
+                    }
+                } elseif {$name eq "values"} {
                     set rows [dict get $st args]
                     if {[llength $rows] != [llength $i1]} {
                         yaqa::util::fail "garbled Liberty $what line [dict get $st line]: [llength $rows] rows for [llength $i1] index_1 values"
@@ -364,7 +456,7 @@ proc yaqa::char::liberty::Walk {body prefix outVar what} {
                             yaqa::util::fail "garbled Liberty $what line [dict get $st line]: [llength $vals] values for [llength $i2] index_2 values"
                         }
                         foreach v $vals c $i2 {
-                            dict set out "$prefix/values\[slew=$s,load=$c\]" [list $v [expr {$timekind ? "time" : "number"}]]
+                            dict set out "$prefix/values\[$n1=$s,$n2=$c\]" [list $v $vk]
                         }
                     }
                 } elseif {$name in {index_1 index_2} || [string match *_range $name]} {
@@ -407,15 +499,17 @@ proc yaqa::char::liberty::attr {body name} {
 
 # table -- one NLDM table of a parsed library: dict {index_1 index_2 values}
 # (values a list of rows). KIND is cell_rise, cell_fall, rise_transition or
-# fall_transition; bad input if the library lacks it.
-proc yaqa::char::liberty::table {tree cell from to kind} {
+# fall_transition of the GROUP timing (or rise_power or fall_power of the
+# group internal_power) of pin TO related to pin FROM; bad input if the
+# library lacks it.
+proc yaqa::char::liberty::table {tree cell from to kind {gname timing}} {
     set what "library [join [dict get $tree args]]"
     set c [group [dict get $tree body] cell $cell]
     if {$c eq ""} { yaqa::util::fail "Liberty $what has no cell $cell" }
     set p [group [dict get $c body] pin $to]
     if {$p eq ""} { yaqa::util::fail "Liberty $what: cell $cell has no pin $to" }
     foreach t [dict get $p body] {
-        if {[dict get $t type] ne "group" || [dict get $t name] ne "timing"} continue
+        if {[dict get $t type] ne "group" || [dict get $t name] ne $gname} continue
         if {[attr [dict get $t body] related_pin] ne $from} continue
         set g [group [dict get $t body] $kind]
         if {$g eq ""} break

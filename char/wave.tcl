@@ -138,13 +138,12 @@ proc yaqa::char::wave::shape {rows vdd times} {
     return $out
 }
 
-# edge -- PWL points {t v ...} (times with the suffix n, volts) of one input edge of the table
-# bench: the normalized edge DIR (rise or fall) of SHAPE stretched to SLEW
-# (ns), starting at time START (ns); the first and last points sit on the
-# rails. Returns {points duration}.
-proc yaqa::char::wave::edge {shape dir slew start vdd} {
+# curve -- one edge as a list of {t f}: t in ns, f the fraction of the
+# swing from the rail it leaves (0 .. 1); the normalized edge DIR of SHAPE
+# stretched to SLEW with its 50 % point at T50; the first and last points
+# sit on the rails.
+proc yaqa::char::wave::curve {shape dir slew t50} {
     set pts [dict get $shape $dir]
-    set tn0 [lindex $pts 0 0]
     set n [llength $pts]
     set out {}
     set k 0
@@ -152,15 +151,45 @@ proc yaqa::char::wave::edge {shape dir slew start vdd} {
         lassign $p tn f
         if {$k == 0} { set f 0.0 }
         if {$k == $n - 1} { set f 1.0 }
-        set v [expr {$dir eq "rise" ? $f * $vdd : (1.0 - $f) * $vdd}]
-        lappend out [yaqa::char::bench::fmt [expr {$start + ($tn - $tn0) * $slew}]]n [yaqa::char::bench::fmt $v]
+        lappend out [list [expr {$t50 + $tn * $slew}] $f]
         incr k
     }
-    return [list $out [expr {([lindex $pts end 0] - $tn0) * $slew}]]
+    return $out
+}
+
+# edge -- PWL points {t v ...} (times with the suffix n, volts) of one
+# input edge of the table bench: 'curve' of edge DIR of SHAPE stretched to
+# SLEW (ns), starting at time START (ns). Returns {points duration}.
+proc yaqa::char::wave::edge {shape dir slew start vdd} {
+    set tn0 [lindex [dict get $shape $dir] 0 0]
+    set out {}
+    foreach p [curve $shape $dir $slew [expr {$start - $tn0 * $slew}]] {
+        lassign $p t f
+        set v [expr {$dir eq "rise" ? $f * $vdd : (1.0 - $f) * $vdd}]
+        lappend out [yaqa::char::bench::fmt $t]n [yaqa::char::bench::fmt $v]
+    }
+    return [list $out [expr {[span $shape $dir] * $slew}]]
 }
 
 # span -- the duration of a normalized edge in units of its 20-80 % time.
 proc yaqa::char::wave::span {shape dir} {
     set pts [dict get $shape $dir]
     return [expr {[lindex $pts end 0] - [lindex $pts 0 0]}]
+}
+
+# at_level -- the normalized time (from the 50 % point, in 20-80 % times)
+# at which edge DIR of SHAPE reaches the fraction F of its swing (linear
+# between the sampled levels); F outside them is an error.
+proc yaqa::char::wave::at_level {shape dir f} {
+    set prev ""
+    foreach p [dict get $shape $dir] {
+        lassign $p tn pf
+        if {$pf == $f} { return $tn }
+        if {$prev ne "" && $pf > $f} {
+            lassign $prev ta fa
+            return [expr {$ta + ($tn - $ta) * ($f - $fa) / double($pf - $fa)}]
+        }
+        set prev $p
+    }
+    error "edge $dir does not reach $f of its swing"
 }

@@ -1,7 +1,7 @@
 /* yq_stdcell_slow_1p08V_125C: yq cells at mos_ss, 1.08 V, 125 C; written by 'yaqa char liberty' */
 
 library (yq_stdcell_slow_1p08V_125C) {
-  comment : "yaqa char: ngspice on each cell's extracted netlist with parasitics; input edges shaped like a kit inverter chain's";
+  comment : "yaqa char: ngspice on each cell's netlist; input edges shaped like a kit inverter chain's";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -31,11 +31,31 @@ library (yq_stdcell_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : yq_stdcell_slow_1p08V_125C;
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  power_lut_template (POWER_7x7ds1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  power_lut_template (passive_POWER_7x1ds1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (yq_inv_1) {
     area : 12.7008;
@@ -111,15 +131,44 @@ library (yq_stdcell_slow_1p08V_125C) {
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00427976, 0.00442995, 0.00445004, 0.0044643, 0.00447313, 0.00447537, 0.00446869", \
+            "0.0040098, 0.00426099, 0.00432267, 0.00437484, 0.00441374, 0.0044389, 0.00444774", \
+            "0.0039633, 0.00417053, 0.0042421, 0.00430897, 0.00436562, 0.00440635, 0.0044285", \
+            "0.00400539, 0.00409991, 0.0041596, 0.00422858, 0.0042971, 0.00435638, 0.00439766", \
+            "0.00424847, 0.00414473, 0.00415473, 0.00418756, 0.00423924, 0.00430112, 0.00435707", \
+            "0.00493877, 0.00450062, 0.0044071, 0.00433945, 0.00430723, 0.00431287, 0.00434404", \
+            "0.00662461, 0.00560811, 0.00532026, 0.00504565, 0.00480869, 0.00463251, 0.00452604" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00474543, 0.00487432, 0.00489013, 0.00490151, 0.00490971, 0.00491623, 0.00492195", \
+            "0.00444997, 0.0047301, 0.00478612, 0.00483096, 0.00486386, 0.00488678, 0.0049033", \
+            "0.00437711, 0.00464026, 0.00471347, 0.00477529, 0.00482477, 0.00486066, 0.004886", \
+            "0.00439937, 0.00455457, 0.00462846, 0.00470268, 0.00476777, 0.00482028, 0.00485934", \
+            "0.00463883, 0.00457632, 0.00460607, 0.00465673, 0.00471785, 0.00477815, 0.00482901", \
+            "0.00534583, 0.00492641, 0.00484572, 0.00479639, 0.00478297, 0.00480117, 0.00483249", \
+            "0.00706322, 0.00606943, 0.00578342, 0.00551507, 0.00529078, 0.00513136, 0.00503605" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00452869;
-      rise_capacitance : 0.00452869;
-      rise_capacitance_range (0.00346512, 0.00469069);
-      fall_capacitance : 0.00436912;
-      fall_capacitance_range (0.00341235, 0.00469106);
+      capacitance : 0.00350887;
+      rise_capacitance : 0.00354386;
+      rise_capacitance_range (0.00336998, 0.00551866);
+      fall_capacitance : 0.00347387;
+      fall_capacitance_range (0.00332082, 0.00551395);
     }
   }
   cell (yq_nand2_1) {
@@ -261,24 +310,82 @@ library (yq_stdcell_slow_1p08V_125C) {
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0184869, 0.0187404, 0.0187872, 0.0188206, 0.0188417, 0.0188527, 0.0188543", \
+            "0.0181281, 0.018379, 0.0184271, 0.0184618, 0.0184857, 0.0184987, 0.0185032", \
+            "0.0179727, 0.0182215, 0.0182701, 0.0183034, 0.0183286, 0.0183449, 0.0183521", \
+            "0.0178824, 0.0181281, 0.0181821, 0.0182266, 0.0182632, 0.0182842, 0.0182969", \
+            "0.0179927, 0.0182314, 0.0182888, 0.0183333, 0.0183578, 0.0183849, 0.018405", \
+            "0.0185612, 0.0187872, 0.0188505, 0.018903, 0.0189373, 0.018972, 0.0189996", \
+            "0.0201423, 0.0203452, 0.0204116, 0.0204754, 0.020536, 0.0205795, 0.0206149" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0179655, 0.0182363, 0.018286, 0.0183234, 0.0183509, 0.0183726, 0.0183923", \
+            "0.0176467, 0.0179164, 0.017967, 0.0180057, 0.0180345, 0.0180564, 0.0180769", \
+            "0.0175224, 0.017792, 0.0178444, 0.0178847, 0.017915, 0.0179379, 0.0179588", \
+            "0.0174672, 0.017736, 0.0177915, 0.0178339, 0.0178647, 0.0178901, 0.0179121", \
+            "0.0176122, 0.0178786, 0.0179394, 0.0179887, 0.0180283, 0.0180561, 0.0180809", \
+            "0.0182134, 0.0184712, 0.0185386, 0.0185982, 0.0186499, 0.018685, 0.0187134", \
+            "0.0198023, 0.020049, 0.0201205, 0.0201867, 0.0202402, 0.0202826, 0.0203173" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0186679, 0.0189387, 0.0189946, 0.0190389, 0.0190727, 0.0190968, 0.0191126", \
+            "0.0184013, 0.0186663, 0.0187215, 0.0187661, 0.0188012, 0.0188277, 0.0188451", \
+            "0.0182827, 0.0185442, 0.0186005, 0.0186464, 0.0186828, 0.0187112, 0.0187317", \
+            "0.0182173, 0.0184733, 0.0185336, 0.0185878, 0.0186403, 0.0186722, 0.018697", \
+            "0.0183378, 0.0185842, 0.0186467, 0.0187006, 0.0187425, 0.0187792, 0.0188106", \
+            "0.0189026, 0.0191341, 0.0192003, 0.0192608, 0.0193122, 0.0193547, 0.0193913", \
+            "0.0204456, 0.0206515, 0.0207192, 0.0207849, 0.0208456, 0.0208945, 0.0209369" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0189195, 0.0191904, 0.01924, 0.0192774, 0.019305, 0.0193266, 0.0193463", \
+            "0.0186683, 0.0189384, 0.0189885, 0.0190266, 0.0190547, 0.0190764, 0.0190968", \
+            "0.0185459, 0.018816, 0.0188674, 0.0189065, 0.0189354, 0.0189582, 0.0189788", \
+            "0.0184373, 0.0187073, 0.0187611, 0.0188018, 0.0188317, 0.0188562, 0.0188778", \
+            "0.0184245, 0.0186933, 0.0187517, 0.0187977, 0.0188338, 0.0188602, 0.0188833", \
+            "0.0187286, 0.0189912, 0.0190561, 0.0191125, 0.0191617, 0.0191938, 0.0192209", \
+            "0.0198982, 0.0201531, 0.0202229, 0.0202863, 0.0203367, 0.020376, 0.0204086" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00445483;
-      rise_capacitance : 0.00441106;
-      rise_capacitance_range (0.00338575, 0.00446432);
-      fall_capacitance : 0.00445483;
-      fall_capacitance_range (0.00368254, 0.00446529);
+      capacitance : 0.00336054;
+      rise_capacitance : 0.00331017;
+      rise_capacitance_range (0.00306454, 0.00528108);
+      fall_capacitance : 0.00341091;
+      fall_capacitance_range (0.00312696, 0.00528213);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00451695;
-      rise_capacitance : 0.00451695;
-      rise_capacitance_range (0.00387545, 0.00455193);
-      fall_capacitance : 0.00443496;
-      fall_capacitance_range (0.00374866, 0.00449523);
+      capacitance : 0.00371;
+      rise_capacitance : 0.00391182;
+      rise_capacitance_range (0.00337597, 0.00536605);
+      fall_capacitance : 0.00350818;
+      fall_capacitance_range (0.00328168, 0.00516272);
     }
   }
   cell (yq_nor2_1) {
@@ -420,24 +527,82 @@ library (yq_stdcell_slow_1p08V_125C) {
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0189321, 0.0191935, 0.0192573, 0.0193093, 0.0193472, 0.0193719, 0.0193843", \
+            "0.018699, 0.0189563, 0.0190196, 0.0190715, 0.0191106, 0.019137, 0.0191516", \
+            "0.0186048, 0.0188593, 0.0189213, 0.0189706, 0.0190096, 0.0190378, 0.0190547", \
+            "0.018519, 0.0187682, 0.0188317, 0.0188869, 0.0189366, 0.0189674, 0.0189878", \
+            "0.0185065, 0.0187457, 0.0188087, 0.0188617, 0.0188967, 0.0189292, 0.0189537", \
+            "0.018791, 0.0190149, 0.0190794, 0.0191385, 0.0191891, 0.0192229, 0.0192489", \
+            "0.0199565, 0.0201608, 0.0202256, 0.020287, 0.0203388, 0.0203772, 0.0204047" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0189307, 0.0192179, 0.019272, 0.0193182, 0.0193597, 0.0193993, 0.01944", \
+            "0.0186303, 0.0189134, 0.018967, 0.0190138, 0.0190552, 0.019095, 0.0191358", \
+            "0.0184909, 0.0187726, 0.0188269, 0.0188709, 0.0189123, 0.0189518, 0.0189927", \
+            "0.018398, 0.0186786, 0.0187374, 0.0187886, 0.0188376, 0.0188783, 0.0189195", \
+            "0.018496, 0.0187737, 0.0188361, 0.0188891, 0.0189334, 0.018975, 0.0190164", \
+            "0.0190504, 0.0193206, 0.0193888, 0.0194477, 0.0194944, 0.0195395, 0.0195826", \
+            "0.0205982, 0.0208453, 0.0209188, 0.0209861, 0.0210455, 0.0210952, 0.0211401" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0178262, 0.0180753, 0.0181334, 0.0181785, 0.0182084, 0.0182246, 0.0182273", \
+            "0.0175221, 0.0177693, 0.0178273, 0.0178732, 0.0179053, 0.0179232, 0.0179287", \
+            "0.017425, 0.0176703, 0.0177281, 0.0177715, 0.0178042, 0.0178245, 0.0178326", \
+            "0.017392, 0.0176329, 0.017694, 0.017746, 0.0177918, 0.0178165, 0.0178292", \
+            "0.0175425, 0.0177744, 0.0178361, 0.017887, 0.0179183, 0.0179486, 0.0179694", \
+            "0.01812, 0.0183374, 0.0184027, 0.0184619, 0.0185063, 0.0185439, 0.0185718", \
+            "0.0196403, 0.0198354, 0.0199013, 0.0199662, 0.0200163, 0.0200612, 0.0200967" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0184455, 0.0187078, 0.0187498, 0.0187817, 0.018807, 0.0188287, 0.0188507", \
+            "0.0180851, 0.018348, 0.0183918, 0.0184254, 0.0184514, 0.018474, 0.0184968", \
+            "0.0179072, 0.0181713, 0.0182163, 0.0182481, 0.0182742, 0.0182974, 0.018321", \
+            "0.0177837, 0.0180503, 0.0181006, 0.0181389, 0.0181673, 0.0181924, 0.0182172", \
+            "0.0178668, 0.0181352, 0.018193, 0.0182412, 0.0182847, 0.0183126, 0.0183395", \
+            "0.0184199, 0.0186835, 0.0187488, 0.0188034, 0.0188443, 0.018879, 0.0189094", \
+            "0.0199823, 0.0202271, 0.0202997, 0.0203641, 0.0204223, 0.0204644, 0.0204999" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00455842;
-      rise_capacitance : 0.00455842;
-      rise_capacitance_range (0.00388068, 0.0046293);
-      fall_capacitance : 0.0044776;
-      fall_capacitance_range (0.00374563, 0.00464634);
+      capacitance : 0.00367237;
+      rise_capacitance : 0.0036039;
+      rise_capacitance_range (0.00329262, 0.00537647);
+      fall_capacitance : 0.00374083;
+      fall_capacitance_range (0.00324503, 0.00553346);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00477218;
-      rise_capacitance : 0.00477218;
-      rise_capacitance_range (0.00409737, 0.00477655);
-      fall_capacitance : 0.00457125;
-      fall_capacitance_range (0.00344653, 0.00477649);
+      capacitance : 0.00359674;
+      rise_capacitance : 0.00380202;
+      rise_capacitance_range (0.00341133, 0.00564404);
+      fall_capacitance : 0.00339147;
+      fall_capacitance_range (0.00319319, 0.00562401);
     }
   }
 }

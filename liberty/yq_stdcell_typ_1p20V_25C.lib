@@ -1,7 +1,7 @@
 /* yq_stdcell_typ_1p20V_25C: yq cells at mos_tt, 1.20 V, 25 C; written by 'yaqa char liberty' */
 
 library (yq_stdcell_typ_1p20V_25C) {
-  comment : "yaqa char: ngspice on each cell's extracted netlist with parasitics; input edges shaped like a kit inverter chain's";
+  comment : "yaqa char: ngspice on each cell's netlist; input edges shaped like a kit inverter chain's";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -31,11 +31,31 @@ library (yq_stdcell_typ_1p20V_25C) {
     voltage : 1.20;
   }
   default_operating_conditions : yq_stdcell_typ_1p20V_25C;
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  power_lut_template (POWER_7x7ds1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  power_lut_template (passive_POWER_7x1ds1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (yq_inv_1) {
     area : 12.7008;
@@ -111,15 +131,44 @@ library (yq_stdcell_typ_1p20V_25C) {
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00513669, 0.00540734, 0.00544837, 0.00547829, 0.00549917, 0.00551253, 0.00552115", \
+            "0.00485651, 0.00512739, 0.00521948, 0.00530692, 0.00537921, 0.00543209, 0.00546897", \
+            "0.00491636, 0.00504307, 0.00512196, 0.00521045, 0.00529769, 0.00537133, 0.00542611", \
+            "0.0052229, 0.00509357, 0.0051104, 0.00515623, 0.00522438, 0.00530132, 0.00537034", \
+            "0.00608256, 0.00552992, 0.00541381, 0.0053324, 0.00529678, 0.00530977, 0.00535015", \
+            "0.00815736, 0.00690059, 0.00653896, 0.0061945, 0.00589943, 0.00568621, 0.00556066", \
+            "0.0128256, 0.0104326, 0.00963709, 0.00880072, 0.00797422, 0.00723158, 0.00662888" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00567828, 0.00591398, 0.00594452, 0.00596605, 0.00598058, 0.00599009, 0.00599617", \
+            "0.00531641, 0.00566951, 0.00575896, 0.00583481, 0.0058928, 0.00593266, 0.00595909", \
+            "0.00532507, 0.00556257, 0.00565976, 0.00575014, 0.00582756, 0.00588667, 0.00592817", \
+            "0.00557466, 0.00555208, 0.00560729, 0.00568238, 0.00576264, 0.00583343, 0.00588907", \
+            "0.00636556, 0.00589181, 0.0058207, 0.00579066, 0.00579965, 0.00583754, 0.0058802", \
+            "0.0083475, 0.00711962, 0.00679707, 0.00651026, 0.00628652, 0.00614137, 0.00606349", \
+            "0.0128659, 0.0104362, 0.0096541, 0.0088621, 0.00811587, 0.00747842, 0.00698581" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0048742;
-      rise_capacitance : 0.0048742;
-      rise_capacitance_range (0.00363527, 0.00488262);
-      fall_capacitance : 0.00481989;
-      fall_capacitance_range (0.00357335, 0.00488299);
+      capacitance : 0.00378391;
+      rise_capacitance : 0.00383478;
+      rise_capacitance_range (0.00362844, 0.00577147);
+      fall_capacitance : 0.00373304;
+      fall_capacitance_range (0.00356078, 0.00576539);
     }
   }
   cell (yq_nand2_1) {
@@ -261,24 +310,82 @@ library (yq_stdcell_typ_1p20V_25C) {
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0228723, 0.02321, 0.0232733, 0.0233185, 0.0233482, 0.0233664, 0.0233776", \
+            "0.0223462, 0.0226784, 0.0227438, 0.0227924, 0.022825, 0.022846, 0.0228584", \
+            "0.0222416, 0.022571, 0.0226475, 0.0227211, 0.0227679, 0.0227911, 0.0228061", \
+            "0.0223688, 0.0226893, 0.0227686, 0.0228419, 0.0228988, 0.0229267, 0.0229449", \
+            "0.0230473, 0.0233501, 0.0234346, 0.0235124, 0.0235753, 0.0236115, 0.0236354", \
+            "0.0249364, 0.0252072, 0.0252944, 0.0253816, 0.0254688, 0.0255163, 0.0255486", \
+            "0.0294034, 0.029627, 0.0297132, 0.0297994, 0.0298936, 0.0299521, 0.0299941" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0220585, 0.0224144, 0.0224785, 0.0225255, 0.0225578, 0.0225792, 0.0225928", \
+            "0.0216035, 0.0219577, 0.022024, 0.0220739, 0.0221088, 0.0221317, 0.022147", \
+            "0.0215239, 0.0218783, 0.02195, 0.0220102, 0.0220486, 0.022074, 0.0220904", \
+            "0.0216587, 0.0220103, 0.0220904, 0.0221626, 0.0222386, 0.0222654, 0.022284", \
+            "0.0223037, 0.0226474, 0.0227326, 0.0228044, 0.0228656, 0.022901, 0.0229232", \
+            "0.0240871, 0.0244088, 0.0244986, 0.024569, 0.0246097, 0.0246527, 0.0246815", \
+            "0.0283673, 0.028624, 0.0287197, 0.0288051, 0.0288776, 0.0289299, 0.0289655" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.023121, 0.0234739, 0.0235459, 0.0236013, 0.0236423, 0.0236737, 0.023698", \
+            "0.0227288, 0.0230747, 0.0231523, 0.0232106, 0.0232537, 0.0232863, 0.0233118", \
+            "0.0226535, 0.0229928, 0.0230701, 0.0231295, 0.0231827, 0.0232176, 0.0232449", \
+            "0.0227939, 0.023124, 0.0232103, 0.0232988, 0.023378, 0.0234169, 0.023447", \
+            "0.0234744, 0.0237857, 0.0238759, 0.0239696, 0.0240697, 0.0241158, 0.0241498", \
+            "0.0253454, 0.0256271, 0.0257164, 0.0258046, 0.0258842, 0.0259376, 0.0259786", \
+            "0.0296968, 0.0299305, 0.0300173, 0.0301048, 0.0301917, 0.0302546, 0.0303031" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0233236, 0.0236797, 0.0237438, 0.0237909, 0.0238232, 0.0238439, 0.0238581", \
+            "0.0229272, 0.0232818, 0.0233473, 0.0233958, 0.0234302, 0.0234527, 0.0234673", \
+            "0.0227897, 0.0231452, 0.0232147, 0.0232724, 0.0233092, 0.0233329, 0.0233489", \
+            "0.0227507, 0.023105, 0.0231822, 0.023249, 0.0233164, 0.0233416, 0.0233589", \
+            "0.0230667, 0.0234156, 0.0234983, 0.0235703, 0.0236396, 0.0236728, 0.0236928", \
+            "0.0244053, 0.0247367, 0.024824, 0.024892, 0.0249314, 0.0249714, 0.0249974", \
+            "0.0281311, 0.0284121, 0.0285073, 0.0285907, 0.0286629, 0.0287117, 0.0287454" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00465701;
-      rise_capacitance : 0.00465402;
-      rise_capacitance_range (0.00383279, 0.00465671);
-      fall_capacitance : 0.00465701;
-      fall_capacitance_range (0.00420893, 0.00465748);
+      capacitance : 0.00376503;
+      rise_capacitance : 0.00369504;
+      rise_capacitance_range (0.00326504, 0.00553371);
+      fall_capacitance : 0.00383501;
+      fall_capacitance_range (0.00335261, 0.00553406);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00474635;
-      rise_capacitance : 0.00474635;
-      rise_capacitance_range (0.00423877, 0.00474876);
-      fall_capacitance : 0.00464941;
-      fall_capacitance_range (0.0042091, 0.00468692);
+      capacitance : 0.0040959;
+      rise_capacitance : 0.00430054;
+      rise_capacitance_range (0.00370218, 0.00562751);
+      fall_capacitance : 0.00389125;
+      fall_capacitance_range (0.00349354, 0.00542333);
     }
   }
   cell (yq_nor2_1) {
@@ -420,24 +527,82 @@ library (yq_stdcell_typ_1p20V_25C) {
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0234004, 0.023739, 0.0238227, 0.023891, 0.0239414, 0.023978, 0.0240041", \
+            "0.0230542, 0.0233888, 0.0234743, 0.0235426, 0.0235936, 0.0236306, 0.0236576", \
+            "0.0229487, 0.0232781, 0.0233654, 0.0234502, 0.0235106, 0.023548, 0.0235753", \
+            "0.0229325, 0.0232499, 0.0233361, 0.0234117, 0.0234707, 0.0235091, 0.023537", \
+            "0.0232867, 0.0235824, 0.0236642, 0.0237257, 0.0237453, 0.0237848, 0.0238111", \
+            "0.0247088, 0.0249753, 0.0250589, 0.0251284, 0.0251615, 0.0252047, 0.0252316", \
+            "0.0285021, 0.0287176, 0.028802, 0.0288853, 0.0289627, 0.0290162, 0.0290518" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.023383, 0.0237485, 0.0238126, 0.0238633, 0.0239045, 0.0239382, 0.0239684", \
+            "0.0229298, 0.0232927, 0.0233565, 0.02341, 0.023453, 0.0234881, 0.0235189", \
+            "0.0228012, 0.0231658, 0.0232389, 0.0233065, 0.0233554, 0.0233924, 0.0234242", \
+            "0.0228625, 0.0232246, 0.0232982, 0.0233505, 0.0233837, 0.023422, 0.0234556", \
+            "0.0234334, 0.0237901, 0.0238761, 0.0239561, 0.0240234, 0.024068, 0.0241035", \
+            "0.0251358, 0.0254776, 0.0255685, 0.0256484, 0.0257096, 0.02576, 0.0257998", \
+            "0.0292255, 0.0295197, 0.0296186, 0.0297078, 0.0297883, 0.0298459, 0.0298904" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.021931, 0.0222585, 0.022337, 0.0223985, 0.0224417, 0.0224694, 0.0224864", \
+            "0.0215381, 0.0218619, 0.0219423, 0.0220055, 0.0220505, 0.0220793, 0.0220975", \
+            "0.0215048, 0.0218243, 0.0219081, 0.0219883, 0.0220429, 0.022075, 0.0220943", \
+            "0.0216877, 0.021996, 0.0220822, 0.0221623, 0.022232, 0.0222672, 0.0222905", \
+            "0.0223808, 0.0226688, 0.0227561, 0.0228376, 0.0229116, 0.0229543, 0.0229819", \
+            "0.0241919, 0.0244483, 0.0245363, 0.0246279, 0.0247211, 0.0247721, 0.0248075", \
+            "0.0284204, 0.0286239, 0.0287077, 0.0287937, 0.0288754, 0.0289363, 0.0289808" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0227959, 0.0231399, 0.0231932, 0.0232313, 0.0232577, 0.0232758, 0.0232892", \
+            "0.0222373, 0.0225829, 0.0226368, 0.0226782, 0.0227073, 0.0227276, 0.0227423", \
+            "0.0220709, 0.0224207, 0.0224852, 0.02254, 0.0225732, 0.0225957, 0.0226115", \
+            "0.02211, 0.0224613, 0.0225306, 0.0225817, 0.0226309, 0.0226562, 0.0226753", \
+            "0.0226719, 0.02302, 0.0230974, 0.0231546, 0.0231874, 0.0232213, 0.0232435", \
+            "0.0243889, 0.0247166, 0.024806, 0.0248867, 0.0249592, 0.0250002, 0.025029", \
+            "0.0285466, 0.0288376, 0.0289291, 0.0290177, 0.029099, 0.0291514, 0.0291877" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00478929;
-      rise_capacitance : 0.00476881;
-      rise_capacitance_range (0.00443768, 0.00481833);
-      fall_capacitance : 0.00478929;
-      fall_capacitance_range (0.00407002, 0.00483235);
+      capacitance : 0.00409814;
+      rise_capacitance : 0.00408339;
+      rise_capacitance_range (0.00352232, 0.00563797);
+      fall_capacitance : 0.00411289;
+      fall_capacitance_range (0.00354243, 0.00577711);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00496628;
-      rise_capacitance : 0.00496628;
-      rise_capacitance_range (0.00471196, 0.00496854);
-      fall_capacitance : 0.00494563;
-      fall_capacitance_range (0.00381677, 0.00496878);
+      capacitance : 0.00401492;
+      rise_capacitance : 0.00433212;
+      rise_capacitance_range (0.00366321, 0.00589975);
+      fall_capacitance : 0.00369771;
+      fall_capacitance_range (0.00337496, 0.0058781);
     }
   }
 }

@@ -30,18 +30,48 @@ the test runner prints their failure and does not count it as failed.
   buffers before its pins are left out: there is no yq buffer cell.
 
 ## Characterization (yaqa brief, sections 4 and 8)
+- Cost: the brief's library (three combinational cells, seven flip-flops, two corners) is to regenerate its
+  Liberty within 15 minutes on 2 cores (spec char.bench.goal). Not met: `yaqa char bench --corner typ` of
+  2026-12-18 on 2 cores projects 5243 s, 5.8 times the goal (each flip-flop counted at sg13g2_dfrbp_1's
+  368.5 s a corner with 2 processes; the scan and set-and-reset cells will cost more). What costs most: the
+  constraint searches, 1313 of sg13g2_dfrbp_1's 1535 transients and 578 of its 668 CPU seconds (108 searches
+  of 4 to 13 rounds after both bracket ends, halving to 2 ps). Reaching the goal needs about 6 times less:
+  fewer rounds (a bracket from the neighbouring table point's result), shorter probes, or a stated
+  subset of the kit's index values for the constraint tables (committed table `char/reports/bench.txt`).
+- The sequential engine reads a flip-flop's `ff` group and characterizes one clock pin and at most one
+  asynchronous pin. Not built: a `next_state` that reads the state (yq_edff_1's enable), both `clear` and
+  `preset` (yq_dffrs_1), latches, and timing `when` conditions (the kit's multiplexer cells); the kit's
+  scan cells are refused by the kit reader.
+- Kit comparison (`yaqa char kit`, committed table `char/reports/kit_compare.txt`), entry types whose median
+  misses its band:
+  - case:char-kit-band-min_pulse_width -- sg13g2_dfrbp_1's minimum pulse widths: yaqa's are the cell's limit
+    (20 % push-out, as for setup), the kit's at slews of 0.51636 ns and more are 0.99 times a linear ramp's
+    full-swing time (0.852, 2.085, 4.138 ns at 0.51636, 1.263, 2.5074 ns: a pulse that just reaches the rails).
+    Medians -1059 ps (typ) and -885 ps (slow) against the band of -30 .. 30 ps, no point above the kit's by
+    more than 0.4 ps (run of `yaqa char kit --corner all`, 2026-12-18).
+  - case:char-kit-band-rise_power -- sg13g2_nand2_1's rise_power: median 1.415 (typ) and 1.541
+    (slow) of the kit's, against the band of 0.8 .. 1.25 (same run); yaqa's grows with the load (0.0021 to
+    0.0026 pJ at the least slew for A), the kit's falls (0.0017 to 0.0014 pJ); its inverter and flip-flop agree
+    (medians 1.0). Not explained yet.
+- case:char-cap-range-width -- the capacitance ranges of the yq cells span 1.59 to 1.76 times their least value
+  (the 20 % to 80 % charge over the whole grid: at the slowest slews and light loads the output switches inside
+  that window and the Miller charge adds); the test bounds them at 1.6. The kit's sg13g2_inv_1 ranges span
+  1.27 times; yaqa's characterization of that cell spans 1.63 (run of 2026-12-18).
 - The independent-simulation tests (`char-indep-*`) judge the typ Liberty only; the slow Liberty is checked by
   `yaqa char check` alone (regeneration, and each cell's first arc, A->Y, re-simulated).
 - They cannot tell a swap of two Liberty entries whose values lie within twice their tolerance (delays and
-  transitions 4 %, capacitance 10 %, leakage 5 %); their output lists each such pair. In their run of 2026-12-18
-  (`tclsh tests/run.tcl 'char-indep-*'` on the Liberty of the redrawn pins): rise and fall capacitance differ by 0.1
-  to 2.1 % on every pin (halving one is caught: `char-indep-halved` halves
-  yq_nand2_1's B rise_capacitance); the A and B arcs differ by 2.3 % at most on yq_nand2_1 and 3.0 % on yq_nor2_1
-  at the bench's points (both arcs run through the cell's two-inverter output buffer), so a swap of the two arcs
-  is not seen (known miss below); cell_rise and cell_fall differ by less than 8 % at some of its points on
-  yq_nand2_1 and yq_nor2_1, and at the stated load on yq_inv_1; of the six pairs of leakage states, yq_nand2_1's
-  differ by more than 10 % only for !A&!B against A&B (10.4 %: the planted swap, caught), yq_nor2_1's only for
-  !A&!B and !A&B against A&B (11.9 %, 16.0 %).
+  transitions 4 %, capacitance 10 %, internal power 10 %, leakage 5 %); their output lists each such pair.
+  In their run of 2026-12-18 (`tclsh tests/run.tcl 'char-indep-*'` on the Liberty regenerated that day,
+  with internal power and the 20 % to 80 % pin capacitance): rise and fall capacitance differ by 0.7 to 17.2 %
+  on the pins (halving one is caught: `char-indep-halved` halves yq_nand2_1's B rise_capacitance); the A and B
+  arcs differ by 2.3 % at most on yq_nand2_1 and 2.9 % on yq_nor2_1 at the bench's points (both arcs run
+  through the cell's two-inverter output buffer), so a swap of the two arcs is not seen (case:char-indep-ab-swapped
+  below); cell_rise and cell_fall differ by less than 8 % at some of its points on yq_nand2_1 and yq_nor2_1, and
+  at the stated load on yq_inv_1; rise_power and fall_power differ by less than 20 % at every point of every
+  cell, so a swap of the two is not seen by this bench (the kit comparison sees one on sg13g2_dfrbp_1, whose
+  clear arcs and passive groups have a scalar zero on one side: `char-kit-power-swapped`); of the six pairs of
+  leakage states, yq_nand2_1's differ by more than 10 % only for !A&!B against A&B (the planted swap, caught),
+  yq_nor2_1's only for !A&!B and !A&B against A&B.
 
 ## Block sign-off (yaqa brief, section 8.5)
 - Corner-RC pairs: typ with the kit's `IHP_rcx_patterns.rules` (the flow's own RCX rules), slow with the kit's
@@ -105,3 +135,8 @@ to the run: a find that goes or comes fails it.
 - case:char-indep-ab-swapped -- the A and B arcs of yq_nand2_1 swapped in the typ Liberty: at the independent
   bench's points the two arcs differ by 2.3 % at most, inside its 4 % tolerance, so it cannot tell them apart
   (see Characterization).
+- case:char-kit-band-min_pulse_width, case:char-kit-band-rise_power -- the kit comparison's entry types whose
+  median misses its band (sg13g2_dfrbp_1's minimum pulse widths; sg13g2_nand2_1's rise_power): see
+  Characterization.
+- case:char-cap-range-width -- the yq cells' capacitance ranges span more than 1.6 times their least value: see
+  Characterization.
