@@ -179,8 +179,8 @@ proc yaqa::char::kit_record {name corner dir} {
 # corner, in run folder DIR: a combinational cell's tables from one table
 # deck an arc and slew and its leakage from one deck; a flip-flop's from
 # probes (yaqa::char::seq). Returns a dict corner name -> library dict for
-# yaqa::char::liberty::write (COMMENT heads it), each cell's data with the
-# number of ngspice transients or operating points it took (key runs).
+# yaqa::char::liberty::write (COMMENT heads it). What the runs cost is
+# counted in yaqa::char::bench's tally.
 proc yaqa::char::characterize {recs corners dir {comment ""}} {
     bench::setup $dir
     set shapes [shapes $corners $dir]

@@ -713,23 +713,17 @@ proc yaqa::char::kit::Share {word fns} {
 # pins only (not the state names of an ff).
 proc yaqa::char::kit::Functions {tree cell} {
     set what "library [join [dict get $tree args]]"
-    set body [dict get [cell_group $tree $cell $what] body]
-    set ins {}
+    set pins [Pins $cell [dict get [cell_group $tree $cell $what] body]]
+    set ins [dict keys [dict filter $pins script {p a} {expr {[dict get $a direction] eq "input"}}]]
     set fns {}
-    foreach st $body {
-        if {[dict get $st type] ne "group" || [dict get $st name] ne "pin"} continue
-        set pb [dict get $st body]
-        foreach p [dict get $st args] {
-            set dir [yaqa::char::liberty::attr $pb direction]
-            set fn [yaqa::char::liberty::attr $pb function]
-            if {$dir eq "input"} { lappend ins $p }
-            if {$dir eq "output" && $fn ne ""} { dict set fns $p [yaqa::char::logic::parse $fn] }
-        }
-    }
-    dict for {p t} $fns {
+    dict for {p a} $pins {
+        if {[dict get $a direction] ne "output"} continue
+        set t [yaqa::char::logic::parse [dict get $a function]]
+        set comb 1
         foreach v [yaqa::char::logic::vars $t] {
-            if {$v ni $ins} { dict unset fns $p; break }
+            if {$v ni $ins} { set comb 0; break }
         }
+        if {$comb} { dict set fns $p $t }
     }
     return $fns
 }

@@ -697,8 +697,7 @@ proc yaqa::char::seq::Runner {dir prefix rec corner shape probes round} {
 
 # cell_data -- the Liberty data of flip-flop REC at CORNER (see
 # yaqa::char::liberty::write), every figure from probes in run folder DIR
-# with the corner's input edges SHAPE. Also returns, under key 'runs', the
-# number of probes and decks it ran.
+# with the corner's input edges SHAPE.
 proc yaqa::char::seq::cell_data {rec corner shape dir} {
     set r [roles $rec]
     set cell [dict get $rec name]
@@ -707,7 +706,6 @@ proc yaqa::char::seq::cell_data {rec corner shape dir} {
     set slews [yaqa::spec::get char.slews]
     set loads [yaqa::spec::get char.loads]
     set ns [llength $slews]; set nl [llength $loads]
-    set ck [dict get $r clock]
     set pre ${cell}_$cn
     # -- the tables, the passive edges and the leakage: one batch of probes
     set probes {}
@@ -745,7 +743,6 @@ proc yaqa::char::seq::cell_data {rec corner shape dir} {
     set w0 [clock milliseconds]
     set res [yaqa::char::probe::run $dir ${pre}_tab $rec $corner $shape $probes "$cell tables, passive edges and leakage"]
     Cost $cell tables $c0 $w0
-    set nprobes [llength $probes]
     # -- the constraint searches
     set ss [searches $rec $r]
     yaqa::util::progress "$cell at $cn: [dict size $ss] constraint searches"
@@ -758,11 +755,10 @@ proc yaqa::char::seq::cell_data {rec corner shape dir} {
     Cost $cell searches $c0 $w0
     set L {}
     dict for {id f} $found {
-        incr nprobes [dict get $f probes]
         lappend L "$id: [format %.5g [dict get $f value]] ns after [dict get $f rounds] rounds, bracket [lmap x [dict get $f bracket] {format %.5g $x}]; [join [lmap t [dict get $f trace] {lassign $t k x m; format "r%d %.5g:%s" $k $x [expr {$m eq "" ? "-" : [format %.3g $m]}]}] { }]"
     }
     yaqa::util::spit [file join $dir ${pre}_searches.txt] "[join $L \n]\n"
-    return [Assemble $rec $r $corner $res $found $pstates $lstates $nprobes]
+    return [Assemble $rec $r $corner $res $found $pstates $lstates]
 }
 
 # Cost -- add to costs(CELL,PART) the transients, CPU seconds and wall
@@ -780,7 +776,7 @@ proc yaqa::char::seq::Cost {cell part c0 w0} {
 
 # Assemble -- the Liberty data of a flip-flop from its probes' results RES,
 # the searches' results FOUND and the states measured.
-proc yaqa::char::seq::Assemble {rec r corner res found pstates lstates nprobes} {
+proc yaqa::char::seq::Assemble {rec r corner res found pstates lstates} {
     set cell [dict get $rec name]
     set vdd [dict get $corner vdd]
     set slews [yaqa::spec::get char.slews]
@@ -952,7 +948,7 @@ proc yaqa::char::seq::Assemble {rec r corner res found pstates lstates nprobes} 
     }
     return [dict create area [dict get $rec area] footprint [dict get $rec footprint] \
                 leakage $leak cell_leakage [yaqa::char::cell_leakage $leak] pins $pins arcs $arcs \
-                power $power ff [dict get $rec ff] runs $nprobes]
+                power $power ff [dict get $rec ff]]
 }
 
 # Bits -- the number of a string of bits, the first the most significant.
