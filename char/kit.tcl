@@ -143,9 +143,10 @@ proc yaqa::char::kit::subckt {name} {
 # describe -- the logic of kit cell NAME at CORNER (record or name), read
 # from the logic statements of the kit's Liberty and the port order of its
 # CDL: a dict name, source, inputs, outputs, ports, functions, clocks, ff,
-# latch, footprint, area (see the keys below). Cells with a latch, a
-# statetable, a test_cell, three-state or bidirectional pins or a group this
-# reader does not know are bad input (not supported yet), as is an unknown cell.
+# latch, footprint, area (see the keys below). A scan cell's test_cell group
+# is not read (see CheckGroups). Cells with a latch, a statetable,
+# three-state or bidirectional pins or a group this reader does not know are
+# bad input (not supported yet), as is an unknown cell.
 proc yaqa::char::kit::describe {name corner} {
     set lib [liberty_path $corner]
     set cell [cell_group [tree $lib] $name $lib]
@@ -200,15 +201,19 @@ proc yaqa::char::kit::describe {name corner} {
 }
 
 # CheckGroups -- bad input if the cell group's body holds a group that
-# describe cannot read (latch, statetable, test_cell, bus, bundle ...).
+# describe cannot read (latch, statetable, bus, bundle ...). A scan cell's
+# test_cell group is passed over: it describes the cell in test mode for
+# scan-chain tools (sg13g2_sdfrbp_1's: next_state D alone), while the cell's
+# own ff group holds its whole function (next_state (SCE*SCD)+(!SCE*D)),
+# which is what is characterized.
 proc yaqa::char::kit::CheckGroups {name body} {
     foreach st $body {
         if {[dict get $st type] ne "group"} continue
         set g [dict get $st name]
         switch -- $g {
-            pin - ff - leakage_power { }
-            latch - statetable - test_cell {
-                yaqa::util::fail "cell $name has a $g group: latches, state tables and test (scan) cells are not supported yet"
+            pin - ff - leakage_power - test_cell { }
+            latch - statetable {
+                yaqa::util::fail "cell $name has a $g group: latches and state tables are not supported yet"
             }
             default {
                 yaqa::util::fail "cell $name has a '$g' group that this reader does not know (multi-bit cells are not supported yet)"
@@ -801,8 +806,12 @@ proc yaqa::char::kit::Index {entries what} {
 # with a when that no kit key has matches the kit entry of the same base
 # (the key without its when) whose when holds whenever ours does (over the
 # assignments that the kit cell's combinational functions FNS allow, see
-# 'Allowed') and is the smallest such, else the kit's entry of that base
-# without a when.
+# 'Allowed') and is the smallest such; else, for a passive internal_power
+# group (no related pin: a flip-flop input's, whose states name Q), the
+# kit's entry of that base without a when. A state group of a timing arc
+# or of an arc's internal power that the kit does not write is matched by
+# none (group by group: never by the kit's default group, which holds
+# another state's tables).
 proc yaqa::char::kit::Match {mine theirs fns} {
     set bybase {}
     foreach key [dict keys $theirs] {
@@ -824,7 +833,8 @@ proc yaqa::char::kit::Match {mine theirs fns} {
         if {$best ne ""} {
             set i [lsearch -exact $key $w]
             dict set out $key [lreplace $key $i $i $best]
-        } elseif {[dict exists $theirs $base]} {
+        } elseif {[dict exists $theirs $base] && [lindex $key 1] eq "-"
+                  && [lindex [dict get $mine $key] 0] in {rise_power fall_power}} {
             dict set out $key $base
         }
     }

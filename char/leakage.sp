@@ -1,4 +1,4 @@
-* yaqa char -- leakage bench (template; yaqa::char::bench fills in its keys, the words between at-signs).
+* yaqa char -- leakage bench (template; yaqa::char::comb fills in its keys, the words between at-signs).
 * @CELL@ at corner @CORNER@ (@MODEL@, @VDD@ V, @TEMP@ C): a DC operating point
 * for each input state; prints the supply current, each input source's
 * current and each output's level as 'LEAK' lines.

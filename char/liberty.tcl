@@ -1,17 +1,24 @@
 # liberty.tcl -- yaqa::char::liberty: writing, reading and comparing Liberty.
-# This is yaqa's one Liberty reader: every stage that reads a Liberty file
-# (the characterization gate, the Verilog writer, the block's sign-off) calls
-# readfile (or parse), then group, attr, table or figures on the tree.
+# Its reader is yaqa's one Liberty parser: every stage that reads a Liberty
+# file (the characterization gate, the Verilog writer, the kit comparison,
+# the block's sign-off) calls readfile (or parse) and reads the tree it
+# gives with the procedures below; the kit's figures are keyed for the
+# comparison by char/kit.tcl, which goes through the tree itself.
 #
 # write     a library dict (from the characterizer) -> Liberty text, laid out
 #           like sg13g2_stdcell's Liberty files;
 # parse     Liberty text -> a tree of statements (garbled text is bad input);
 # readfile  parse a file;
-# group / attr   a group or a simple attribute of a statement body;
+# groups / group / attr   the groups or a simple attribute of a statement
+#           body;
+# pingroups every group of a kind (timing, internal_power) of a cell's pins:
+#           the one walk from a cell to its arcs, under timings and table;
+# Table     the one reader of a table group (index_1, index_2, values), under
+#           table, gtable and figures;
 # figures   the tree -> every figure as a flat dict NAME -> {value kind}, kind
 #           one of time (ns), number or text; every number of every table;
-# table / interp / at   one NLDM table of a tree, bilinear interpolation in
-#           it, its value at a grid point;
+# table / gtable / interp / at   one table of a cell's arc or of a timing
+#           group, bilinear interpolation in it, its value at a grid point;
 # compare / within / worst   committed figures against regenerated ones.
 
 namespace eval yaqa::char::liberty {}
@@ -52,6 +59,20 @@ proc yaqa::char::liberty::when {ins bits} {
     return [join $terms &]
 }
 
+# sdf_cond -- the Liberty 'sdf_cond' string of the state BITS of the inputs
+# INS (as 'when' takes them), as the kit writes it for sg13g2_o21ai_1's
+# state group: "(A1 == 1'b0 && A2 == 1'b1)".
+proc yaqa::char::liberty::sdf_cond {ins bits} {
+    if {[llength $ins] != [string length $bits]} {
+        error "sdf_cond: [string length $bits] bits for inputs [join $ins {, }]"
+    }
+    set terms {}
+    foreach p $ins b [split $bits {}] {
+        lappend terms "$p == 1'b$b"
+    }
+    return "([join $terms { && }])"
+}
+
 # ---- writing -----------------------------------------------------------------
 
 # write -- Liberty text of one library. LIB is a dict:
@@ -59,8 +80,10 @@ proc yaqa::char::liberty::when {ins bits} {
 #   cells: dict cell -> {area footprint leakage {when power ...}
 #          cell_leakage pins {pin {attr value ...}} arcs {timing ...}
 #          power {internal power ...} ff {...}}
-#   a timing is {from to type sense tables}: the group of pin TO with
-#   related_pin FROM and timing_type TYPE (sense "" writes none); its
+#   a timing is {from to type sense tables ?when? ?sdf_cond?}: the group
+#   of pin TO with related_pin FROM and timing_type TYPE (sense "" writes
+#   none; when and sdf_cond, where given and not "", the state of the other
+#   inputs the group holds for, in the kit's order of statements); its
 #   tables a dict kind -> table; a table is {template index_1 index_2
 #   values} (values a list of rows; a 1-D table has no index_2, the
 #   template 'scalar' one value and no index);
@@ -185,8 +208,14 @@ proc yaqa::char::liberty::cell_text {cell d} {
             if {[dict get $arc to] ne $pin} continue
             lappend L "      timing () \{"
             lappend L "        related_pin : \"[dict get $arc from]\";"
+            if {[dict exists $arc sdf_cond] && [dict get $arc sdf_cond] ne ""} {
+                lappend L "        sdf_cond : \"[dict get $arc sdf_cond]\";"
+            }
             if {[dict get $arc sense] ne ""} { lappend L "        timing_sense : [dict get $arc sense];" }
             lappend L "        timing_type : [dict get $arc type];"
+            if {[dict exists $arc when] && [dict get $arc when] ne ""} {
+                lappend L "        when : \"[dict get $arc when]\";"
+            }
             dict for {kind tab} [dict get $arc tables] {
                 lappend L {*}[table_text $kind $tab "        "]
             }
@@ -392,18 +421,11 @@ proc yaqa::char::liberty::figures {tree} {
     return $out
 }
 
-# Walk -- collect the figures below one group (see figures).
+# Walk -- collect the figures below one group (see figures): its simple
+# attributes, its index and range values, each value of its table (Table),
+# and those of the groups in it.
 proc yaqa::char::liberty::Walk {body prefix outVar what} {
     upvar 1 $outVar out
-    set i1 {}; set i2 {}
-    foreach st $body {
-        if {[dict get $st type] eq "complex" && [dict get $st name] eq "index_1"} {
-            set i1 [numbers [join [dict get $st args] ,] $what]
-        }
-        if {[dict get $st type] eq "complex" && [dict get $st name] eq "index_2"} {
-            set i2 [numbers [join [dict get $st args] ,] $what]
-        }
-    }
     set timekind [regexp {/(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|fall_constraint)\([^/]*\)$} $prefix]
     set constraint [regexp {/(rise_constraint|fall_constraint)\([^/]*\)$} $prefix]
     lassign [expr {$constraint ? {constrained related} : {slew load}}] n1 n2
@@ -428,35 +450,24 @@ proc yaqa::char::liberty::Walk {body prefix outVar what} {
             }
             complex {
                 set name [dict get $st name]
-                set vk [expr {$timekind ? "time" : "number"}]
-                if {$name eq "values" && ![llength $i1]} {
-                    # a scalar table: one value
-                    set vals [numbers [join [dict get $st args] ,] $what]
-                    if {[llength $vals] != 1} {
-                        yaqa::util::fail "garbled Liberty $what line [dict get $st line]: [llength $vals] values in a table without index"
-                    }
-                    dict set out "$prefix/values" [list [lindex $vals 0] $vk]
-                } elseif {$name eq "values" && ![llength $i2]} {
-                    # a 1-D table: one row over index_1
-                    set vals [numbers [join [dict get $st args] ,] $what]
-                    if {[llength [dict get $st args]] != 1 || [llength $vals] != [llength $i1]} {
-                        yaqa::util::fail "garbled Liberty $what line [dict get $st line]: [llength $vals] values for [llength $i1] index_1 values"
-                    }
-                    foreach v $vals s $i1 {
-                        dict set out "$prefix/values\[$n1=$s\]" [list $v $vk]
-                    }
-                } elseif {$name eq "values"} {
-                    set rows [dict get $st args]
-                    if {[llength $rows] != [llength $i1]} {
-                        yaqa::util::fail "garbled Liberty $what line [dict get $st line]: [llength $rows] rows for [llength $i1] index_1 values"
-                    }
-                    foreach row $rows s $i1 {
-                        set vals [numbers $row $what]
-                        if {[llength $vals] != [llength $i2]} {
-                            yaqa::util::fail "garbled Liberty $what line [dict get $st line]: [llength $vals] values for [llength $i2] index_2 values"
+                if {$name eq "values"} {
+                    set vk [expr {$timekind ? "time" : "number"}]
+                    set tab [Table $body $what]
+                    set i1 [dict get $tab index_1]
+                    set i2 [dict get $tab index_2]
+                    if {![llength $i1]} {
+                        # a scalar table: one value
+                        dict set out "$prefix/values" [list [lindex [dict get $tab values] 0 0] $vk]
+                    } elseif {![llength $i2]} {
+                        # a 1-D table: one row over index_1
+                        foreach v [lindex [dict get $tab values] 0] s $i1 {
+                            dict set out "$prefix/values\[$n1=$s\]" [list $v $vk]
                         }
-                        foreach v $vals c $i2 {
-                            dict set out "$prefix/values\[$n1=$s,$n2=$c\]" [list $v $vk]
+                    } else {
+                        foreach row [dict get $tab values] s $i1 {
+                            foreach v $row c $i2 {
+                                dict set out "$prefix/values\[$n1=$s,$n2=$c\]" [list $v $vk]
+                            }
                         }
                     }
                 } elseif {$name in {index_1 index_2} || [string match *_range $name]} {
@@ -473,17 +484,77 @@ proc yaqa::char::liberty::Walk {body prefix outVar what} {
     }
 }
 
-# group -- the first group NAME(args) in BODY (a statement list: a group's
+# Table -- the table held by the statements BODY of a table group
+# (cell_rise, rise_constraint, rise_power ...): a dict index_1, index_2
+# (each {} where the group has none) and values, a list of rows of numbers:
+# for a scalar table (no index_1) one row of one value, for a one-index
+# table one row over index_1, else one row a value of index_1 over index_2.
+# A number that is not one, a count of rows or values that does not match
+# its index, or no values at all is bad input; WHAT names the library.
+proc yaqa::char::liberty::Table {body what} {
+    set out [dict create index_1 {} index_2 {}]
+    set vst ""
+    foreach st $body {
+        if {[dict get $st type] ne "complex"} continue
+        set n [dict get $st name]
+        if {$n in {index_1 index_2}} {
+            dict set out $n [numbers [join [dict get $st args] ,] $what]
+        } elseif {$n eq "values"} {
+            set vst $st
+        }
+    }
+    if {$vst eq ""} { yaqa::util::fail "garbled Liberty $what: a table without values" }
+    set line [dict get $vst line]
+    set args [dict get $vst args]
+    set i1 [dict get $out index_1]
+    set i2 [dict get $out index_2]
+    if {![llength $i1]} {
+        set vals [numbers [join $args ,] $what]
+        if {[llength $vals] != 1} {
+            yaqa::util::fail "garbled Liberty $what line $line: [llength $vals] values in a table without index"
+        }
+        dict set out values [list $vals]
+    } elseif {![llength $i2]} {
+        set vals [numbers [join $args ,] $what]
+        if {[llength $args] != 1 || [llength $vals] != [llength $i1]} {
+            yaqa::util::fail "garbled Liberty $what line $line: [llength $vals] values for [llength $i1] index_1 values"
+        }
+        dict set out values [list $vals]
+    } else {
+        if {[llength $args] != [llength $i1]} {
+            yaqa::util::fail "garbled Liberty $what line $line: [llength $args] rows for [llength $i1] index_1 values"
+        }
+        set rows {}
+        foreach row $args {
+            set vals [numbers $row $what]
+            if {[llength $vals] != [llength $i2]} {
+                yaqa::util::fail "garbled Liberty $what line $line: [llength $vals] values for [llength $i2] index_2 values"
+            }
+            lappend rows $vals
+        }
+        dict set out values $rows
+    }
+    return $out
+}
+
+# groups -- every group NAME(args) in BODY (a statement list: a group's
 # body, e.g. [dict get $tree body]) whose arguments, joined with commas,
-# match the glob PATTERN; the group's statement, or "" if there is none.
-proc yaqa::char::liberty::group {body name {pattern *}} {
+# match the glob PATTERN, in the file's order.
+proc yaqa::char::liberty::groups {body name {pattern *}} {
+    set out {}
     foreach st $body {
         if {[dict get $st type] eq "group" && [dict get $st name] eq $name
             && [string match $pattern [join [dict get $st args] ,]]} {
-            return $st
+            lappend out $st
         }
     }
-    return ""
+    return $out
+}
+
+# group -- the first of groups: the group's statement, or "" if there is
+# none.
+proc yaqa::char::liberty::group {body name {pattern *}} {
+    return [lindex [groups $body $name $pattern] 0]
 }
 
 # attr -- the value of the first simple attribute NAME in BODY (a statement
@@ -497,36 +568,49 @@ proc yaqa::char::liberty::attr {body name} {
     return ""
 }
 
-# table -- one NLDM table of a parsed library: dict {index_1 index_2 values}
-# (values a list of rows). KIND is cell_rise, cell_fall, rise_transition or
-# fall_transition of the GROUP timing (or rise_power or fall_power of the
-# group internal_power) of pin TO related to pin FROM; bad input if the
-# library lacks it.
+# pingroups -- every group GNAME (timing, internal_power ...) of every pin
+# of CELL in a parsed library, in the file's order: a list of {pin group}
+# (the pin's name and the group's statement); bad input if the library
+# lacks the cell. The one walk from a cell to its arcs.
+proc yaqa::char::liberty::pingroups {tree cell gname} {
+    set c [group [dict get $tree body] cell $cell]
+    if {$c eq ""} { yaqa::util::fail "Liberty library [join [dict get $tree args]] has no cell $cell" }
+    set out {}
+    foreach p [groups [dict get $c body] pin] {
+        foreach g [groups [dict get $p body] $gname] {
+            lappend out [list [lindex [dict get $p args] 0] $g]
+        }
+    }
+    return $out
+}
+
+# table -- one NLDM table of a parsed library: dict {sense index_1 index_2
+# values} (values a list of rows). KIND is cell_rise, cell_fall,
+# rise_transition or fall_transition of the GROUP timing (or rise_power or
+# fall_power of the group internal_power) of pin TO related to pin FROM:
+# the default group's (the one without 'when'), else the first state
+# group's that has one; bad input if the library lacks it or it has not
+# two indices.
 proc yaqa::char::liberty::table {tree cell from to kind {gname timing}} {
     set what "library [join [dict get $tree args]]"
     set c [group [dict get $tree body] cell $cell]
     if {$c eq ""} { yaqa::util::fail "Liberty $what has no cell $cell" }
-    set p [group [dict get $c body] pin $to]
-    if {$p eq ""} { yaqa::util::fail "Liberty $what: cell $cell has no pin $to" }
-    foreach t [dict get $p body] {
-        if {[dict get $t type] ne "group" || [dict get $t name] ne $gname} continue
-        if {[attr [dict get $t body] related_pin] ne $from} continue
-        set g [group [dict get $t body] $kind]
-        if {$g eq ""} break
-        set out [dict create sense [attr [dict get $t body] timing_sense]]
-        foreach st [dict get $g body] {
-            if {[dict get $st type] ne "complex"} continue
-            set n [dict get $st name]
-            if {$n in {index_1 index_2}} {
-                dict set out $n [numbers [join [dict get $st args] ,] $what]
-            } elseif {$n eq "values"} {
-                dict set out values [lmap r [dict get $st args] {numbers $r $what}]
-            }
+    if {[group [dict get $c body] pin $to] eq ""} { yaqa::util::fail "Liberty $what: cell $cell has no pin $to" }
+    # the default group (no when) first, then the state groups in order
+    set cands {}
+    set states {}
+    foreach pg [pingroups $tree $cell $gname] {
+        lassign $pg pin t
+        if {$pin ne $to || [attr [dict get $t body] related_pin] ne $from} continue
+        if {[attr [dict get $t body] when] eq ""} { lappend cands $t } else { lappend states $t }
+    }
+    foreach t [concat $cands $states] {
+        set tab [gtable [dict get $t body] $kind $what]
+        if {$tab eq ""} continue
+        foreach k {index_1 index_2} {
+            if {![llength [dict get $tab $k]]} { yaqa::util::fail "Liberty $what: $cell $from->$to $kind has no $k" }
         }
-        foreach k {index_1 index_2 values} {
-            if {![dict exists $out $k]} { yaqa::util::fail "Liberty $what: $cell $from->$to $kind has no $k" }
-        }
-        return $out
+        return [dict merge [dict create sense [attr [dict get $t body] timing_sense]] $tab]
     }
     yaqa::util::fail "Liberty $what: cell $cell has no $kind table for $from->$to"
 }
@@ -536,44 +620,27 @@ proc yaqa::char::liberty::table {tree cell from to kind {gname timing}} {
 # "combinational" where the group names none; bad input if the library
 # lacks the cell.
 proc yaqa::char::liberty::timings {tree cell} {
-    set what "library [join [dict get $tree args]]"
-    set c [group [dict get $tree body] cell $cell]
-    if {$c eq ""} { yaqa::util::fail "Liberty $what has no cell $cell" }
     set out {}
-    foreach p [dict get $c body] {
-        if {[dict get $p type] ne "group" || [dict get $p name] ne "pin"} continue
-        foreach t [dict get $p body] {
-            if {[dict get $t type] ne "group" || [dict get $t name] ne "timing"} continue
-            set b [dict get $t body]
-            set type [attr $b timing_type]
-            if {$type eq ""} { set type combinational }
-            lappend out [dict create pin [lindex [dict get $p args] 0] related [attr $b related_pin] \
-                             type $type sense [attr $b timing_sense] body $b]
-        }
+    foreach pg [pingroups $tree $cell timing] {
+        lassign $pg pin t
+        set b [dict get $t body]
+        set type [attr $b timing_type]
+        if {$type eq ""} { set type combinational }
+        lappend out [dict create pin $pin related [attr $b related_pin] type $type sense [attr $b timing_sense] body $b]
     }
     return $out
 }
 
 # gtable -- the table KIND (cell_rise, rise_constraint ...) of one timing
-# group's BODY (from timings) as a dict {index_1 index_2 values}, index_2
-# {} for a one-index table; "" when the group has no such table. WHAT
+# group's BODY (from timings or pingroups) as Table gives it: a dict
+# {index_1 index_2 values}, index_2 {} for a one-index table; "" when the
+# group has no such table. A table without index_1 is bad input. WHAT
 # names the group in messages.
 proc yaqa::char::liberty::gtable {body kind what} {
     set g [group $body $kind]
     if {$g eq ""} { return "" }
-    set out [dict create index_2 {}]
-    foreach st [dict get $g body] {
-        if {[dict get $st type] ne "complex"} continue
-        set n [dict get $st name]
-        if {$n in {index_1 index_2}} {
-            dict set out $n [numbers [join [dict get $st args] ,] $what]
-        } elseif {$n eq "values"} {
-            dict set out values [lmap r [dict get $st args] {numbers $r $what}]
-        }
-    }
-    foreach k {index_1 values} {
-        if {![dict exists $out $k]} { yaqa::util::fail "Liberty $what: $kind has no $k" }
-    }
+    set out [Table [dict get $g body] $what]
+    if {![llength [dict get $out index_1]]} { yaqa::util::fail "Liberty $what: $kind has no index_1" }
     return $out
 }
 

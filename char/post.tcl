@@ -44,7 +44,7 @@ proc yaqa::char::post::edge {rows vdd from to} {
 # ---- re-simulation of one arc -----------------------------------------------------
 
 # resim_deck -- write the re-simulation bench of the first arc of cell
-# DESC (yaqa::char::describe) at one corner; DRVNET is the netlist that
+# DESC (yaqa::char::cells::describe) at one corner; DRVNET is the netlist that
 # holds the driving cell (char.resim.driver): the cell's own NETLIST,
 # another yq cell's extracted netlist, or the kit's. A combinational cell's
 # other inputs are held as in the table bench, and the driver's input
@@ -55,7 +55,7 @@ proc yaqa::char::post::edge {rows vdd from to} {
 proc yaqa::char::post::resim_deck {dir desc corner netlist drvnet} {
     set cell [dict get $desc name]
     lassign [lindex [dict get $desc arcs] 0] in out
-    set map [yaqa::char::bench::corner_map $cell $corner $netlist]
+    set map [yaqa::char::pool::corner_map $cell $corner $netlist]
     set drv [yaqa::spec::get char.resim.driver]
     if {$drvnet eq $netlist} {
         set inc "* the driver is a $drv of the netlist above"
@@ -68,7 +68,7 @@ proc yaqa::char::post::resim_deck {dir desc corner netlist drvnet} {
     set ramp [yaqa::spec::num char.resim.driver_ramp]
     set win [yaqa::spec::num char.resim.window]
     set t1 [yaqa::spec::num char.lead]
-    set f yaqa::char::bench::fmt
+    set f yaqa::char::pool::fmt
     if {[dict size [dict get $desc ff]]} {
         lassign [ResimFF $desc $corner $nodes] nodes side pwl windows stop note
     } else {
@@ -101,9 +101,9 @@ proc yaqa::char::post::resim_deck {dir desc corner netlist drvnet} {
     dict set map STOP [$f $stop]
     dict set map STEP [yaqa::spec::get char.resim.step]
     dict set map WAVE $name.txt
-    dict set map PINS [yaqa::char::bench::pins $netlist $cell $nodes]
-    dict set map DRVPINS [yaqa::char::bench::pins $drvnet $drv [dict create A drv Y in VDD vdd VSS vss]]
-    yaqa::util::spit [file join $dir $name.sp] [yaqa::char::bench::template resim.sp $map]
+    dict set map PINS [yaqa::char::pool::pins $netlist $cell $nodes]
+    dict set map DRVPINS [yaqa::char::pool::pins $drvnet $drv [dict create A drv Y in VDD vdd VSS vss]]
+    yaqa::util::spit [file join $dir $name.sp] [yaqa::char::pool::template resim.sp $map]
     return [list $name.sp $name.txt [lmap w $windows {lmap t $w {expr {$t * 1e-9}}}]]
 }
 
@@ -136,7 +136,7 @@ proc yaqa::char::post::ResimFF {desc corner nodes} {
         yaqa::util::fail "[dict get $desc name]: the re-simulated arc (the first of char.[dict get $desc name].arcs) of a flip-flop starts at its clock, not at $in"
     }
     set vdd [dict get $corner vdd]
-    set f yaqa::char::bench::fmt
+    set f yaqa::char::pool::fmt
     set ramp [yaqa::spec::num char.resim.driver_ramp]
     set win [yaqa::spec::num char.resim.window]
     set t1 [yaqa::spec::num char.lead]
@@ -238,7 +238,7 @@ proc yaqa::char::post::judge {m tv rel abs} {
 # ---- function against the Verilog model ------------------------------------
 
 # stimulus_of -- the function check's stimulus of cell DESC
-# (yaqa::char::describe): ff_stimulus for a flip-flop, else stimulus of
+# (yaqa::char::cells::describe): ff_stimulus for a flip-flop, else stimulus of
 # its inputs.
 proc yaqa::char::post::stimulus_of {desc} {
     if {[dict size [dict get $desc ff]]} { return [ff_stimulus $desc] }
@@ -378,14 +378,14 @@ proc yaqa::char::post::Complement {levels} {
 }
 
 # func_deck -- write the ngspice function bench of cell DESC
-# (yaqa::char::describe, or a kit cell's description) at one corner
+# (yaqa::char::cells::describe, or a kit cell's description) at one corner
 # (every input driven by the stimulus STIM, every output loaded); returns
 # the deck's file name (func_CELL_CORNER.sp).
 proc yaqa::char::post::func_deck {dir desc corner netlist stim} {
     set cell [dict get $desc name]
     set outs [dict get $desc outputs]
     set vdd [dict get $corner vdd]
-    set f yaqa::char::bench::fmt
+    set f yaqa::char::pool::fmt
     set ramp [dict get $stim ramp]
     set load [yaqa::spec::get char.func.load]
     set nodes [dict create VDD vdd VSS vss]
@@ -412,7 +412,7 @@ proc yaqa::char::post::func_deck {dir desc corner netlist stim} {
         }
         incr k
     }
-    set map [yaqa::char::bench::corner_map $cell $corner $netlist]
+    set map [yaqa::char::pool::corner_map $cell $corner $netlist]
     dict set map INS [join [dict get $stim ins] {, }]
     dict set map OUTS [join $outs {, }]
     dict set map STIMULUS [dict get $stim what]
@@ -422,10 +422,10 @@ proc yaqa::char::post::func_deck {dir desc corner netlist stim} {
     dict set map LOADS [join $loads \n]
     dict set map STEP [$f [expr {$ramp / 10.0}]]
     dict set map STOP [$f [dict get $stim stop]]
-    dict set map PINS [yaqa::char::bench::pins $netlist $cell $nodes]
+    dict set map PINS [yaqa::char::pool::pins $netlist $cell $nodes]
     dict set map SAMPLES $samples
     set name func_${cell}_[dict get $corner name].sp
-    yaqa::util::spit [file join $dir $name] [yaqa::char::bench::template func.sp $map]
+    yaqa::util::spit [file join $dir $name] [yaqa::char::pool::template func.sp $map]
     return $name
 }
 
@@ -459,7 +459,7 @@ proc yaqa::char::post::spice_samples {deck log vdd n outs} {
 proc yaqa::char::post::verilog_samples {dir cell model stim outs} {
     set iverilog [yaqa::util::need_tool iverilog]
     set vvp [yaqa::util::need_tool vvp]
-    set f yaqa::char::bench::fmt
+    set f yaqa::char::pool::fmt
     set ins [dict get $stim ins]
     set ev {}
     lappend ev [list 0.0 [join [lmap pin $ins v [dict get $stim init] {string cat "$pin = 1'b$v;"}] " "]]
@@ -485,7 +485,7 @@ proc yaqa::char::post::verilog_samples {dir cell model stim outs} {
     set map [dict create CELL $cell INS [join $ins {, }] OUTS [join $outs {, }] \
                  CONN [join $conn {, }] STIM [join $stim_lines \n]]
     set tb [file join $dir func_tb_$cell.v]
-    yaqa::util::spit $tb [yaqa::char::bench::template func_tb.v $map]
+    yaqa::util::spit $tb [yaqa::char::pool::template func_tb.v $map]
     set exe [file join $dir func_tb_$cell.vvp]
     set rc [yaqa::util::run $dir iverilog_$cell.out $iverilog -gspecify -o $exe $model $tb]
     set log [yaqa::util::text [file join $dir iverilog_$cell.out]]

@@ -136,7 +136,7 @@ proc yaqa::char::probe::pwl {shape vdd v0 edges} {
 # Meas -- the control lines of one measurement, and the expression echoed
 # for it.
 proc yaqa::char::probe::Meas {m vdd} {
-    set f yaqa::char::bench::fmt
+    set f yaqa::char::pool::fmt
     set kind [lindex $m 0]
     set name [lindex $m 1]
     switch -- $kind {
@@ -177,9 +177,9 @@ proc yaqa::char::probe::Control {p shape vdd} {
         lappend L "alter @v_[node $pin]\[pwl\] = \[ [pwl $shape $vdd $v0 $edges] \]"
     }
     dict for {pin c} [dict get $p loads] {
-        lappend L "alter c_[node $pin] [yaqa::char::bench::fmt $c]p"
+        lappend L "alter c_[node $pin] [yaqa::char::pool::fmt $c]p"
     }
-    lappend L "tran [yaqa::char::bench::fmt [dict get $p step]]n [yaqa::char::bench::fmt [dict get $p stop]]n"
+    lappend L "tran [yaqa::char::pool::fmt [dict get $p step]]n [yaqa::char::pool::fmt [dict get $p stop]]n"
     set echo {}
     foreach m [dict get $p meas] {
         lassign [Meas $m $vdd] lines e
@@ -198,7 +198,7 @@ proc yaqa::char::probe::deck {dir name rec corner shape probes what} {
     set cell [dict get $rec name]
     set net [dict get $rec netlist]
     set vdd [dict get $corner vdd]
-    set map [yaqa::char::bench::corner_map $cell $corner $net]
+    set map [yaqa::char::pool::corner_map $cell $corner $net]
     set nodes [dict create VDD vdd VSS vss]
     set src {}
     foreach p [dict get $rec inputs] {
@@ -223,9 +223,9 @@ proc yaqa::char::probe::deck {dir name rec corner shape probes what} {
     dict set map WHAT $what
     dict set map SOURCES [join $src \n]
     dict set map LOADS [join $loads \n]
-    dict set map PINS [yaqa::char::bench::pins $net $cell $nodes]
+    dict set map PINS [yaqa::char::pool::pins $net $cell $nodes]
     dict set map PROBES [join $ctl \n]
-    yaqa::util::spit [file join $dir $name.sp] [yaqa::char::bench::template probe.sp $map]
+    yaqa::util::spit [file join $dir $name.sp] [yaqa::char::pool::template probe.sp $map]
     return $name.sp
 }
 
@@ -265,29 +265,67 @@ proc yaqa::char::probe::results {deck log probes} {
 }
 
 # run -- write the PROBES (a list) into decks named PREFIX_k (a multiple of
-# char.nprocs, the least such that none holds over char.probe.per_deck
-# probes, and no more than the probes; the probes shared out in order), run
-# them (yaqa::char::bench::run, at
-# most char.nprocs at a time) and return dict tag -> measurements (see
-# results). Tags must be unique over the list.
+# the pool's processes, the least such that none holds over
+# char.probe.per_deck probes, and no more than the probes; the probes
+# shared out by their Weight, each to the deck that has least so far of
+# those not yet holding their share of the count, the heaviest first), run
+# them (yaqa::char::pool::run, at most the pool's
+# processes at a time) and return dict tag -> measurements (see results).
+# Tags must be unique over the list.
 proc yaqa::char::probe::run {dir prefix rec corner shape probes what} {
     set n [llength $probes]
     set per [yaqa::spec::num char.probe.per_deck]
-    set np [expr {int([yaqa::char::bench::procs])}]
+    set np [expr {int([yaqa::char::pool::procs])}]
     set nd [expr {min($n, $np * ((($n + $per - 1) / $per + $np - 1) / $np))}]
+    set share [Share $probes $nd]
     set decks {}
     set parts {}
-    for {set k 0} {$k < $nd} {incr k} {
-        set part [lrange $probes [expr {$k * $n / $nd}] [expr {($k + 1) * $n / $nd - 1}]]
-        set d [deck $dir ${prefix}_$k $rec $corner $shape $part $what]
-        lappend decks $d
-        dict set parts $d $part
+    for {set d 0} {$d < $nd} {incr d} {
+        set part [lmap i [lindex $share $d] {lindex $probes $i}]
+        set f [deck $dir ${prefix}_$d $rec $corner $shape $part $what]
+        lappend decks $f
+        dict set parts $f $part
     }
-    set logs [yaqa::char::bench::run $dir $decks]
-    yaqa::char::bench::count transients $n
+    set logs [yaqa::char::pool::run $dir $decks]
+    yaqa::char::pool::count transients $n
     set out {}
-    foreach d $decks {
-        set out [dict merge $out [results $d [dict get $logs $d] [dict get $parts $d]]]
+    foreach f $decks {
+        set out [dict merge $out [results $f [dict get $logs $f] [dict get $parts $f]]]
     }
     return $out
+}
+
+# Share -- the PROBES shared out into ND decks: a list of ND lists of
+# indices into PROBES (ascending), each deck holding at most its share of
+# the count (the count over ND, rounded up); the heaviest probe (Weight)
+# first, each to the deck with the least weight so far that has room.
+proc yaqa::char::probe::Share {probes nd} {
+    set n [llength $probes]
+    set load [lrepeat $nd 0.0]
+    set share [lrepeat $nd {}]
+    set k -1
+    set order [lsort -real -decreasing -index 0 [lmap p $probes {list [Weight $p] [incr k]}]]
+    set cap [expr {($n + $nd - 1) / $nd}]
+    foreach wk $order {
+        lassign $wk w k
+        set best ""
+        for {set d 0} {$d < $nd} {incr d} {
+            if {[llength [lindex $share $d]] >= $cap} continue
+            if {$best eq "" || [lindex $load $d] < [lindex $load $best]} { set best $d }
+        }
+        lset load $best [expr {[lindex $load $best] + $w}]
+        lset share $best end+1 $k
+    }
+    return [lmap part $share {lsort -integer $part}]
+}
+
+# Weight -- what a probe P is expected to cost, in ngspice time points:
+# about 150 for each input edge it places (the circuit switches, and a
+# measured edge's PWL points are breakpoints: sg13g2_dfrbp_1's setup probes
+# of four edges took 540 to 680 points each, a deck of them at typ on
+# 2026-12-18), and its length over its largest step for the quiet time.
+proc yaqa::char::probe::Weight {p} {
+    set edges 0
+    dict for {pin s} [dict get $p sources] { incr edges [llength [lindex $s 1]] }
+    return [expr {150.0 * $edges + [dict get $p stop] / [dict get $p step]}]
 }

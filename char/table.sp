@@ -1,4 +1,4 @@
-* yaqa char -- NLDM table bench (template; yaqa::char::bench fills in its keys, the words between at-signs).
+* yaqa char -- NLDM table bench (template; yaqa::char::comb fills in its keys, the words between at-signs).
 * @CELL@ at corner @CORNER@ (@MODEL@, @VDD@ V, @TEMP@ C), input @IN@ -> output @OUT@, input slew @SLEW@ ns
 * (20-80 %): one rising and one falling input edge shaped like a gate's edge
 * (char/wave.sp, stretched to the slew), for each load in turn; the other

@@ -89,7 +89,7 @@ proc yaqa::char::verilog::Polarity {desc r o p} {
     return [expr {$follows ? "+" : ""}]
 }
 
-# expected -- the specify statements of cell DESC (yaqa::char::describe,
+# expected -- the specify statements of cell DESC (yaqa::char::cells::describe,
 # or a kit cell's description) from the parsed Liberty TREE, in the
 # order of the file's timing groups: see the file's head. Delays are
 # cell_rise and cell_fall at char.point.slew and char.point.load; a
@@ -199,7 +199,7 @@ proc yaqa::char::verilog::expected {tree desc} {
     return $out
 }
 
-# write -- the Verilog model text of cell DESC (yaqa::char::describe) from
+# write -- the Verilog model text of cell DESC (yaqa::char::cells::describe) from
 # a parsed Liberty library TREE (LIBFILE names it in the header comment):
 # the function as gate primitives (yaqa::char::logic::primitives), or
 # the ff group (Function), then the specify block of 'expected'.

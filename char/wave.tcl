@@ -62,21 +62,21 @@ proc yaqa::char::wave::deck {dir corner} {
     set drv [yaqa::spec::get char.wave.driver]
     set net [file join [yaqa::spec::kit] [yaqa::spec::get char.kit_netlist]]
     yaqa::util::need_file $net "kit cell netlist"
-    set map [yaqa::char::bench::corner_map $drv $corner $net]
+    set map [yaqa::char::pool::corner_map $drv $corner $net]
     set n [yaqa::spec::num char.wave.stages]
     set node [yaqa::spec::num char.wave.node]
     if {$node < 1 || $node >= $n} { yaqa::util::fail "spec char.wave.node must lie inside the chain (1 .. [expr {$n - 1}])" }
     set load [yaqa::spec::get char.wave.load]
     set stages {}
     for {set k 0} {$k < $n} {incr k} {
-        set pins [yaqa::char::bench::pins $net $drv [dict create A n$k Y n[expr {$k+1}] VDD vdd VSS vss]]
+        set pins [yaqa::char::pool::pins $net $drv [dict create A n$k Y n[expr {$k+1}] VDD vdd VSS vss]]
         lappend stages "X$k $pins" "C$k n[expr {$k+1}] 0 ${load}p"
     }
     set ramp [yaqa::spec::num char.wave.ramp]
     set win [yaqa::spec::num char.wave.window]
     set t1 [yaqa::spec::num char.lead]
     set t3 [expr {$t1 + $win}]
-    set f yaqa::char::bench::fmt
+    set f yaqa::char::pool::fmt
     set name wave_[dict get $corner name]
     dict set map DRIVER $drv
     dict set map KITNETLIST $net
@@ -92,7 +92,7 @@ proc yaqa::char::wave::deck {dir corner} {
     dict set map STOP [$f [expr {$t3 + $win}]]
     dict set map STEP [yaqa::spec::get char.wave.step]
     dict set map WAVE $name.txt
-    yaqa::util::spit [file join $dir $name.sp] [yaqa::char::bench::template wave.sp $map]
+    yaqa::util::spit [file join $dir $name.sp] [yaqa::char::pool::template wave.sp $map]
     return [list $name.sp $name.txt [list [expr {$t1 * 1e-9}] [expr {$t3 * 1e-9}] [expr {($t3 + $win) * 1e-9}]]]
 }
 
@@ -166,7 +166,7 @@ proc yaqa::char::wave::edge {shape dir slew start vdd} {
     foreach p [curve $shape $dir $slew [expr {$start - $tn0 * $slew}]] {
         lassign $p t f
         set v [expr {$dir eq "rise" ? $f * $vdd : (1.0 - $f) * $vdd}]
-        lappend out [yaqa::char::bench::fmt $t]n [yaqa::char::bench::fmt $v]
+        lappend out [yaqa::char::pool::fmt $t]n [yaqa::char::pool::fmt $v]
     }
     return [list $out [expr {[span $shape $dir] * $slew}]]
 }

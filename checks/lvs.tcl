@@ -36,6 +36,7 @@
 package require Tcl 8.6
 package require yaqa::util
 package require yaqa::spec
+package require yaqa::spice
 package require json
 package require yaqa::lef
 package provide yaqa::lvs 0.1
@@ -268,24 +269,17 @@ proc yaqa::lvs::kl_verdict {decklog mainlogs} {
 
 # ---- (b) netgen on Magic's extraction -------------------------------------
 
-# ref_spice -- the SPICE copy of a CDL that netgen reads, by a plain textual
-# rewrite of the CDL (nothing is taken from the layout):
+# ref_spice -- the SPICE copy of a CDL that netgen reads, written to OUT by
+# yaqa::spice::from_cdl (nothing is taken from the layout):
 #   * a device line 'M...' becomes 'XM...': Magic writes the kit's MOS
 #     devices as subcircuit instances (X lines) of sg13_lv_nmos/pmos, and
 #     netgen compares an instance only with one of the same kind;
-#   * a CDL '/' before a subcircuit name on an X line is dropped.
-# Every other line is copied as it is.
+#   * a CDL '/' before a subcircuit name on an X line is dropped;
+#   * continuation lines are joined.
+# Every other line is copied as it is. A garbled CDL (yaqa::spice::lines)
+# is an error {YAQA INPUT}.
 proc yaqa::lvs::ref_spice {cdl out} {
-    set lines {}
-    foreach line [split [yaqa::util::slurp $cdl] \n] {
-        if {[regexp {^(\s*)([Mm]\S*)(.*)$} $line -> ws name rest]} {
-            set line "${ws}X$name$rest"
-        } elseif {[regexp {^\s*[Xx]} $line]} {
-            regsub -all {\s/\s} $line " " line
-        }
-        lappend lines $line
-    }
-    yaqa::util::spit $out [join $lines \n]
+    yaqa::util::spit $out [yaqa::spice::from_cdl [yaqa::util::slurp $cdl] [file tail $cdl]]
     return $out
 }
 
@@ -295,7 +289,12 @@ proc yaqa::lvs::netgen {cell spice cdl dir tools} {
     file mkdir $dir
     set lay [file join $dir layout.spice]
     file copy -force $spice $lay
-    set ref [ref_spice $cdl [file join $dir ref.spice]]
+    try {
+        set ref [ref_spice $cdl [file join $dir ref.spice]]
+    } trap {YAQA INPUT} {msg} {
+        # a CDL netgen cannot be given: the gate fails
+        return [verdict 0 "CDL: $msg"]
+    }
     set out [file join $dir out.txt]
     # File names relative to the run folder (util::run runs in it): netgen
     # writes no report at all when its report path contains the string
@@ -404,7 +403,7 @@ proc yaqa::lvs::ng_props {json cell} {
 # cell.CELL.ports; the ports must equal the LEF's pin set and the CDL's
 # *.PININFO names; the subcircuit must end with .ENDS.
 proc yaqa::lvs::header {cell cdl lef ports} {
-    set c [cdl_subckt [yaqa::util::slurp $cdl] $cell]
+    set c [cdl_subckt [yaqa::util::slurp $cdl] $cell [file tail $cdl]]
     if {[dict exists $c error]} {
         return [verdict 0 "CDL: [dict get $c error]"]
     }
@@ -431,41 +430,24 @@ proc yaqa::lvs::header {cell cdl lef ports} {
     return [verdict 1 ".SUBCKT $cell [join $got] = spec = LEF pins = *.PININFO"]
 }
 
-# cdl_subckt -- the .SUBCKT of a cell in CDL text: dict {ports pininfo}, or
-# {error msg} if it is missing, defined twice or has no .ENDS.
-proc yaqa::lvs::cdl_subckt {text cell} {
-    # Join '+' continuation lines first.
-    set lines {}
-    foreach l [split $text \n] {
-        if {[regexp {^\s*\+(.*)$} $l -> more] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $more"
-        } else {
-            lappend lines $l
-        }
+# cdl_subckt -- the .SUBCKT of a cell in CDL text (yaqa::spice::parse; WHAT
+# names the file): dict {ports pininfo}, pininfo the names of its *.PININFO
+# lines, or {error msg} if the CDL is garbled (no .ENDS, a .SUBCKT inside
+# another or given twice ...) or has no such subcircuit.
+proc yaqa::lvs::cdl_subckt {text cell {what CDL}} {
+    try {
+        set sub [yaqa::spice::subckt [yaqa::spice::parse $text $what] $cell $what]
+    } trap {YAQA INPUT} {msg} {
+        return [dict create error $msg]
     }
-    set found 0; set inside 0; set ended 0
-    set ports {}; set info {}
-    foreach l $lines {
-        set w [regexp -all -inline {\S+} $l]
-        set key [string tolower [lindex $w 0]]
-        if {$key eq ".subckt"} {
-            if {$inside} { return [dict create error ".SUBCKT inside .SUBCKT $cell (no .ENDS)"] }
-            if {[lindex $w 1] eq $cell} {
-                incr found
-                set inside 1
-                set ports [lsearch -all -inline -not [lrange $w 2 end] *=*]
-            }
-        } elseif {$inside && $key eq "*.pininfo"} {
+    set info {}
+    foreach rec [dict get $sub lines] {
+        set w [yaqa::spice::words [lindex $rec 1]]
+        if {[string tolower [lindex $w 0]] eq "*.pininfo"} {
             foreach p [lrange $w 1 end] { lappend info [lindex [split $p :] 0] }
-        } elseif {$inside && [string match .ends* $key]} {
-            set inside 0
-            set ended 1
         }
     }
-    if {$found == 0} { return [dict create error "no .SUBCKT $cell"] }
-    if {$found > 1} { return [dict create error ".SUBCKT $cell defined $found times"] }
-    if {$inside || !$ended} { return [dict create error ".SUBCKT $cell has no .ENDS (truncated?)"] }
-    return [dict create ports $ports pininfo $info]
+    return [dict create ports [dict get $sub ports] pininfo $info]
 }
 
 # ---- (d) the unmerged device lists ------------------------------------------
@@ -514,20 +496,10 @@ proc yaqa::lvs::device_text {dev} {
                 {*}$um [lsort [list [dict get $dev d] [dict get $dev s]]] [dict get $dev g] [dict get $dev b]]
 }
 
-# spice_number -- a SPICE number (0.74u, 1.3e-7, 2) as a double, or "" if it
-# is not one.
-proc yaqa::lvs::spice_number {text} {
-    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> num suf]} {
-        return ""
-    }
-    if {$suf eq ""} { return [expr {double($num)}] }
-    return [expr {$num * [dict get $scale [string tolower $suf]]}]
-}
-
 # devices -- the MOS devices of subcircuit CELL in SPICE or CDL text, read
-# strictly: dict {devices LIST} (each a dict name model d g s b w l), or
-# {error TEXT} naming the first line that is not understood. Outside the
+# strictly (its logical lines and subcircuits from yaqa::spice::parse):
+# dict {devices LIST} (each a dict name model d g s b w l), or {error TEXT}
+# naming the first line that is not understood or the garbling. Outside the
 # subcircuit only comments, blank lines and '.end' may stand; inside only
 # comments, blank lines, '.ends' and device lines
 #     [MX]NAME D G S B MODEL KEY=VALUE ...
@@ -535,42 +507,32 @@ proc yaqa::lvs::spice_number {text} {
 # copies (each listed), ng 1, and ad as pd ps (areas and perimeters, not
 # compared). Anything else, or no such subcircuit, is an error.
 proc yaqa::lvs::devices {text cell models} {
-    set lines {}
-    set n 0
-    foreach l [split $text \n] {
-        incr n
-        set l [string trimright $l "\r"]
-        if {[regexp {^\+(.*)$} $l -> more]} {
-            if {![llength $lines]} { return [dict create error "line $n: '+' continuation with nothing before it"] }
-            lset lines end 1 "[lindex $lines end 1] $more"
-        } else {
-            lappend lines [list $n $l]
-        }
+    try {
+        set net [yaqa::spice::parse $text]
+    } trap {YAQA INPUT} {msg} {
+        # garbled: a file cut short in writing also ends in a cut device
+        # line, which is named first when there is one
+        set bad [BadDevice $text $cell $models]
+        return [dict create error [expr {$bad ne "" ? $bad : $msg}]]
     }
-    set found 0
-    set inside 0
-    set out {}
-    foreach rec $lines {
+    foreach rec [dict get $net outside] {
         lassign $rec n l
-        set w [regexp -all -inline {\S+} $l]
-        set key [string tolower [lindex $w 0]]
-        if {![llength $w] || [string index $key 0] eq "*"} continue
-        if {!$inside} {
-            if {$key eq ".subckt" && [lindex $w 1] eq $cell} {
-                if {$found} { return [dict create error "line $n: .subckt $cell a second time"] }
-                set found 1
-                set inside 1
-            } elseif {$key eq ".end"} {
-            } else {
-                return [dict create error "line $n not understood outside .subckt $cell: '[string trim $l]'"]
-            }
-            continue
+        if {![yaqa::spice::significant $l] || [string tolower [lindex [yaqa::spice::words $l] 0]] eq ".end"} continue
+        return [dict create error "line $n not understood outside .subckt $cell: '[string trim $l]'"]
+    }
+    set sub ""
+    dict for {name d} [dict get $net subckts] {
+        if {![string equal -nocase $name $cell]} {
+            return [dict create error "line [dict get $d line] not understood outside .subckt $cell: a .subckt $name"]
         }
-        if {$key eq ".ends"} {
-            set inside 0
-            continue
-        }
-        set d [device_line $w $models]
+        set sub $d
+    }
+    if {$sub eq ""} { return [dict create error "no .subckt $cell"] }
+    set out {}
+    foreach rec [dict get $sub lines] {
+        lassign $rec n l
+        if {![yaqa::spice::significant $l]} continue
+        set d [device_line [yaqa::spice::words $l] $models]
         if {[dict exists $d error]} {
             return [dict create error "line $n: [dict get $d error]: '[string trim $l]'"]
         }
@@ -580,9 +542,29 @@ proc yaqa::lvs::devices {text cell models} {
             lappend out $one
         }
     }
-    if {!$found} { return [dict create error "no .subckt $cell"] }
-    if {$inside} { return [dict create error ".subckt $cell has no .ends (truncated?)"] }
     return [dict create devices $out]
+}
+
+# BadDevice -- the first device line of subcircuit CELL in TEXT (its
+# logical lines from yaqa::spice::lines, from its .subckt line to its .ends
+# or the end) that device_line cannot read: "line N: why: 'text'", or "".
+proc yaqa::lvs::BadDevice {text cell models} {
+    if {[catch {yaqa::spice::lines $text} recs]} { return "" }
+    set inside 0
+    foreach rec $recs {
+        lassign $rec n l
+        set w [yaqa::spice::words $l]
+        set key [string tolower [lindex $w 0]]
+        if {!$inside} {
+            set inside [expr {$key eq ".subckt" && [string equal -nocase [lindex $w 1] $cell]}]
+            continue
+        }
+        if {$key in {.ends .subckt}} break
+        if {![yaqa::spice::significant $l]} continue
+        set d [device_line $w $models]
+        if {[dict exists $d error]} { return "line $n: [dict get $d error]: '[string trim $l]'" }
+    }
+    return ""
 }
 
 # device_line -- one device line (as words) read into a dict name model d g
@@ -616,7 +598,7 @@ proc yaqa::lvs::device_line {words models} {
         if {[dict exists $p $k]} {
             return [dict create error "parameter '$k' given twice"]
         }
-        set x [spice_number $v]
+        set x [yaqa::spice::number $v]
         if {$x eq ""} {
             return [dict create error "parameter $k='$v' is not a number"]
         }

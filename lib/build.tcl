@@ -25,6 +25,7 @@
 package require Tcl 8.6
 package require yaqa::util
 package require yaqa::spec
+package require yaqa::spice
 package provide yaqa::build 0.1
 
 namespace eval yaqa::build {
@@ -257,13 +258,18 @@ proc yaqa::build::run {cell dir} {
         }
         dict set out $k $p
     }
+    # each netlist read by yaqa::spice: the subcircuit of the cell, its
+    # devices (X or M lines) and capacitors (C lines) counted
     foreach k {spice pex} {
-        set text [yaqa::util::slurp [dict get $out $k]]
-        if {![regexp -nocase -line "^\\.subckt +${cell}( |\$)" $text] || ![regexp -nocase -line {^\.ends} $text]} {
-            return -code error -errorcode {YAQA BUILD} "$k view has no .subckt $cell ... .ends"
+        set path [dict get $out $k]
+        try {
+            set sub [yaqa::spice::subckt [yaqa::spice::readfile $path] $cell [file tail $path]]
+        } trap {YAQA INPUT} {msg} {
+            return -code error -errorcode {YAQA BUILD} "$k view has no .subckt $cell ... .ends: $msg"
         }
-        set ndev [llength [regexp -all -inline -line {^[XxMm]\S* } $text]]
-        set ncap [llength [regexp -all -inline -line {^[Cc]\S* } $text]]
+        set kinds [lmap rec [dict get $sub lines] {string toupper [string index [string trimleft [lindex $rec 1]] 0]}]
+        set ndev [llength [lsearch -all -regexp $kinds {^[XM]$}]]
+        set ncap [llength [lsearch -all -exact $kinds C]]
         dict set out $k.detail "$ndev devices, $ncap capacitors"
         if {$ndev == 0 || ($k eq "pex" && $ncap == 0)} {
             return -code error -errorcode {YAQA BUILD} "$k view has $ndev devices and $ncap capacitors"

@@ -1,9 +1,20 @@
-# One index for yaqa's Tcl packages; each package is one file in the folder
-# of its stage (spec, lib, checks, char, block); this folder holds the shared
-# procedures (util.tcl) and this index.
+# The index of yaqa's Tcl packages. Each is loaded by sourcing the one file
+# named here, in the folder of its stage (tcl/ for what several stages
+# share); yaqa::char and yaqa::block source further files of their folder:
+#   yaqa::util   tcl/util.tcl      procedures every stage shares
+#   yaqa::spec   spec/spec.tcl     the specification's values
+#   yaqa::spice  tcl/spice.tcl     the one reader of SPICE and CDL netlists
+#   yaqa::build  lib/build.tcl     the Magic build of a cell
+#   yaqa::drc, yaqa::lvs, yaqa::qa, yaqa::lef, yaqa::xor
+#                checks/NAME.tcl   one check each
+#   yaqa::char   char/char.tcl     the characterizer: char.tcl sources the
+#                                  other files of char/, a namespace
+#                                  yaqa::char::FILE each (see its head)
+#   yaqa::block  block/block.tcl   the block; it sources block/sim.tcl
 set top [file dirname $dir]
 package ifneeded yaqa::util  0.1 [list source [file join $dir util.tcl]]
 package ifneeded yaqa::spec  0.1 [list source [file join $top spec spec.tcl]]
+package ifneeded yaqa::spice 0.1 [list source [file join $dir spice.tcl]]
 foreach {pkg file} {
     yaqa::build  lib/build.tcl
     yaqa::drc    checks/drc.tcl

@@ -157,13 +157,24 @@ sys.stdin.read()
     yt::pass $r " with the .mag locked"
 }
 
-case build-watchdog "planted: build-gatpoly-short.patch (a GatPoly rectangle of yq_inv_1 cut 0.02 um short of its strap, on which Magic's ext2spice never ends): yaqa build ends, stopped by its watchdog, and fails (exit 1) saying so" {
+case build-watchdog "planted: build-gatpoly-short.patch (a GatPoly rectangle of yq_inv_1 cut 0.02 um short of its strap, on which Magic's second ext2spice never ends): yaqa build ends, stopped by its watchdog (build.watchdog 10 s in the copy), after the first ext2spice wrote its netlist, and fails (exit 1) saying so" {
     set repo [yt::copy]
     yt::patch $repo build-gatpoly-short.patch
-    set t0 [clock seconds]
+    # the copy's specification states a shorter watchdog (the build of
+    # yq_inv_1 takes about 1 s): the run is stopped after 10 s, not 60
+    set p [file join $repo spec drc.spec]
+    set txt [yaqa::util::slurp $p]
+    if {[regsub -line {^value build.watchdog +\S+} $txt "value build.watchdog  10" txt] != 1} { error "no build.watchdog line" }
+    yaqa::util::spit $p $txt
     set r [yt::yaqa -repo $repo build yq_inv_1]
-    yt::fails $r {magic did not end within the watchdog's [0-9.]+ s and was stopped} 1
+    yt::fails $r {magic did not end within the watchdog's 10 s and was stopped} 1
     if {![regexp {FAIL magic:} [dict get $r out]]} { error "no FAIL line for magic:\n[yt::tail [dict get $r out]]" }
+    # stopped in the step that never ends (the second ext2spice), not before:
+    # the first ext2spice's netlist is written
+    set spice [file join [yt::rundir] build yq_inv_1 yq_inv_1.spice]
+    if {![file exists $spice] || ![regexp -line {^\.subckt yq_inv_1 } [yaqa::util::slurp $spice]]} {
+        error "Magic was stopped before its first ext2spice wrote $spice"
+    }
     # nothing of the stopped Magic is left running in the run folder
     set left {}
     foreach c [glob -nocomplain /proc/\[0-9\]*/cwd] {

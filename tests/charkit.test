@@ -11,9 +11,11 @@
 #     cell failing alone;
 #   * bad input: an unknown kit cell, the kit's Liberty folder missing, a
 #     band garbled (exit 2, never a pass);
-#   * the gate: 'yaqa char kit --corner all' characterizes sg13g2_inv_1,
-#     sg13g2_nand2_1 and sg13g2_dfrbp_1 from the kit's CDL at typ and slow
-#     and holds each entry type's median, pooled and each cell's, to its
+#   * the gate: 'yaqa char kit --corner all --set ci' characterizes the
+#     cells of char.kit.ci (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbp_1 and
+#     the three-input sg13g2_o21ai_1) from the kit's CDL at typ and slow,
+#     compares them with the kit's Liberty group by group and holds each
+#     entry type's median, pooled and each cell's, to its
 #     band (one case a type, so that a type that misses is listed on its
 #     own); planted faults in the engine (patches in tests/patches) must
 #     fail it. These cases share a
@@ -29,8 +31,8 @@ namespace eval yt::kit {
     variable first ""
 }
 
-# yt::kit::run -- 'yaqa char kit --corner all' on REPO (default the
-# checkout) with this run's simulation cache.
+# yt::kit::run -- 'yaqa char kit --corner all --set ci' on REPO (default
+# the checkout) with this run's simulation cache.
 proc yt::kit::run {{repo ""}} {
     variable cache
     if {$cache eq ""} {
@@ -40,9 +42,9 @@ proc yt::kit::run {{repo ""}} {
     set ::env(YAQA_SIMCACHE) $cache
     try {
         if {$repo eq ""} {
-            return [yt::yaqa char kit --corner all]
+            return [yt::yaqa char kit --corner all --set ci]
         }
-        return [yt::yaqa -repo $repo char kit --corner all]
+        return [yt::yaqa -repo $repo char kit --corner all --set ci]
     } finally {
         unset ::env(YAQA_SIMCACHE)
     }
@@ -120,14 +122,14 @@ case char-kit-spread "the comparison's least, median and greatest on unequal inp
 }
 
 case char-kit-band-edges "the band gate: a ratio's and a difference's median just inside each end passes, just past each end fails; a figure missing, one zero on one side, none compared or a timing_sense differing fails; a single corner's single type fails alone, and a single cell's while the pool passes" {
-    set vs [yaqa::char::kit_verdicts [yt::kit::res]]
+    set vs [yaqa::char::compare::verdicts [yt::kit::res]]
     if {[llength [yt::kit::failing $vs]]} { error "the band's middle fails: [yt::kit::failing $vs]" }
     foreach type {cell_fall setup_rising} {
         lassign [yaqa::spec::get char.kit.band.$type] lo hi
         set eps [expr {$type eq "cell_fall" ? 0.001 : 0.1}]
         foreach {m ok} [list [expr {$lo + $eps}] 1 [expr {$hi - $eps}] 1 $lo 1 $hi 1 [expr {$lo - $eps}] 0 [expr {$hi + $eps}] 0] {
             # on the slow corner only: typ stays at the middle
-            set vs [yaqa::char::kit_verdicts [yt::kit::res {} [dict create $type [dict create median $m]]]]
+            set vs [yaqa::char::compare::verdicts [yt::kit::res {} [dict create $type [dict create median $m]]]]
             yt::char::expect "slow $type median $m" [yt::kit::verdict $vs "slow $type"] $ok
             yt::char::expect "typ $type at the middle" [yt::kit::verdict $vs "typ $type"] 1
             set want [expr {$ok ? {} : [list "slow $type"]}]
@@ -139,7 +141,7 @@ case char-kit-band-edges "the band gate: a ratio's and a difference's median jus
         {rise_power {zero 1}} {typ rise_power}
         {hold_rising {n 0 median -}} {typ hold_rising}
     } {
-        set vs [yaqa::char::kit_verdicts [yt::kit::res $change]]
+        set vs [yaqa::char::compare::verdicts [yt::kit::res $change]]
         yt::char::expect "failing with $change" [yt::kit::failing $vs] [list $name]
     }
     # a single cell out of its band while the pool stays inside: that
@@ -148,12 +150,12 @@ case char-kit-band-edges "the band gate: a ratio's and a difference's median jus
     set cellrows [yt::kit::rows [dict create cell_rise {median 0.85}]]
     set none [yt::kit::rows [dict create cell_rise {n 0 median -}]]
     dict set res typ cells [dict create cellA $none cellB $cellrows]
-    set vs [yaqa::char::kit_verdicts $res]
+    set vs [yaqa::char::compare::verdicts $res]
     yt::char::expect "failing with cellB's cell_rise out" [yt::kit::failing $vs] [list "typ cell_rise cellB"]
     if {[llength [lsearch -all -index 0 $vs "typ cell_rise cellA"]]} { error "a verdict for a cell without cell_rise figures" }
     if {![llength [lsearch -all -index 0 $vs "typ cell_fall cellA"]]} { error "no verdict of cellA's cell_fall" }
     foreach sense {{differ 1} {missing 1} {n 0}} {
-        set vs [yaqa::char::kit_verdicts [yt::kit::res {} {} $sense]]
+        set vs [yaqa::char::compare::verdicts [yt::kit::res {} {} $sense]]
         yt::char::expect "failing with sense $sense" [yt::kit::failing $vs] [list "typ timing_sense"]
     }
 }
@@ -236,8 +238,9 @@ case char-seq-runt "overlapping edges make a runt pulse: a high pulse narrower t
 
 # ---- bad input ---------------------------------------------------------------------
 
-case char-kit-bad-input "yaqa char kit and --kit-cell: an unknown kit cell, the kit's Liberty folder missing, a band garbled: bad input (exit 2)" {
+case char-kit-bad-input "yaqa char kit and --kit-cell: an unknown kit cell, an unknown --set, the kit's Liberty folder missing, a band garbled: bad input (exit 2)" {
     yt::fails [yt::yaqa char liberty --kit-cell nokit_cell --corner typ] {nokit_cell} 2
+    yt::fails [yt::yaqa char kit --corner typ --set most] {unknown --set 'most'} 2
     set repo [yt::copy]
     set p [file join $repo spec kit.spec]
     set t [yaqa::util::slurp $p]
@@ -254,7 +257,7 @@ case char-kit-bad-input "yaqa char kit and --kit-cell: an unknown kit cell, the 
 
 # ---- the gate on the kit's cells -------------------------------------------------
 
-case char-kit-run "yaqa char kit --corner all: sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 characterized from the kit's CDL at typ and slow and compared with the kit's Liberty; a verdict for every entry type at both corners" {
+case char-kit-run "yaqa char kit --corner all --set ci: the cells of char.kit.ci (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbp_1, sg13g2_o21ai_1) characterized from the kit's CDL at typ and slow and compared with the kit's Liberty; a verdict for every entry type at both corners" {
     set r [yt::kit::first]
     if {[dict get $r rc] ni {0 1}} { error "yaqa char kit did not run to its verdicts (exit [dict get $r rc]):\n[yt::tail [dict get $r out]]" }
     foreach corner {typ slow} {
@@ -266,7 +269,7 @@ case char-kit-run "yaqa char kit --corner all: sg13g2_inv_1, sg13g2_nand2_1 and 
 }
 
 foreach type [concat [dict keys $yaqa::char::kit::types] timing_sense] {
-    case char-kit-band-$type "the kit comparison: $type within its band at typ and slow, pooled over the three cells and for each cell that has it (spec char.kit.band.$type)" [list apply {{type} {
+    case char-kit-band-$type "the kit comparison: $type within its band at typ and slow, pooled over the cells of char.kit.ci and for each cell that has it (spec char.kit.band.$type)" [list apply {{type} {
         set r [yt::kit::first]
         yt::lines $r [list "^\\s*PASS typ $type: " "^\\s*PASS slow $type: "]
         set bad [regexp -all -inline -line "^\\s*FAIL (?:typ|slow) $type\\M.*\$" [dict get $r out]]
@@ -305,4 +308,12 @@ case char-kit-delay-swapped "planted: the Liberty writer swaps cell_rise and cel
     yt::fails $r {FAIL typ cell_rise sg13g2_nand2_1: .*OUTSIDE} 1
     yt::lines $r {{^\s*FAIL typ cell_fall sg13g2_nand2_1: .*OUTSIDE} {^\s*FAIL slow cell_rise sg13g2_nand2_1: .*OUTSIDE}
         {^\s*FAIL slow cell_fall sg13g2_nand2_1: .*OUTSIDE} {^\s*PASS typ setup_rising: }}
+}
+
+case char-kit-leak-supply "planted: a state's leakage counts the supply alone, not the inputs held at 1 (tests/patches/char-kit-leak-supply.patch): the kit comparison fails sg13g2_o21ai_1's leakage at typ (its output-low states' leakage is mostly its inputs' gate leakage: 41.8 against the kit's 162.4 pW at A1&A2&B1)" {
+    set repo [yt::copy]
+    yt::patch $repo char-kit-leak-supply.patch
+    set r [yt::kit::run $repo]
+    yt::fails $r {FAIL typ leakage sg13g2_o21ai_1: .*OUTSIDE} 1
+    yt::lines $r {{^\s*PASS typ cell_rise: } {^\s*PASS typ rise_power: }}
 }

@@ -9,7 +9,8 @@
 # UNMET.md as `case:ID` are known misses: their failure is printed and counted
 # apart, and does not fail the run; a listed case that passes fails the run
 # (UNMET.md must then be brought up to date). Every case runs with its own run
-# folder ($YAQA_RUNS = runs/tests/ID). Closing line: 'N passed, N failed'.
+# folder ($YAQA_RUNS = runs/tests/ID). Before the closing line, the ten cases
+# that took longest, with their seconds. Closing line: 'N passed, N failed'.
 
 set here [file normalize [file dirname [info script]]]
 set top  [file dirname $here]
@@ -32,7 +33,9 @@ proc case {id desc body} {
 # yt::yaqa -- run bin/yaqa (of REPO, default the checkout) with ARGS;
 # returns a dict {rc out}. Output is also kept in the case's run folder.
 # With -cd, it runs in REPO's top folder, as a user there types a command
-# line with relative paths (yaqa drc lib/).
+# line with relative paths (yaqa drc lib/). A 'yaqa char liberty|check|kit'
+# run is given CI's number of ngspice processes (--procs, spec
+# char.procs.ci) unless ARGS give --procs or --help.
 proc yt::yaqa {args} {
     set repo $yt::top
     set cd 0
@@ -44,6 +47,10 @@ proc yt::yaqa {args} {
             set repo [lindex $args 1]
             set args [lrange $args 2 end]
         }
+    }
+    if {[lindex $args 0] eq "char" && [lindex $args 1] in {liberty check kit}
+        && "--procs" ni $args && "--help" ni $args} {
+        lappend args --procs [yt::procs]
     }
     set log [file join [yt::rundir] yaqa-[clock clicks].out]
     set here [pwd]
@@ -58,6 +65,14 @@ proc yt::yaqa {args} {
     }
     set f [open $log]; set out [read $f]; close $f
     return [dict create rc $rc out $out]
+}
+
+# yt::procs -- CI's number of ngspice processes at a time (spec
+# char.procs.ci), which the suite's yaqa char runs and its own ngspice
+# runs use.
+proc yt::procs {} {
+    package require yaqa::spec
+    return [yaqa::spec::get char.procs.ci]
 }
 
 # yt::rundir -- the current case's own run folder.
@@ -144,6 +159,7 @@ foreach f [lsort [glob -nocomplain -directory $here *.test]] {
 }
 set misses [lmap m [yt::known_misses] {string range $m 5 end}]
 set passed 0; set failed 0; set missed 0; set fails {}
+set times {}
 set t0 [clock seconds]
 dict for {id rec} $yt::cases {
     set run 0
@@ -155,9 +171,13 @@ dict for {id rec} $yt::cases {
     file mkdir $::env(YAQA_RUNS)
     # forget where earlier cases found programs: a case may change PATH
     array unset ::auto_execs
+    # the characterizer's pool in this process (cases that call it) runs
+    # CI's number of ngspice processes, whatever an earlier case set
+    if {[namespace exists ::yaqa::char::pool]} { yaqa::char::pool::set_procs [yt::procs] }
     set t [clock seconds]
     set ok [expr {[catch {apply [list {} $body]} msg] == 0}]
     set dt [expr {[clock seconds] - $t}]
+    lappend times [list $id $dt]
     set listed [expr {$id in $misses}]
     if {$ok && !$listed} {
         incr passed
@@ -182,6 +202,7 @@ puts ""
 puts "known misses (listed on UNMET.md, not counted as failed): $missed"
 if {[llength $fails]} { puts "failed: [join $fails {, }]" }
 puts "wall time: [expr {[clock seconds] - $t0}] s"
+puts "the ten cases that took longest: [join [lmap r [lrange [lsort -integer -decreasing -index 1 $times] 0 9] {string cat [lindex $r 0] " (" [lindex $r 1] " s)"}] {, }]"
 if {$passed + $failed == 0} {
     puts "0 passed, 1 failed"
     puts "no test case ran"

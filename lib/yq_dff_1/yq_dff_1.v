@@ -31,12 +31,12 @@ module yq_dff_1 (Q, Q_N, CLK, D);
 	// Timing
 
 	specify
-		(posedge CLK => (Q +: D)) = (0.487295, 0.3307);
-		(posedge CLK => (Q_N : D)) = (0.481833, 0.333325);
-		$width (posedge CLK, 0.201435, 0, notifier);
-		$width (negedge CLK, 0.431535, 0, notifier);
-		$setuphold (posedge CLK, posedge D, 0.447462, -0.229857, notifier);
-		$setuphold (posedge CLK, negedge D, 0.443603, -0.182488, notifier);
+		(posedge CLK => (Q +: D)) = (0.487288, 0.33071);
+		(posedge CLK => (Q_N : D)) = (0.48184, 0.333319);
+		$width (posedge CLK, 0.201705, 0, notifier);
+		$width (negedge CLK, 0.431724, 0, notifier);
+		$setuphold (posedge CLK, posedge D, 0.447481, -0.229855, notifier);
+		$setuphold (posedge CLK, negedge D, 0.443602, -0.182507, notifier);
 	endspecify
 
 endmodule

@@ -22,8 +22,8 @@ module yq_nand2_1 (Y, A, B);
 	specify
 		(posedge A => (Y : A)) = (0.239751, 0.262728);
 		(negedge A => (Y : A)) = (0.239751, 0.262728);
-		(posedge B => (Y : B)) = (0.24534, 0.262949);
-		(negedge B => (Y : B)) = (0.24534, 0.262949);
+		(posedge B => (Y : B)) = (0.24534, 0.26295);
+		(negedge B => (Y : B)) = (0.24534, 0.26295);
 	endspecify
 
 endmodule

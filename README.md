@@ -35,8 +35,8 @@ the chip machine image and are not Debian packages of the needed versions.
 | `yaqa xor CELL` | KLayout XOR of Activ, GatPoly and Metal1 against every kit cell |
 | `yaqa char liberty\|verilog\|check` | ngspice on the extracted netlist with parasitics: writes the Liberty files at typ and slow (delays, transitions, internal power, pin capacitance, leakage; a flip-flop's constraints and pulse widths), writes the Verilog models (function or `ff` group; `specify` delays and timing checks from the typ Liberty), and (CI) regenerates and compares both, re-simulates one arc on an independent bench, and compares the extracted netlist's outputs with the Verilog model |
 | `yaqa char liberty --kit-cell NAME` | the same characterizer on a cell of sg13g2_stdcell (logic from the kit's Liberty, netlist from its CDL), flip-flops included: clock-to-output, clear and preset arcs, setup, hold, recovery, removal, minimum pulse widths, internal power, leakage of every state |
-| `yaqa char kit` | sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 characterized at typ and slow and compared with the kit's Liberty, each entry type's median held to its band |
-| `yaqa char bench` | what a cell's Liberty costs (ngspice runs, CPU and wall seconds with 1 and 2 processes) and the projection for the brief's library (`make bench`) |
+| `yaqa char kit` | the kit cells of `char.kit.compare` (nine: an inverter, NANDs, NORs, a buffer, AND, OR, an OAI and the flip-flop with reset) characterized at typ and slow and compared with the kit's Liberty group by group, each entry type's median held to its band; `--set ci` the subset `char.kit.ci` |
+| `yaqa char bench` | what a cell's Liberty costs (ngspice runs, CPU and wall seconds with 2 processes) for the kit cells that stand for the library's cells, and the projection for the library (`make bench`) |
 | `yaqa block` | the block (`block/yq_block.v`, below: the thesis's 31-stage inverter line opened into a chain, its full adder of NAND2 with the carries joined by NOR2 and an inverter, and its 4-bit shift register of four yq_dff_1 on one clock: every yq cell) through OpenROAD, then: the netlist's cells and counts against the specification; the SDC (the clock's port, period and uncertainty included) against the specification; the routed block holds exactly those cells and kit fill; the kit's DRC and LVS (deep) on the merged GDS; OpenSTA at typ and slow with OpenRCX parasitics (slow with the kit's max rules, checked to be the larger RC), the clock propagated through its routed net, every flip-flop the endpoint of a setup and a hold check on its own Liberty constraints; the routed netlist in Icarus Verilog with the yq models on every circuit's vectors; and Yosys mapping the behavioural full adder and 4-bit shift register (`dfflibmap`, then ABC) onto the typical yq Liberty, the kit's read beside it with its cells `dont_use`, simulated likewise |
 | `yaqa spec [NAME]` | the specification's values and where each comes from |
 | `yaqa all` | all of the above, in CI's order, building each cell once |
@@ -49,6 +49,11 @@ every cell of the library (the cells the specification gives a port order,
 `cell.CELL.ports`). Every tool run has a watchdog (spec `tool.watchdog`,
 `build.watchdog` for Magic): a tool that has not ended by then is stopped
 and its check fails; nothing passes or fails on speed.
+`yaqa char liberty`, `check` and `kit` take `--procs N`, the number of ngspice
+processes at a time (one thread each; a whole number of 1 or more, anything
+else is bad input); without it they run as many as `nproc` counts (a
+`taskset` pin counts). CI gives `--procs 2` (spec `char.procs.ci`: its 2
+cores). `yaqa char bench` runs `char.bench.procs` (2) processes and takes no `--procs`.
 
 ## The house
 
@@ -59,10 +64,10 @@ One folder a stage; every value once, in the specification.
 | `spec/` | the specification: `*.spec` files of `value NAME VALUE UNIT SOURCE`, and its reader |
 | `lib/` | the library: cell sources (`CELL/CELL.mag`, `.cdl`, `.lef`, `.v`, `.pairs`), their generators (`gen/`) and the Magic build; `yaqa drc lib/` and `yaqa qa --template row378 lib/` take every cell of it |
 | `checks/` | DRC, LVS, the `row378` deck (`checks/row378/`, KLayout Python, one file a rule family), LEF and XOR checks |
-| `char/` | the characterizer (ngspice benches, probes and searches, the Liberty writer and reader, the kit's cells); `char/reports/` holds the kit comparison and the benchmark of their last runs; `liberty/` holds the committed Liberty files |
+| `char/` | the characterizer, one file a job and a namespace a file (listed in the head of `char/char.tcl`): the dispatch, cell records, a run, the combinational benches, the ngspice pool (`pool.tcl`), probes and searches, the sequential benches, the Liberty writer and reader, the kit's cells, the kit comparison, the benchmark (`cost.tcl`), the CI gate (`check.tcl`); `char/reports/` holds the kit comparison and the benchmark of their last runs; `liberty/` holds the committed Liberty files |
 | `block/` | the block: ORFS Makefile variables, netlist, SDC, the circuits' vectors (`vectors/`), behavioural designs for synthesis, sign-off |
 | `tests/` | the runner, test files, `cases/` (inputs we write), `patches/` (deliberate test bugs); no test reads a file taken from elsewhere yet, so there is no `fixtures/` (the kit's files are read where the kit installs them) |
-| `tcl/`, `bin/` | the Tcl package index and the shared procedures; the `yaqa` dispatcher |
+| `tcl/`, `bin/` | the Tcl package index (which package is which file), the shared procedures and the one reader of SPICE and CDL netlists (`tcl/spice.tcl`, `yaqa::spice`, with the CDL-to-SPICE rewrite); the `yaqa` dispatcher |
 
 A planted fault is a patch in `tests/patches/` that a test applies to a copy
 of the repository; its first lines say it is a deliberate test bug.
@@ -203,7 +208,19 @@ gate-shaped edges (sg13g2_inv_1 at 0.0966 ns, 0.0234 pF: cell_fall 0.1179 ns
 in the kit's Liberty, 0.1170 ns in ngspice with a gate-shaped edge, 0.1036 ns
 with a ramp; runs of `yaqa char` during its development, 2026-12-17). The
 other inputs of an arc are held where the arc's input steers the output,
-found from the function (a NAND's other input at 1, a NOR's at 0).
+found from the function (a NAND's other input at 1, a NOR's at 0), each
+tied to the supply's or the ground's node (`char.power.side`). Where
+several states of the other inputs let an arc through (sg13g2_o21ai_1's
+`B1`→`Y` with `A1`, `A2` at 01, 10 and 11), each state is simulated and has
+a timing group (with `when` and `sdf_cond`) and an `internal_power` group
+(with `when`) of its own, followed by a default group without them, as the
+kit writes its state groups: the default's delays and transitions are the
+slowest state's (`char.lib.timing_default`, the state whose cell delay
+table has the greatest mean, for each output edge), its internal power the
+median state's (`char.lib.power_default`). A table deck whose output has
+not settled at the end of its windows runs again with windows four times
+longer, twice at most (`char.settle_stretch`, `char.settle_tries`:
+sg13g2_nor3_1's three PMOS in series need it).
 
 Conventions, each read off the kit's Liberty by simulating its cells from
 its CDL (the figures are in `spec/char.spec` beside each value):
@@ -215,14 +232,20 @@ its CDL (the figures are in `spec/char.spec` beside each value):
   changes), the greatest over its states at the stated slew.
 - Internal power: the mean of the supply's and the ground's energy over the
   event's window, less half C·VDD² of the arc's own output load (the
-  switching energy a power tool counts for that net); a flip-flop's outputs
+  switching energy a power tool counts for that net; `char.power.rule`),
+  the arc's other inputs tied to the rails so that the charge their gates
+  exchange with the cell is the rails' (`char.power.side`); a flip-flop's outputs
   all carry the table's load. For the inverter this gives the kit's flat
   tables, for sg13g2_dfrbp_1 its tables that grow by ½C·VDD² with load.
   Input pins have `passive_POWER_7x1ds1` groups, one a state of the other
   inputs and Q in which the pin's edge changes no output, with `when`, and
   one without `when` (the mean of the states); an edge that changes an
   output is a scalar 0 there, its energy being the arc's.
-- `cell_leakage_power` is the mean of the per-state `leakage_power` values,
+- A combinational cell's `leakage_power` of a state is the power drawn
+  from every source at a non-zero voltage: the supply's and that of each
+  input held at 1, whose gate leakage the kit counts
+  (`char.power.leakage_sources`).
+  `cell_leakage_power` is the mean of the per-state `leakage_power` values,
   as the kit writes it; a flip-flop's states are every input vector with
   each Q it can hold, each from a transient that sets the state and then
   waits 10 µs (an operating point of a latch has no defined state, and its
@@ -236,11 +259,14 @@ its CDL (the figures are in `spec/char.spec` beside each value):
   points (10 % was 20 ps, 5 % 51 ps too pessimistic; the flip of the
   captured value 21 ps too optimistic), and removal at the flip within
   1.5 ps at the least slews and 12 ps at four points (simulations of
-  2026-12-18 with linear ramps). The
-  kit's minimum pulse widths at slews of 0.51636 ns and more are 0.99 times
-  a linear ramp's full-swing time (a pulse that just reaches the rails), not
-  the cell's limit; yaqa's are the cell's limit with the same push-out
-  criterion, so they lie far below the kit's there (see UNMET.md). A clock
+  2026-12-18 with linear ramps). A minimum pulse width is the cell's
+  limit by the same push-out criterion, but never less than 0.99 times a
+  linear ramp's full-swing time at the pulse's slew (spec
+  `char.seq.mpw_swing`): a narrower pulse never reaches the rails, and a
+  pulse that never reaches the rails is not one a user can rely on. The
+  kit writes the same figure (sg13g2_dfrbp_1's pulse widths at slews of
+  0.51636 ns and more are 0.852051, 2.08496 and 4.13818 ns, 0.99 times
+  slew/0.6 within 1.1 ps; at 0.0186 ns the cell's limit). A clock
   pulse width is searched capturing 0 and capturing 1, and the Liberty
   holds the greater: a pulse must serve both (yq_dff_1's low pulse needs
   0.4315 ns to capture 0 and 0.3722 ns to capture 1 at typ and the least
@@ -252,13 +278,34 @@ The sequential benches (`char/seq.tcl`) are built of probes
 probe starts by capturing a known state with one fast clock edge (no probe
 relies on a DC operating point of a latch). A flip-flop's roles (clock and
 edge, data, asynchronous pins, outputs), its arcs and its states all come
-from its `ff` group and output functions. The constraint searches
-(`char/search.tcl`) run together, one probe each a round: both ends of a
-bracket sized from the slews (its pass end's delay is the push-out
-criterion's reference, so it lies where that delay has settled: see spec
-`char.search.pass_base`), then halving (regula falsi where both ends
-have a margin) until the bracket is 2 ps wide or 14 rounds have run; the
-result is the least value seen to pass.
+from its `ff` group and output functions: one clock, any number of data
+pins (a scan flip-flop's D, SCD and SCE; a pin that steers the next state
+both ways, as SCE does, is searched in its first steering state), clear,
+preset or both (both asserted give the state of `clear_preset_var1` and
+`_var2`). The constraint searches (`char/search.tcl`) run together, one
+probe each a round. A table's searches are points of a smooth surface:
+its first point searches the whole bracket sized from the slews (spec
+`char.search.pass_base`); every other point waits for its neighbours
+before it in each index and searches a narrow bracket around what they
+predict (the plane of three neighbours, the same increment again along a
+row or column, or the one neighbour before it; spec `char.search.seed_*`),
+stepping outwards, doubling, while both ends lie on one side; then regula
+falsi where both ends have a margin, else halving, until the bracket is
+2 ps wide (`char.search.tol`) or 14 rounds have run; the result is the
+least value seen to pass. The push-out criterion's reference, the delay
+with ample margin, is one probe a table and clock slew, at the whole
+bracket's pass end of the table's first constrained slew (where the delay
+has settled), shared by that clock slew's four searches; a pulse width's
+reference is its own pass end, and a pulse width's floor (above) is its
+search's low end: a floor that passes is the result.
+
+A scan flip-flop's passive states leave out the data pins another data
+pin deselects (D while SCE is 1, SCD while it is 0): states that differ in
+those pins alone are measured once and their `when` does not name them, as
+the kit writes sg13g2_sdfrbp_1's CLK groups. A clock-to-output probe takes
+the seven clock slews of one load in turn (each capture of 0 leaves the
+state the next capture of 1 starts from), and a passive state whose two
+edges are both passive takes its seven slews in one transient.
 
 A flip-flop's Liberty entries are also judged by a bench of the test suite's
 own (`tests/charseq.test`, cases `charseq-*`), which shares no code with
@@ -348,7 +395,15 @@ arc's `timing_type`.
 a fingerprint of everything the regeneration reads and reuses them when that
 is unchanged (the test suite regenerates once and reuses it in the cases
 that only alter the committed files); `yaqa char check` without it always
-regenerates. `$YAQA_SIMCACHE`, when set, names a folder where each ngspice
+regenerates. With `--reuse` it also keeps each re-simulation and
+function-check deck's ngspice log and waveforms in `DIR/post`, under the
+SHA-256 of the deck's text with each netlist it includes in canonical form
+(elements sorted, names and a capacitor's node order set aside), the model
+library's size and time, the `.spiceinit`, ngspice and the kit's name: a
+later check reads a deck whose key is there and runs the others, so a copy
+whose committed Liberty or models alone differ simulates nothing again, and
+one whose netlist or engine differs runs the decks that differ. The report
+says how many decks were read and run. `$YAQA_SIMCACHE`, when set, names a folder where each ngspice
 deck's log is kept under a hash of the deck and what it includes; the test
 suite sets it for the kit comparison, whose planted faults change only what
 is made of the simulations.
@@ -357,72 +412,145 @@ is made of the simulations.
 
 `yaqa char liberty --kit-cell NAME` characterizes a cell of sg13g2_stdcell:
 its logic from the logic statements of the kit's Liberty (pins, `function`,
-the `ff` group), its netlist from the kit's CDL. The CDL is the schematic,
+the `ff` group; a scan flip-flop's `test_cell` group, its test-mode view, is
+passed over, so sg13g2_sdfrbp_1 and sg13g2_sdfbbp_1 are characterized from
+their whole `next_state`), its netlist from the kit's CDL. The CDL is the schematic,
 with no parasitics, and the kit's tables come from a netlist that is not
 shipped: ngspice on the CDL is 6 to 8 % faster than the kit's
-sg13g2_dfrbp_1 tables. `yaqa char kit` characterizes sg13g2_inv_1,
-sg13g2_nand2_1 and sg13g2_dfrbp_1 at typ and slow and compares every entry
-with the kit's Liberty; each entry type's median must lie in its band
-(`char.kit.band.*`), pooled over the three cells and for each cell (a swap
-of cell_rise and cell_fall leaves the pooled medians in their bands: the
-kit's NAND and flip-flop bear it in opposite ways). The table of its run is
-`char/reports/kit_compare.txt`.
+sg13g2_dfrbp_1 tables. `yaqa char kit` characterizes the kit cells of
+`char.kit.compare` at typ and slow: sg13g2_inv_1, sg13g2_nand2_1 and
+sg13g2_dfrbp_1, two cells of two stages (sg13g2_buf_1, sg13g2_and2_1,
+sg13g2_or2_1), stacks of three (sg13g2_nand3_1, sg13g2_nor3_1) and a cell of
+three inputs with an arc of three states (sg13g2_o21ai_1); `--set ci` takes
+the subset `char.kit.ci` (the first three and sg13g2_o21ai_1), which the test
+suite runs (`char-kit-run`). It compares every entry with the kit's
+Liberty, group by group: a state group of ours with the kit's group of the
+same state (their `when` read as sets of states), a default with the kit's
+default; a state group the kit does not write is counted as extra and
+compared with nothing (the kit writes sg13g2_o21ai_1's `B1` arc for state
+`!A1&A2` alone, and its default holds that state's tables). Each entry
+type's median must lie in its band (`char.kit.band.*`), pooled over the
+cells and for each cell (a swap of cell_rise and cell_fall leaves the pooled
+medians in their bands: the kit's NAND and flip-flop bear it in opposite
+ways). The table of its run is `char/reports/kit_compare.txt`.
 
-Pooled over the three cells (ratio ours/kit, or ours − kit in ps), from the
-run of `yaqa char kit --corner all` of 2026-12-18 on 2 cores (11 min 39 s wall,
-22 min CPU); "out" marks a median outside its band. Each cell's own medians
-are in the report; of those, sg13g2_nand2_1's rise_power (1.415 typ, 1.541
-slow) is out of its band as well (see UNMET.md). timing_sense agreed on all
-7 timing groups with a sense at both corners.
+How the kit's combinational figures appear to be made, each found by
+simulating its cells from its CDL with one convention changed at a time
+(ngspice runs of 2026-12-18; the figures are in `spec/char.spec` beside
+each value), and yaqa now does the same:
+
+- Leakage (`char.power.leakage_sources`): the power drawn from every source
+  at a non-zero voltage, the inputs held at 1 included, i.e. their gate
+  leakage is counted. Counting the supply alone, yaqa's sg13g2_o21ai_1 at typ
+  had `A1&A2&B1` at 41.8 pW against the kit's 162.4 (its `cell_leakage_power`
+  0.547 of the kit's); with the inputs' current 157.6 pW, and every state of
+  sg13g2_o21ai_1, sg13g2_nor3_1 and sg13g2_nand2_1 within 0.88 to 0.996 of the
+  kit's at typ. The output-low states were low because their inputs are
+  mostly at 1; at slow the gate leakage is small beside the channel's.
+- Internal power (`char.power.side`): the other inputs of an arc are tied to
+  the rails, so that the charge their gates exchange with the stack's inner
+  node counts in the rails' energy. Held by sources of their own, that
+  charge is counted in one edge's energy and not in the other's: yaqa's
+  sg13g2_nand2_1 `B` arc had rise_power 1.75 and fall_power 0.84 of the
+  kit's (medians over the table at typ), sg13g2_nor2_1's `A` arc 0.81 and
+  1.77; tied to the rails 1.18 and 1.10, 1.08 and 1.16. The energy is the
+  mean of the two rails' less ½C·VDD² of the load (`char.power.rule`), and
+  rise_power is the energy of the output's rise (the kit's sg13g2_nand2_1 `B`
+  arc puts twice the energy in fall_power as in rise_power at the least slew
+  and load, 0.00409 against 0.00192 pJ, and so does yaqa with the rails tied;
+  read as the input's edges, the two would be about 2.3 and 0.5 of the kit's).
+- State groups: where several states of the other inputs let an arc
+  through, one timing group a state (`when`, `sdf_cond`) and one
+  `internal_power` group a state (`when`), then the default groups: its
+  delays and transitions the slowest state's (the greatest mean delay,
+  `char.lib.timing_default`), its power the median state's
+  (`char.lib.power_default`). Both are what the kit writes for each of its 11
+  unate arcs with two or more states, at typ and slow.
+
+What still differs (UNMET.md): the kit's internal power falls with load
+at every cell, the inverter too (sg13g2_inv_1 rise_power 0.00195 pJ at
+0.0234 pF and 0.00162 pJ at 0.3 pF, slew 0.0186 ns), where the energy of a
+window in which the output settles does not, so ratios grow towards the
+largest loads; and on the cells with stacks yaqa's internal power lies 5 to
+20 % above the kit's even at the least load. sg13g2_o21ai_1's default
+groups hold the slowest state (`A1&!A2` at typ), the kit's the state it
+writes (`!A1&A2`): cell_fall 1.03 of the kit's default (median), 1.60 at
+the least slew and load; its `!A1&A2` group against the kit's: delays and
+transitions 0.99 to 1.00, rise_power 1.06, fall_power 1.16 (medians, typ).
+
+Pooled over the nine cells (ratio ours/kit, or ours − kit in ps), from the
+run of `yaqa char kit --corner all --set full --procs 2 --write …` of
+2026-12-18 on 2 cores, without a simulation cache (10 min 0 s wall, 18 min
+52 s CPU). Every median lies in its band, pooled and each cell's (the
+cells' own medians are in the report); timing_sense agreed on all 22 timing
+groups with a sense that the kit writes, at both corners. The CI subset
+(`--set ci`) took 6 min 46 s wall on 2 cores the same day, 80 s of it the
+combinational cells and 20 s running 10 of their table decks again with
+longer windows.
 
 | entry type | typ median | slow median | band |
 |---|---|---|---|
-| cell_rise | 0.974 | 0.98 | 0.9 .. 1.1 |
-| cell_fall | 0.988 | 0.9924 | 0.9 .. 1.1 |
-| rise_transition | 0.9923 | 0.995 | 0.9 .. 1.1 |
-| fall_transition | 0.9914 | 0.9943 | 0.9 .. 1.1 |
+| cell_rise | 0.9936 | 0.997 | 0.9 .. 1.1 |
+| cell_fall | 0.9957 | 0.9992 | 0.9 .. 1.1 |
+| rise_transition | 0.994 | 0.9963 | 0.9 .. 1.1 |
+| fall_transition | 0.9922 | 0.9958 | 0.9 .. 1.1 |
 | clear | 0.9753 | 0.9817 | 0.9 .. 1.1 |
-| setup_rising | -4.307 ps | -5.419 ps | -30 .. 30 ps |
-| hold_rising | -6.644 ps | -25.74 ps | -30 .. 30 ps |
-| recovery_rising | -0.6265 ps | -3.948 ps | -30 .. 30 ps |
-| removal_rising | -4.944 ps | -11.81 ps | -30 .. 30 ps |
-| min_pulse_width | -1059 ps (out) | -885.4 ps (out) | -30 .. 30 ps |
-| capacitance | 1.006 | 0.9629 | 0.8 .. 1.25 |
-| leakage | 0.8593 | 0.9847 | 0.7 .. 1.4 |
-| rise_power | 1.013 | 0.9968 | 0.8 .. 1.25 |
-| fall_power | 0.9869 | 0.9853 | 0.8 .. 1.25 |
+| setup_rising | -4.431 ps | -5.637 ps | -30 .. 30 ps |
+| hold_rising | -6.624 ps | -25.29 ps | -30 .. 30 ps |
+| recovery_rising | -0.8225 ps | -4.453 ps | -30 .. 30 ps |
+| removal_rising | -4.583 ps | -11.99 ps | -30 .. 30 ps |
+| min_pulse_width | -0.97 ps | -0.97 ps | -30 .. 30 ps |
+| capacitance | 1.006 | 0.9599 | 0.8 .. 1.25 |
+| leakage | 0.9479 | 0.9893 | 0.7 .. 1.4 |
+| rise_power | 1.042 | 1.052 | 0.8 .. 1.25 |
+| fall_power | 1.06 | 1.081 | 0.8 .. 1.25 |
 
-`make bench` (`yaqa char bench`) characterizes each of those cells at typ
-with 1 and with 2 ngspice processes and prints the ngspice runs, CPU and
-wall seconds, and the projection for the brief's library (three
-combinational cells and seven flip-flops, two corners) on 2 cores against
-the goal of 15 minutes (`char.bench.goal`). Its output is
-`char/reports/bench.txt`.
+`make bench` (`yaqa char bench`) characterizes, at typ with 2 ngspice
+processes (`char.bench.procs`), each kit cell that stands for a cell of the
+library in the projection (`char.bench.library`: sg13g2_inv_1 for yq_inv_1,
+sg13g2_nand2_1 for both two-input gates, sg13g2_dfrbp_1 for yq_dff_1,
+yq_dffr_1 and yq_dffs_1, sg13g2_sdfrbp_1 for yq_sdffr_1 and yq_edff_1,
+sg13g2_sdfbbp_1, the kit's only flip-flop with both RESET_B and SET_B, for
+yq_dffrs_1 and yq_sedffr_1; the reasons are in the specification), prints
+the ngspice runs, CPU and wall seconds, and projects the library at both
+corners on 2 cores against the goal of 15 minutes (`char.bench.goal`). Its
+output is `char/reports/bench.txt`.
 
-From its run of 2026-12-18 (`yaqa char bench --corner typ` on 2 cores):
+From its run of 2026-12-18 14:59 UTC (`yaqa char bench --corner typ`, 2
+ngspice processes, other work on the machine):
 
 ```
-cell of char.kit.cells at typ, ngspice processes one thread each.
-# Run: yaqa char bench --corner typ, 2026-12-18 04:27 UTC, commit b8c2aed with uncommitted changes, on 2 cores.
-
 cell             procs   runs transients   ops   cpu (s)  wall (s)
-sg13g2_inv_1         1      9         49     2       7.9       8.2
-sg13g2_nand2_1       1     16         98     4      25.1      25.4
-sg13g2_dfrbp_1       1     46       1535     0     667.6     671.6
-  tables                             222            88.2      88.6
-  searches                          1313           578.1     581.4
-sg13g2_inv_1         2      9         49     2       9.9       5.9
-sg13g2_nand2_1       2     16         98     4      25.1      14.2
-sg13g2_dfrbp_1       2     57       1535     0     710.4     368.5
-  tables                             222            95.8      50.4
-  searches                          1313           613.4     316.3
+sg13g2_inv_1         2      9         49     2       5.8       3.6
+sg13g2_nand2_1       2     16         98     4      16.4       9.3
+sg13g2_dfrbp_1       2    103        833     0     278.1     147.3
+  tables                              96            48.6      24.9
+  searches                           737           228.5     121.3
+sg13g2_sdfrbp_1      2    101       1700     0     862.4     444.4
+  tables                             208           187.7      95.7
+  searches                          1492           672.7     346.2
+sg13g2_sdfbbp_1      2    112       2073     0    1030.4     531.0
+  tables                             353           300.8     154.7
+  searches                          1720           728.7     374.8
 ```
 
-The projection is 2 × (3 × 14.2 s + 7 × 368.5 s) = 5243 s, 5.8 times the
-goal of 900 s (UNMET.md). The constraint searches cost most: 1313 of
-sg13g2_dfrbp_1's 1535 transients and 578 of its 668 CPU seconds (108
-searches of 4 to 13 rounds, most 9 to 12); its tables, passive edges and leakage
-take 88 s.
+The projection is 2 × (3.6 + 2 × 9.3 + 3 × 147.3 + 2 × 444.4 + 2 × 531.0)
+s = 4830 s, 5.4 times the goal (UNMET.md). The bench of 04:27 UTC that day
+(before the seeded search, the shared references, the pulse-width floor,
+the clock-to-output probes a load and the passive states' slews in one
+transient) took 368.5 s wall and 1535 transients for sg13g2_dfrbp_1 (its
+searches 1313 transients, 316 s) and could not characterize the scan
+cells; the projection then counted every flip-flop at sg13g2_dfrbp_1's
+cost (5243 s). The constraint searches still cost most: 6.0 probes a
+search on sg13g2_dfrbp_1 (at typ, 116 searches: a table's first point 12.8
+on average, points predicted by their three neighbours 5.3, along a row or
+column 6.4 and 9.0, a pulse width at its floor 1; `yaqa char liberty
+--kit-cell sg13g2_dfrbp_1 --corner all --procs 2` of 14:54 UTC), each probe about 600 ngspice time
+points, of which the preamble that captures the starting state takes about
+40 % and the two measured gate-shaped edges' breakpoints about 28 %
+(a deck of sg13g2_dfrbp_1's setup probes, 2026-12-18). The figures the
+searches give moved by at most 1.58 ps against the whole-bracket search
+(`char/reports/search_change.txt`, within `char.search.tol`).
 
 ## Adding a cell
 
@@ -473,7 +601,9 @@ A flip-flop adds, still as data:
   notifier from the constraint groups), `yaqa char check` judges them
   against the Liberty, and the function check drives the clock and data
   as the `ff` group names them (see "Characterization notes"). The
-  engine handles one clock and at most one asynchronous pin (UNMET.md).
+  characterizer handles one clock, clear, preset or both, and a
+  `next_state` of the data pins alone; the Verilog writer not yet both
+  (UNMET.md).
 5. A row cell goes into the block: an instance in `block/yq_block.v` and its
    count in `block.cells` (`spec/block.spec`); the block's netlist gate fails
    while a cell of the library is missing from it.

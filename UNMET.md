@@ -36,45 +36,68 @@ the test runner prints their failure and does not count it as failed.
   of 1a80d4a, 2026-12-18, pinned to 2 cores with taskset: 3705 s (61.8 min), 334 passed, 0 failed;
   char-check-inside (every Liberty regenerated, yq_dff_1 at two corners) took 1062 s of it and char-kit-run
   733 s, with another characterization running on the machine for the first 15 minutes or so.
-- Cost: the brief's library (three combinational cells, seven flip-flops, two corners) is to regenerate its
-  Liberty within 15 minutes on 2 cores (spec char.bench.goal). Not met: `yaqa char bench --corner typ` of
-  2026-12-18 on 2 cores projects 5243 s, 5.8 times the goal (each flip-flop counted at sg13g2_dfrbp_1's
-  368.5 s a corner with 2 processes; the scan and set-and-reset cells will cost more). What costs most: the
-  constraint searches, 1313 of sg13g2_dfrbp_1's 1535 transients and 578 of its 668 CPU seconds (108 searches
-  of 4 to 13 rounds after both bracket ends, halving to 2 ps). Reaching the goal needs about 6 times less:
-  fewer rounds (a bracket from the neighbouring table point's result), shorter probes, or a stated
-  subset of the kit's index values for the constraint tables (committed table `char/reports/bench.txt`).
-  yq_dff_1, the first yq flip-flop, on its extracted netlist (`yaqa char liberty --corner all`, 2026-12-18
-  11:17 UTC, 2 processes, with other work on the machine): 1077 transients, 850 CPU s and 447 wall s at typ;
-  1051 transients, 799 CPU s and 421 wall s at slow (80 searches a corner, the clock's pulse widths searched
-  capturing 0 and 1); the three combinational cells 490 transients and 155 wall s for both corners. Its
-  searches' bracket is wider than the benchmark's (spec `char.search.pass_base` 1.6 ns, was 0.4 ns: the pass
-  end's delay is the push-out reference and had not settled for yq_dff_1).
+- Cost: the library (three combinational cells, seven flip-flops, two corners) is to regenerate its Liberty
+  within 15 minutes on 2 cores (spec char.bench.goal). Not met: `yaqa char bench --corner typ` of 2026-12-18
+  14:59 UTC (2 ngspice processes) projects 4830 s, 5.4 times the goal, each cell at the wall of the kit cell
+  that stands for it (spec char.bench.library): sg13g2_dfrbp_1 147.3 s (for yq_dff_1, yq_dffr_1, yq_dffs_1),
+  sg13g2_sdfrbp_1 444.4 s (yq_sdffr_1, yq_edff_1), sg13g2_sdfbbp_1 531.0 s (yq_dffrs_1, yq_sedffr_1),
+  sg13g2_inv_1 3.6 s, sg13g2_nand2_1 9.3 s (committed table `char/reports/bench.txt`). The bench of 04:27 UTC
+  that day gave sg13g2_dfrbp_1 368.5 s and 1535 transients and projected 5243 s with every flip-flop at that
+  cost; the scan cells could not be characterized then. What was done: each constraint table searched from
+  its neighbours' results, one reference probe a table and clock slew, the pulse-width floor
+  (char.seq.mpw_swing: one probe where it passes), the clock-to-output probes one a load and a passive state's
+  slews in one transient, probes shared out to decks by weight. What costs now: the searches (sg13g2_dfrbp_1
+  737 of its 833 transients, 6.0 probes a search; sg13g2_sdfbbp_1 1720 of 2073), each probe about 600
+  ngspice time points, 40 % of them its preamble and 28 % the breakpoints of its two gate-shaped measured
+  edges. Ways not yet taken: seeding a data pin's tables from another's (sg13g2_sdfrbp_1's setup and hold of
+  D and SCD differ by under 1 ps), fewer PWL points on the measured edges, a cheaper capture of the starting
+  state. yq_dff_1 on its extracted netlist (yaqa::char::run::regenerate of yq_dff_1 alone, 2 processes,
+  2026-12-18 14:47 UTC): 198.8 wall s and 377.5 CPU s at typ, 229.0 and 426.3 at slow (`yaqa char liberty
+  --corner all` of 11:17 UTC that day, before the change: 447 and 850 at typ, 421 and 799 at slow).
 - The Verilog models' timing checks (`$setuphold`, `$recrem`, `$width` with a notifier) give no delayed
   signals, because Yosys 0.69's `read_verilog` stops on the empty arguments before them; a simulator that runs
   timing checks then cannot apply their negative limits (yq_dff_1's holds) as a delayed-signal model would.
   Icarus Verilog 13.0 runs none of them (it warns "Timing checks are not supported"), so the notifier's effect
   (the state made unknown) is never exercised by the house's simulations. Yosys's `read_verilog -specify`
   refuses the models (`$width`, and `$setuphold` with a notifier); the house reads them without it.
-- The sequential engine reads a flip-flop's `ff` group and characterizes one clock pin and at most one
-  asynchronous pin. Not built: a `next_state` that reads the state (yq_edff_1's enable), both `clear` and
-  `preset` (yq_dffrs_1), latches, and timing `when` conditions (the kit's multiplexer cells); the kit's
-  scan cells are refused by the kit reader.
-- The committed reports `char/reports/kit_compare.txt` and `char/reports/bench.txt` are of runs made before two
-  changes of the search (clock pulse widths now searched capturing 0 and 1, the greater written; the bracket's
-  pass end `char.search.pass_base` 1.6 ns, was 0.4 ns). The suite's kit comparison (`char-kit-run`) runs on the
-  changed search and passes with the same two band misses; the two reports have not been made again.
-- Kit comparison (`yaqa char kit`, committed table `char/reports/kit_compare.txt`), entry types whose median
-  misses its band:
-  - case:char-kit-band-min_pulse_width -- sg13g2_dfrbp_1's minimum pulse widths: yaqa's are the cell's limit
-    (20 % push-out, as for setup), the kit's at slews of 0.51636 ns and more are 0.99 times a linear ramp's
-    full-swing time (0.852, 2.085, 4.138 ns at 0.51636, 1.263, 2.5074 ns: a pulse that just reaches the rails).
-    Medians -1059 ps (typ) and -885 ps (slow) against the band of -30 .. 30 ps, no point above the kit's by
-    more than 0.4 ps (run of `yaqa char kit --corner all`, 2026-12-18).
-  - case:char-kit-band-rise_power -- sg13g2_nand2_1's rise_power: median 1.415 (typ) and 1.541
-    (slow) of the kit's, against the band of 0.8 .. 1.25 (same run); yaqa's grows with the load (0.0021 to
-    0.0026 pJ at the least slew for A), the kit's falls (0.0017 to 0.0014 pJ); its inverter and flip-flop agree
-    (medians 1.0). Not explained yet.
+- The sequential engine reads a flip-flop's `ff` group and characterizes one clock pin, clear, preset or both,
+  and any data pins (the kit's scan cells sg13g2_sdfrbp_1 and sg13g2_sdfbbp_1 are read and characterized).
+  Not built: a `next_state` that reads the state (yq_edff_1's enable), latches, timing `when` conditions (the
+  kit's multiplexer cells, and its scan cells' CLK->Q groups `when : "SCE"` beside the default one: yaqa writes
+  the default alone), sg13g2_sdfbbp_1's `non_seq_setup_rising` and `non_seq_hold_rising` between SET_B and
+  RESET_B, and a binate data pin's other steering state (SCE is searched with D 0 and SCD 1 only). The
+  Verilog writer gives clear priority when clear and preset are both asserted, whatever `clear_preset_var1`
+  and `_var2` say (sg13g2_sdfbbp_1's give Q 1); no yq cell has both yet.
+- The committed Liberty files (`liberty/*.lib`) and yq_dff_1's Verilog model were written before the search's
+  change and the pulse-width floor: yq_dff_1's minimum pulse widths at CLK slews of 0.51636 ns and more are
+  the cell's limit there (0.38 to 1.16 ns), the floor now gives 0.852, 2.084 and 4.137 ns, and its other
+  constraints move by up to 1.5 ps (`char/reports/search_change.txt`), past `yaqa char check`'s 1 % or 0.5 ps
+  for some; they have not been regenerated. `char/reports/kit_compare.txt` is of `yaqa char kit --corner all
+  --set full` of 2026-12-18, nine cells, before the change; `yaqa char kit --corner all --set ci --procs 2`
+  after it (2026-12-18 15:25 UTC) passed every band, min_pulse_width with medians of -0.97 ps at typ and slow.
+- Kit comparison, differences inside the bands that stay (run of `yaqa char kit --corner all --set full`,
+  2026-12-18, table `char/reports/kit_compare.txt`):
+  - Internal power of the combinational cells: the kit's tables fall with load at every cell, the inverter too
+    (sg13g2_inv_1 rise_power 0.00195 pJ at 0.0234 pF, 0.00162 pJ at 0.3 pF, slew 0.0186 ns, typ), while the
+    energy of a window in which the output settles stays flat (0.00203 to 0.00214 pJ): the gap at 0.3 pF is
+    about 0.2 to 1 % of ½C·VDD², small beside the energy from which ½C·VDD² is subtracted, so the ratios grow
+    towards the largest loads (greatest 2.0 on sg13g2_nand2_1). On the cells with stacks yaqa's
+    internal power also lies 5 to 20 % above the kit's at the least load (sg13g2_nand2_1 1.05 to 1.17 at slew
+    0.0186 ns and 0.001 pF, typ; medians per cell up to 1.216, sg13g2_nand3_1 rise_power at slow), which neither
+    way of holding the other inputs (on the rails, on sources of their own) removes. Not explained yet.
+  - sg13g2_o21ai_1: the kit writes its `B1` arc for the state `!A1&A2` alone and its default groups hold
+    that state's tables; yaqa writes the three states and a default of the slowest (`A1&!A2` at typ), whose
+    cell_fall is 1.03 of the kit's default (median), 1.60 at the least slew and load.
+- The flip-flops' leakage counts the supply alone (the sequential engine's leak probes), not the inputs held at
+  1 as the combinational cells now do (`char.power.leakage_sources all`): sg13g2_dfrbp_1's leakage is 0.81 to
+  0.93 of the kit's at typ; adding its inputs' gate leakage measured at an operating point of each input
+  state (0 to 70 pW, e.g. 70.5 pW with CLK, D and RESET_B at 1) brings the five states compared to 0.93 to 0.94
+  (operating points of sg13g2_dfrbp_1's CDL at typ, 2026-12-18, against the characterizer's leakage of the same
+  states). yq_dff_1's leakage is made the same way.
+- Binate functions (an input that steers the output both ways: sg13g2_xor2_1, sg13g2_xnor2_1, sg13g2_mux2_1)
+  and latches are refused by the characterizer ("binate in A ... the characterizer writes unate arcs only";
+  "latches and state tables are not supported yet"): the kit's Liberty gives them timing groups of both senses
+  under `when` states, which the state groups of unate arcs do not yet cover.
 - case:char-cap-range-width -- the capacitance ranges of the yq cells span 1.59 to 1.76 times their least value
   (the 20 % to 80 % charge over the whole grid: at the slowest slews and light loads the output switches inside
   that window and the Miller charge adds); the test bounds them at 1.6. The kit's sg13g2_inv_1 ranges span
@@ -177,12 +200,9 @@ to the run: a find that goes or comes fails it.
 - case:char-indep-ab-swapped -- the A and B arcs of yq_nand2_1 swapped in the typ Liberty: at the independent
   bench's points the two arcs differ by 2.3 % at most, inside its 4 % tolerance, so it cannot tell them apart
   (see Characterization).
-- case:char-kit-band-min_pulse_width, case:char-kit-band-rise_power -- the kit comparison's entry types whose
-  median misses its band (sg13g2_dfrbp_1's minimum pulse widths; sg13g2_nand2_1's rise_power): see
-  Characterization.
 - case:char-cap-range-width -- the yq cells' capacitance ranges span more than 1.6 times their least value: see
   Characterization.
 - case:charseq-mpw-min -- min for max planted in yq_dff_1's minimum high pulse width (the capture of 0's 0.188 ns
-  for 0.201435 ns): not caught. The bench's two captures need 0.197 ns (capture of 1) and about 0.187 ns
+  for 0.201705 ns): not caught. The bench's two captures need 0.197 ns (capture of 1) and about 0.187 ns
   (capture of 0), so the planted value lies 9 ps from the greater, inside the 12 ps tolerance; at CLK slew
   0.51636 ns the two lie 5 ps apart (about 0.382 and 0.377 ns on a 5 ps grid). Runs of 2026-12-18.
