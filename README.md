@@ -615,10 +615,11 @@ A flip-flop adds, still as data:
 
 Typical corner (1.20 V, 25 °C), table point input slew 0.0966 ns, load
 0.0234 pF. The yq figures are from `liberty/yq_stdcell_typ_1p20V_25C.lib` as
-written by `yaqa char liberty --corner all` on 2026-12-18 (with internal
-power, and pin capacitance by the kit's convention: the charge between the
-input's 20 % and 80 % points, the mean of rise and fall), committed with it
-(see `git log liberty/`); the kit's from its
+written by `yaqa char liberty --corner all --procs 6` on 2026-12-18 16:43 UTC
+and committed in 719d7a6 (internal power with the other inputs on the rails,
+leakage with every source counted, pin capacitance by the kit's convention:
+the charge between the input's 20 % and 80 % points, the mean of rise and
+fall); the kit's from its
 `sg13g2_stdcell_typ_1p20V_25C.lib` and, for area, its `sg13g2_stdcell.lef`.
 Every yq arc's `timing_sense` was measured as `negative_unate`.
 
@@ -629,12 +630,12 @@ Every yq arc's `timing_sense` was measured as `negative_unate`.
 | A→Y cell_rise (ns) | 0.139331 | 0.127379 | 0.239751 | 0.129513 | 0.294129 | 0.20404 |
 | A→Y cell_fall (ns) | 0.130979 | 0.11785 | 0.262728 | 0.165599 | 0.234872 | 0.123247 |
 | B→Y cell_rise (ns) | – | – | 0.24534 | 0.133473 | 0.291717 | 0.203188 |
-| B→Y cell_fall (ns) | – | – | 0.262949 | 0.16506 | 0.228144 | 0.119781 |
-| pin A capacitance (pF) | 0.00378391 | 0.00286745 | 0.00376503 | 0.00288593 | 0.00409814 | 0.00304068 |
-| pin B capacitance (pF) | – | – | 0.0040959 | 0.00297812 | 0.00401492 | 0.00291906 |
-| A→Y rise_power (pJ) | 0.00512739 | 0.00171085 | 0.0226784 | 0.00187958 | 0.0233888 | 0.00435236 |
-| A→Y fall_power (pJ) | 0.00566951 | 0.00175268 | 0.0219577 | 0.00253237 | 0.0232927 | 0.00195643 |
-| cell_leakage_power (pW) | 122.156 | 63.0032 | 412.44 | 81.2456 | 356.801 | 82.9235 |
+| B→Y cell_fall (ns) | – | – | 0.26295 | 0.16506 | 0.228144 | 0.119781 |
+| pin A capacitance (pF) | 0.00378391 | 0.00286745 | 0.00376503 | 0.00288593 | 0.00409813 | 0.00304068 |
+| pin B capacitance (pF) | – | – | 0.0040959 | 0.00297812 | 0.00401491 | 0.00291906 |
+| A→Y rise_power (pJ) | 0.00512739 | 0.00171085 | 0.0221955 | 0.00187958 | 0.0248041 | 0.00435236 |
+| A→Y fall_power (pJ) | 0.00566951 | 0.00175268 | 0.022441 | 0.00253237 | 0.0218766 | 0.00195643 |
+| cell_leakage_power (pW) | 134.873 | 63.0032 | 431.227 | 81.2456 | 381.868 | 82.9235 |
 
 The compensation network (n = p = 2) costs area and leakage, as the thesis
 says it will (*Development of an Ultra-Low Voltage Digital Cell Library…*,
@@ -645,15 +646,17 @@ their delay is the gate's and the buffer's, and their area and leakage those
 of 20 devices against the kit's 4; their internal energy per edge is about
 12 times the kit's (the buffer switches with every output edge), the
 inverter's 3 times. Per-state leakage (`leakage_power` with
-`when`, pW): yq_nand2_1 427.434, 420.912, 418.562, 382.85 and yq_nor2_1
-366.275, 384.076, 354.055, 322.8 for !A&!B, !A&B, A&!B, A&B.
+`when`, pW, every source counted): yq_nand2_1 427.434, 445.189, 418.564,
+433.72 and yq_nor2_1 366.275, 409.51, 379.129, 372.559 for !A&!B, !A&B, A&!B,
+A&B.
 
 ### yq_dff_1 beside sg13g2_dfrbp_1
 
 Typical corner (1.20 V, 25 °C). The yq_dff_1 figures are from
 `liberty/yq_stdcell_typ_1p20V_25C.lib` as written by `yaqa char liberty
---corner all` on 2026-12-18 (11:17 to 11:34 UTC, on the extracted netlist
-with parasitics; its area from the LEF of `yaqa build`); the kit's from
+--corner all --procs 6` on 2026-12-18 (16:43 UTC, committed in 719d7a6, on
+the extracted netlist with parasitics; its leakage still counts the supply
+alone, UNMET.md; its area from the LEF of `yaqa build`); the kit's from
 `sg13g2_stdcell_typ_1p20V_25C.lib`, its `sg13g2_stdcell.lef` and its CDL
 (device count); the thesis's layout size from *Development of an
 Ultra-Low Voltage Digital Cell Library…*, section 2.3.4. Delays and
@@ -665,14 +668,14 @@ tables' first point, as the Verilog models' timing checks).
 |---|---|---|
 | area (µm²) | 130.637 (34.56 × 3.78); the thesis's layout 101 µm × 10.4 µm, 1050.4 µm² | 52.6176 (13.92 × 3.78) |
 | devices | 76 | 34 |
-| CLK→Q cell_rise, cell_fall (ns) | 0.487295, 0.3307 | 0.286641, 0.261551 |
-| CLK→Q_N cell_rise, cell_fall (ns) | 0.481833, 0.333325 | 0.256026, 0.275712 |
-| D setup, D rising / falling (ns) | 0.447462 / 0.443603 | 0.112479 / 0.114924 |
-| D hold, D rising / falling (ns) | -0.229857 / -0.182488 | -0.0562394 / -0.0317875 |
-| CLK min_pulse_width, high / low (ns) | 0.201435 / 0.431535 | 0.111847 / 0.131073 |
-| pin capacitance CLK / D (pF) | 0.0183943 / 0.0040739 | 0.00279631 / 0.00154954 |
+| CLK→Q cell_rise, cell_fall (ns) | 0.487288, 0.33071 | 0.286641, 0.261551 |
+| CLK→Q_N cell_rise, cell_fall (ns) | 0.48184, 0.333319 | 0.256026, 0.275712 |
+| D setup, D rising / falling (ns) | 0.447481 / 0.443602 | 0.112479 / 0.114924 |
+| D hold, D rising / falling (ns) | -0.229855 / -0.182507 | -0.0562394 / -0.0317875 |
+| CLK min_pulse_width, high / low (ns) | 0.201705 / 0.431724 | 0.111847 / 0.131073 |
+| pin capacitance CLK / D (pF) | 0.0183945 / 0.00399797 | 0.00279631 / 0.00154954 |
 | cell_leakage_power (pW) | 1287.39 (mean of 8 states, 1231.42 to 1341.97) | 567.01 (mean of 12 states, with RESET_B) |
-| CLK→Q rise_power, fall_power (pJ) | 0.0866683, 0.0894221 | 0.0465533, 0.0473419 |
+| CLK→Q rise_power, fall_power (pJ) | 0.0866591, 0.0894227 | 0.0465533, 0.0473419 |
 
 yq_dff_1 is the thesis's master and slave latches of compensated NOR and
 NAND cores (its CDL's header gives the reading) without a reset. Its clock

@@ -68,15 +68,8 @@ the test runner prints their failure and does not count it as failed.
   RESET_B, and a binate data pin's other steering state (SCE is searched with D 0 and SCD 1 only). The
   Verilog writer gives clear priority when clear and preset are both asserted, whatever `clear_preset_var1`
   and `_var2` say (sg13g2_sdfbbp_1's give Q 1); no yq cell has both yet.
-- The committed Liberty files (`liberty/*.lib`) and yq_dff_1's Verilog model were written before the search's
-  change and the pulse-width floor: yq_dff_1's minimum pulse widths at CLK slews of 0.51636 ns and more are
-  the cell's limit there (0.38 to 1.16 ns), the floor now gives 0.852, 2.084 and 4.137 ns, and its other
-  constraints move by up to 1.5 ps (`char/reports/search_change.txt`), past `yaqa char check`'s 1 % or 0.5 ps
-  for some; they have not been regenerated. `char/reports/kit_compare.txt` is of `yaqa char kit --corner all
-  --set full` of 2026-12-18, nine cells, before the change; `yaqa char kit --corner all --set ci --procs 2`
-  after it (2026-12-18 15:25 UTC) passed every band, min_pulse_width with medians of -0.97 ps at typ and slow.
-- Kit comparison, differences inside the bands that stay (run of `yaqa char kit --corner all --set full`,
-  2026-12-18, table `char/reports/kit_compare.txt`):
+- Kit comparison, differences inside the bands that stay (run of `yaqa char kit --corner all --set full --procs 4`,
+  2026-12-18 17:05 UTC at 719d7a6, table `char/reports/kit_compare.txt`):
   - Internal power of the combinational cells: the kit's tables fall with load at every cell, the inverter too
     (sg13g2_inv_1 rise_power 0.00195 pJ at 0.0234 pF, 0.00162 pJ at 0.3 pF, slew 0.0186 ns, typ), while the
     energy of a window in which the output settles stays flat (0.00203 to 0.00214 pJ): the gap at 0.3 pF is
@@ -117,8 +110,10 @@ the test runner prints their failure and does not count it as failed.
   at the stated load on yq_inv_1; rise_power and fall_power differ by less than 20 % at every point of every
   cell, so a swap of the two is not seen by this bench (the kit comparison sees one on sg13g2_dfrbp_1, whose
   clear arcs and passive groups have a scalar zero on one side: `char-kit-power-swapped`); of the six pairs of
-  leakage states, yq_nand2_1's differ by more than 10 % only for !A&!B against A&B (the planted swap, caught),
-  yq_nor2_1's only for !A&!B and !A&B against A&B.
+  leakage states (every source counted, `char.power.leakage_sources all`), yq_nand2_1's differ by 6.4 % at most
+  (418.6 to 445.2 pW at typ), so no swap of two of its states is seen; yq_nor2_1's differ by more than 10 % only
+  for !A&!B against !A&B (366.3 and 409.5 pW: the planted swap, `char-indep-leak-swapped`, caught) (the typ
+  Liberty of `yaqa char liberty --corner all --procs 6`, 2026-12-18 16:43 UTC, committed in 719d7a6).
 - Constraints (setup, hold, recovery, pulse widths) are judged on the 20 % push-out of `Q` alone, as the README
   states the convention read off the kit. On yq_dff_1, `Q_N` pushes out sooner: at the committed setup its
   delay is about a third above its table value; judged on both outputs, setup rise at the least slews would be
