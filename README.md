@@ -516,26 +516,26 @@ the ngspice runs, CPU and wall seconds, and projects the library at both
 corners on 2 cores against the goal of 15 minutes (`char.bench.goal`). Its
 output is `char/reports/bench.txt`.
 
-From its run of 2026-12-18 14:59 UTC (`yaqa char bench --corner typ`, 2
-ngspice processes, other work on the machine):
+From its run of 2026-12-18 17:11 UTC at 719d7a6 (`yaqa char bench --corner
+typ`, 2 ngspice processes pinned to 2 cores, other work on the machine):
 
 ```
 cell             procs   runs transients   ops   cpu (s)  wall (s)
-sg13g2_inv_1         2      9         49     2       5.8       3.6
-sg13g2_nand2_1       2     16         98     4      16.4       9.3
-sg13g2_dfrbp_1       2    103        833     0     278.1     147.3
-  tables                              96            48.6      24.9
-  searches                           737           228.5     121.3
-sg13g2_sdfrbp_1      2    101       1700     0     862.4     444.4
-  tables                             208           187.7      95.7
-  searches                          1492           672.7     346.2
-sg13g2_sdfbbp_1      2    112       2073     0    1030.4     531.0
-  tables                             353           300.8     154.7
-  searches                          1720           728.7     374.8
+sg13g2_inv_1         2      9         49     2       6.1       4.0
+sg13g2_nand2_1       2     16         98     4      16.6       9.3
+sg13g2_dfrbp_1       2    103        833     0     279.3     149.3
+  tables                              96            50.5      26.4
+  searches                           737           227.8     121.7
+sg13g2_sdfrbp_1      2    101       1700     0     898.2     470.5
+  tables                             208           198.6     103.3
+  searches                          1492           698.6     365.8
+sg13g2_sdfbbp_1      2    112       2073     0    1025.6     527.8
+  tables                             353           279.6     142.6
+  searches                          1720           745.0     383.6
 ```
 
-The projection is 2 × (3.6 + 2 × 9.3 + 3 × 147.3 + 2 × 444.4 + 2 × 531.0)
-s = 4830 s, 5.4 times the goal (UNMET.md). The bench of 04:27 UTC that day
+The projection is 2 × (4.0 + 2 × 9.3 + 3 × 149.3 + 2 × 470.5 + 2 × 527.8)
+s = 4934 s, 5.5 times the goal (UNMET.md). The bench of 04:27 UTC that day
 (before the seeded search, the shared references, the pulse-width floor,
 the clock-to-output probes a load and the passive states' slews in one
 transient) took 368.5 s wall and 1535 transients for sg13g2_dfrbp_1 (its

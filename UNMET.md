@@ -32,16 +32,21 @@ the test runner prints their failure and does not count it as failed.
   buffers before its pins (the full adder's and the shift register's) are left out: there is no yq buffer cell.
 
 ## Characterization (yaqa brief, sections 4 and 8)
-- CI within 60 minutes on 2 cores (yaqa brief, section 8): not met with yq_dff_1. `.ci/run` on a clean clone
-  of 1a80d4a, 2026-12-18, pinned to 2 cores with taskset: 3705 s (61.8 min), 334 passed, 0 failed;
-  char-check-inside (every Liberty regenerated, yq_dff_1 at two corners) took 1062 s of it and char-kit-run
-  733 s, with another characterization running on the machine for the first 15 minutes or so.
+- CI within 60 minutes on 2 cores (yaqa brief, section 8) with the library's ten cells: met with the four cells
+  built (a clean clone of 719d7a6, 2026-12-18 17:05 UTC, `HOME` empty, pinned to 2 cores with taskset, other
+  runs on the machine's other cores: 2052 s, 367 passed, 3 failed, the three independent-bench cases whose
+  leakage bench 88b1813 mended), but not with ten: counting each flip-flop still to be drawn at the
+  characterization cost of its stand-in kit cell at two corners (`char/reports/bench.txt`: yq_dffr_1 and
+  yq_dffs_1 2 x 149.3 s each, yq_sdffr_1 and yq_edff_1 2 x 470.5 s, yq_dffrs_1 and yq_sedffr_1 2 x 527.8 s),
+  the one regeneration grows by about 4590 s and CI to about 6600 s (110 minutes) before their other gates.
+  The characterization cost below is what stands in the way.
 - Cost: the library (three combinational cells, seven flip-flops, two corners) is to regenerate its Liberty
   within 15 minutes on 2 cores (spec char.bench.goal). Not met: `yaqa char bench --corner typ` of 2026-12-18
-  14:59 UTC (2 ngspice processes) projects 4830 s, 5.4 times the goal, each cell at the wall of the kit cell
-  that stands for it (spec char.bench.library): sg13g2_dfrbp_1 147.3 s (for yq_dff_1, yq_dffr_1, yq_dffs_1),
-  sg13g2_sdfrbp_1 444.4 s (yq_sdffr_1, yq_edff_1), sg13g2_sdfbbp_1 531.0 s (yq_dffrs_1, yq_sedffr_1),
-  sg13g2_inv_1 3.6 s, sg13g2_nand2_1 9.3 s (committed table `char/reports/bench.txt`). The bench of 04:27 UTC
+  17:11 UTC at 719d7a6 (2 ngspice processes, pinned to 2 cores beside other runs) projects 4934 s, 5.5 times
+  the goal, each cell at the wall of the kit cell that stands for it (spec char.bench.library): sg13g2_dfrbp_1
+  149.3 s (for yq_dff_1, yq_dffr_1, yq_dffs_1), sg13g2_sdfrbp_1 470.5 s (yq_sdffr_1, yq_edff_1),
+  sg13g2_sdfbbp_1 527.8 s (yq_dffrs_1, yq_sedffr_1; the kit has no sg13g2_dfrbbp_1), sg13g2_inv_1 4.0 s,
+  sg13g2_nand2_1 9.3 s (committed table `char/reports/bench.txt`). The bench of 04:27 UTC
   that day gave sg13g2_dfrbp_1 368.5 s and 1535 transients and projected 5243 s with every flip-flop at that
   cost; the scan cells could not be characterized then. What was done: each constraint table searched from
   its neighbours' results, one reference probe a table and clock slew, the pulse-width floor
