@@ -30,7 +30,8 @@
 #   comb.tcl     the combinational benches and a combinational cell's data
 #   entry.tcl    what every cell's entries share: the stated point, pin
 #                capacitance, leakage, energy
-#   pool.tcl     the ngspice pool: decks run, their tally, deck helpers
+#   pool.tcl     the ngspice pool: decks run, their tally, the deck templates,
+#                corner model maps and pin orders they share
 #   wave.tcl     waveforms and the input edge
 #   probe.tcl    the general transient bench (probes)
 #   search.tcl   constraint searches
